@@ -1,0 +1,41 @@
+* Whole-modulator testbench: supply ramp, bench bias current, clock, references and a DC input
+
+.param fclk={mode > 0.5 ? 6.4meg : 1.6meg}
+.param tclk={1/fclk}
+.param tramp=1u
+.param tstart={tramp + tclk/2}
+.param tedge=1n
+.param tstop={tstart + cycles*tclk + tclk/4}
+
+* SUPPLY AND BIAS
+* IBIAS is drawn from the measured supply, so it counts in the power figure.
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+ibias vdd ibias pwl(0 0 {tramp} 10u)
+ribias vdd ibias 20meg
+vmode mode_src 0 {mode*vdd}
+rmode mode_src mode 1k
+
+* CLOCK
+* Rising edges at tstart + k tclk; held low through the ramp so the StrongARM stays in reset
+vclk clk_src 0 pulse(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clk_src clk 100
+
+* REFERENCE BUFFER AND INPUT DRIVER
+* Both follow the VCM pin, which sees only the input capacitance of the driver.
+cvcm vcm 0 1p
+bvrefp vrefp_src 0 v=v(vcm)+0.3
+rvrefp vrefp_src vrefp 10
+cvrefp vrefp 0 100p
+bvrefn vrefn_src 0 v=v(vcm)-0.3
+rvrefn vrefn_src vrefn 10
+cvrefn vrefn 0 100p
+binp inp_src 0 v=v(vcm)+{level*0.3}
+rinp inp_src inp 100
+binn inn_src 0 v=v(vcm)-{level*0.3}
+rinn inn_src inn 100
+
+* MODULATOR
+xdut vdd 0 ibias mode clk inp inn vrefp vrefn vcm bs storvo
+cbs bs 0 10f
+
+.tran {tclk/100} {tstop} 0 {tclk/50}

@@ -1,0 +1,96 @@
+Storvo second OTA gain and common-mode loop
+
+.param vdd=1.2
+.param mode=1
+.param bank={4-3*mode}
+.param side=35u
+.param lr2={200k*1.006u/260}
+.param lrdac={590k*1.006u/260}
+.param lrz={64.5k*1.006u/260}
+.param larm={150k*1.006u/260}
+.param lshunt={20k*1.006u/260}
+.param lout={1meg*1.006u/260}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vmode mode 0 {mode*vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+xbias vdd 0 ibias mode vbp1 vbpo1 vbp2 vbpo2 vcm bias
+evcm ref 0 vcm 0 1
+
+* OPEN-LOOP GAIN
+* The DC feedback is differential only and holds the inputs at VCM, as the input resistors do in
+* the modulator. C2 and Rz are returned to the reference, so the integrator loop stays open.
+vsp sp ref dc 0 ac 0.5
+vsn sn ref dc 0 ac 0.5 180
+xr2p sp inp 0 rppd w=1u l={lr2}
+xr2n sn inn 0 rppd w=1u l={lr2}
+xrdacp inp ref 0 rppd w=1u l={lrdac}
+xrdacn inn ref 0 rppd w=1u l={lrdac}
+efbp fbp ref outn outp 0.5
+efbn fbn ref outp outn 0.5
+lfbp fbp inp 1e9
+lfbn fbn inn 1e9
+xdut vdd 0 inp inn outp outn vbp2 vbpo2 ota2
+xc2p outn zp cap_cmim w={side} l={side*bank}
+xc2n outp zn cap_cmim w={side} l={side*bank}
+xrzp zp ref 0 rppd w=1u l={lrz}
+xrzn zn ref 0 rppd w=1u l={lrz}
+xcmpp outp 0 cap_cmim w=4.5u l=4.5u
+xcmpn outn 0 cap_cmim w=4.5u l=4.5u
+xarmp outp tp 0 rppd w=1u l={larm}
+xarmn outn tn 0 rppd w=1u l={larm}
+xshunt tp tn 0 rppd w=1u l={lshunt}
+xoutp tp ref 0 rppd w=1u l={lout}
+xoutn tn ref 0 rppd w=1u l={lout}
+
+* COMMON-MODE LOOP
+* The integrator is closed. The averaging node is driven through 1 F, which holds its DC and
+* forces it at AC, and the return is read on a copy of the averaging network and sense inverter.
+* Forcing the averaging node also loads the outputs through the averaging resistors. Against a
+* true break at the sense gate, tried on an edited netlist of the first OTA, this reads the margin
+* 2 to 4 degrees low.
+xr2cp ref cinp 0 rppd w=1u l={lr2}
+xr2cn ref cinn 0 rppd w=1u l={lr2}
+xrdaccp cinp ref 0 rppd w=1u l={lrdac}
+xrdaccn cinn ref 0 rppd w=1u l={lrdac}
+efbcp fbcp ref coutn coutp 0.5
+efbcn fbcn ref coutp coutn 0.5
+lcfbp fbcp cinp 1e9
+lcfbn fbcn cinn 1e9
+xcm vdd 0 cinp cinn coutp coutn vbp2 vbpo2 ota2
+xc2cp coutn czp cap_cmim w={side} l={side*bank}
+xc2cn coutp czn cap_cmim w={side} l={side*bank}
+xrzcp czp cinp 0 rppd w=1u l={lrz}
+xrzcn czn cinn 0 rppd w=1u l={lrz}
+xcmpcp coutp 0 cap_cmim w=4.5u l=4.5u
+xcmpcn coutn 0 cap_cmim w=4.5u l=4.5u
+xarmcp coutp ctp 0 rppd w=1u l={larm}
+xarmcn coutn ctn 0 rppd w=1u l={larm}
+xshuntc ctp ctn 0 rppd w=1u l={lshunt}
+xoutcp ctp ref 0 rppd w=1u l={lout}
+xoutcn ctn ref 0 rppd w=1u l={lout}
+vtest test 0 dc 0 ac 1
+cinject test xcm.cms 1
+xcopyp coutp ret 0 rhigh w=0.5u l=1000u
+xcopyn coutn ret 0 rhigh w=0.5u l=1000u
+xcopycp coutp ret cap_cmim w=16u l=16u
+xcopycn coutn ret cap_cmim w=16u l=16u
+xsense vdd 0 ret rcmi vbp2 ninv w_n=1.5u l_n=6u w_p=4u l_p=4u
+xdiode vdd 0 rcmi rcmi vbp2 ninv w_n=1.5u l_n=6u w_p=4u l_p=4u
+
+.control
+save v(outp) v(outn) v(inp) v(inn) v(ret) v(xcm.cms)
+ac dec 40 1 1g
+let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac gain_db find gain at=1
+let loop = -v(ret)/v(xcm.cms)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac cm_fc when loop_db=0 fall=1
+meas ac cm_phase find loop_deg at=cm_fc
+let cm_pm_deg = 180+cm_phase-360*floor((cm_phase+360)/360)
+print cm_pm_deg
+.endc
+.end

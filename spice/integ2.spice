@@ -1,0 +1,43 @@
+* Second integrator: ota2, R2 and Rdac2 into the summing nodes, C2 banks with Rz, and the resonator
+* The summing nodes (SUMP, SUMN) and the OTA inputs (GATEP, GATEN) are separate ports so that a bench
+* can break the loop between them; the top level ties each pair together.
+
+.subckt integ2 VDD VSS MODE VBP VBPO INP INN DP DN OUTP OUTN SUMP SUMN GATEP GATEN TP TN
+
+* OTA
+xota VDD VSS GATEP GATEN OUTP OUTN VBP VBPO ota2
+
+* INPUT RESISTORS
+* R2 = 200 k (k21 = 0.43 with C2 = 1.84 pF)
+xr2p INP SUMN VSS rppd w=0.5u l=393.6u b=0 m=1
+xr2n INN SUMP VSS rppd w=0.5u l=393.6u b=0 m=1
+
+* DAC RESISTORS
+* Rdac2 = 590 k (k2d = 0.14)
+xrdacp DP SUMN VSS rppd w=0.5u l=1161.6u b=0 m=1
+xrdacn DN SUMP VSS rppd w=0.5u l=1161.6u b=0 m=1
+
+* INTEGRATING CAPACITORS WITH RZ
+* Rz = 64.5 k gives tz = 0.76, the direct path that compensates the half-cycle DAC delay
+* C2 = 1.84 pF fast, 7.35 pF slow on 35 um units
+xrzp OUTP ZP VSS rppd w=0.5u l=126.7u b=0 m=1
+xrzn OUTN ZN VSS rppd w=0.5u l=126.7u b=0 m=1
+xc2p SUMN ZP MODE VDD VSS capbank unit_w=35u unit_l=35u swn_w=10u swp_w=10u
+xc2n SUMP ZN MODE VDD VSS capbank unit_w=35u unit_l=35u swn_w=10u swp_w=10u
+
+* RESONATOR
+* Differential T-network, about 16 M per side into the first summing nodes; its noise is that of the 1 M arm.
+xrtip OUTP MIDP VSS rppd w=0.5u l=295.1u b=0 m=1
+xrtin OUTN MIDN VSS rppd w=0.5u l=295.1u b=0 m=1
+xrshunt MIDP MIDN VSS rppd w=0.5u l=39.1u b=0 m=1
+xrtop MIDP TP VSS rppd w=0.5u l=1968.9u b=0 m=1
+xrton MIDN TN VSS rppd w=0.5u l=1968.9u b=0 m=1
+
+* WIRE LOADS
+* Estimated at 0.1 fF/um of Metal2 over 200 um per summing node and 300 um per output.
+xwsump SUMP VSS cparasitic c=20f
+xwsumn SUMN VSS cparasitic c=20f
+xwoutp OUTP VSS cparasitic c=30f
+xwoutn OUTN VSS cparasitic c=30f
+
+.ends integ2

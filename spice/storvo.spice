@@ -1,0 +1,20 @@
+* Storvo top level: bias tree, two active-RC integrators, comparator and NRZ DAC drivers
+
+.include integ1.spice
+.include integ2.spice
+
+.subckt storvo VDD VSS IBIAS MODE CLK INP INN VREFP VREFN VCM BS
+
+* BIAS
+xbias VDD VSS IBIAS MODE VBP1 VBPO1 VBP2 VBPO2 VCM bias
+
+* INTEGRATORS
+* The second integrator's resonator arms (T1P, T1N) return into the first summing nodes.
+xint1 VDD VSS MODE VBP1 VBPO1 INP INN DP DN OUT1P OUT1N SUM1P SUM1N SUM1P SUM1N integ1
+xint2 VDD VSS MODE VBP2 VBPO2 OUT1P OUT1N DP DN OUT2P OUT2N SUM2P SUM2N SUM2P SUM2N SUM1P SUM1N integ2
+
+* QUANTIZER AND DAC
+xcmp VDD VSS OUT2P OUT2N CLK BS BSB cmp
+xdac VREFP VREFN VDD VSS BS DP DN dacdrv
+
+.ends storvo

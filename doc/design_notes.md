@@ -1,0 +1,57 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. All were seen in
+schematic simulations at tt_1p20_27 unless another corner is named.
+
+## Unit inverter and bias
+
+- **Wide PMOS fingers.** A single sg13_lv_pmos finger wider than about 20 um carried less current than a
+  20 um one (40 um gave 9.5 uA against 17.7 uA at the same bias). The output stages are therefore built
+  of parallel 4 um inverters.
+- **Narrow NMOS mirror legs.** 1 um legs carried 27 % less current per um than the 8 um input diode, and
+  VCM sat 40 mV low. Every mirror finger is now 2 um by 4 um, and ratios are set by finger count.
+- **Parameter names.** A subcircuit parameter called `ln` is read by ngspice as the natural logarithm,
+  and the kit's MOS model then fails on an undefined `l`. The inverter's parameters are `w_n l_n w_p l_p`.
+- **VCM spread between modes.** The first stage's current scales by four, which moves the NMOS Vgs by
+  130 mV to 250 mV at the long channel lengths that DR2 asks for. At typical VCM is 0.562 V fast and
+  0.387 V slow, inside the window. At ss_1p08_85 fast (0.614 V) and ff_1p32_85 slow (0.345 V) it is
+  outside, and no single unit size holds both ends. This is open for the corner work.
+
+## OTAs
+
+- **Averaging-node pole.** The common-mode loop first had 15 degrees of margin, from the pole of the
+  3 Mohm averaging resistors with the sense inverter's gate. A 0.4 pF capacitor across each averaging
+  resistor cancels it.
+- **Low first-OTA crossover.** The first cut had 1.5 pF Miller capacitors and crossed at 4.9 MHz inside
+  its integrator. It now has 0.5 pF with 8.3 kohm, and the output NMOS length went from 6 um to 2 um.
+- **Second-OTA crossover against margin.** Lowering Cc to reach 1.5 fs (9.6 MHz) in fast mode dropped the
+  loop margin to 24 to 33 degrees. By hand estimate the cause is a feedback pole formed by Rz with the
+  OTA's input capacitance. Cc stays at 0.75 pF, and the loop crosses at 5.9 MHz, below the plan's 1.5 fs.
+- **CMRR.** 20-sample runs gave 26.5 dB at worst against 50 dB. Larger first-stage units gained under
+  4 dB for four times the area and broke the common-mode loop through the lower replica-node pole. The
+  attempts are recorded under runs/.
+
+## Benches
+
+- **Common-mode DC path.** A plain inductor from output to input as DC feedback also closes a
+  common-mode loop at DC. In slow mode the outputs stuck 0.14 V above VCM with the common-mode feedback at
+  its limit. The OTA and loop benches use differential-only DC feedback.
+- **Duplicate measure names.** A `.meas` followed by a `let` of the same name printed a figure twice with
+  two values. Each figure now has one source.
+- **Loop crossover.** The second integrator's loop gain rises through 0 dB at low frequency, because Rz
+  and C2 set its feedback factor, so the first falling crossing was a 23 kHz one. The loop benches take
+  the last falling crossing.
+- **Start-up common mode.** The second OTA's output common mode carries about 140 mV of ripple within
+  each cycle in the running modulator, so an instantaneous 10 mV window never closes. The start-up bench
+  judges the common mode averaged over each clock cycle.
+- **Transient tolerance.** With reltol = 1e-3 the whole-modulator transient stopped with a time step too
+  small at 3.9 us. All runs keep method = gear and reltol = 1e-4.
+
+## Capacitor banks
+
+- **Switch length.** On this kit a minimum-length NMOS at the virtual ground has a higher threshold than
+  a 0.5 um one: 44.9 kohm against 1.74 kohm per 10 um at ss_1p08_m40 with VCM at 0.6 V. The bank switch is
+  a 0.5 um NMOS with a 0.2 um PMOS in parallel.
+- **Floating bank node.** In fast mode the 3C's inner node had no DC path, and the loop benches' operating
+  point failed to converge in fast mode (the transient runs hid it by starting from a ramp). A small NMOS
+  on MODE now ties that node to the output side in fast mode, which also shorts the idle 3C.
