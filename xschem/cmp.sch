@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/typeout_cmp.py: edit that script and run it again, not this file.} -600 -700 0 0 0.3 0.3 {}
 T {Wire loads are estimated at 2 fF for a local net, 6 fF for the clock spine and 10 fF for the route to the DAC drivers.} -600 -680 0 0 0.3 0.3 {}
 T {The latch is driven through two inverters per side. Driven directly, its input capacitance follows the stored state
 and gave the StrongARM a hysteresis larger than 1 mV.} -600 -640 0 0 0.3 0.3 {}
@@ -104,7 +105,7 @@ C {devices/lab_pin.sym} 440 -370 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 -400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {tail, strong enough to pull the sources near VSS} 360 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -230 0 0 {name=MIP
-l=2u
+l=6u
 w=4u
 ng=1
 m=1
@@ -115,9 +116,9 @@ C {devices/lab_pin.sym} 440 -260 0 1 {name=l25 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l26 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 440 -200 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 440 -230 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {unit length tracks VCM, 8 um2 for offset} 360 -190 0 0 0.2 0.2 {}
+T {unit length tracks VCM, 24 um2 for offset} 360 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -60 0 0 {name=MIN
-l=2u
+l=6u
 w=4u
 ng=1
 m=1
@@ -128,7 +129,7 @@ C {devices/lab_pin.sym} 440 -90 0 1 {name=l29 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 400 -60 0 0 {name=l30 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 440 -60 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {unit length tracks VCM, 8 um2 for offset} 360 -20 0 0 0.2 0.2 {}
+T {unit length tracks VCM, 24 um2 for offset} 360 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 110 0 0 {name=MLP
 l=0.13u
 w=1u

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/typeout_cmp.py: edit that script and run it again, not this file.} -600 -700 0 0 0.3 0.3 {}
 T {Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors.} -600 -620 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -400 0 1 {name=p1 lab=VREFP}
 N -600 -400 -540 -400 {lab=VREFP}

@@ -55,3 +55,17 @@ schematic simulations at tt_1p20_27 unless another corner is named.
 - **Floating bank node.** In fast mode the 3C's inner node had no DC path, and the loop benches' operating
   point failed to converge in fast mode (the transient runs hid it by starting from a ramp). A small NMOS
   on MODE now ties that node to the output side in fast mode, which also shorts the idle 3C.
+
+## Comparator and DAC driver
+
+- **Latch hysteresis.** With the StrongARM outputs driving the NAND latch directly, the comparator stuck
+  on its previous decision at 1 mV, because the latch's input capacitance depends on its stored state.
+  Two minimum inverters per side now sit between the StrongARM and the latch.
+- **Kickback on the input pins.** Reading the comparator's own input pins at the latch edge shows about
+  -11 mV of common mode and 6 mV of difference for a few ns after each decision. Offset checks read the
+  source nodes instead.
+- **Input pair length.** The first comparator pair had a 2 um length, not the unit inverter's 6 um that
+  DR2 asks for. At 4 by 6 um the worst decision time at ss_1p08_m40 with the inputs at 0.35 V went from
+  5.9 ns to 10.2 ns, against 20 ns.
+- **Long control lines.** ngspice rejected a long boolean `let` in the bench. It is split into one term per
+  cycle.
