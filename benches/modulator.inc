@@ -8,10 +8,12 @@
 .param tstop={tstart + cycles*tclk + tclk/4}
 
 * SUPPLY AND BIAS
-* IBIAS is drawn from the measured supply, so it counts in the power figure.
+* IBIAS is drawn from the measured supply, so it counts in the power figure. The bench source has
+* 20 Mohm and 1 pF across it; without the capacitance the transient stalled on the IBIAS node.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdd ibias pwl(0 0 {tramp} 10u)
 ribias vdd ibias 20meg
+cibias ibias 0 1p
 vmode mode_src 0 {mode*vdd}
 rmode mode_src mode 1k
 
@@ -38,4 +40,4 @@ rinn inn_src inn 100
 xdut vdd 0 ibias mode clk inp inn vrefp vrefn vcm bs storvo
 cbs bs 0 10f
 
-.tran {tclk/100} {tstop} 0 {tclk/50}
+.tran {tclk/100} {tstop} 0 {tclk/100}

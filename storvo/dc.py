@@ -61,9 +61,10 @@ def run_fast():
         log = open(folder / f"dc_{name}.log", "w")
         processes[name] = subprocess.Popen(["ngspice", "-b", f"dc_{name}.sp"], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    for name, process in processes.items():
-        if process.wait() != 0:
-            raise RuntimeError(f"ngspice exited {process.returncode} on dc_{name}.sp")
+    failed = [name for name, process in processes.items() if process.wait() != 0]
+    if failed:
+        raise RuntimeError(f"ngspice failed on {', '.join(f'dc_{name}.sp' for name in failed)}")
+    for name in LEVELS:
         check_log(folder / f"dc_{name}.log")
 
     for name in LEVELS:

@@ -69,3 +69,11 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   5.9 ns to 10.2 ns, against 20 ns.
 - **Long control lines.** ngspice rejected a long boolean `let` in the bench. It is split into one term per
   cycle.
+
+## Whole-modulator transients
+
+- **Time step too small at ss_1p08_85.** In the first CI run the fast-mode transients at ss_1p08_85 stopped
+  near 40 us with ngspice naming the IBIAS node. A 1 pF capacitance on the bench's IBIAS source cured one
+  input level but not another. A maximum step of Ts/100 instead of Ts/50 cured both, as did a node shunt
+  of 1e12 ohm or reltol = 5e-5, with the same bitstream means and power to 0.01 %. We keep the 1 pF,
+  which a real bench source has, and the Ts/100 step.
