@@ -40,4 +40,7 @@ rinn inn_src inn 100
 xdut vdd 0 ibias mode clk inp inn vrefp vrefn vcm bs storvo
 cbs bs 0 10f
 
+* The whole-loop transient stalled on a time step near 1e-21 s at the 85 C corners with reltol = 1e-4,
+* at random points late in the run, so these runs take a tighter tolerance and a Ts/100 step.
+.option reltol=5e-5
 .tran {tclk/100} {tstop} 0 {tclk/100}

@@ -72,8 +72,11 @@ schematic simulations at tt_1p20_27 unless another corner is named.
 
 ## Whole-modulator transients
 
-- **Time step too small at ss_1p08_85.** In the first CI run the fast-mode transients at ss_1p08_85 stopped
-  near 40 us with ngspice naming the IBIAS node. A 1 pF capacitance on the bench's IBIAS source cured one
-  input level but not another. A maximum step of Ts/100 instead of Ts/50 cured both, as did a node shunt
-  of 1e12 ohm or reltol = 5e-5, with the same bitstream means and power to 0.01 %. We keep the 1 pF,
-  which a real bench source has, and the Ts/100 step.
+- **Time step too small at the 85 C corners.** In the first CI run the fast-mode transients at ss_1p08_85
+  stopped near 40 us with ngspice naming the IBIAS node, although that node moved by microvolts. A 1 pF
+  capacitance on the bench's IBIAS source cured one input level but not another. A maximum step of Ts/100
+  instead of Ts/50 cured both, as did a node shunt of 1e12 ohm or reltol = 5e-5, with the same bitstream
+  means and power to 0.01 %. The second CI run, with Ts/100 alone, then stalled the same way at
+  ff_1p32_85 (42.6 us, +0.25 of full scale), where reltol = 5e-5 and the shunt both ran through. The
+  whole-modulator runs now keep the 1 pF, which a real bench source has, the Ts/100 step and
+  reltol = 5e-5. The cause looks numerical rather than a circuit fault, since no node moved at the stall.
