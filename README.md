@@ -28,11 +28,47 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Every figure below comes from the CI run recorded in runs/ci.md (`bash .ci/run` in a clean clone),
-simulated on schematics: no block is drawn yet, and the model is not built. "Worst" is the worst value
-over the four locked corners (and both modes where the row has them).
+Every figure below comes from CI run 3 in runs/ci.md (`bash .ci/run` in a clean clone, verdict
+SIGNOFF OPEN), simulated on schematics: no block is drawn yet, and the model is not built. "Worst" is the
+worst value over the four locked corners, and over both modes or both VCM extremes where the row has
+them. Rows marked unmet stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
+|---|---|---|---|---|
+| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | not measured | not measured | model, not built |
+| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | not measured | not measured | model, not built |
+| First OTA DC gain (ota1_gain) | at least 46 dB | 54.4 dB fast, 54.1 dB slow | 51.1 dB, ff_1p32_85 fast | schematic |
+| Second OTA DC gain (ota2_gain) | at least 46 dB | 52.1 dB fast, 51.3 dB slow | 48.5 dB, ff_1p32_85 fast | schematic |
+| First integrator loop margin (int1_pm) | at least 50 deg | 70.4 deg fast, 67.0 deg slow | 64.0 deg, ff_1p32_85 slow | schematic |
+| Second integrator loop margin (int2_pm) | at least 50 deg | 64.2 deg fast, 65.9 deg slow | 63.2 deg, ff_1p32_85 fast | schematic |
+| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 57.8 deg fast, 58.7 deg slow | 52.2 deg, ff_1p32_85 fast | schematic |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 75.9 deg fast, 70.3 deg slow | 65.9 deg, ff_1p32_85 slow | schematic |
+| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 32.1 dB fast, 26.5 dB slow | 26.5 dB, slow, sample 8 (unmet) | schematic |
+| Start-up (startup) | at most 32 cycles | 16 fast, 11 slow | 28, ss_1p08_m40 fast | schematic |
+| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | schematic |
+| Model against transistors (model_err) | at most 0.02 | not measured | not measured | model, not built |
+| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.409 mW | typical only | schematic |
+| Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | schematic |
+| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.173 mW | typical only | schematic |
+| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | not measured | not measured | model, not built |
+
+Our own rows, from the same run:
+
+| Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
+|---|---|---|---|---|
+| VCM window (vcm_window) | 0.35 V to 0.6 V | 0.562 V fast, 0.387 V slow | 0.614 V at ss_1p08_85 fast, 0.345 V at ff_1p32_85 slow (unmet) | schematic |
+| Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
+| Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
+| Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.1 ns | 10.2 ns, ss_1p08_m40, VCM 0.35 V | schematic |
+| Latch holds through reset (cmp_latch_hold) | 1 | 1 | 1 everywhere | schematic |
+| Retimed output follows each decision (cmp_retime) | 1 | 1 | 1 everywhere | schematic |
+| Flip-flop hold margin (cmp_ff_hold) | at least 10 ns | 80.2 ns | 79.9 ns, ff_1p32_85 | schematic |
+| DAC driver on-resistance over 100 kohm (dac_ron) | at most 0.01 | 0.0029 | 0.0054, ss_1p08_m40, VCM 0.35 V | schematic |
+| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 1.9 uA | 2.5 uA, ff_1p32_85 | schematic |
+
+At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS, and the
+first OTA's input offset spread from -5.6 mV to 6.0 mV over the 20 samples. The run's full figures are
+in runs/ci/values.csv and runs/ci/table.md, copied from that run's build/signoff/storvo/spec folder.
 
 ## Pins
 

@@ -17,3 +17,10 @@ design notes). runs/ci.md holds the figures of the CI run made after that change
 
 So one 288-cycle transient costs 3.4 to 3.7 minutes of one core, against the plan's budget of 8 minutes.
 The whole CI time is recorded in runs/ci.md.
+
+## With the final transient settings (Ts/100 step, reltol = 5e-5)
+
+In CI run 3 every corner's dc command started within 5 s of the others, so twelve 288-cycle transients
+shared the 8 cores with the other benches. From deck to output file, the +0.25 runs took 10 min 14 s
+(ff_1p32_85 and ss_1p08_85), 10 min 32 s (tt_1p20_27) and 10 min 39 s (ss_1p08_m40). That is wall time
+under contention; the CPU time of these runs alone was not measured. The whole CI run took 747 s.
