@@ -1,6 +1,5 @@
-* First integrator: ota1, Rin1 and Rdac1 into the summing nodes, C1 banks
 * The summing nodes (SUMP, SUMN) and the OTA inputs (GATEP, GATEN) are separate ports so that a bench
-* can break the loop between them; the top level ties each pair together.
+* can break the loop between them. The top level ties each pair together.
 
 .subckt integ1 VDD VSS MODE VBP VBPO INP INN DP DN OUTP OUTN SUMP SUMN GATEP GATEN
 

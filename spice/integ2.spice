@@ -1,6 +1,5 @@
-* Second integrator: ota2, R2 and Rdac2 into the summing nodes, C2 banks with Rz, and the resonator
 * The summing nodes (SUMP, SUMN) and the OTA inputs (GATEP, GATEN) are separate ports so that a bench
-* can break the loop between them; the top level ties each pair together.
+* can break the loop between them. The top level ties each pair together.
 
 .subckt integ2 VDD VSS MODE VBP VBPO INP INN DP DN OUTP OUTN SUMP SUMN GATEP GATEN TP TN
 

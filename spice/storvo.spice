@@ -1,5 +1,3 @@
-* Storvo top level: bias tree, two active-RC integrators, comparator and NRZ DAC drivers
-
 .include integ1.spice
 .include integ2.spice
 

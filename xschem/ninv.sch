@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS load} -150 -110 0 0 0.3 0.3 {}
+T {PMOS load on the bias line, NMOS input. Both sizes are set per instance by the parent cell} -150 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP
 l=\{l_p\}
 w=\{w_p\}

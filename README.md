@@ -14,16 +14,14 @@ MODE = 0), both at an OSR of 64. Slow mode multiplies every integrating capacito
 resistor, so the normalized loop is the same in both modes.
 
 ```
-            Rin1          C1 bank              R2        Rz + C2 bank
-  INP/INN --/\/\--+----||-------+      +------/\/\--+----/\/\--||----+
-                  |             |      |            |               |
-                  +--[ ota1 ]---+------+            +---[ ota2 ]----+--> cmp --> BS
-                  |   first integrator              |  second integrator   |
-          Rdac1 --+                         Rdac2 --+          T-network   |
-                  ^   (from the second integrator) <-----------------------+
-                  |                                 ^
-             DP/DN <------------- dacdrv <----------+---------------- BS
-      bias: IBIAS, MODE --> VBP1 VBPO1 VBP2 VBPO2 (OTA bias lines), VCM (pin)
+                +--------------- resonator (rppd T-network) ----------------+
+                |                                                           |
+                v                                                           |
+ INP/INN -Rin1-(+)-[ integ1: ota1, C1 bank ]-R2-(+)-[ integ2: ota2, Rz + C2 bank ]-+-[ cmp ]-+-> BS
+                ^                               ^                                          |
+                +-Rdac1------ DP/DN ----- Rdac2-+--------------[ dacdrv ]<-----------------+
+
+ bias (IBIAS, MODE) -> VBP1, VBPO1 to ota1; VBP2, VBPO2 to ota2; VCM to its pin
 ```
 
 ## Results

@@ -26,7 +26,7 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   its integrator. It now has 0.5 pF with 8.3 kohm, and the output NMOS length went from 6 um to 2 um.
 - **Second-OTA crossover against margin.** Lowering Cc to reach 1.5 fs (9.6 MHz) in fast mode dropped the
   loop margin to 24 to 33 degrees. By hand estimate the cause is a feedback pole formed by Rz with the
-  OTA's input capacitance. Cc stays at 0.75 pF, and the loop crosses at 5.9 MHz, below the plan's 1.5 fs.
+  OTA's input capacitance. Cc stays at 0.75 pF, and the loop crosses at 6.3 MHz at typical, below the plan's 1.5 fs.
 - **CMRR.** 20-sample runs gave 26.5 dB at worst against 50 dB. Larger first-stage units gained under
   4 dB for four times the area and broke the common-mode loop through the lower replica-node pole. The
   attempts are recorded under runs/.
