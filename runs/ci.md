@@ -38,3 +38,12 @@ empty HOME and CI=true, on the 8-core development machine. Figures are schematic
   - ss_1p08_85: -0.5, 0.25, 0.602; 0.347 mW
   - ff_1p32_85: -0.5, 0.25, 0.602; 0.476 mW
 - Every figure of the run: runs/ci/values.csv and runs/ci/table.md, copied from build/signoff/storvo/spec.
+
+## Run 4: passed (SIGNOFF OPEN)
+
+- Commit: "Cleaner block diagram; spice include files start with their notes", which changed only comments
+  and documents after run 3.
+- Wall time: 796 s, of which signoff's spec check took 787 s. .ci/run exited 0.
+- pytest: 31 passed. Fault straight_feedforward: caught by ota1_gain.
+- Verdict: SIGNOFF OPEN, 18 of 23 spec items passed, the same five on the pending list. Every figure in
+  its values.csv equals run 3's.
