@@ -9,7 +9,7 @@
 
 * SUPPLY AND BIAS
 * IBIAS is drawn from the measured supply, so it counts in the power figure. The bench source has
-* 20 Mohm and 1 pF across it; without the capacitance the transient stalled on the IBIAS node.
+* 20 Mohm and 1 pF across it.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdd ibias pwl(0 0 {tramp} 10u)
 ribias vdd ibias 20meg

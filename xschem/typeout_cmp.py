@@ -31,7 +31,7 @@ OFFSETS = {
 def schematic(groups, ports, notes):
     lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {Typed out by xschem/typeout_cmp.py: edit that script and run it again, not this file.} -600 -700 0 0 0.3 0.3 {}"]
-    for i, (text, x, y) in enumerate(notes):
+    for text, x, y in notes:
         lines.append(f"T {{{text}}} {x} {y} 0 0 0.3 0.3 {{}}")
     for i, port in enumerate(ports):
         y = -400 + 60 * i
@@ -72,33 +72,29 @@ def symbol(ports, label):
              "V {}", "S {}", "E {}",
              f"L 4 -60 {-half} 60 {-half} {{}}", f"L 4 -60 {half} 60 {half} {{}}",
              f"L 4 -60 {-half} -60 {half} {{}}", f"L 4 60 {-half} 60 {half} {{}}"]
-    left = [p for p in ports if p[1] == "left"]
-    right = [p for p in ports if p[1] == "right"]
-    for side, items in (("left", left), ("right", right)):
-        for i, (name, _) in enumerate(items):
-            y = -half + 20 + 20 * i
-            x = -80 if side == "left" else 80
-            lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir=inout}}")
-    # pins must come in port order, so re-emit them in that order
-    boxes = {}
-    for line in lines:
-        if line.startswith("B 5"):
-            boxes[line.split("name=")[1].split()[0]] = line
-    lines = [l for l in lines if not l.startswith("B 5")]
-    for name, side in ports:
-        lines.append(boxes[name])
-    for side, items in (("left", left), ("right", right)):
-        for i, (name, _) in enumerate(items):
-            y = -half + 20 + 20 * i
-            if side == "left":
-                lines.append(f"L 4 -80 {y} -60 {y} {{}}")
-                lines.append(f"T {{{name}}} -55 {y - 5} 0 0 0.15 0.15 {{}}")
-            else:
-                lines.append(f"L 4 60 {y} 80 {y} {{}}")
-                lines.append(f"T {{{name}}} 55 {y - 5} 0 1 0.15 0.15 {{}}")
+    left = [name for name, side in ports if side == "left"]
+    right = [name for name, side in ports if side == "right"]
+    place = {name: (-80, -half + 20 + 20 * i) for i, name in enumerate(left)}
+    place |= {name: (80, -half + 20 + 20 * i) for i, name in enumerate(right)}
+
+    # pin boxes in port order, which sets the netlist's port order
+    for name, _ in ports:
+        x, y = place[name]
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir=inout}}")
+
+    for name in left:
+        y = place[name][1]
+        lines.append(f"L 4 -80 {y} -60 {y} {{}}")
+        lines.append(f"T {{{name}}} -55 {y - 5} 0 0 0.15 0.15 {{}}")
+    for name in right:
+        y = place[name][1]
+        lines.append(f"L 4 60 {y} 80 {y} {{}}")
+        lines.append(f"T {{{name}}} 55 {y - 5} 0 1 0.15 0.15 {{}}")
     lines.append(f"T {{{label}}} -20 {-half - 25} 0 0 0.2 0.2 {{}}")
     lines.append(f"T {{@name}} -20 {half + 5} 0 0 0.2 0.2 {{}}")
     return "\n".join(lines) + "\n"
+
+
 LMIN = "0.13u"
 LIN = "6u"  # unit NMOS length, as in the OTA first stage
 
