@@ -9,11 +9,10 @@
 
 * SUPPLY AND BIAS
 * IBIAS is drawn from the measured supply, so it counts in the power figure. The bench source has
-* 20 Mohm and 1 pF across it.
+* 20 Mohm across it.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdd ibias pwl(0 0 {tramp} 10u)
 ribias vdd ibias 20meg
-cibias ibias 0 1p
 vmode mode_src 0 {mode*vdd}
 rmode mode_src mode 1k
 
@@ -21,6 +20,13 @@ rmode mode_src mode 1k
 * Rising edges at tstart + k tclk; held low through the ramp so the StrongARM stays in reset
 vclk clk_src 0 pulse(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_src clk 100
+
+* DECISION BREAKPOINTS
+* This source drives nothing. Its corners put time points 0.5, 1.5, 3 and 6 ns after each rising edge,
+* so the step restarts small through every comparator decision, where Newton otherwise diverged on a
+* step that had just doubled and stopped the run with a time step too small.
+vbrk brk 0 pulse(0 1 {tstart+0.5n} 1n 3n 1.5n {tclk})
+rbrk brk 0 1meg
 
 * REFERENCE BUFFER AND INPUT DRIVER
 * Both follow the VCM pin, which sees only the input capacitance of the driver.
