@@ -12,7 +12,7 @@ vmode mode 0 {mode*vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 
-xbias vdd 0 ibias mode vbp1 vbpo1 vbp2 vbpo2 vcm bias
+xbias vdd 0 ibias mode vbp1 vbp1s vbpo1 vbp2 vbp2s vbpo2 vcm bias
 
 * LOADS
 * Each bias line carries the PMOS gates of its OTA, and VCM feeds the input driver and reference buffer.

@@ -6,8 +6,8 @@
 .include loop.inc
 
 * INTEGRATORS
-xint1 vdd 0 mode vbp1 vbpo1 inp inn dp dn out1p out1n sum1p sum1n gate1p gate1n integ1
-xint2 vdd 0 mode vbp2 vbpo2 out1p out1n dp dn out2p out2n sum2p sum2n sum2p sum2n sum1p sum1n integ2
+xint1 vdd 0 mode vbp1 vbp1s vbpo1 inp inn dp dn out1p out1n sum1p sum1n gate1p gate1n integ1
+xint2 vdd 0 mode vbp2 vbp2s vbpo2 out1p out1n dp dn out2p out2n sum2p sum2n sum2p sum2n sum1p sum1n integ2
 
 * TIAN INJECTION
 * A differential series voltage and a differential shunt current at the break, one per run.

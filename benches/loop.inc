@@ -6,7 +6,7 @@ ibias vdd ibias 10u
 ribias vdd ibias 20meg
 vmode mode_src 0 {mode*vdd}
 rmode mode_src mode 1k
-xbias vdd 0 ibias mode vbp1 vbpo1 vbp2 vbpo2 vcm bias
+xbias vdd 0 ibias mode vbp1 vbp1s vbpo1 vbp2 vbp2s vbpo2 vcm bias
 cvcm vcm 0 1p
 
 * REFERENCES AND INPUT AT VCM

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vmode mode 0 {mode*vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias vdd 0 ibias mode vbp1 vbpo1 vbp2 vbpo2 vcm bias
+xbias vdd 0 ibias mode vbp1 vbp1s vbpo1 vbp2 vbp2s vbpo2 vcm bias
 evcm ref 0 vcm 0 1
 
 * STIMULUS
@@ -33,7 +33,7 @@ efbp fbp ref outn outp 0.5
 efbn fbn ref outp outn 0.5
 lfbp fbp inp 1e9
 lfbn fbn inn 1e9
-xdut vdd 0 inp inn outp outn vbp1 vbpo1 ota1
+xdut vdd 0 inp inn outp outn vbp1 vbp1s vbpo1 mode ota1
 xc1p outn ref cap_cmim w={side} l={side*bank}
 xc1n outp ref cap_cmim w={side} l={side*bank}
 xr2p outp ref 0 rppd w=1u l={lr2}

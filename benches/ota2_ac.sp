@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vmode mode 0 {mode*vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias vdd 0 ibias mode vbp1 vbpo1 vbp2 vbpo2 vcm bias
+xbias vdd 0 ibias mode vbp1 vbp1s vbpo1 vbp2 vbp2s vbpo2 vcm bias
 evcm ref 0 vcm 0 1
 
 * OPEN-LOOP GAIN
@@ -32,7 +32,7 @@ efbp fbp ref outn outp 0.5
 efbn fbn ref outp outn 0.5
 lfbp fbp inp 1e9
 lfbn fbn inn 1e9
-xdut vdd 0 inp inn outp outn vbp2 vbpo2 ota2
+xdut vdd 0 inp inn outp outn vbp2 vbp2s vbpo2 mode ota2
 xc2p outn zp cap_cmim w={side} l={side*bank}
 xc2n outp zn cap_cmim w={side} l={side*bank}
 xrzp zp ref 0 rppd w=1u l={lrz}
@@ -59,7 +59,7 @@ efbcp fbcp ref coutn coutp 0.5
 efbcn fbcn ref coutp coutn 0.5
 lcfbp fbcp cinp 1e9
 lcfbn fbcn cinn 1e9
-xcm vdd 0 cinp cinn coutp coutn vbp2 vbpo2 ota2
+xcm vdd 0 cinp cinn coutp coutn vbp2 vbp2s vbpo2 mode ota2
 xc2cp coutn czp cap_cmim w={side} l={side*bank}
 xc2cn coutp czn cap_cmim w={side} l={side*bank}
 xrzcp czp cinp 0 rppd w=1u l={lrz}
@@ -77,8 +77,8 @@ xcopyp coutp ret 0 rhigh w=0.5u l=1000u
 xcopyn coutn ret 0 rhigh w=0.5u l=1000u
 xcopycp coutp ret cap_cmim w=16u l=16u
 xcopycn coutn ret cap_cmim w=16u l=16u
-xsense vdd 0 ret rcmi vbp2 ninv w_n=1.5u l_n=6u w_p=4u l_p=4u
-xdiode vdd 0 rcmi rcmi vbp2 ninv w_n=1.5u l_n=6u w_p=4u l_p=4u
+xsense vdd 0 mode ret rcmi vbp2 vbp2s ninvs w_n=0.5u l_n=6u w_p=1u l_p=4u
+xdiode vdd 0 mode rcmi rcmi vbp2 vbp2s ninvs w_n=0.5u l_n=6u w_p=1u l_p=4u
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ret) v(xcm.cms)

@@ -1,10 +1,10 @@
 * The summing nodes (SUMP, SUMN) and the OTA inputs (GATEP, GATEN) are separate ports so that a bench
 * can break the loop between them. The top level ties each pair together.
 
-.subckt integ1 VDD VSS MODE VBP VBPO INP INN DP DN OUTP OUTN SUMP SUMN GATEP GATEN
+.subckt integ1 VDD VSS MODE VBP VBPS VBPO INP INN DP DN OUTP OUTN SUMP SUMN GATEP GATEN
 
 * OTA
-xota VDD VSS GATEP GATEN OUTP OUTN VBP VBPO ota1
+xota VDD VSS GATEP GATEN OUTP OUTN VBP VBPS VBPO MODE ota1
 
 * INPUT RESISTORS
 * Rin1 = 100 k (k1 = 0.21 with C1 = 7.4 pF), l from 508 ohm/um at w = 0.5 um

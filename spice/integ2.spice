@@ -1,10 +1,10 @@
 * The summing nodes (SUMP, SUMN) and the OTA inputs (GATEP, GATEN) are separate ports so that a bench
 * can break the loop between them. The top level ties each pair together.
 
-.subckt integ2 VDD VSS MODE VBP VBPO INP INN DP DN OUTP OUTN SUMP SUMN GATEP GATEN TP TN
+.subckt integ2 VDD VSS MODE VBP VBPS VBPO INP INN DP DN OUTP OUTN SUMP SUMN GATEP GATEN TP TN
 
 * OTA
-xota VDD VSS GATEP GATEN OUTP OUTN VBP VBPO ota2
+xota VDD VSS GATEP GATEN OUTP OUTN VBP VBPS VBPO MODE ota2
 
 * INPUT RESISTORS
 * R2 = 200 k (k21 = 0.43 with C2 = 1.84 pF)

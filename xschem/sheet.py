@@ -32,6 +32,18 @@ class Sheet:
         self.label(x - 20, y - 40, vbp)
         self.note(x - 60, y + 60, why)
 
+    def ninvs(self, name, vdd, vss, mode, inp, out, vbp, vbps, size, why):
+        x, y = self.spot()
+        self.lines.append(f"C {{ninvs.sym}} {x} {y} 0 0 {{name={name} w_n={size[0]} l_n={size[1]} w_p={size[2]} l_p={size[3]}}}")
+        self.label(x, y - 40, vdd, 1)
+        self.label(x, y + 40, vss, 1)
+        self.label(x + 20, y + 40, mode, 1)
+        self.label(x - 40, y, inp)
+        self.label(x + 40, y, out, 1)
+        self.label(x - 20, y - 40, vbp)
+        self.label(x + 20, y - 40, vbps, 1)
+        self.note(x - 60, y + 60, why)
+
     def mos(self, kind, name, drain, gate, source, body, w, l, why, ng=1):
         x, y = self.spot()
         self.lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
