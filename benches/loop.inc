@@ -1,4 +1,4 @@
-* Integrator loop testbench: both integrators, bias, DAC held static, comparator load
+* Integrator loop testbench: both integrators, bias, DAC held static, decided comparator load
 
 * SUPPLY, BIAS AND MODE
 vdd vdd 0 {vdd}
@@ -24,7 +24,11 @@ rdata data_src data 1k
 xdac vrefp vrefn vdd 0 data dp dn dacdrv
 
 * COMPARATOR LOAD
-vclk clk 0 0
+* Held decided, its heaviest load: the clock high and the input pair in triode on a grounded tail.
+* ngspice's operating point lands on the latch's metastable point unless one side is tipped, so a
+* pull-down sits on setb. It carries no current once the latch has decided.
+vclk clk 0 {vdd}
+rpick xcmp.setb 0 1k
 xcmp vdd 0 out2p out2n clk bs bsb cmp
 
 * DC-ONLY FEEDBACK

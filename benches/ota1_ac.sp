@@ -5,7 +5,7 @@ Storvo first OTA gain and common-mode loop
 .param bank={4-3*mode}
 .param side=70.2u
 .param lrin={100k*1.006u/260}
-.param lr2={200k*1.006u/260}
+.param lr2={100k*1.006u/260}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -3,10 +3,10 @@ Storvo second OTA gain and common-mode loop
 .param vdd=1.2
 .param mode=1
 .param bank={4-3*mode}
-.param side=35u
-.param lr2={200k*1.006u/260}
-.param lrdac={590k*1.006u/260}
-.param lrz={64.5k*1.006u/260}
+.param side=49.5u
+.param lr2={100k*1.006u/260}
+.param lrdac={295k*1.006u/260}
+.param lrz={32.25k*1.006u/260}
 .param larm={150k*1.006u/260}
 .param lshunt={20k*1.006u/260}
 .param lout={1meg*1.006u/260}
@@ -19,9 +19,18 @@ rbias vdd ibias 10meg
 xbias vdd 0 ibias mode vbp1 vbp1s vbpo1 vbp2 vbp2s vbpo2 vcm bias
 evcm ref 0 vcm 0 1
 
+* DECIDED COMPARATOR
+* The comparator loads the outputs hardest once it has decided, with its input pair in triode on a
+* grounded tail (about 0.3 pF per side), so the clock is held high. ngspice's operating point lands
+* on the latch's metastable point unless one side is tipped, so a pull-down sits on each setb. It
+* carries no current once the latch has decided.
+vclk clk 0 {vdd}
+rpick xcmp.setb 0 1k
+rpickc xcmpc.setb 0 1k
+
 * OPEN-LOOP GAIN
 * The DC feedback is differential only and holds the inputs at VCM, as the input resistors do in
-* the modulator. C2 and Rz are returned to the reference, so the integrator loop stays open.
+* the modulator. C2, Rz and its lead capacitor Cz are returned to the reference, so the integrator loop stays open.
 vsp sp ref dc 0 ac 0.5
 vsn sn ref dc 0 ac 0.5 180
 xr2p sp inp 0 rppd w=1u l={lr2}
@@ -37,8 +46,9 @@ xc2p outn zp cap_cmim w={side} l={side*bank}
 xc2n outp zn cap_cmim w={side} l={side*bank}
 xrzp zp ref 0 rppd w=1u l={lrz}
 xrzn zn ref 0 rppd w=1u l={lrz}
-xcmpp outp 0 cap_cmim w=4.5u l=4.5u
-xcmpn outn 0 cap_cmim w=4.5u l=4.5u
+xczp zp ref cap_cmim w=20u l=20u
+xczn zn ref cap_cmim w=20u l=20u
+xcmp vdd 0 outp outn clk q qb cmp
 xarmp outp tp 0 rppd w=1u l={larm}
 xarmn outn tn 0 rppd w=1u l={larm}
 xshunt tp tn 0 rppd w=1u l={lshunt}
@@ -64,8 +74,9 @@ xc2cp coutn czp cap_cmim w={side} l={side*bank}
 xc2cn coutp czn cap_cmim w={side} l={side*bank}
 xrzcp czp cinp 0 rppd w=1u l={lrz}
 xrzcn czn cinn 0 rppd w=1u l={lrz}
-xcmpcp coutp 0 cap_cmim w=4.5u l=4.5u
-xcmpcn coutn 0 cap_cmim w=4.5u l=4.5u
+xczcp czp cinp cap_cmim w=20u l=20u
+xczcn czn cinn cap_cmim w=20u l=20u
+xcmpc vdd 0 coutp coutn clk cq cqb cmp
 xarmcp coutp ctp 0 rppd w=1u l={larm}
 xarmcn coutn ctn 0 rppd w=1u l={larm}
 xshuntc ctp ctn 0 rppd w=1u l={lshunt}
@@ -77,8 +88,8 @@ xcopyp coutp ret 0 rhigh w=0.5u l=1000u
 xcopyn coutn ret 0 rhigh w=0.5u l=1000u
 xcopycp coutp ret cap_cmim w=16u l=16u
 xcopycn coutn ret cap_cmim w=16u l=16u
-xsense vdd 0 mode ret rcmi vbp2 vbp2s ninvs w_n=0.5u l_n=6u w_p=1u l_p=4u
-xdiode vdd 0 mode rcmi rcmi vbp2 vbp2s ninvs w_n=0.5u l_n=6u w_p=1u l_p=4u
+xsense vdd 0 mode ret rcmi vbp2 vbp2s ninvs w_n=0.385u l_n=4.5u w_p=1u l_p=4u
+xdiode vdd 0 mode rcmi rcmi vbp2 vbp2s ninvs w_n=0.385u l_n=4.5u w_p=1u l_p=4u
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ret) v(xcm.cms)

@@ -198,11 +198,11 @@ C {devices/lab_pin.sym} 440 590 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 650 0 1 {name=l54 sig_type=std_logic lab=VBPO1}
 C {devices/lab_pin.sym} 400 620 0 0 {name=l55 sig_type=std_logic lab=VBPO1}
 C {devices/lab_pin.sym} 440 620 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {output finger, 5 uA fast, 2.5 uA slow} 360 670 0 0 0.25 0.25 {}
+T {output finger, 5 uA fast, 3.75 uA slow} 360 670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 620 0 0 {name=MNA_VBPO1
 l=4u
-w=4u
-ng=2
+w=6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -227,8 +227,8 @@ C {devices/lab_pin.sym} 1080 620 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {switch, off when MODE low} 1000 670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 620 0 0 {name=MNB_VBPO1
 l=4u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -17,6 +17,7 @@ C {devices/iopin.sym} -300 370 0 0 {name=p10 lab=MODE}
 T {Wire loads are estimated at 0.1 fF per um of Metal2 over field: 5 fF on local nets, 20 fF on the outputs.} -300 -60 0 0 0.25 0.25 {}
 T {Every first-stage and common-mode inverter is a switched unit (ninvs): four equal quarters, three of them off in slow mode, so each stays at its fast-mode current density and VCM does not move with MODE.} -300 -90 0 0 0.25 0.25 {}
 T {The output inverters are parallel instances of one size. A single PMOS finger wider than about 20 um carries less current than a 20 um one in the kit model.} -300 -30 0 0 0.25 0.25 {}
+T {Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator.} -300 -120 0 0 0.25 0.25 {}
 C {ninvs.sym} 100 100 0 0 {name=xmainp w_n=0.5u l_n=6u w_p=1u l_p=4u}
 C {devices/lab_pin.sym} 100 60 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 140 0 1 {name=l2 sig_type=std_logic lab=VSS}

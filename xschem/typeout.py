@@ -15,6 +15,7 @@ def ota(path, p, straight=False):
     s.note(-300, -60, WIRE_NOTE)
     s.note(-300, -90, "Every first-stage and common-mode inverter is a switched unit (ninvs): four equal quarters, three of them off in slow mode, so each stays at its fast-mode current density and VCM does not move with MODE.")
     s.note(-300, -30, "The output inverters are parallel instances of one size. A single PMOS finger wider than about 20 um carries less current than a 20 um one in the kit model.")
+    s.note(-300, -120, p["unit_note"])
     u = p["unit"]
     o = p["out"]
 
@@ -82,8 +83,8 @@ def bias(path, p):
         s.mos("pmos", f"MOFF_{line}", f"{line}S", "MODE", "VDD", "VDD", "0.5u", "0.13u", "idle quarters off in slow mode")
 
     # OUTPUT-STAGE MASTERS
-    for line, fixed, switched in (("VBPO1", 2, 2), ("VBPO2", 2, 2)):
-        s.mos("pmos", f"MP_{line}", line, line, "VDD", "VDD", "4u", "2u", "output finger, 5 uA fast, 2.5 uA slow")
+    for line, fixed, switched in (("VBPO1", 3, 1), ("VBPO2", 2, 2)):
+        s.mos("pmos", f"MP_{line}", line, line, "VDD", "VDD", "4u", "2u", f"output finger, 5 uA fast, {5*fixed/(fixed+switched):g} uA slow")
         s.mos("nmos", f"MNA_{line}", line, "IBIAS", "VSS", "VSS", f"{2*fixed}u", "4u", "leg on in both modes", ng=fixed)
         s.mos("nmos", f"MS_{line}", line, "MODE", f"S_{line}", "VSS", "1u", "0.5u", "switch, off when MODE low")
         s.mos("nmos", f"MNB_{line}", f"S_{line}", "IBIAS", "VSS", "VSS", f"{2*switched}u", "4u", "leg on in fast mode", ng=switched)
@@ -97,15 +98,22 @@ def bias(path, p):
 
 
 QUARTER = ("0.5u", "6u", "1u", "4u")
-OTA1 = dict(unit=QUARTER, outs=10, out=("1u", "2u", "4u", "2u"), out_why="one tenth of output, 5 uA fast",
+OTA1 = dict(unit=QUARTER, unit_note="Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator.",
+            outs=10, out=("1u", "2u", "4u", "2u"), out_why="one tenth of output, 5 uA fast",
             avg_w="0.5u", avg_l="1000u", avg_why="about 3 Mohm, over ten times slow rout",
             rc_w="0.5u", rc_l="16u", rc_why="about 8.3 kohm, above 1/gm2 slow",
             cc_w="18u", cc_l="18u", cc_why="0.5 pF Miller, loop crossover near 15 MHz",
             ca_w="16u", ca_l="16u", ca_why="0.4 pF, cancels averaging pole",
             inj=("0.25u", "6u", "0.5u", "4u"), inj_why="half unit, same density, halves the common-mode loop gain")
-OTA2 = dict(OTA1, outs=6, out_why="one sixth of output, 5 uA fast",
-            rc_l="30u", rc_why="about 15.5 kohm, above 1/gm2 slow",
-            cc_w="22u", cc_l="22u", cc_why="0.75 pF Miller, Rz limits feedback at high frequency")
+SHORT = ("0.385u", "4.5u", "1u", "4u")
+OTA2 = dict(OTA1, unit=SHORT,
+            ca_w="7u", ca_l="7u", ca_why="0.07 pF, small for common-mode margin with the small Cc",
+            unit_note="Unit quarter NMOS 0.385/4.5 um: short, so the second integrator loop crosses at three clock frequencies or more; its Vgs stays within 10 mV of the 0.5/6 VCM replica at every corner.",
+            inj=("0.15u", "7u", "0.25u", "4u"), inj_why="quarter current, keeps the common-mode crossover below the second pole",
+            outs=10, out=("0.5u", "1u", "4u", "2u"),
+            out_why="one tenth of output, 5 uA fast, short for a high second pole",
+            rc_l="50u", rc_why="about 26 kohm, zero of Cc just above the crossover",
+            cc_w="11u", cc_l="11u", cc_why="about 0.18 pF Miller, crossover above three clock frequencies")
 BIAS = dict(unit=QUARTER)
 
 if __name__ == "__main__":

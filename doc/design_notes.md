@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. All were seen in
+Each entry is a failure met while building the design, with its cause and the fix. All were seen in
 schematic simulations at tt_1p20_27 unless another corner is named.
 
 ## Unit inverter and bias
@@ -15,7 +15,8 @@ schematic simulations at tt_1p20_27 unless another corner is named.
 - **VCM spread between modes.** The first stage's current scales by four, which moves the NMOS Vgs by
   130 mV to 250 mV at the long channel lengths that DR2 asks for. At typical VCM is 0.562 V fast and
   0.387 V slow, inside the window. At ss_1p08_85 fast (0.614 V) and ff_1p32_85 slow (0.345 V) it is
-  outside, and no single unit size holds both ends. This is open for the corner work.
+  outside, and no single unit size holds both ends. Fixed in the second cut by holding the unit's
+  current density in slow mode (see below).
 
 ## OTAs
 
@@ -80,3 +81,35 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   ff_1p32_85 (42.6 us, +0.25 of full scale), where reltol = 5e-5 and the shunt both ran through. The
   whole-modulator runs now keep the 1 pF, which a real bench source has, the Ts/100 step and
   reltol = 5e-5. The cause looks numerical rather than a circuit fault, since no node moved at the stall.
+
+## Second cut
+
+- **Slow-mode headroom (L2).** Slow-mode VCM sat 175 mV below fast mode. Every first-stage and
+  common-mode inverter is now four equal quarters, three of them switched off in slow mode, so each
+  quarter keeps its fast-mode current density. The first version switched the idle quarters' NMOS
+  sources to a rail. At ff_1p32_85 in slow mode the off quarters then leaked 47 nA to 137 nA, because the
+  source at VDD let the output act as the source, and the first OTA's gain fell to 30 dB. The switch now
+  sits in the drain (a 1 um by 0.13 um NMOS on MODE between the idle quarters and the output), which
+  leaks about 1 nA. VCM now stays within 3 mV between modes (0.490 V to 0.570 V over the corners).
+- **Comparator load (L3).** Holding the comparator decided (clock high, input pair in triode on a
+  grounded tail) is its heaviest load. ngspice's operating point landed on the latch's metastable point
+  and, at ss_1p08_m40 in slow mode, failed to converge at all. A 1 kohm pull-down on one side of the
+  latch tips it, and it carries no current once the latch has decided. A 10 kohm pull-down was not
+  enough at that corner.
+- **Second loop too slow (L1).** The second loop crossed at about one clock frequency. Halving R2, Rdac2
+  and Rz with twice C2 alone did not get it to three, because the pole of Rz with the second OTA's input
+  capacitance (about 0.3 pF) then set the phase, and a lower Cc left about 25 degrees of margin. A shorter
+  unit (0.385 by 4.5 um, Vgs within 10 mV of the 0.5 by 6 um replica at every corner), ten short output
+  fingers, a 0.6 pF lead capacitor across each Rz (zero at 8.2 MHz), Cc of about 0.18 pF and Rc of about
+  26 kohm bring the crossover to 3.14 fs or more at every corner. Rc of 35 to 45 kohm gave a gain plateau
+  and a crossover of 40 MHz to 70 MHz with 30 degrees of margin at ss_1p08_m40, so it was not used.
+- **Second OTA common-mode margin.** The smaller Cc raised the common-mode loop's crossover, and its
+  margin fell to 35 degrees at ff_1p32_85 in slow mode. A quarter-size injector (0.15 by 7 um) and
+  0.07 pF across each averaging resistor bring it to 46 degrees. A one-eighth injector moved the
+  crossover into a phase dip near 5 MHz in fast mode and gave less.
+- **First OTA gain with the lighter R2.** Halving R2 loads the first OTA twice as hard, and its gain
+  fell to 45.1 dB at ff_1p32_85 in slow mode. Raising R2 to 150 kohm (with C2 at 2.45 pF) gave 46.9 dB
+  but cost the second loop its 3 fs at ss_1p08_85 in slow mode, and a smaller Cc then broke the second
+  OTA's common-mode margin (31 degrees). The first OTA's output stage now keeps three quarters of its
+  current in slow mode instead of half (about 30 uW more in slow mode), and its gain is 50.3 dB there.
+  The second OTA keeps half, because more current raised its common-mode crossover and cost 4 degrees.
