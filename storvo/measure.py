@@ -52,8 +52,8 @@ def _check_trace(time, values, name):
     return time, values
 
 
-def bitstream_mean(time, bs, clock_period, t0, first_cycle=33, last_cycle=288, *, threshold):
-    """Mean of the bitstream on a +1/-1 scale over cycles first_cycle to last_cycle (counted from 1).
+def bits(time, bs, clock_period, t0, first_cycle, last_cycle, *, threshold):
+    """Decisions of cycles first_cycle to last_cycle (counted from 1) as +1 and -1.
 
     Cycle k starts on the rising clock edge at t0 + (k - 1) * clock_period. BS moves after the
     falling edge at half a period, so each cycle is sampled at SAMPLE_PHASE of the period.
@@ -70,10 +70,15 @@ def bitstream_mean(time, bs, clock_period, t0, first_cycle=33, last_cycle=288, *
         raise ValueError(f"bitstream: run cut short, data end at {time[-1]:.4g} s before cycle {last_cycle} "
                          f"is sampled at {instants[-1]:.4g} s")
 
-    bits = np.where(np.interp(instants, time, bs) > threshold, 1.0, -1.0)
-    if np.all(bits == bits[0]):
-        raise ValueError(f"bitstream: stuck at {bits[0]:+.0f} over cycles {first_cycle} to {last_cycle}")
-    return float(bits.mean())
+    values = np.where(np.interp(instants, time, bs) > threshold, 1.0, -1.0)
+    if np.all(values == values[0]):
+        raise ValueError(f"bitstream: stuck at {values[0]:+.0f} over cycles {first_cycle} to {last_cycle}")
+    return values
+
+
+def bitstream_mean(time, bs, clock_period, t0, first_cycle=33, last_cycle=288, *, threshold):
+    """Mean of the bitstream on a +1/-1 scale over cycles first_cycle to last_cycle (counted from 1)."""
+    return float(bits(time, bs, clock_period, t0, first_cycle, last_cycle, threshold=threshold).mean())
 
 
 def supply_power(time, current, vdd, t_start, t_stop, *, drawn_sign):
