@@ -48,7 +48,9 @@ def analyse(values, tone_bin, osr=OSR):
 
     The tone must sit exactly on bin tone_bin, so the record holds a whole number of its periods.
     Noise is summed over the band's free bins and, under the tone's own bins, taken as the mean of
-    the bins beside them. Harmonics are counted where they fold to.
+    the bins beside them. Harmonics are counted where they fold to, but only in the lower half of the
+    band: near the band edge the shaped quantization noise under a harmonic's bins reaches -75 dBc
+    even in an ideal second-order loop, and would be read as distortion.
     """
     values = np.asarray(values, dtype=float)
     points = values.size
@@ -89,12 +91,12 @@ def analyse(values, tone_bin, osr=OSR):
     for order in HARMONICS:
         center = folded_bin(order, tone_bin, points)
         bins = _span(center)
-        if center - SIDE_BINS < DC_BINS or center + SIDE_BINS > band or np.any(taken[bins]):
+        if center - SIDE_BINS < DC_BINS or center + SIDE_BINS > band // 2 or np.any(taken[bins]):
             continue
         harmonics[order] = power[bins].sum()
         taken[bins] = True
     if not harmonics:
-        raise ValueError(f"spectrum: no harmonic of bin {tone_bin} lands clear in the band")
+        raise ValueError(f"spectrum: no harmonic of bin {tone_bin} lands clear in the lower half of the band")
     order = max(harmonics, key=harmonics.get)
 
     # NOISE

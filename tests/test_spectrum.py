@@ -6,7 +6,7 @@ from storvo import spectrum
 # The noise sum over 512 band bins scatters by about 0.2 dB from seed to seed.
 POINTS = 2 ** 16
 BAND = POINTS // 128
-TONE = 101
+TONE = 51
 AMPLITUDE = 0.5
 PERIOD = 1 / 6.4e6
 START = 1e-6
@@ -88,6 +88,11 @@ def test_bitstream_record(tmp_path):
 def test_tone_between_bins():
     with pytest.raises(ValueError, match="off its bin"):
         spectrum.analyse(sine_with_noise(70.0, tone=TONE + 0.5), TONE)
+
+
+def test_harmonic_near_band_edge_left_out():
+    result = spectrum.analyse(sine_with_noise(90.0, tone=101, hd3_dbc=-75.0), 101)
+    assert result.harmonic_dbc < -85
 
 
 def test_tone_elsewhere():
