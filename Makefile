@@ -2,7 +2,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt_1p20_27
 
-.PHONY: all deps netlists dc test check signoff clean
+.PHONY: all deps netlists dc sine test check signoff clean
 
 all: netlists
 
@@ -17,6 +17,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/xschem_netli
 # main job: the whole modulator at DC in fast mode
 dc: deps netlists
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
+
+# the whole modulator on transistors with a sine, beside the ideal loop; about two hours of five cores
+SINE_RECORD ?= 4096
+SINE_RUNS ?= fast:tt_1p20_27 fast:ss_1p08_85 fast:ff_1p32_85 slow:tt_1p20_27 slow:ff_1p32_85
+SINE_REPORT ?= runs/sine.md
+SINE_PLOT ?= doc/sine_spectrum.png
+sine: deps netlists
+	PYTHONPATH=. python3 scripts/sine_runs.py --record $(SINE_RECORD) --runs $(SINE_RUNS) \
+		--report $(SINE_REPORT) --plot $(SINE_PLOT)
 
 test: deps
 	python3 -m pytest -q tests

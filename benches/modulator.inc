@@ -29,7 +29,10 @@ vbrk brk 0 pulse(0 1 {tstart+0.5n} 1n 3n 1.5n {tclk})
 rbrk brk 0 1meg
 
 * REFERENCE BUFFER AND INPUT DRIVER
-* Both follow the VCM pin, which sees only the input capacitance of the driver.
+* Both follow the VCM pin, which sees only the input capacitance of the driver. A deck that wants a
+* sine sets amplitude (of full scale) and tone (Hz) after including this file; the phase is zero at
+* the first rising edge. At the defaults the input is the DC level alone.
+.param amplitude=0 tone=0
 cvcm vcm 0 1p
 bvrefp vrefp_src 0 v=v(vcm)+0.3
 rvrefp vrefp_src vrefp 10
@@ -37,9 +40,9 @@ cvrefp vrefp 0 100p
 bvrefn vrefn_src 0 v=v(vcm)-0.3
 rvrefn vrefn_src vrefn 10
 cvrefn vrefn 0 100p
-binp inp_src 0 v=v(vcm)+{level*0.3}
+binp inp_src 0 v=v(vcm)+{level*0.3}+{amplitude*0.3}*sin({2*pi*tone}*(time-{tstart}))
 rinp inp_src inp 100
-binn inn_src 0 v=v(vcm)-{level*0.3}
+binn inn_src 0 v=v(vcm)-{level*0.3}-{amplitude*0.3}*sin({2*pi*tone}*(time-{tstart}))
 rinn inn_src inn 100
 
 * MODULATOR
