@@ -111,7 +111,7 @@ def values_deck(elements, mode, header, netlist):
     lines += [f"let value_{tag} = 0.1/i(vb_{tag})" for tag in resistors]
     lines += [f"print value_{tag}" for tag in resistors]
     lines += [f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
-    lines += [f"let value_{tag} = real(abs(imag(i(va_{tag})/(v(b_{tag})-v(a_{tag})))))/(2*pi*frequency)"
+    lines += [f"let value_{tag} = real(abs(imag(i(va_{tag})/(v(b_{tag})-v(a_{tag}))))/(2*pi*frequency))"
               for tag in capacitors]
     lines += [f"print value_{tag}" for tag in capacitors]
     lines += [".endc", ".end", ""]
