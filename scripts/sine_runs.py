@@ -51,7 +51,7 @@ def row(run, summary):
         verdict = "failed: " + "; ".join(summary["errors"])
     else:
         misses = [name.replace("_", " ") for name, ok in verdicts.items() if not ok]
-        verdict = "meets both" if not misses else "misses " + ", ".join(misses)
+        verdict = "meets all" if not misses else "misses " + ", ".join(misses)
     wall = f"{figures['wall_s'] / 60:.1f} min" if "wall_s" in figures else "none"
     harmonic = number(figures, "harmonic_dbc")
     if "harmonic_order" in figures:

@@ -98,8 +98,8 @@ def judge(figures):
     for stage in ("int1", "int2"):
         ratio = figures[f"{stage}_peak_v"] / figures[f"ideal_{stage}_peak_v"]
         figures[f"{stage}_swing_ratio"] = ratio
-        verdicts[f"{stage}_swing"] = abs(ratio - 1) <= SWING_TOLERANCE
-    verdicts["harmonic"] = figures["harmonic_dbc"] < HARMONIC_LIMIT_DBC
+        verdicts[f"{stage}_swing"] = bool(abs(ratio - 1) <= SWING_TOLERANCE)
+    verdicts["harmonic"] = bool(figures["harmonic_dbc"] < HARMONIC_LIMIT_DBC)
     return verdicts
 
 

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -61,7 +63,8 @@ def test_record_cut_short(tmp_path):
 
 
 def test_judge_in_both_directions():
-    base = {"ideal_int1_peak_v": 0.3, "ideal_int2_peak_v": 0.3, "harmonic_dbc": -85.0}
+    base = {"ideal_int1_peak_v": np.float64(0.3), "ideal_int2_peak_v": 0.3, "harmonic_dbc": np.float64(-85.0)}
     assert all(sine.judge({**base, "int1_peak_v": 0.34, "int2_peak_v": 0.26}).values())
     verdicts = sine.judge({**base, "int1_peak_v": 0.35, "int2_peak_v": 0.25, "harmonic_dbc": -79.0})
     assert verdicts == {"int1_swing": False, "int2_swing": False, "harmonic": False}
+    json.dumps(verdicts)
