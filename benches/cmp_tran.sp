@@ -48,13 +48,13 @@ xcmp vdd 0 inp inn clk q qb cmp
 xdrv vrefp vrefn vdd 0 q dp dn dacdrv
 
 * DAC RESISTORS
-* Each output feeds one 100 kohm and one 295 kohm rppd into virtual grounds held at VCM.
+* Each output feeds one 100 kohm and one 278 kohm rppd into virtual grounds held at VCM.
 vmeter_p dp dp_load 0
 vmeter_n dn dn_load 0
 xrdac1p dp_load vg1p 0 rppd w=0.5u l=194.35u b=0 m=1
-xrdac2p dp_load vg2p 0 rppd w=0.5u l=573.99u b=0 m=1
+xrdac2p dp_load vg2p 0 rppd w=0.5u l=541.5u b=0 m=1
 xrdac1n dn_load vg1n 0 rppd w=0.5u l=194.35u b=0 m=1
-xrdac2n dn_load vg2n 0 rppd w=0.5u l=573.99u b=0 m=1
+xrdac2n dn_load vg2n 0 rppd w=0.5u l=541.5u b=0 m=1
 vvg1p vg1p 0 {vcm}
 vvg2p vg2p 0 {vcm}
 vvg1n vg1n 0 {vcm}

@@ -7,6 +7,7 @@
 .include modulator.inc
 
 .control
+set numdgt=15
 save v(bs) i(vdd)
 run
 wrdata modulator.txt v(bs) i(vdd)

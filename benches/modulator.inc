@@ -24,7 +24,8 @@ rclk clk_src clk 100
 * DECISION BREAKPOINTS
 * This source drives nothing. Its corners put time points 0.5, 1.5, 3 and 6 ns after each rising edge,
 * so the step restarts small through every comparator decision, where Newton otherwise diverged on a
-* step that had just doubled and stopped the run with a time step too small.
+* step that had just doubled and stopped the run with a time step too small. Steps of a few fs then
+* occur at the corners, so every deck that writes wrdata sets numdgt=15, or time points repeat.
 vbrk brk 0 pulse(0 1 {tstart+0.5n} 1n 3n 1.5n {tclk})
 rbrk brk 0 1meg
 

@@ -5,7 +5,7 @@ Storvo second OTA gain and common-mode loop
 .param bank={4-3*mode}
 .param side=49.5u
 .param lr2={100k*1.006u/260}
-.param lrdac={295k*1.006u/260}
+.param lrdac={278.3k*1.006u/260}
 .param lrz={32.25k*1.006u/260}
 .param larm={150k*1.006u/260}
 .param lshunt={20k*1.006u/260}

@@ -7,6 +7,7 @@
 .include modulator.inc
 
 .control
+set numdgt=15
 save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 run
 let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2

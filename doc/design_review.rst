@@ -129,3 +129,164 @@ Cases of the second reading
      - A script of our own measures tie distance and wide-metal spacing on the drawn OTA, with tests on
        known violations, in CI.
      - not built yet: the layout is later work; listed in signoff/pending.
+
+Cases of the landing review
+---------------------------
+
+The first cut was reviewed on transistor sine runs of the whole modulator (4096 cycles after 40
+discarded, -4 dBFS, Hann window, noise-free). The plan was revised after it, and the revision was itself
+read for failing cases (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Fast mode gave 72.6 dB at tt_1p20_27 but 66.2 dB at ff_1p32_85, with the second integrator swinging
+       0.56 V against 0.32 V, because int2_loop crossed at about one clock frequency and the Rz path
+       assumes that the second OTA follows each DAC step within the cycle.
+     - breaks sndr_fast at the fast corner
+     - Second OTA on a 0.385 by 4.5 um unit with ten short output fingers and a 0.18 pF Miller capacitor,
+       R2, Rdac2 and Rz halved with C2 doubled, and a 0.6 pF lead capacitor across each Rz.
+     - Own row int2_speed (int2_loop crossover over the clock, both modes, every corner in CI): 3.14 at
+       worst (ss_1p08_85, slow mode). The sine runs (runs/sine.md).
+   * - L2
+     - Slow-mode VCM sat 175 mV below fast mode, and the OTA outputs came down to 0.10 V at ff_1p32_85.
+     - breaks sndr_slow through distortion
+     - Every first-stage and common-mode inverter is four quarters, three switched off in slow mode by a
+       drain switch, so the unit keeps its current density and VCM moves by under 3 mV between modes.
+     - vcm_window (0.490 V to 0.570 V over every corner and both modes), the headroom rows at every corner
+       in CI, and the sine runs' largest harmonic.
+   * - L3
+     - ota2_ac and int2_loop loaded the second OTA with about 30 fF per side, while the decided comparator
+       presents about 0.3 pF for half of every cycle.
+     - hides a loss of margin
+     - Both benches are loaded with the comparator cell itself, clock high and latch decided.
+     - ota2_ac (ota2_gain, ota2_cm_pm) and int2_loop (int2_pm, int2_speed), every corner in CI.
+   * - L4
+     - Four of nine 4096-cycle runs stopped with a time step too small, from Newton divergence inside the
+       comparator's decision.
+     - stops long runs and CI at random
+     - A source that drives nothing puts time points 0.5 to 6 ns after each rising edge, so the step
+       restarts small through every decision. Decks that write wrdata set numdgt=15, because the small
+       steps otherwise printed as repeated times.
+     - Every sine run completing (runs/sine.md), and the dc and dc_slow runs at every corner in CI.
+
+Cases of the revised plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The 1.5 by 6 um unit cannot give the second integrator 3 fs at 50 degrees at any current.
+     - breaks int2_pm or L1
+     - Shorter unit at the same W/L in the second OTA (its Vgs within 10 mV of the VCM replica, -7.2 mV
+       to +7.7 mV over the corners) and a lower-impedance second integrator.
+     - int2_speed and int2_pm, both modes, every corner in CI.
+   * - P2
+     - A fixed unit cannot keep slow-mode VCM within 60 mV of fast mode.
+     - breaks L2's repair
+     - Unit quarters switched by MODE in the OTAs and in the VCM replica.
+     - vcm_window and the headroom rows in CI, and the sine runs' harmonics.
+   * - P3
+     - One 4096-cycle record scatters by several dB, so an SNDR gate on it decides by chance.
+     - a gate that passes or fails by chance
+     - Each sine run is judged against the ideal loop at its corner's element values: swings within 15 %
+       and the largest harmonic below -80 dBc. SNDR is recorded beside the ideal loop's.
+     - runs/sine.md, written by `make sine`.
+   * - P4
+     - A global step of Ts/400 costs 1.5 times the run time and still stopped a long run.
+     - costs the CI budget and leaves L4 open
+     - Breakpoints after each rising edge, as L4.
+     - Every sine run completing, and the CI time in runs/ci.md.
+   * - P5
+     - The slow-mode failure at ff_1p32_85 had no CI row.
+     - a binding behaviour left unchecked
+     - Own rows on dc_slow at every corner and on output headroom at the largest DC input.
+     - The own rows in CI.
+
+Cases of the second-loop change
+-------------------------------
+
+The lead capacitor across Rz and the new element values were read for failing cases in a separate pass
+that had only the specification and the change. It worked each case with behavioural models and
+single-device runs on the kit, not with the project's circuits. Its suggestion on CZ1 was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CZ1
+     - Cz delays the direct path by Rz Cz = 19 ns (0.12 Ts in fast mode), and the ideal loop lost about
+       1 dB of peak SNDR at s = 1.05.
+     - costs SNDR margin at ff_1p32_85
+     - Rdac2 lowered from 295 k to 278 k (k2d 6 % higher).
+     - runs/k2d_cz (ideal loop, three tones at three levels, s = 0.70, 0.85 and 1.05, both modes): with
+       Cz, 278 k gives 73.1, 75.7 and 74.8 dB in fast mode against 72.5, 73.9 and 71.9 dB for 295 k, and
+       the second integrator's peak at s = 1.05 falls from 0.61 V to 0.47 V. The model's sndr rows are not
+       built yet.
+   * - CZ2
+     - A sine run judged against an ideal loop without Cz can miss the 15 % swing judgement by Cz alone.
+     - a judgement that fails by chance
+     - The ideal loop reads Cz from the netlist and carries it as a state.
+     - tests/test_ideal.py (the lead capacitor's step response), runs/sine.md.
+   * - CZ3
+     - The halved R2 costs the first OTA about 3 dB of gain.
+     - breaks ota1_gain at ff_1p32_85 in slow mode
+     - The first OTA's output stage keeps three quarters of its current in slow mode.
+     - ota1_gain, every corner in CI: 50.3 dB at ff_1p32_85 in slow mode (schematic).
+   * - CZ4
+     - The first OTA's peak output current rises to 7.7 uA per side, near a third of its slow-mode output
+       current.
+     - distortion in slow mode
+     - Output stage at three quarters of its current in slow mode (37.5 uA per side).
+     - Headroom rows and dc_slow at every corner in CI; the slow-mode sine runs.
+   * - CZ5
+     - Noise of the halved R2 and Rdac2.
+     - none, the noise falls
+     - none
+     - The model's noise estimate: not built yet.
+   * - CZ6
+     - The shorter second-OTA unit has 1.7 dB more input noise per device, and the noise budget has no
+       share for the second OTA.
+     - costs margin on the sndr rows
+     - none yet
+     - The model's noise estimate with a second-OTA share: not built yet (model issue).
+   * - CZ7
+     - Slew of the second OTA at a DAC step.
+     - none, Cz eases the step
+     - none
+     - int2_pm in CI and the sine runs.
+   * - CZ8
+     - Comparator kickback into the second integrator through Cz.
+     - none, the disturbance halves
+     - none
+     - cmp_tran and the dc runs in CI.
+   * - CZ9
+     - The second OTA's common-mode margin of about 1 degree at ff_1p32_85 in slow mode could fail at a
+       crossing or under mismatch.
+     - breaks ota2_cm_pm
+     - none yet
+     - runs/crossings.md (`make crossings`).
+   * - CZ10
+     - The DAC inverters' on-resistance against 1 % of the halved Rdac2.
+     - none, Rdac1 is the tighter bound
+     - none
+     - dac_ron in CI, which divides by the 100 k Rdac1.

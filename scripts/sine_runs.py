@@ -67,9 +67,10 @@ def element_row(run, summary):
     mode, corner = run.split(":")
     values, figures = summary.get("elements"), summary["figures"]
     if not values:
-        return f"| {mode} | {corner} | none | none | none | none | none | none | none | none |"
+        return f"| {mode} | {corner} | none | none | none | none | none | none | none | none | none |"
     return (f"| {mode} | {corner} | {values['rin1'] / 1e3:.1f} | {values['c1'] * 1e12:.2f} | {values['r2'] / 1e3:.1f} "
-            f"| {values['rdac2'] / 1e3:.1f} | {values['rz'] / 1e3:.2f} | {values['c2'] * 1e12:.3f} "
+            f"| {values['rdac2'] / 1e3:.1f} | {values['rz'] / 1e3:.2f} | {values.get('cz', 0.0) * 1e12:.3f} "
+            f"| {values['c2'] * 1e12:.3f} "
             f"| {figures['loop_rres_ohm'] / 1e6:.2f} | {figures['ntf_zero_hz'] / 1e3:.2f} |")
 
 
@@ -123,9 +124,9 @@ def report(runs, out, record, path, plot_path):
         "",
         "Element values at each corner, from the values deck that each run makes (the P side of each element):",
         "",
-        "| Mode | Corner | Rin1 (kohm) | C1 (pF) | R2 (kohm) | Rdac2 (kohm) | Rz (kohm) | C2 (pF) | Rres (Mohm) "
-        "| NTF zero (kHz) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Mode | Corner | Rin1 (kohm) | C1 (pF) | R2 (kohm) | Rdac2 (kohm) | Rz (kohm) | Cz (pF) | C2 (pF) "
+        "| Rres (Mohm) | NTF zero (kHz) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += [element_row(run, summaries[run][0]) for run in runs]
 

@@ -12,9 +12,9 @@ xr2p INP SUMN VSS rppd w=0.5u l=196.8u b=0 m=1
 xr2n INN SUMP VSS rppd w=0.5u l=196.8u b=0 m=1
 
 * DAC RESISTORS
-* Rdac2 = 295 k (k2d = 0.14)
-xrdacp DP SUMN VSS rppd w=0.5u l=580.8u b=0 m=1
-xrdacn DN SUMP VSS rppd w=0.5u l=580.8u b=0 m=1
+* Rdac2 = 278 k (k2d = 0.148), 6 % above the plan's 0.14 to make up for the lag of Cz
+xrdacp DP SUMN VSS rppd w=0.5u l=547.9u b=0 m=1
+xrdacn DN SUMP VSS rppd w=0.5u l=547.9u b=0 m=1
 
 * INTEGRATING CAPACITORS WITH RZ
 * Rz = 32.25 k gives tz = 0.76, the direct path that compensates the half-cycle DAC delay

@@ -33,6 +33,7 @@ def deck(name, level, header, netlist):
         ".param cycles=288",
         f'.include "{ROOT}/benches/modulator.inc"',
         ".control",
+        "set numdgt=15",
         "save v(bs) i(vdd)",
         "run",
         f"wrdata {name}.txt v(bs) i(vdd)",

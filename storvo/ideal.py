@@ -2,7 +2,7 @@
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +13,7 @@ REFERENCE = 0.6         # VREFP - VREFN, also the differential full scale
 COMMON_MODE = 0.5       # bias of the elements while their values are measured
 SUBSTEPS = 8            # points per half cycle at which the swings are read
 PROBE_FREQUENCY = 100e3
+STATES = 6
 
 # Each loop element is every instance between two nodes of the P half of an integrator.
 # Instances in parallel add up, so a split or doubled element is followed.
@@ -23,12 +24,14 @@ ELEMENTS = {
     "r2": ("integ2", "INP", "SUMN"),
     "rdac2": ("integ2", "DP", "SUMN"),
     "rz": ("integ2", "OUTP", "ZP"),
+    "cz": ("integ2", "OUTP", "ZP"),
     "c2": ("integ2", "SUMN", "ZP"),
     "rres_in": ("integ2", "OUTP", "MIDP"),
     "rres_shunt": ("integ2", "MIDP", "MIDN"),
     "rres_out": ("integ2", "MIDP", "TP"),
 }
-CAPACITORS = {"c1", "c2"}
+CAPACITORS = {"c1", "c2", "cz"}
+CAPACITOR_MODELS = ("cap_cmim", "capbank")
 
 
 # NETLIST
@@ -76,7 +79,8 @@ def netlist_elements(folder=ROOT / "spice"):
     for role, (subcircuit, first, second) in ELEMENTS.items():
         pair = {first.lower(), second.lower()}
         found = [instance for instance in map(parse_instance, subcircuit_lines(folder / f"{subcircuit}.spice", subcircuit))
-                 if instance.name.startswith("x") and set(instance.nodes[:2]) == pair]
+                 if instance.name.startswith("x") and set(instance.nodes[:2]) == pair
+                 and (instance.model in CAPACITOR_MODELS) == (role in CAPACITORS)]
         if not found:
             raise ValueError(f"{subcircuit}.spice: no instance between {first} and {second} for {role}")
         elements[role] = found
@@ -160,6 +164,7 @@ class Loop:
     rres: float
     c1: float
     c2: float
+    cz: float = 0.0
 
     @classmethod
     def from_values(cls, values, period):
@@ -167,36 +172,45 @@ class Loop:
         arm_in, arm_out, shunt = values["rres_in"], values["rres_out"], values["rres_shunt"] / 2
         rres = arm_in + arm_out + arm_in * arm_out / shunt
         return cls(period, values["rin1"], values["rdac1"], values["r2"], values["rdac2"], values["rz"], rres,
-                   values["c1"], values["c2"])
+                   values["c1"], values["c2"], values.get("cz", 0.0))
 
     def loop_matrix(self):
-        """State matrix of (v1, vc2) with the input and DAC at zero: the resonator."""
-        return self.matrix(0.0)[:2, :2]
+        """State matrix of (v1, vc2) with the input and DAC at zero: the resonator. Cz is left out,
+        because its pole lies far above the clock and it does not move the resonance."""
+        return replace(self, cz=0.0).matrix(0.0)[:2, :2]
 
     def matrix(self, omega):
-        """d/dt of (v1, vc2, sin, cos, dac), where the input is sin times its amplitude in volts.
+        """d/dt of (v1, vc2, sin, cos, dac, vz), where the input is sin times its amplitude in volts.
 
-        v1 is the first integrator's differential output and vc2 the voltage on C2. The second
-        integrator's output is v2 = -vc2 - Rz (v1 / R2 + dac / Rdac2), which feeds the resonator.
+        v1 is the first integrator's differential output, vc2 the voltage on C2 and vz that on Rz
+        with its lead capacitor Cz. Both carry the current i = v1 / R2 + dac / Rdac2, and
+        Cz dvz/dt = i - vz / Rz. The second integrator's output is v2 = -vc2 - vz, which feeds the
+        resonator. Without Cz, vz = Rz i.
         """
         v2 = self.output()
-        m = np.zeros((5, 5))
+        m = np.zeros((STATES, STATES))
         m[0] = v2 / (self.rres * self.c1)
         m[0, 4] += 1 / (self.rdac1 * self.c1)
         m[1, 0] = 1 / (self.r2 * self.c2)
         m[1, 4] = 1 / (self.rdac2 * self.c2)
         m[2, 3] = omega
         m[3, 2] = -omega
+        if self.cz > 0:
+            m[5, 0] = 1 / (self.r2 * self.cz)
+            m[5, 4] = 1 / (self.rdac2 * self.cz)
+            m[5, 5] = -1 / (self.rz * self.cz)
         return m
 
     def input_column(self):
         """Column that the input's amplitude in volts multiplies, into the sin state."""
-        column = np.zeros(5)
+        column = np.zeros(STATES)
         column[0] = -1 / (self.rin1 * self.c1)
         return column
 
     def output(self):
-        return np.array([-self.rz / self.r2, -1.0, 0.0, 0.0, -self.rz / self.rdac2])
+        if self.cz > 0:
+            return np.array([0.0, -1.0, 0.0, 0.0, 0.0, -1.0])
+        return np.array([-self.rz / self.r2, -1.0, 0.0, 0.0, -self.rz / self.rdac2, 0.0])
 
 
 def ntf_zeros(loop):
@@ -226,13 +240,13 @@ def simulate(loop, cycles, amplitude=0.0, frequency=0.0, window=None, dac=None, 
     m = loop.matrix(omega)
     m[:, 2] += amplitude * loop.input_column()
     step = expm(m * loop.period / (2 * SUBSTEPS))
-    powers = [np.eye(5)]
+    powers = [np.eye(STATES)]
     for _ in range(SUBSTEPS):
         powers.append(step @ powers[-1])
     advance = np.stack(powers[1:])        # the state after 1 to SUBSTEPS sub-steps
     output = loop.output()
 
-    state = np.array([0.0, 0.0, 0.0, 1.0, initial * REFERENCE])
+    state = np.array([0.0, 0.0, 0.0, 1.0, initial * REFERENCE, 0.0])
     decisions = np.zeros(cycles)
     samples = np.zeros(cycles)
     v1_peak = v2_peak = 0.0

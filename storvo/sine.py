@@ -44,6 +44,7 @@ def deck(mode, record, tone_bin, header, netlist):
         f".param amplitude={amplitude():.9g}",
         f".param tone={tone_frequency(mode, record, tone_bin):.12g}",
         ".control",
+        "set numdgt=15",
         "save v(bs) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)",
         "run",
         f"wrdata sine.txt {' '.join(TRACES)}",

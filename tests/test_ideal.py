@@ -114,6 +114,22 @@ def test_missing_element(tmp_path):
         ideal.netlist_elements(tmp_path)
 
 
+def test_lead_capacitor_delays_direct_path():
+    # A step of DAC current reaches the output through Rz at once without Cz, and with Cz it rises
+    # by 1 - exp(-t / (Rz Cz)).
+    loop = design_loop()
+    lead = ideal.Loop(**{**vars(loop), "cz": 0.1 * PERIOD / loop.rz})
+    column = np.zeros(ideal.STATES)
+    column[4] = 1.0
+    quarter = PERIOD / 4
+    for model, expected in ((loop, 1.0), (lead, 1 - np.exp(-2.5))):
+        m = model.matrix(0.0)
+        m[0] = 0.0
+        state = ideal.expm(m * quarter) @ column
+        direct = model.output() @ state + state[1]
+        assert -direct == pytest.approx(expected * loop.rz / loop.rdac2, rel=1e-6)
+
+
 def test_value_missing_from_log():
     elements = ideal.netlist_elements(SPICE)
     with pytest.raises(ValueError, match="no valid value"):
@@ -123,5 +139,7 @@ def test_value_missing_from_log():
 def test_values_deck_names_every_instance():
     elements = ideal.netlist_elements(SPICE)
     deck = ideal.values_deck(elements, 1, "header.spice", "netlist.spice")
-    assert "x_c2_0 a_c2_0 b_c2_0 mode vdd 0 capbank unit_w=35u" in deck
-    assert "x_rz_0 a_rz_0 b_rz_0 0 rppd w=0.5u l=126.7u b=0 m=1" in deck
+    assert "x_c2_0 a_c2_0 b_c2_0 mode vdd 0 capbank unit_w=49.5u" in deck
+    assert "x_rz_0 a_rz_0 b_rz_0 0 rppd w=0.5u l=63.35u b=0 m=1" in deck
+    assert "x_cz_0 a_cz_0 b_cz_0 cap_cmim w=20u l=20u m=1" in deck
+    assert "x_rz_1" not in deck and "x_cz_1" not in deck

@@ -113,3 +113,13 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   OTA's common-mode margin (31 degrees). The first OTA's output stage now keeps three quarters of its
   current in slow mode instead of half (about 30 uW more in slow mode), and its gain is 50.3 dB there.
   The second OTA keeps half, because more current raised its common-mode crossover and cost 4 degrees.
+- **Repeated time points.** With the breakpoint source, ngspice took steps of a few fs at the pulse
+  corners, and wrdata's default nine digits printed two of them as the same time, so the slow-mode
+  record at typical was rejected. Every deck that writes wrdata now sets numdgt=15.
+- **Lag of the lead capacitor.** Cz delays the Rz direct path by Rz Cz = 19 ns, an eighth of the fast
+  clock period. In the ideal loop this cost about 1 dB of peak SNDR at s = 1.05 and raised the second
+  integrator's swing there. Rdac2 went from 295 k to 278 k (k2d 6 % higher), which the ideal loop shows
+  recovering the loss at every loop scale in both modes (runs/k2d_cz).
+- **Slow-mode power.** The second OTA's ten output fingers and the first OTA's output stage at three
+  quarters of its current raised slow-mode power from 0.173 mW to 0.238 mW at typical (schematic),
+  above the 0.2 mW stretch. It is listed as unmet.
