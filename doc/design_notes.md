@@ -123,3 +123,13 @@ schematic simulations at tt_1p20_27 unless another corner is named.
 - **Slow-mode power.** The second OTA's ten output fingers and the first OTA's output stage at three
   quarters of its current raised slow-mode power from 0.173 mW to 0.238 mW at typical (schematic),
   above the 0.2 mW stretch. It is listed as unmet.
+- **Long transients stopped (L4).** Four of nine 4096-cycle runs of the first cut stopped with a time
+  step too small, ngspice naming the IBIAS node, while the cause was Newton divergence inside the
+  comparator's decision. Attempts, in order:
+  1. A maximum step of Ts/400 (landing review): the stall came later (161 us against 45.7 us in a slow
+     run at ss_1p08_m40) and the run took 1.5 times as long. Not used.
+  2. A breakpoint source that drives nothing, with time points 0.5, 1.5, 3 and 6 ns after each rising
+     edge, so the step restarts small through every decision (benches/modulator.inc). A trial ran clean
+     to 300 us in both modes at ss_1p08_m40. The 1 pF on the bench's IBIAS source was removed with it.
+  3. The same source on the full-length sine runs of `make sine` at five corners and modes, and on every
+     dc and dc_slow run in CI (runs/sine.md and runs/ci.md give the outcome).
