@@ -1,18 +1,30 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt_1p20_27
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists dc test check signoff clean
+.PHONY: all deps netlists layout rules dc test check signoff clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+layout: build/layout/ota1.gds
+
+rules: build/layout/ota1.gds
+	$(KLAYOUT_PYTHON) layout/rules.py $<
 
 deps:
 	python3 -m pip install -q -r requirements.txt
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/xschem_netlist.py
 	python3 scripts/xschem_netlist.py $< build/xschem
+
+build/layout/ota1.gds: layout/ota1.tcl layout/markers.py build/xschem/ota1.spice
+	mkdir -p build/layout
+	OTA1_NETLIST=build/xschem/ota1.spice OTA1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl </dev/null >build/layout/ota1.log 2>&1 || { tail build/layout/ota1.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/markers.py $@
 
 # main job: the whole modulator at DC in fast mode
 dc: deps netlists

@@ -14,7 +14,6 @@ C {devices/iopin.sym} -300 280 0 0 {name=p7 lab=VBP}
 C {devices/iopin.sym} -300 310 0 0 {name=p8 lab=VBPS}
 C {devices/iopin.sym} -300 340 0 0 {name=p9 lab=VBPO}
 C {devices/iopin.sym} -300 370 0 0 {name=p10 lab=MODE}
-T {Wire loads are estimated at 0.1 fF per um of Metal2 over field: 5 fF on local nets, 20 fF on the outputs.} -300 -60 0 0 0.25 0.25 {}
 T {Every first-stage and common-mode inverter is a switched unit (ninvs): four equal quarters, three of them off in slow mode, so each stays at its fast-mode current density and VCM does not move with MODE.} -300 -90 0 0 0.25 0.25 {}
 T {The output inverters are parallel instances of one size. A single PMOS finger wider than about 20 um carries less current than a 20 um one in the kit model.} -300 -30 0 0 0.25 0.25 {}
 C {ninvs.sym} 100 100 0 0 {name=xmainp w_n=0.5u l_n=6u w_p=1u l_p=4u}
@@ -353,36 +352,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1060 1630 0 0 {name=l199 sig_type=std_logic lab=MCN}
 C {devices/lab_pin.sym} 1060 1690 0 0 {name=l200 sig_type=std_logic lab=OUTN}
 T {0.5 pF Miller, loop crossover near 15 MHz} 1000 1710 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 1660 0 0 {name=CWXP model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1630 0 0 {name=l201 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1380 1690 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {wire XP} 1320 1710 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1660 0 0 {name=CWXN model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1630 0 0 {name=l203 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1700 1690 0 0 {name=l204 sig_type=std_logic lab=VSS}
-T {wire XN} 1640 1710 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1920 0 0 {name=CWYP model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 100 1890 0 0 {name=l205 sig_type=std_logic lab=YP}
-C {devices/lab_pin.sym} 100 1950 0 0 {name=l206 sig_type=std_logic lab=VSS}
-T {wire YP} 40 1970 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1920 0 0 {name=CWYN model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 420 1890 0 0 {name=l207 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 420 1950 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {wire YN} 360 1970 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 740 1920 0 0 {name=CWCMS model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 740 1890 0 0 {name=l209 sig_type=std_logic lab=CMS}
-C {devices/lab_pin.sym} 740 1950 0 0 {name=l210 sig_type=std_logic lab=VSS}
-T {wire CMS} 680 1970 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 1920 0 0 {name=CWCMI model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1890 0 0 {name=l211 sig_type=std_logic lab=CMI}
-C {devices/lab_pin.sym} 1060 1950 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {wire CMI} 1000 1970 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 1920 0 0 {name=CWOUTP model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1890 0 0 {name=l213 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1380 1950 0 0 {name=l214 sig_type=std_logic lab=VSS}
-T {wire OUTP} 1320 1970 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1920 0 0 {name=CWOUTN model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1890 0 0 {name=l215 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1700 1950 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {wire OUTN} 1640 1970 0 0 0.25 0.25 {}
 T {Typed out by xschem/typeout.py: edit that script and run it again, not this file.} -300 -120 0 0 0.25 0.25 {}

@@ -12,7 +12,8 @@ WIRE_NOTE = "Wire loads are estimated at 0.1 fF per um of Metal2 over field: 5 f
 def ota(path, p, straight=False):
     s = Sheet()
     s.pins(OTA_PINS)
-    s.note(-300, -60, WIRE_NOTE)
+    if p.get("wires", True):
+        s.note(-300, -60, WIRE_NOTE)
     s.note(-300, -90, "Every first-stage and common-mode inverter is a switched unit (ninvs): four equal quarters, three of them off in slow mode, so each stays at its fast-mode current density and VCM does not move with MODE.")
     s.note(-300, -30, "The output inverters are parallel instances of one size. A single PMOS finger wider than about 20 um carries less current than a 20 um one in the kit model.")
     u = p["unit"]
@@ -54,10 +55,11 @@ def ota(path, p, straight=False):
     s.cap("CCN", "MCN", "OUTN", p["cc_w"], p["cc_l"], p["cc_why"])
 
     # WIRE LOADS
-    for net in ("XP", "XN", "YP", "YN", "CMS", "CMI"):
-        s.wire(f"CW{net}", net, "VSS", "5f")
-    for net in ("OUTP", "OUTN"):
-        s.wire(f"CW{net}", net, "VSS", "20f")
+    if p.get("wires", True):
+        for net in ("XP", "XN", "YP", "YN", "CMS", "CMI"):
+            s.wire(f"CW{net}", net, "VSS", "5f")
+        for net in ("OUTP", "OUTN"):
+            s.wire(f"CW{net}", net, "VSS", "20f")
     s.write(path + ".sch")
     symbol(path + ".sym", OTA_PINS)
 
@@ -102,8 +104,9 @@ OTA1 = dict(unit=QUARTER, outs=10, out=("1u", "2u", "4u", "2u"), out_why="one te
             rc_w="0.5u", rc_l="16u", rc_why="about 8.3 kohm, above 1/gm2 slow",
             cc_w="18u", cc_l="18u", cc_why="0.5 pF Miller, loop crossover near 15 MHz",
             ca_w="16u", ca_l="16u", ca_why="0.4 pF, cancels averaging pole",
-            inj=("0.25u", "6u", "0.5u", "4u"), inj_why="half unit, same density, halves the common-mode loop gain")
-OTA2 = dict(OTA1, outs=6, out_why="one sixth of output, 5 uA fast",
+            inj=("0.25u", "6u", "0.5u", "4u"), inj_why="half unit, same density, halves the common-mode loop gain",
+            wires=False)
+OTA2 = dict(OTA1, wires=True, outs=6, out_why="one sixth of output, 5 uA fast",
             rc_l="30u", rc_why="about 15.5 kohm, above 1/gm2 slow",
             cc_w="22u", cc_l="22u", cc_why="0.75 pF Miller, Rz limits feedback at high frequency")
 BIAS = dict(unit=QUARTER)
