@@ -4,13 +4,17 @@ CORNER ?= tt_1p20_27
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout rules dc test check signoff clean
+.PHONY: all deps netlists layout rules picture dc test check signoff clean
 
 all: netlists
 
 netlists: $(NETLISTS)
 
 layout: build/layout/ota1.gds
+
+# committed picture of the drawn OTA
+picture: build/layout/ota1.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< doc/ota1_layout.png
 
 rules: build/layout/ota1.gds
 	$(KLAYOUT_PYTHON) layout/rules.py $<
