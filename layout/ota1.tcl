@@ -46,8 +46,20 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# A via with its landing pads; via1 to via4 join metal n and n+1.
+# A via with its landing pads; via1 to via4 join metal n and n+1. Metal3 tracks are drawn
+# last and only as far as the outermost via2 or via3 on them, to keep their capacitance down.
+set reach [dict create]
 proc via {n x y} {
+    global reach
+    if {$n == 2 || $n == 3} {
+        set key [ongrid $y]
+        if {[dict exists $reach $key]} {
+            lassign [dict get $reach $key] low high
+            dict set reach $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set reach $key [list $x $x]
+        }
+    }
     if {$n == 5} {
         square m5 $x $y 1.4
         square m6 $x $y 2.0
@@ -87,6 +99,12 @@ proc strap {xc y side w l} {
     rect m1 [expr {$xc + $side * ($l / 2.0 + 0.04)}] [expr {$y - $h}] [expr {$xc + $side * ([bar $l] + 0.15)}] [expr {$y + $h}]
 }
 
+proc trackline {y} {
+    global reach
+    lassign [dict get $reach [ongrid $y]] low high
+    rect m3 [expr {$low - 0.16}] [expr {$y - 0.15}] [expr {$high + 0.16}] [expr {$y + 0.15}]
+}
+
 proc vbar {x y1 y2} {rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2}
 
 # Metal2 riser from a via1 at (x, y1) to a via2 on a metal3 track at y2
@@ -124,6 +142,16 @@ set ytop [expr {max($yp0 + 3 * $pitchp + [gate $wp], $ypo + [gate $wpo]) + 1.0}]
 set unitpitch [expr {2 * [bar $ln] + 2.4}]
 set outpitch [expr {2 * [bar [dict get $outsize l_n]] + 0.9}]
 
+# Four stacked fingers of one size, source and drain strapped out to both sides
+proc quarters {type w l xc y0 pitch} {
+    for {set k 0} {$k < 4} {incr k} {
+        set y [expr {$y0 + $k * $pitch}]
+        mos $type $w $l $xc $y
+        strap $xc $y -1 $w $l
+        strap $xc $y 1 $w $l
+    }
+}
+
 # FIRST-STAGE UNIT
 # Three switched NMOS quarters, the fixed quarter, then the MODE switch; four PMOS quarters
 # above the channel with the fixed one on top. sx = -1 mirrors the unit about its centre.
@@ -133,13 +161,8 @@ proc unit {xc sx size in out} {
     set wp [dict get $size w_p]; set lp [dict get $size l_p]
     set left [expr {$xc - $sx * [bar $ln]}]
     set right [expr {$xc + $sx * [bar $ln]}]
-    for {set k 0} {$k < 4} {incr k} {
-        set y [expr {$yn0 + $k * $pitchn}]
-        mos sg13_lv_nmos $wn $ln $xc $y
-        strap $xc $y [expr {-$sx}] $wn $ln
-        strap $xc $y $sx $wn $ln
-        via 1 $xc [expr {$y + [gate $wn]}]
-    }
+    quarters sg13_lv_nmos $wn $ln $xc $yn0 $pitchn
+    for {set k 0} {$k < 4} {incr k} {via 1 $xc [expr {$yn0 + $k * $pitchn + [gate $wn]}]}
     vbar $right 0 $ymn
     vbar $left $yn0 [expr {$yn0 + 2 * $pitchn}]
 
@@ -159,12 +182,7 @@ proc unit {xc sx size in out} {
     # PMOS quarters
     set pleft [expr {$xc - $sx * [bar $lp]}]
     set pright [expr {$xc + $sx * [bar $lp]}]
-    for {set k 0} {$k < 4} {incr k} {
-        set y [expr {$yp0 + $k * $pitchp}]
-        mos sg13_lv_pmos $wp $lp $xc $y
-        strap $xc $y [expr {-$sx}] $wp $lp
-        strap $xc $y $sx $wp $lp
-    }
+    quarters sg13_lv_pmos $wp $lp $xc $yp0 $pitchp
     set yjog [expr {$yp0 - $wp / 2.0 - 0.75}]
     vbar $pleft $yjog [expr {$yp0 + 3 * $pitchp}]
     vbar $pright $yp0 $ytop
@@ -192,12 +210,9 @@ proc dummy {xc size} {
     set wn [dict get $size w_n]; set ln [dict get $size l_n]
     set wp [dict get $size w_p]; set lp [dict get $size l_p]
     foreach {type w l y0 pitch} [list sg13_lv_nmos $wn $ln $yn0 $pitchn sg13_lv_pmos $wp $lp $yp0 $pitchp] {
+        quarters $type $w $l $xc $y0 $pitch
         for {set k 0} {$k < 4} {incr k} {
-            set y [expr {$y0 + $k * $pitch}]
-            mos $type $w $l $xc $y
-            strap $xc $y -1 $w $l
-            strap $xc $y 1 $w $l
-            set yg [expr {$y + [gate $w]}]
+            set yg [expr {$y0 + $k * $pitch + [gate $w]}]
             rect m1 [expr {$xc + $l / 2.0 - 0.3}] [expr {$yg - 0.105}] [expr {$xc + [bar $l] + 0.15}] [expr {$yg + 0.105}]
         }
     }
@@ -267,7 +282,7 @@ for {set j 0} {$j < 10} {incr j} {
 }
 set xrow [expr {$x + [bar [dict get $outsize l_n]] + 1.0}]
 
-# TIES, WELL AND TRACKS
+# TIES AND WELL
 rect psd [expr {-$xrow}] -0.3 $xrow 0.3
 rect m1 [expr {-$xrow}] -0.2 $xrow 0.2
 rect psc [expr {-$xrow + 0.2}] -0.08 [expr {$xrow - 0.2}] 0.08
@@ -275,9 +290,6 @@ rect nwell [expr {-$xrow - 0.5}] $ywell [expr {$xrow + 0.5}] [expr {$ytop + 0.8}
 rect nsd [expr {-$xrow}] [expr {$ytop - 0.3}] $xrow [expr {$ytop + 0.3}]
 rect m1 [expr {-$xrow}] [expr {$ytop - 0.2}] $xrow [expr {$ytop + 0.2}]
 rect nsc [expr {-$xrow + 0.2}] [expr {$ytop - 0.08}] [expr {$xrow - 0.2}] [expr {$ytop + 0.08}]
-foreach net $tracks {
-    rect m3 [expr {-$xrow}] [expr {$track($net) - 0.15}] $xrow [expr {$track($net) + 0.15}]
-}
 
 # PASSIVES
 # Below the row, reached through a second channel. Each averaging resistor is a chain of
@@ -361,10 +373,10 @@ foreach side {-1 1} out {OUTP OUTN} mc {MCP MCN} {
     set xm [expr {$side * ($xcap + $acs + 1.2 + 3.0 + $mcs / 2.0 + 0.6)}]
     mim $xm $ycaps $mcs $mc $out
 }
-set xlow [expr {$xcap + $acs + $mcs + 6.0}]
-foreach net $lower {
-    rect m3 [expr {-$xlow}] [expr {$low($net) - 0.15}] $xlow [expr {$low($net) + 0.15}]
-}
+
+# TRACKS
+foreach net $tracks {trackline $track($net)}
+foreach net $lower {trackline $low($net)}
 
 # PORTS
 proc pin {name layer x y} {
@@ -373,7 +385,7 @@ proc pin {name layer x y} {
     port make
 }
 foreach net {INP INN OUTP OUTN VBP VBPS VBPO MODE} {
-    pin $net m3 [expr {-$xrow + 0.3}] $track($net)
+    pin $net m3 [lindex [dict get $reach [ongrid $track($net)]] 0] $track($net)
 }
 pin VDD m1 [expr {-$xrow + 0.3}] $ytop
 pin VSS m1 [expr {-$xrow + 0.3}] 0
