@@ -69,21 +69,26 @@ def lines(layer, width, length, space, thin=0.2):
     return [(layer, 0, 0, length, width), (layer, 0, width + space, length, width + space + thin)]
 
 
-@pytest.mark.parametrize("space, ok", [(0.215, False), (0.22, True)])
-def test_metal1_wide_space(tmp_path, space, ok):
-    path = write(tmp_path / "m1.gds", lines(M1, 0.305, 2.0, space))
-    assert verdict(path, "M1.e") is ok
-
-
-def test_metal1_at_width_limit_is_not_wide(tmp_path):
-    path = write(tmp_path / "m1.gds", lines(M1, 0.3, 2.0, 0.18))
-    assert verdict(path, "M1.e") is True
-
-
-@pytest.mark.parametrize("run, ok", [(1.0, True), (1.05, False)])
-def test_metal1_run_at_limit(tmp_path, run, ok):
-    path = write(tmp_path / "m1.gds", lines(M1, 0.5, run, 0.2))
-    assert verdict(path, "M1.e") is ok
+@pytest.mark.parametrize("rule, layer, width, length, space, thin, ok", [
+    ("M1.e", M1, 0.305, 2.0, 0.215, 0.2, False),
+    ("M1.e", M1, 0.305, 2.0, 0.22, 0.2, True),
+    ("M1.e", M1, 0.3, 2.0, 0.18, 0.2, True),        # at the width limit, not wide
+    ("M1.e", M1, 0.5, 1.0, 0.2, 0.2, True),         # at the run limit
+    ("M1.e", M1, 0.5, 1.05, 0.2, 0.2, False),
+    ("M2.e", M2, 0.395, 2.0, 0.235, 0.2, False),
+    ("M2.e", M2, 0.395, 2.0, 0.24, 0.2, True),
+    ("M5.e", M5, 1.0, 3.0, 0.235, 0.2, False),
+    ("M5.e", M5, 1.0, 3.0, 0.24, 0.2, True),
+    ("M3.f", M3, 10.5, 10.5, 0.595, 0.5, False),
+    ("M3.f", M3, 10.5, 10.5, 0.6, 0.5, True),
+    ("M3.e", M3, 10.5, 10.5, 0.595, 0.5, True),
+    ("M3.f", M3, 10.0, 12.0, 0.3, 0.2, True),       # ten um is not very wide
+    ("TM2.bR", TM2, 5.5, 51.0, 4.995, 2.0, False),
+    ("TM2.bR", TM2, 5.5, 51.0, 5.0, 2.0, True),
+])
+def test_wide_space(tmp_path, rule, layer, width, length, space, thin, ok):
+    path = write(tmp_path / "wide.gds", lines(layer, width, length, space, thin))
+    assert verdict(path, rule) is ok
 
 
 def test_short_neighbour_beside_long_wide_line(tmp_path):
@@ -93,41 +98,11 @@ def test_short_neighbour_beside_long_wide_line(tmp_path):
     assert verdict(path, "M2.e") is True
 
 
-@pytest.mark.parametrize("space, ok", [(0.235, False), (0.24, True)])
-def test_metal2_wide_space(tmp_path, space, ok):
-    path = write(tmp_path / "m2.gds", lines(M2, 0.395, 2.0, space))
-    assert verdict(path, "M2.e") is ok
-
-
-@pytest.mark.parametrize("space, ok", [(0.235, False), (0.24, True)])
-def test_metal5_wide_space(tmp_path, space, ok):
-    path = write(tmp_path / "m5.gds", lines(M5, 1.0, 3.0, space))
-    assert verdict(path, "M5.e") is ok
-
-
 def test_notch_in_one_wide_line(tmp_path):
     # a U of one polygon: the arms face each other at 0.2 um over 2 um
     shapes = [(M2, 0, 0, 2.5, 0.5), (M2, 0, 0.5, 0.5, 2.5), (M2, 0.7, 0.5, 1.2, 2.5)]
     path = write(tmp_path / "m2.gds", shapes)
     assert verdict(path, "M2.e") is False
-
-
-@pytest.mark.parametrize("space, ok", [(0.595, False), (0.6, True)])
-def test_metal3_very_wide_space(tmp_path, space, ok):
-    path = write(tmp_path / "m3.gds", lines(M3, 10.5, 10.5, space, thin=0.5))
-    assert verdict(path, "M3.f") is ok
-    assert verdict(path, "M3.e") is True
-
-
-def test_metal3_ten_um_is_not_very_wide(tmp_path):
-    path = write(tmp_path / "m3.gds", lines(M3, 10.0, 12.0, 0.3))
-    assert verdict(path, "M3.f") is True
-
-
-@pytest.mark.parametrize("space, ok", [(4.995, False), (5.0, True)])
-def test_topmetal2_space(tmp_path, space, ok):
-    path = write(tmp_path / "tm2.gds", lines(TM2, 5.5, 51.0, space, thin=2.0))
-    assert verdict(path, "TM2.bR") is ok
 
 
 def test_topmetal2_inside_inductor(tmp_path):
