@@ -31,15 +31,15 @@ build/layout/ota1.gds: layout/ota1.tcl layout/markers.py build/xschem/ota1.spice
 	$(KLAYOUT_PYTHON) layout/markers.py $@
 
 # main job: the whole modulator at DC in fast mode
-dc: deps netlists
+dc: deps netlists layout
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
 
 test: deps
 	python3 -m pytest -q tests
 
-check: test signoff
+check: test rules signoff
 
-signoff: netlists
+signoff: netlists layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 clean:
