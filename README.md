@@ -87,14 +87,15 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 ```
 make dc      # the main job: the whole modulator at DC in fast mode, at tt_1p20_27
-make check   # the tests: pytest, then signoff run on each configuration in signoff/
+make check   # the tests: pytest, the layout rule measurement, then signoff run on each configuration
 ```
 
-Both install the Python packages they need (requirements.txt) and netlist the xschem cells into build/.
+Both install the Python packages they need (requirements.txt), netlist the xschem cells into build/, and
+draw the first OTA into build/layout/ota1.gds with Magic.
 CI runs `.ci/run`, which installs the system packages, calls `make check`, and prints signoff/pending.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem and
-the IHP SG13G2 kit under $PDK_ROOT. signoff judges every row of the specification at every locked corner.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic,
+KLayout's Python module and the IHP SG13G2 kit under $PDK_ROOT. signoff judges every row of the specification at every locked corner.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending, which CI prints.
 
@@ -107,6 +108,7 @@ failed is on the pending list, signoff/pending, which CI prints.
 | benches/ | ngspice decks, one per bench, and the shared testbench includes |
 | storvo/ | Python: the dc command and the measurements it and the benches use |
 | signoff/ | storvo.toml, the locked limits it includes, and the pending list |
+| layout/ | the first OTA's Magic script, the GDS marker and picture scripts, and our own rule measurement |
 | tests/ | pytest tests, their cases, and the planted fault patches |
 | runs/ | recorded runs: timing, CMRR attempts, the CI record |
 | doc/ | design review table and design notes |
@@ -115,12 +117,7 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 - The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending, and
   scipy is not installed yet because nothing imports it.
-- No block is drawn. The first OTA's layout, its extraction and its configuration of kind analog are
-  later work, and so is the layout fault.
-- The specification asks for a script of our own that measures LU.b and the wide-metal spacing rules on
-  the layout. The plan had left this to signoff's DRC deck, which holds both rules. A second reading of the
-  plan showed that a miss in the deck would then ship, so the script will come with the layout. It is on
-  the pending list.
+- Only the first OTA is drawn. Every other block is still simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.
 - The corners are not closed: the crossing runs, the slow-mode corner run and the transistor sine runs
