@@ -80,3 +80,55 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   ff_1p32_85 (42.6 us, +0.25 of full scale), where reltol = 5e-5 and the shunt both ran through. The
   whole-modulator runs now keep the 1 pF, which a real bench source has, the Ts/100 step and
   reltol = 5e-5. The cause looks numerical rather than a circuit fault, since no node moved at the stall.
+
+## First OTA layout
+
+The first OTA is drawn in one row by layout/ota1.tcl from the kit's own Magic device generators. The
+twelve first-stage and common-mode units form a common-centroid array about the vertical axis, with a
+dummy unit at each end. The main, replica, diode and cross units of each half of the OTA have their
+centroid on the axis, the sense and common-mode diode units sit on either side of it, and the two
+injection units are the outermost. Ten output inverters stand on each side beyond the array, alternating between the OUTP and
+OUTN drivers, so each output has five on each side. NMOS are below a Metal3 routing channel and PMOS in
+one N-well above it, with the substrate tie along the bottom of the row and the well tie along its
+top. The averaging resistors (rhigh chains), their capacitors, the Miller resistors (rppd) and the
+Miller capacitors lie below the row, mirrored about the axis. Every port is labelled on Metal1 or
+Metal3 in the top cell.
+
+| Figure | Value |
+|---|---|
+| Bounding box | 221.8 um by 66.07 um |
+| Area | 14,654 um2 |
+| Devices matched by LVS | 108, with 10 ports |
+| Wiring capacitance in the extracted netlist | 743 fF |
+| Farthest N+ from a substrate tie (LU.b, own measurement) | 8.7 um, limit 20 um |
+
+The extracted netlist has capacitance only: diffusion areas and perimeters as drawn, and each wire's
+capacitance to substrate and to its neighbours. Wire resistance is not extracted. The nets of the signal
+path carry 85 fF (OUTN), 76 fF (OUTP), 62 fF (XP and XN), 36 fF (CMI), 32 fF (CMS, YP and YN) and 17 fF
+(INP and INN), coupling included. The schematic no longer carries estimated wire loads.
+
+The gain row on the OTA alone, in its own configuration, was run on the extracted netlist at every
+corner. The modulator's benches that contain the first OTA were run once at tt_1p20_27 on the extracted
+OTA, with every other block as a schematic. Schematic figures are from the same schematics without wire
+loads.
+
+| Row | Extracted | Schematic |
+|---|---|---|
+| First OTA gain, OTA alone, worst corner | 47.4 dB, ff_1p32_85 slow | not run |
+| First OTA gain, typical | 57.5 dB fast, 55.4 dB slow | 57.5 dB fast, 55.4 dB slow |
+| First OTA common-mode margin | 62.1 deg fast, 56.2 deg slow | 66.2 deg fast, 60.3 deg slow |
+| First integrator loop margin | 62.4 deg fast, 68.3 deg slow | 65.1 deg fast, 69.4 deg slow |
+| Second integrator loop margin | 57.6 deg fast, 67.7 deg slow | 57.6 deg fast, 67.6 deg slow |
+| First OTA CMRR, worst of 20 samples | 33.2 dB fast, 29.3 dB slow | 31.2 dB fast, 25.8 dB slow |
+| Start-up | 16 cycles fast, 4 slow | not run |
+| Bitstream means, fast (-0.5, +0.25, +0.6 FS) | -0.5, 0.25, 0.602 | not run |
+| Supply power, fast | 0.399 mW | not run |
+| Bitstream mean and power, slow | 0.25, 0.177 mW | not run |
+
+Note that the CMRR samples are not the same draws in the two columns, because extraction renumbers the
+devices.
+
+- **Full-width Metal3 tracks.** Every channel track first ran the whole width of the row, which put
+  975 fF of wiring on the OTA (92 fF on CMS, 63 fF on CMI, 102 fF on XP). The common-mode margin at
+  ff_1p32_85 in slow mode fell to 47.0 deg against 45. Each track now ends at its outermost via, which
+  gives 743 fF and 52.1 deg there.
