@@ -87,11 +87,11 @@ The first OTA is drawn in one row by layout/ota1.tcl from the kit's own Magic de
 twelve first-stage and common-mode units form a common-centroid array about the vertical axis, with a
 dummy unit at each end. The main, replica, diode and cross units of each half of the OTA have their
 centroid on the axis, the sense and common-mode diode units sit on either side of it, and the two
-injection units are the outermost. Ten output inverters stand on each side beyond the array, alternating between the OUTP and
-OUTN drivers, so each output has five on each side. NMOS are below a Metal3 routing channel and PMOS in
-one N-well above it, with the substrate tie along the bottom of the row and the well tie along its
-top. The averaging resistors (rhigh chains), their capacitors, the Miller resistors (rppd) and the
-Miller capacitors lie below the row, mirrored about the axis. Every port is labelled on Metal1 or
+injection units are the outermost. Ten output inverters stand on each side beyond the array, alternating
+between the OUTP and OUTN drivers, so each output has five on each side. NMOS are below a Metal3 routing
+channel and PMOS in one N-well above it, with the substrate tie along the bottom of the row and the well
+tie along its top. The averaging resistors (rhigh chains), their capacitors, the Miller resistors (rppd)
+and the Miller capacitors lie below the row, mirrored about the axis. Every port is labelled on Metal1 or
 Metal3 in the top cell.
 
 | Figure | Value |
