@@ -1,35 +1,36 @@
 # Draws ota1 from the kit's device generators and writes $env(OTA1_GDS).
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota1.tcl
 
-set netlist $env(OTA1_NETLIST)
+set file [open $env(OTA1_NETLIST)]
+set netlist [split [read $file] "\n"]
+close $file
 set gds $env(OTA1_GDS)
 
-# SIZES FROM THE NETLIST
-proc sizes {netlist name} {
-    set file [open $netlist]
-    set text [read $file]
-    close $file
-    foreach line [split $text "\n"] {
-        if {[string equal -nocase [lindex $line 0] $name]} {
-            set result [dict create]
-            foreach word [lrange $line 1 end] {
-                if {[regexp {^(\w+)=([0-9.]+)u?$} $word -> key value]} {
-                    dict set result $key $value
-                }
-            }
-            return $result
-        }
+# SIZES AND NETS FROM THE NETLIST
+proc instance {name} {
+    global netlist
+    foreach line $netlist {
+        if {[string equal -nocase [lindex $line 0] $name]} {return $line}
     }
-    error "no instance $name in $netlist"
+    error "no instance $name in $::env(OTA1_NETLIST)"
 }
 
-set full [sizes $netlist xmainp]
-set half [sizes $netlist xinjp]
-set outsize [sizes $netlist xoutp0]
-set average [sizes $netlist XRAP]
-set miller [sizes $netlist XRCP]
-set avgcap [sizes $netlist XCAP]
-set millercap [sizes $netlist XCCP]
+proc sizes {name} {
+    set result [dict create]
+    foreach word [lrange [instance $name] 1 end] {
+        if {[regexp {^(\w+)=([0-9.]+)u?$} $word -> key value]} {
+            dict set result $key $value
+        }
+    }
+    return $result
+}
+
+set full [sizes xmainp]
+set outsize [sizes xoutp0]
+set average [sizes XRAP]
+set miller [sizes XRCP]
+set avgcap [sizes XCAP]
+set millercap [sizes XCCP]
 
 # DRAWING HELPERS
 proc ongrid {value} {return [format %.3f [expr {round($value / 0.005) * 0.005}]]}
@@ -250,21 +251,16 @@ proc output {xc sx size in out} {
 
 # FIRST-STAGE ARRAY
 # Each pair sits mirrored about the axis, and the P-side set (mainp, repp, diodep, crossp)
-# shares its centroid with the N-side set.
-set order {
-    {xsense CMS CMI} {xcmdiode CMI CMI}
-    {xmainp INP XP} {xmainn INN XN}
-    {xrepn INN YN} {xrepp INP YP}
-    {xdioden YN YN} {xdiodep YP YP}
-    {xcrossp YP XN} {xcrossn YN XP}
-    {xinjp CMI XP} {xinjn CMI XN}
-}
+# shares its centroid with the N-side set. Each unit's size and its IN and OUT nets are
+# read from its line in the netlist.
+set order {xsense xcmdiode xmainp xmainn xrepn xrepp xdioden xdiodep xcrossp xcrossn xinjp xinjn}
 set position 0
 foreach {leftunit rightunit} $order {
     set x [expr {($position + 0.5) * $unitpitch}]
-    set size [expr {[string match xinj* [lindex $leftunit 0]] ? $half : $full}]
-    unit [expr {-$x}] -1 $size [lindex $leftunit 1] [lindex $leftunit 2]
-    unit $x 1 $size [lindex $rightunit 1] [lindex $rightunit 2]
+    foreach name [list $leftunit $rightunit] sx {-1 1} {
+        set words [instance $name]
+        unit [expr {$sx * $x}] $sx [sizes $name] [lindex $words 4] [lindex $words 5]
+    }
     incr position
 }
 set x [expr {($position + 0.5) * $unitpitch}]
