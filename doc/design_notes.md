@@ -132,3 +132,9 @@ devices.
   975 fF of wiring on the OTA (92 fF on CMS, 63 fF on CMI, 102 fF on XP). The common-mode margin at
   ff_1p32_85 in slow mode fell to 47.0 deg against 45. Each track now ends at its outermost via, which
   gives 743 fF and 52.1 deg there.
+- **Schematic fault under the layout key.** Once the modulator's benches simulated the extracted OTA, the
+  straight-feedforward fault, which edits the schematic, no longer reached the simulated circuit. At
+  typical the gain stayed at 57.5 dB, and the common-mode margin found no crossing because its probe on
+  the averaging node has no name in an extraction that does not match the schematic. The drawing now
+  takes each first-stage unit's IN and OUT nets from the netlist, and the fault rebuilds the layout, so
+  the faulted OTA is drawn, matches its schematic and gives 24.0 dB fast and 22.5 dB slow at typical.
