@@ -24,9 +24,13 @@ def write(path, shapes):
     return str(path)
 
 
-def verdict(path, rule):
+def result(path, rule):
     _, results = rules.measure(path)
-    return {result.rule: result for result in results}[rule].ok
+    return {result.rule: result for result in results}[rule]
+
+
+def verdict(path, rule):
+    return result(path, rule).ok
 
 
 # LU.b
@@ -50,6 +54,13 @@ def test_tie_distance_diagonal(tmp_path):
     # 14.6 um across and 14.6 um up is 20.6 um away, though each axis alone is within 20
     path = write(tmp_path / "lu.gds", tie(0, 0) + [(ACTIV, 15.5, 15.5, 15.6, 15.6)])
     assert verdict(path, "LU.b") is False
+
+
+@pytest.mark.parametrize("left, right", [(13, 7), (7, 13)])
+def test_tie_distance_reports_farthest(tmp_path, left, right):
+    # N+ reaching left um beyond the tie's left edge and right um beyond its right edge
+    path = write(tmp_path / "lu.gds", tie(0, 0) + nplus(-left, 0.25) + nplus(right - 1, 0.25))
+    assert result(path, "LU.b").worst == "13.000 um"
 
 
 def test_nplus_in_well_needs_no_tie(tmp_path):
@@ -89,6 +100,13 @@ def lines(layer, width, length, space, thin=0.2):
 def test_wide_space(tmp_path, rule, layer, width, length, space, thin, ok):
     path = write(tmp_path / "wide.gds", lines(layer, width, length, space, thin))
     assert verdict(path, rule) is ok
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.25), (0.25, 0.3)])
+def test_wide_space_reports_closest(tmp_path, first, second):
+    apart = [(layer, x1 + 10, y1, x2 + 10, y2) for layer, x1, y1, x2, y2 in lines(M2, 0.5, 3.0, second)]
+    path = write(tmp_path / "m2.gds", lines(M2, 0.5, 3.0, first) + apart)
+    assert result(path, "M2.e").worst == "0.250 um"
 
 
 def test_short_neighbour_beside_long_wide_line(tmp_path):
