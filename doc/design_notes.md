@@ -92,7 +92,7 @@ between the OUTP and OUTN drivers, so each output has five on each side. NMOS ar
 channel and PMOS in one N-well above it, with the substrate tie along the bottom of the row and the well
 tie along its top. The averaging resistors (rhigh chains), their capacitors, the Miller resistors (rppd)
 and the Miller capacitors lie below the row, mirrored about the axis. Every port is labelled on Metal1 or
-Metal3 in the top cell.
+Metal3 in the top cell. The picture doc/ota1_layout.png is rendered from the built GDS by `make picture`.
 
 | Figure | Value |
 |---|---|
