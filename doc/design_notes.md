@@ -128,6 +128,10 @@ loads.
 Note that the CMRR samples are not the same draws in the two columns, because extraction renumbers the
 devices.
 
+The modulator's gain and margin rows were also run at all four corners on the extracted OTA. The worst
+figures were all at ff_1p32_85: first OTA gain 47.9 dB (slow), its common-mode margin 52.1 deg (slow),
+and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second integrator, fast).
+
 - **Full-width Metal3 tracks.** Every channel track first ran the whole width of the row, which put
   975 fF of wiring on the OTA (92 fF on CMS, 63 fF on CMI, 102 fF on XP). The common-mode margin at
   ff_1p32_85 in slow mode fell to 47.0 deg against 45. Each track now ends at its outermost via, which
