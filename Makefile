@@ -1,12 +1,23 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt_1p20_27
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists dc sine test check signoff clean
+.PHONY: all deps netlists layout rules picture dc sine test check signoff clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+layout: build/layout/ota1.gds
+
+# committed picture of the drawn OTA
+picture: build/layout/ota1.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< doc/ota1_layout.png
+
+rules: build/layout/ota1.gds
+	$(KLAYOUT_PYTHON) layout/rules.py $<
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -14,8 +25,13 @@ deps:
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/xschem_netlist.py
 	python3 scripts/xschem_netlist.py $< build/xschem
 
+build/layout/ota1.gds: layout/ota1.tcl layout/markers.py build/xschem/ota1.spice
+	mkdir -p build/layout
+	OTA1_NETLIST=build/xschem/ota1.spice OTA1_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl </dev/null >build/layout/ota1.log 2>&1 || { tail build/layout/ota1.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/markers.py $@
+
 # main job: the whole modulator at DC in fast mode
-dc: deps netlists
+dc: deps netlists layout
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
 
 # the whole modulator on transistors with a sine, beside the ideal loop; about two hours of five cores
@@ -23,16 +39,16 @@ SINE_RECORD ?= 4096
 SINE_RUNS ?= fast:tt_1p20_27 fast:ss_1p08_85 fast:ff_1p32_85 slow:tt_1p20_27 slow:ff_1p32_85
 SINE_REPORT ?= runs/sine.md
 SINE_PLOT ?= doc/sine_spectrum.png
-sine: deps netlists
+sine: deps netlists layout
 	PYTHONPATH=. python3 scripts/sine_runs.py --record $(SINE_RECORD) --runs $(SINE_RUNS) \
 		--report $(SINE_REPORT) --plot $(SINE_PLOT)
 
 test: deps
 	python3 -m pytest -q tests
 
-check: test signoff
+check: test rules signoff
 
-signoff: netlists
+signoff: netlists layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 clean:
