@@ -1,5 +1,6 @@
-"""DC transients of the whole modulator: bitstream mean and supply power."""
+"""DC transients of the whole modulator: bitstream mean, supply power and OTA output headroom."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -9,33 +10,48 @@ from storvo import bench, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = {"m050": -0.5, "p025": 0.25, "p060": 0.6}
+OUTPUTS = ("out1p", "out1n", "out2p", "out2n")
+HEADROOM_LEVEL = "p060"
 FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Fatal")
 
 
-def summarize(path, mode, vdd):
-    """Bitstream mean and power in mW over cycles 33 to 288 of one run's wrdata file."""
+def window(mode):
     period, start = bench.clock_period(mode), bench.first_edge(mode)
-    time, (bs, current) = measure.read_wrdata(path, columns=2)
-    mean = measure.bitstream_mean(time, bs, period, start, threshold=vdd / 2)
-    window = (start + 32 * period, start + 288 * period)
-    power = measure.supply_power(time, current, vdd, *window, drawn_sign=-1)
-    return mean, power
+    return start + 32 * period, start + 288 * period
 
 
-def deck(name, level, header, netlist):
+def summarize(path, mode, vdd, outputs=False):
+    """Bitstream mean, power in mW and, with outputs, the OTA output headroom over cycles 33 to 288."""
+    period, start = bench.clock_period(mode), bench.first_edge(mode)
+    time, traces = measure.read_wrdata(path, columns=2 + (len(OUTPUTS) if outputs else 0))
+    mean = measure.bitstream_mean(time, traces[0], period, start, threshold=vdd / 2)
+    power = measure.supply_power(time, traces[1], vdd, *window(mode), drawn_sign=-1)
+    room = measure.headroom(time, traces[2:], vdd, *window(mode)) if outputs else None
+    return mean, power, room
+
+
+def vectors(outputs):
+    names = ["v(bs)", "i(vdd)"]
+    if outputs:
+        names += [f"v(xdut.{node})" for node in OUTPUTS]
+    return " ".join(names)
+
+
+def deck(name, level, header, netlist, mode=1, outputs=False):
+    speed = "fast" if mode else "slow"
     return "\n".join([
-        f"* Storvo in fast mode at {level:+g} of full scale",
+        f"* Storvo in {speed} mode at {level:+g} of full scale",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/storvo.spice"',
-        ".param mode=1",
+        f".param mode={mode}",
         f".param level={level}",
         ".param cycles=288",
         f'.include "{ROOT}/benches/modulator.inc"',
         ".control",
-        "save v(bs) i(vdd)",
+        f"save {vectors(outputs)}",
         "run",
-        f"wrdata {name}.txt v(bs) i(vdd)",
+        f"wrdata {name}.txt {vectors(outputs)}",
         ".endc",
         ".end",
         "",
@@ -49,40 +65,45 @@ def check_log(log):
         raise RuntimeError(f"ngspice failed in {log}: {bad[0].strip()}")
 
 
-def run_fast():
+def run(mode, levels):
+    """One concurrent ngspice process per input level, then the figures of each."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # three inputs as concurrent ngspice processes
     processes = {}
-    for name, level in LEVELS.items():
-        (folder / f"dc_{name}.sp").write_text(deck(f"dc_{name}", level, header, netlist))
+    for name in levels:
+        text = deck(f"dc_{name}", LEVELS[name], header, netlist, mode, outputs=name == HEADROOM_LEVEL)
+        (folder / f"dc_{name}.sp").write_text(text)
         log = open(folder / f"dc_{name}.log", "w")
         processes[name] = subprocess.Popen(["ngspice", "-b", f"dc_{name}.sp"], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     failed = [name for name, process in processes.items() if process.wait() != 0]
     if failed:
         raise RuntimeError(f"ngspice failed on {', '.join(f'dc_{name}.sp' for name in failed)}")
-    for name in LEVELS:
+    for name in levels:
         check_log(folder / f"dc_{name}.log")
 
-    for name in LEVELS:
-        mean, power = summarize(folder / f"dc_{name}.txt", 1, vdd)
+    for name in levels:
+        mean, power, room = summarize(folder / f"dc_{name}.txt", mode, vdd, outputs=name == HEADROOM_LEVEL)
         print(f"mean_{name} = {mean:.6f}")
         if name == "p025":
             print(f"power_mw = {power:.6f}")
+        if room is not None:
+            print(f"headroom_v = {room:.6f}")
 
 
-def post_slow():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    mean, power = summarize(folder / "modulator.txt", 0, float(os.environ["SIGNOFF_VDD"]))
-    print(f"mean_p025 = {mean:.6f}")
-    print(f"power_mw = {power:.6f}")
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m storvo.dc")
+    parser.add_argument("--slow", action="store_true", help="slow mode, at +0.25 and +0.6 of full scale")
+    parser.add_argument("--levels", nargs="+", choices=LEVELS, help="input levels to run")
+    arguments = parser.parse_args(argv)
+    levels = arguments.levels or (["p025", "p060"] if arguments.slow else list(LEVELS))
+    run(0 if arguments.slow else 1, levels)
 
 
 if __name__ == "__main__":
     try:
-        post_slow() if sys.argv[1:] == ["--post"] else run_fast()
+        main(sys.argv[1:])
     except (RuntimeError, ValueError, OSError, KeyError) as error:
         sys.exit(f"dc: {error}")

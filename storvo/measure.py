@@ -132,3 +132,23 @@ def settle_cycles(time, traces, clock_period, t0, cycles, tolerance, tail=8):
             raise ValueError(f"settle: still moving in the last {tail} cycles")
         worst = max(worst, int(missed[-1]) + 1 if missed.size else 0)
     return worst
+
+
+def headroom(time, traces, vdd, t_start, t_stop):
+    """Least distance in V from any trace to either rail (0 and vdd) over t_start to t_stop."""
+    if len(traces) == 0:
+        raise ValueError("headroom: no traces")
+    if not t_start < t_stop:
+        raise ValueError("headroom: the window is empty")
+    least = np.inf
+    for values in traces:
+        time_checked, values = _check_trace(time, values, "headroom")
+        if t_start < time_checked[0]:
+            raise ValueError(f"headroom: data start at {time_checked[0]:.4g} s, after the window opens at {t_start:.4g} s")
+        if t_stop > time_checked[-1]:
+            raise ValueError(f"headroom: run cut short, data end at {time_checked[-1]:.4g} s before {t_stop:.4g} s")
+        inside = (time_checked > t_start) & (time_checked < t_stop)
+        points = np.concatenate(([t_start], time_checked[inside], [t_stop]))
+        level = np.interp(points, time_checked, values)
+        least = min(least, float(np.min(np.minimum(level, vdd - level))))
+    return least

@@ -6,29 +6,55 @@ from storvo import bench, dc
 VDD = 1.2
 
 
-def write_run(path, density_high=5, cycles=288, current=-250e-6):
-    """A wrdata file of BS and i(vdd): density_high of every 8 cycles high after the start-up cycles."""
-    period, start = bench.clock_period(1), bench.first_edge(1)
+def write_run(path, density_high=5, cycles=288, current=-250e-6, outputs=False, low=0.2, mode=1):
+    """A wrdata file of BS and i(vdd): density_high of every 8 cycles high after the start-up cycles.
+
+    With outputs, four OTA outputs follow, the lowest reaching low in cycle 100 and the highest
+    VDD - low - 0.05 in cycle 200.
+    """
+    period, start = bench.clock_period(mode), bench.first_edge(mode)
     rows = []
     for k in range(cycles + 1):
         high = k < 32 or (k - 32) % 8 < density_high
         for phase in (0.0, 0.55, 0.95):
             time = start + (k + phase) * period
-            rows.append((time, VDD if high else 0.0, time, current))
+            row = [time, VDD if high else 0.0, time, current]
+            if outputs:
+                dip = low if k == 100 and phase == 0.55 else 0.5
+                peak = VDD - low - 0.05 if k == 200 and phase == 0.55 else 0.7
+                row += [time, 0.6, time, dip, time, peak, time, 0.6]
+            rows.append(row)
     np.savetxt(path, rows)
 
 
 def test_summary_known_mean_and_power(tmp_path):
     write_run(tmp_path / "run.txt")
-    mean, power = dc.summarize(tmp_path / "run.txt", 1, VDD)
+    mean, power, room = dc.summarize(tmp_path / "run.txt", 1, VDD)
     assert mean == pytest.approx(0.25)
     assert power == pytest.approx(0.3)
+    assert room is None
 
 
 def test_summary_negative_input(tmp_path):
     write_run(tmp_path / "run.txt", density_high=2)
-    mean, _ = dc.summarize(tmp_path / "run.txt", 1, VDD)
+    mean, _, _ = dc.summarize(tmp_path / "run.txt", 1, VDD)
     assert mean == pytest.approx(-0.5)
+
+
+def test_summary_headroom_slow_mode(tmp_path):
+    write_run(tmp_path / "run.txt", outputs=True, low=0.2, mode=0)
+    mean, _, room = dc.summarize(tmp_path / "run.txt", 0, VDD, outputs=True)
+    assert mean == pytest.approx(0.25)
+    assert room == pytest.approx(0.2)
+
+
+def test_summary_headroom_outside_window_ignored(tmp_path):
+    # a dip in cycle 20 is start-up, before the window of cycles 33 to 288
+    write_run(tmp_path / "run.txt", outputs=True, low=0.2)
+    rows = np.loadtxt(tmp_path / "run.txt")
+    rows[60, 7] = 0.01
+    np.savetxt(tmp_path / "run.txt", rows)
+    assert dc.summarize(tmp_path / "run.txt", 1, VDD, outputs=True)[2] == pytest.approx(0.2)
 
 
 def test_summary_cut_short(tmp_path):
@@ -59,4 +85,10 @@ def test_deck_carries_level_and_corner_files():
     text = dc.deck("dc_p025", 0.25, "/run/header.spice", "/run/cells.spice")
     assert ".param level=0.25" in text and ".param mode=1" in text
     assert '.include "/run/header.spice"' in text and '.include "/run/cells.spice"' in text
-    assert "wrdata dc_p025.txt v(bs) i(vdd)" in text
+    assert "wrdata dc_p025.txt v(bs) i(vdd)\n" in text
+
+
+def test_slow_deck_saves_outputs():
+    text = dc.deck("dc_p060", 0.6, "/run/header.spice", "/run/cells.spice", mode=0, outputs=True)
+    assert ".param mode=0" in text and ".param level=0.6" in text
+    assert "wrdata dc_p060.txt v(bs) i(vdd) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)" in text

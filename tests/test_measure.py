@@ -213,3 +213,45 @@ def test_settle_run_cut_short():
     time, cm = settling_trace(4)
     with pytest.raises(ValueError, match="span"):
         measure.settle_cycles(time, [cm], PERIOD, START, 90, 0.01)
+
+
+# OUTPUT HEADROOM
+
+def test_headroom_known_file():
+    # out2n reaches 0.16 V above ground, out2p 0.18 V below the supply
+    time, outputs = measure.read_wrdata(CASES / "wrdata_outputs.txt", columns=4)
+    assert measure.headroom(time, outputs, VDD, 0, 4e-9) == pytest.approx(0.16)
+
+
+def test_headroom_high_rail_decides_at_low_supply():
+    time, outputs = measure.read_wrdata(CASES / "wrdata_outputs.txt", columns=4)
+    assert measure.headroom(time, outputs, 1.1, 0, 4e-9) == pytest.approx(0.08)
+
+
+def test_headroom_either_order():
+    time, outputs = measure.read_wrdata(CASES / "wrdata_outputs.txt", columns=4)
+    assert measure.headroom(time, outputs[::-1], VDD, 0, 4e-9) == measure.headroom(time, outputs, VDD, 0, 4e-9)
+
+
+def test_headroom_window_edges_interpolated():
+    # from 2.5 ns on, out2n starts at 0.205 V and only rises
+    time, outputs = measure.read_wrdata(CASES / "wrdata_outputs.txt", columns=4)
+    assert measure.headroom(time, outputs, VDD, 2.5e-9, 4e-9) == pytest.approx(0.205)
+
+
+def test_headroom_garbled_file():
+    with pytest.raises(ValueError, match="wrdata_outputs_garbled.txt:3: garbled"):
+        measure.read_wrdata(CASES / "wrdata_outputs_garbled.txt", columns=4)
+
+
+def test_headroom_run_cut_short():
+    time, outputs = measure.read_wrdata(CASES / "wrdata_outputs.txt", columns=4)
+    with pytest.raises(ValueError, match="cut short"):
+        measure.headroom(time, outputs, VDD, 0, 5e-9)
+
+
+def test_headroom_nan():
+    time, outputs = measure.read_wrdata(CASES / "wrdata_outputs.txt", columns=4)
+    outputs[2, 1] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.headroom(time, outputs, VDD, 0, 4e-9)
