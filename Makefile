@@ -1,8 +1,11 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt_1p20_27
+JOBS ?= 2
+CROSSINGS := ss_1p08_85_bcs,ff_1p32_m40_wcs,ff_1p08_85_bcs
+CROSSING_BENCHES := bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z cmp_tran startup
 
-.PHONY: all deps netlists dc test check signoff clean
+.PHONY: all deps netlists dc crossings test check signoff clean
 
 all: netlists
 
@@ -17,6 +20,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/xschem_netli
 # main job: the whole modulator at DC in fast mode
 dc: deps netlists
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
+
+# each block's shortest bench in both modes at the crossings, outside CI; figures in runs/crossings.md
+crossings: deps netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --at mode=1,0 -j $(JOBS) --out build/crossings
+	python3 scripts/crossings_table.py build/crossings/spec/values.csv > build/crossings/figures.md
 
 test: deps
 	python3 -m pytest -q tests

@@ -65,14 +65,28 @@ def check_log(log):
         raise RuntimeError(f"ngspice failed in {log}: {bad[0].strip()}")
 
 
+def process_limit(count):
+    """How many ngspice processes may run at once: every level, unless STORVO_PROCESSES sets fewer."""
+    text = os.environ.get("STORVO_PROCESSES", "")
+    if not text:
+        return count
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"STORVO_PROCESSES must be a whole number of at least 1, not {text!r}")
+    return min(count, int(text))
+
+
 def run(mode, levels):
-    """One concurrent ngspice process per input level, then the figures of each."""
+    """Concurrent ngspice processes, one per input level, then the figures of each."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    limit = process_limit(len(levels))
 
     processes = {}
     for name in levels:
+        running = [process for process in processes.values() if process.poll() is None]
+        if len(running) >= limit:
+            running[0].wait()
         text = deck(f"dc_{name}", LEVELS[name], header, netlist, mode, outputs=name == HEADROOM_LEVEL)
         (folder / f"dc_{name}.sp").write_text(text)
         log = open(folder / f"dc_{name}.log", "w")

@@ -92,3 +92,22 @@ def test_slow_deck_saves_outputs():
     text = dc.deck("dc_p060", 0.6, "/run/header.spice", "/run/cells.spice", mode=0, outputs=True)
     assert ".param mode=0" in text and ".param level=0.6" in text
     assert "wrdata dc_p060.txt v(bs) i(vdd) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)" in text
+
+
+def test_process_limit_default_all_levels(monkeypatch):
+    monkeypatch.delenv("STORVO_PROCESSES", raising=False)
+    assert dc.process_limit(3) == 3
+
+
+def test_process_limit_from_environment(monkeypatch):
+    monkeypatch.setenv("STORVO_PROCESSES", "1")
+    assert dc.process_limit(3) == 1
+    monkeypatch.setenv("STORVO_PROCESSES", "5")
+    assert dc.process_limit(2) == 2
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1", "1.5"])
+def test_process_limit_garbled(monkeypatch, text):
+    monkeypatch.setenv("STORVO_PROCESSES", text)
+    with pytest.raises(ValueError, match="STORVO_PROCESSES"):
+        dc.process_limit(3)
