@@ -1,9 +1,6 @@
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt_1p20_27
-JOBS ?= 2
-CROSSINGS := ss_1p08_85_bcs,ff_1p32_m40_wcs,ff_1p08_85_bcs
-CROSSING_BENCHES := bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z cmp_tran startup
 
 .PHONY: all deps netlists dc crossings test check signoff clean
 
@@ -22,6 +19,9 @@ dc: deps netlists
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
 
 # each block's shortest bench in both modes at the crossings, outside CI; figures in runs/crossings.md
+CROSSINGS ?= ss_1p08_85_bcs,ff_1p32_m40_wcs,ff_1p08_85_bcs
+CROSSING_BENCHES ?= bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z cmp_tran startup
+JOBS ?= 2
 crossings: deps netlists
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --at mode=1,0 -j $(JOBS) --out build/crossings
 	python3 scripts/crossings_table.py build/crossings/spec/values.csv > build/crossings/figures.md

@@ -44,11 +44,11 @@ xcmp vdd 0 inp inn clk q qb cmp
 xdrv vrefp vrefn vdd 0 q dp dn dacdrv
 
 * DAC RESISTORS
-* Each output feeds one 100 kohm and one 590 kohm rppd into virtual grounds held at VCM.
+* Each output feeds one 100 kohm and one 295 kohm rppd into virtual grounds held at VCM.
 xrdac1p dp vg1p 0 rppd w=0.5u l=194.35u b=0 m=1
-xrdac2p dp vg2p 0 rppd w=0.5u l=1147.97u b=0 m=1
+xrdac2p dp vg2p 0 rppd w=0.5u l=573.99u b=0 m=1
 xrdac1n dn vg1n 0 rppd w=0.5u l=194.35u b=0 m=1
-xrdac2n dn vg2n 0 rppd w=0.5u l=1147.97u b=0 m=1
+xrdac2n dn vg2n 0 rppd w=0.5u l=573.99u b=0 m=1
 vvg1p vg1p 0 {vcm}
 vvg2p vg2p 0 {vcm}
 vvg1n vg1n 0 {vcm}
