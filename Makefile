@@ -19,12 +19,17 @@ dc: deps netlists
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
 
 # each block's shortest bench in both modes at the crossings, outside CI; figures in runs/crossings.md
+# The comparator's rows sweep VCM alone, so it gets both clocks from --at. capbank_z compares the
+# two modes within one run and must keep its own MODE.
 CROSSINGS ?= ss_1p08_85_bcs,ff_1p32_m40_wcs,ff_1p08_85_bcs
-CROSSING_BENCHES ?= bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z cmp_tran startup
+CROSSING_BENCHES ?= bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z startup
+CROSSINGS_OUT ?= build/crossings
 JOBS ?= 2
 crossings: deps netlists
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --at mode=1,0 -j $(JOBS) --out build/crossings
-	python3 scripts/crossings_table.py build/crossings/spec/values.csv > build/crossings/figures.md
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(CROSSINGS_OUT)/blocks
+	signoff sim benches/crossings.toml cmp_tran --corner $(CROSSINGS) --at mode=1,0 -j $(JOBS) --out $(CROSSINGS_OUT)/cmp
+	python3 scripts/crossings_table.py $(CROSSINGS_OUT)/blocks/spec/values.csv $(CROSSINGS_OUT)/cmp/spec/values.csv \
+		> $(CROSSINGS_OUT)/figures.md
 
 test: deps
 	python3 -m pytest -q tests

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Markdown table of the row figures in a signoff values.csv, one column per corner and mode."""
+"""Markdown table of the row figures in signoff values.csv files, one column per corner and mode."""
 
 import csv
 import sys
@@ -43,11 +43,23 @@ def table(lines):
     return "\n".join(text) + "\n"
 
 
+def read(paths):
+    lines = []
+    for path in paths:
+        with open(path, newline="") as values:
+            text = values.readlines()
+        if not text:
+            raise ValueError(f"crossings_table: {path} is empty")
+        if lines and text[0] != lines[0]:
+            raise ValueError(f"crossings_table: {path} has other columns than {paths[0]}")
+        lines += text if not lines else text[1:]
+    return lines
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: crossings_table.py VALUES_CSV")
+    if len(sys.argv) < 2:
+        sys.exit("usage: crossings_table.py VALUES_CSV...")
     try:
-        with open(sys.argv[1], newline="") as values:
-            sys.stdout.write(table(values))
+        sys.stdout.write(table(read(sys.argv[1:])))
     except (ValueError, OSError) as error:
         sys.exit(str(error))

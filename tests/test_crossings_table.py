@@ -46,3 +46,21 @@ def test_garbled_condition():
 def test_empty_file():
     with pytest.raises(ValueError, match="no figures"):
         crossings_table.table(["row,where,value,unit,netlist\n"])
+
+
+def test_two_files_one_table():
+    lines = crossings_table.read([CASES / "values_crossings.csv", CASES / "values_cmp.csv"])
+    assert len(lines) == 8 and lines[0].startswith("row,where")
+    text = crossings_table.table(lines)
+    assert "ff_1p32_m40_wcs slow" in text.splitlines()[0]
+    assert "| cmp_resolve (vcm 0.35) | ns | 3.837 |  |  |  | 1.375 |" in text.splitlines()
+
+
+def test_files_with_other_columns():
+    with pytest.raises(ValueError, match="other columns"):
+        crossings_table.read([CASES / "values_crossings.csv", CASES / "values_short.csv"])
+
+
+def test_empty_second_file():
+    with pytest.raises(ValueError, match="empty"):
+        crossings_table.read([CASES / "values_crossings.csv", CASES / "values_empty.csv"])
