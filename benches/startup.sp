@@ -11,5 +11,7 @@ save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 run
 let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2
 let cm2 = (v(xdut.out2p) + v(xdut.out2n))/2
+* Steps after a decision breakpoint can be shorter than wrdata's default 9 digits resolve.
+set numdgt=15
 wrdata startup.txt cm1 cm2
 .endc

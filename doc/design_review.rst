@@ -120,8 +120,12 @@ Cases of the second reading
      - Fast mode with ss transistors at 85 C, 1.08 V and bcs passives moves the loop to s = 1.05 with the
        slowest OTAs, a crossing that no locked corner covers.
      - a block could ship failing at a crossing
-     - Each block's shortest bench is to run in both modes at every crossing, with the model.
-     - not built yet: the crossing runs belong to the corner work and are listed in signoff/pending.
+     - Each block's shortest bench runs in both modes at three crossings (``make crossings``): ss with
+       bcs passives at 1.08 V and 85 C, ff with wcs passives at 1.32 V and -40 C, and ff with bcs
+       passives at 1.08 V and 85 C.
+     - runs/crossings.md: every row held at every crossing in both modes. At ss_1p08_85_bcs in fast
+       mode int1_pm is 60.3 deg, int2_pm 68.2 deg and int2_speed 4.1. The model's SNDR at the crossings
+       is not run, because the model is not built (sndr_fast and sndr_slow stand pending).
    * - R4
      - The independent measurement of LU.b and wide-metal spacing on the finished layout was dropped, so a
        latch-up violation that the DRC deck misses would ship.

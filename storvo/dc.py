@@ -38,6 +38,8 @@ def vectors(outputs):
 
 
 def deck(name, level, header, netlist, mode=1, outputs=False):
+    """The whole modulator at one DC level. wrdata keeps 16 digits, because the steps that restart at
+    each decision breakpoint are shorter than the 1e-12 s that its default 9 digits resolve at 150 us."""
     speed = "fast" if mode else "slow"
     return "\n".join([
         f"* Storvo in {speed} mode at {level:+g} of full scale",
@@ -51,6 +53,7 @@ def deck(name, level, header, netlist, mode=1, outputs=False):
         ".control",
         f"save {vectors(outputs)}",
         "run",
+        "set numdgt=15",
         f"wrdata {name}.txt {vectors(outputs)}",
         ".endc",
         ".end",

@@ -111,3 +111,9 @@ def test_process_limit_garbled(monkeypatch, text):
     monkeypatch.setenv("STORVO_PROCESSES", text)
     with pytest.raises(ValueError, match="STORVO_PROCESSES"):
         dc.process_limit(3)
+
+
+def test_deck_writes_full_precision():
+    # at the default 9 digits two steps after a breakpoint printed the same time at 152 us
+    text = dc.deck("dc_p025", 0.25, "/run/header.spice", "/run/cells.spice", mode=0)
+    assert text.index("set numdgt=15") < text.index("wrdata dc_p025.txt")

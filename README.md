@@ -91,6 +91,9 @@ make check   # the tests: pytest, then signoff run on each configuration in sign
 ```
 
 Both install the Python packages they need (requirements.txt) and netlist the xschem cells into build/.
+`make crossings` runs each block's shortest bench in both modes at three crossings of transistor, passive,
+supply and temperature corners that no locked corner covers. It runs outside CI, and runs/crossings.md
+records its figures.
 CI runs `.ci/run`, which installs the system packages, calls `make check`, and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem and
@@ -123,5 +126,4 @@ failed is on the pending list, signoff/pending, which CI prints.
   the pending list.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.
-- The corners are not closed: the crossing runs, the slow-mode corner run and the transistor sine runs
-  wait for that work.
+- The transistor sine runs, which close the corners, are not recorded here yet.
