@@ -4,7 +4,7 @@ CORNER ?= tt_1p20_27
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout rules picture dc sine test check signoff clean
+.PHONY: all deps netlists layout rules picture dc sine crossings test check signoff clean
 
 all: netlists
 
@@ -42,6 +42,19 @@ SINE_PLOT ?= doc/sine_spectrum.png
 sine: deps netlists layout
 	PYTHONPATH=. python3 scripts/sine_runs.py --record $(SINE_RECORD) --runs $(SINE_RUNS) \
 		--report $(SINE_REPORT) --plot $(SINE_PLOT)
+
+# each block's shortest bench in both modes at the crossings, outside CI; figures in runs/crossings.md
+# The comparator's rows sweep VCM alone, so it gets both clocks from --at. capbank_z compares the
+# two modes within one run and must keep its own MODE.
+CROSSINGS ?= ss_1p08_85_bcs,ff_1p32_m40_wcs,ff_1p08_85_bcs
+CROSSING_BENCHES ?= bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z startup
+CROSSINGS_OUT ?= build/crossings
+JOBS ?= 2
+crossings: deps netlists layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(CROSSINGS_OUT)/blocks
+	signoff sim benches/crossings.toml cmp_tran --corner $(CROSSINGS) --at mode=1,0 -j $(JOBS) --out $(CROSSINGS_OUT)/cmp
+	python3 scripts/crossings_table.py $(CROSSINGS_OUT)/blocks/spec/values.csv $(CROSSINGS_OUT)/cmp/spec/values.csv \
+		> $(CROSSINGS_OUT)/figures.md
 
 test: deps
 	python3 -m pytest -q tests
