@@ -113,3 +113,22 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   OTA's common-mode margin (31 degrees). The first OTA's output stage now keeps three quarters of its
   current in slow mode instead of half (about 30 uW more in slow mode), and its gain is 50.3 dB there.
   The second OTA keeps half, because more current raised its common-mode crossover and cost 4 degrees.
+
+## Mismatch, headroom and crossings
+
+- **Comparator offset bench.** The offset is read from a slow ramp up and down, 1 mV a cycle. Of 20
+  mismatch samples at typical, one stopped with a time step too small 2.2 ns into a decision on an
+  input near its offset, although the bench carried the modulator's decision breakpoints and
+  reltol = 5e-5. A second breakpoint source now adds time points every 0.5 ns from 1 ns to 2.5 ns after
+  each rising edge, and all 20 samples run. A Ts/200 step also cured that sample, with the same offset
+  (-0.5 mV), but doubles the run time.
+- **Repeated time points.** The slow-mode DC runs at tt_1p20_27 and ff_1p32_85 stopped in their
+  measurement with "time does not increase". Near 152 us the wrdata file held two or three points with
+  the same time, because the steps that restart at each decision breakpoint were shorter than the
+  1e-12 s that wrdata's default 9 digits resolve there. The dc and start-up decks now write 16 digits
+  (`set numdgt=15`). The check that time increases stays, because a repeated point would otherwise be
+  weighted twice.
+- **MODE on the bank bench.** The first crossing run set MODE on every bench through `--at`. capbank_z
+  takes MODE as the state of its bank under test, which it compares with a fast copy, so at MODE = 1 it
+  read a ratio of 1. `make crossings` now sweeps MODE on the comparator bench alone, whose rows sweep
+  VCM.
