@@ -34,8 +34,9 @@ Findings of the first review
      - breaks sndr_slow and the comparator budget
      - Long-channel unit NMOS (1.5 by 6 um), VCM window 0.35 V to 0.6 V, NMOS StrongARM pair, 0.5 um bank
        switch with a PMOS in parallel.
-     - bias_dc (row vcm_window, both modes, every corner): met at tt_1p20_27 and ss_1p08_m40, missed at
-       ss_1p08_85 fast and ff_1p32_85 slow, listed in signoff/pending. capbank_z, cmp_tran, startup.
+     - bias_dc (row vcm_window, both modes, every corner in CI): met everywhere since the unit quarters of
+       L2 (runs/ci.md gives the run). capbank_z, cmp_tran and startup at both VCM extremes or every
+       corner in CI.
    * - DR3
      - Rres in rhigh moves 1.45 times at ss_1p08_m40 against 1.2 for the loop RC, and the NTF zero falls
        to 17 kHz.
@@ -59,8 +60,8 @@ Findings of the first review
      - costs gain margin, no row catches the distortion
      - Output stage scaled by two from its own bias line (VBPO), averaging resistors 16 to 27 times the
        slow-mode output resistance.
-     - ota1_ac and ota2_ac at mode 0 with modulator loads, every corner in CI. The transistor sine runs:
-       not run yet.
+     - ota1_ac and ota2_ac at mode 0 with modulator loads, every corner in CI. The transistor sine runs'
+       largest harmonic in slow mode (runs/sine.md).
    * - DR7
      - The first stage has no tail, so CMRR rests on the gm matching of eight NMOS devices: 20 dB to
        30 dB on the worst of 20 samples.
@@ -83,8 +84,10 @@ Findings of the first review
    * - DR10
      - Slow mode runs on transistors in CI only at typical, so a slow-mode failure at a corner passes CI.
      - a binding behaviour left unchecked
-     - A make target runs the slow-mode DC case at every corner and at the crossings.
-     - not run yet (corner closure is later work; listed in signoff/pending).
+     - An own row, dc_mean_slow_corners, on dc_slow's bitstream mean at +0.25 FS at every locked corner,
+       beside the locked typical-only row, with headroom_slow on the same runs. It replaces the make
+       target of the plan.
+     - dc_mean_slow_corners and headroom_slow at every locked corner in CI (runs/ci.md).
 
 Cases of the second reading
 ---------------------------
@@ -123,16 +126,20 @@ Cases of the second reading
      - Each block's shortest bench runs in both modes at three crossings (``make crossings``): ss with
        bcs passives at 1.08 V and 85 C, ff with wcs passives at 1.32 V and -40 C, and ff with bcs
        passives at 1.08 V and 85 C.
-     - runs/crossings.md: every row held at every crossing in both modes. At ss_1p08_85_bcs in fast
-       mode int1_pm is 60.3 deg, int2_pm 68.2 deg and int2_speed 4.1. The model's SNDR at the crossings
-       is not run, because the model is not built (sndr_fast and sndr_slow stand pending).
+     - runs/crossings.md (final design, extracted first OTA): every row held at every crossing in both
+       modes. At ss_1p08_85_bcs in fast mode int1_pm is 58.6 deg, int2_pm 68.3 deg and int2_speed 4.1.
+       The model's SNDR at the crossings is not run, because the model is not built (sndr_fast and
+       sndr_slow stand pending).
    * - R4
      - The independent measurement of LU.b and wide-metal spacing on the finished layout was dropped, so a
        latch-up violation that the DRC deck misses would ship.
      - a layout rule left to one check
-     - A script of our own measures tie distance and wide-metal spacing on the drawn OTA, with tests on
-       known violations, in CI.
-     - not built yet: the layout is later work; listed in signoff/pending.
+     - layout/rules.py measures the N+ distance to the nearest substrate tie (LU.b) and the spacing of
+       wide metal on Metal1 to Metal5 and TopMetal2 on the built GDS, with its own geometry code and not
+       the kit's deck. ``make check`` runs it in CI.
+     - tests/test_layout_rules.py writes small layouts with known violations, the worse case on either
+       side, and checks each reported figure. On the drawn OTA the farthest N+ is 8.7 um from a tie,
+       against 20 um.
 
 Cases of the landing review
 ---------------------------
@@ -287,8 +294,9 @@ single-device runs on the kit, not with the project's circuits. Its suggestion o
      - The second OTA's common-mode margin of about 1 degree at ff_1p32_85 in slow mode could fail at a
        crossing or under mismatch.
      - breaks ota2_cm_pm
-     - none yet
-     - runs/crossings.md (`make crossings`).
+     - none needed at the crossings
+     - runs/crossings.md (`make crossings`): 46.1 deg at ff_1p08_85_bcs in slow mode, the thinnest of
+       the crossings, against 45. Under mismatch it is not run.
    * - CZ10
      - The DAC inverters' on-resistance against 1 % of the halved Rdac2.
      - none, Rdac1 is the tighter bound

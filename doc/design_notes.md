@@ -157,10 +157,13 @@ capacitance to substrate and to its neighbours. Wire resistance is not extracted
 path carry 85 fF (OUTN), 76 fF (OUTP), 62 fF (XP and XN), 36 fF (CMI), 32 fF (CMS, YP and YN) and 17 fF
 (INP and INN), coupling included. The schematic no longer carries estimated wire loads.
 
+The table below was made while the OTA was drawn, on the design of "Slow mode holds the unit's current
+density" (before the second-loop change of L1 and L3), to compare the extracted OTA with its schematic.
 The gain row on the OTA alone, in its own configuration, was run on the extracted netlist at every
 corner. The modulator's benches that contain the first OTA were run once at tt_1p20_27 on the extracted
 OTA, with every other block as a schematic. Schematic figures are from the same schematics without wire
-loads.
+loads. The figures of the final design, every row on the extracted OTA at every corner, are those of the
+CI run named in the README.
 
 | Row | Extracted | Schematic |
 |---|---|---|
@@ -178,7 +181,7 @@ loads.
 Note that the CMRR samples are not the same draws in the two columns, because extraction renumbers the
 devices.
 
-The modulator's gain and margin rows were also run at all four corners on the extracted OTA. The worst
+On that design the modulator's gain and margin rows were also run at all four corners on the extracted OTA. The worst
 figures were all at ff_1p32_85: first OTA gain 47.9 dB (slow), its common-mode margin 52.1 deg (slow),
 and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second integrator, fast).
 
