@@ -4,7 +4,7 @@ CORNER ?= tt_1p20_27
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout rules picture dc sine crossings test check signoff clean
+.PHONY: all deps netlists layout rules picture dc sine crossings mismatch test check signoff clean
 
 all: netlists
 
@@ -55,6 +55,11 @@ crossings: deps netlists layout
 	signoff sim benches/crossings.toml cmp_tran --corner $(CROSSINGS) --at mode=1,0 -j $(JOBS) --out $(CROSSINGS_OUT)/cmp
 	python3 scripts/crossings_table.py $(CROSSINGS_OUT)/blocks/spec/values.csv $(CROSSINGS_OUT)/cmp/spec/values.csv \
 		> $(CROSSINGS_OUT)/figures.md
+
+# the whole modulator at +0.25 FS over 5 fixed-seed mismatch samples at typical, outside CI; figures
+# in runs/mismatch.md
+mismatch: deps netlists layout
+	signoff sim benches/mismatch.toml dc_mismatch -j $(JOBS) --out build/mismatch
 
 test: deps
 	python3 -m pytest -q tests

@@ -51,6 +51,10 @@ xdut vdd 0 ibias mode clk inp inn vrefp vrefn vcm bs storvo
 cbs bs 0 10f
 
 * The whole-loop transient stalled on a time step near 1e-21 s at the 85 C corners with reltol = 1e-4,
-* at random points late in the run, so these runs take a tighter tolerance and a Ts/100 step.
-.option reltol=5e-5
-.tran {tclk/100} {tstop} 0 {tclk/100}
+* at random points late in the run, so these runs take a tighter tolerance. The decision breakpoints
+* above hold the step small where the stall began, so the global step is Ts/50. KLU solves the matrix:
+* with the extracted first OTA's coupling capacitances the default sparse solver doubled the run time.
+* Over 64 cycles at tt_1p20_27 KLU with Ts/50 gave the same bitstream and power as sparse with Ts/100
+* in both modes, in half the time in fast mode and 0.6 of it in slow mode (design notes, CI time).
+.option reltol=5e-5 klu
+.tran {tclk/50} {tstop} 0 {tclk/50}

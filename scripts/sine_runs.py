@@ -102,7 +102,8 @@ def report(runs, out, record, path, plot_path):
     lines = [
         "# Transistor sine runs",
         "",
-        f"Each run is the whole modulator on transistors (schematics) with a {sine.AMPLITUDE_DBFS} dBFS sine at "
+        "Each run is the whole modulator on transistors (the first OTA as its extracted layout, the other "
+        f"blocks as schematics) with a {sine.AMPLITUDE_DBFS} dBFS sine at "
         f"bin {sine.TONE_BIN} of a {record}-cycle record, after {sine.DISCARD} discarded cycles, written by "
         "`make sine` (scripts/sine_runs.py). Each run is one ngspice process, and all were started together. "
         "The ideal loop runs beside it with the same tone, amplitude, start and length, at the element values "

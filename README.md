@@ -92,9 +92,16 @@ make check   # the tests: pytest, the layout rule measurement, then signoff run 
 
 Both install the Python packages they need (requirements.txt), netlist the xschem cells into build/, and
 draw the first OTA into build/layout/ota1.gds with Magic.
-`make crossings` runs each block's shortest bench in both modes at three crossings of transistor, passive,
-supply and temperature corners that no locked corner covers. It runs outside CI, and runs/crossings.md
-records its figures.
+Two more targets run outside CI, because they take long and the specification does not ask them at
+every corner:
+
+- `make crossings` runs each block's shortest bench in both modes at three crossings of transistor,
+  passive, supply and temperature corners that no locked corner covers (about 25 minutes on two cores).
+  runs/crossings.md records its figures.
+- `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
+  discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
+  tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values (about two and a half
+  hours of five cores). runs/sine.md records its figures and doc/sine_spectrum.png one spectrum.
 CI runs `.ci/run`, which installs the system packages, calls `make check`, and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic,
@@ -109,18 +116,18 @@ failed is on the pending list, signoff/pending, which CI prints.
 | xschem/ | leaf cells: ninv, bias, ota1, ota2, capbank, cmp, dacdrv (bias, ota1 and ota2 are typed out by xschem/typeout.py) |
 | spice/ | hand-written levels above them: integ1, integ2, storvo |
 | benches/ | ngspice decks, one per bench, and the shared testbench includes |
-| storvo/ | Python: the dc command and the measurements it and the benches use |
-| signoff/ | storvo.toml, the locked limits it includes, and the pending list |
-| layout/ | the first OTA's Magic script, the GDS marker and picture scripts, and our own rule measurement |
+| storvo/ | Python: the dc and sine commands, the Hann-windowed SNDR measurement, the ideal loop, and the measurements the benches use |
+| signoff/ | storvo.toml and ota1.toml (the drawn first OTA), the locked limits they include, and the pending list |
+| layout/ | the first OTA's Magic script (layout/ota1.tcl), the GDS marker and picture scripts, and our own rule measurement (layout/rules.py) |
 | tests/ | pytest tests, their cases, and the planted fault patches |
-| runs/ | recorded runs: timing, CMRR attempts, the CI record |
-| doc/ | design review table and design notes |
+| runs/ | recorded runs: the CI record (ci.md, ci/), crossings, sine runs, the Rdac2 sweep of the ideal loop (k2d_cz), CMRR attempts, timing |
+| doc/ | design review table, design notes, the layout picture and one sine-run spectrum |
 
 ## What we do not do yet
 
-- The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending, and
-  scipy is not installed yet because nothing imports it.
-- Only the first OTA is drawn. Every other block is still simulated as a schematic.
+- The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending. The
+  ideal loop (storvo/ideal.py) that will become its core is built and tested.
+- The datasheet is not written.
+- Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.
-- The transistor sine runs, which close the corners, are not recorded here yet.

@@ -81,6 +81,7 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   ff_1p32_85 (42.6 us, +0.25 of full scale), where reltol = 5e-5 and the shunt both ran through. The
   whole-modulator runs now keep the 1 pF, which a real bench source has, the Ts/100 step and
   reltol = 5e-5. The cause looks numerical rather than a circuit fault, since no node moved at the stall.
+  The landing review later traced it to the comparator's decision (L4 below), and the 1 pF went.
 
 ## Second cut
 
