@@ -4,7 +4,7 @@ CORNER ?= tt_1p20_27
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout rules picture dc sine crossings mismatch test check signoff clean
+.PHONY: all deps netlists layout rules picture dc sine crossings mismatch slow-corners test check signoff clean
 
 all: netlists
 
@@ -37,7 +37,8 @@ dc: deps netlists layout
 # the whole modulator on transistors with a sine, beside the ideal loop; about two hours of five cores
 SINE_RECORD ?= 4096
 SINE_RUNS ?= fast:tt_1p20_27 fast:ss_1p08_85 fast:ff_1p32_85 slow:tt_1p20_27 slow:ff_1p32_85
-SINE_REPORT ?= runs/sine.md
+# the report goes to build/; runs/sine.md keeps every attempt, copied from it
+SINE_REPORT ?= build/sine/report.md
 SINE_PLOT ?= doc/sine_spectrum.png
 sine: deps netlists layout
 	PYTHONPATH=. python3 scripts/sine_runs.py --record $(SINE_RECORD) --runs $(SINE_RUNS) \
@@ -60,6 +61,10 @@ crossings: deps netlists layout
 # in runs/mismatch.md
 mismatch: deps netlists layout
 	signoff sim benches/mismatch.toml dc_mismatch -j $(JOBS) --out build/mismatch
+
+# slow mode at every locked corner, outside CI; figures in runs/slow_corners.md
+slow-corners: deps netlists layout
+	signoff sim benches/slow.toml dc_slow -j $(JOBS) --out build/slow
 
 test: deps
 	python3 -m pytest -q tests

@@ -186,7 +186,9 @@ read for failing cases (P1 to P5).
      - A source that drives nothing puts time points 0.5 to 6 ns after each rising edge, so the step
        restarts small through every decision. Decks that write wrdata set numdgt=15, because the small
        steps otherwise printed as repeated times.
-     - Every sine run completing (runs/sine.md), and the dc and dc_slow runs at every corner in CI.
+     - The dc and dc_slow runs at every corner in CI (runs/ci.md). Every sine run completing
+       (runs/sine.md): the first attempt ran 2 h 11 min to 2 h 26 min of CPU per run without a stall and
+       was stopped by hand before any finished, so this part is open.
 
 Cases of the revised plan
 -------------------------
@@ -220,8 +222,11 @@ Cases of the revised plan
    * - P4
      - A global step of Ts/400 costs 1.5 times the run time and still stopped a long run.
      - costs the CI budget and leaves L4 open
-     - Breakpoints after each rising edge, as L4.
-     - Every sine run completing, and the CI time in runs/ci.md.
+     - Breakpoints after each rising edge, as L4, so the global step went back from Ts/100 to Ts/50.
+       KLU solves the transients, since the extracted first OTA doubled their cost on the default
+       solver. The mismatch set of the whole modulator runs outside CI (``make mismatch``).
+     - The CI time in runs/ci.md. The sine runs: the first attempt was stopped by hand before any
+       finished (runs/sine.md), so this part is open.
    * - P5
      - The slow-mode failure at ff_1p32_85 had no CI row.
      - a binding behaviour left unchecked

@@ -92,7 +92,7 @@ make check   # the tests: pytest, the layout rule measurement, then signoff run 
 
 Both install the Python packages they need (requirements.txt), netlist the xschem cells into build/, and
 draw the first OTA into build/layout/ota1.gds with Magic.
-Two more targets run outside CI, because they take long and the specification does not ask them at
+Three more targets run outside CI, because they take long and the specification does not ask them at
 every corner:
 
 - `make crossings` runs each block's shortest bench in both modes at three crossings of transistor,
@@ -101,7 +101,10 @@ every corner:
 - `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
   discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
   tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values (about two and a half
-  hours of five cores). runs/sine.md records its figures and doc/sine_spectrum.png one spectrum.
+  hours of five cores). runs/sine.md records each attempt, and doc/sine_spectrum.png is to hold one
+  spectrum.
+- `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
+  (row dc_mean_mismatch, about 10 minutes on two cores). runs/mismatch.md records its figures.
 CI runs `.ci/run`, which installs the system packages, calls `make check`, and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic,

@@ -130,7 +130,9 @@ schematic simulations at tt_1p20_27 unless another corner is named.
      edge, so the step restarts small through every decision (benches/modulator.inc). A trial ran clean
      to 300 us in both modes at ss_1p08_m40. The 1 pF on the bench's IBIAS source was removed with it.
   3. The same source on the full-length sine runs of `make sine` at five corners and modes, and on every
-     dc and dc_slow run in CI (runs/sine.md and runs/ci.md give the outcome).
+     dc and dc_slow run in CI. The five sine runs (Ts/100 step) ran 2 h 11 min to 2 h 26 min of CPU
+     without a stall before they were stopped by hand for CI time, none of them finished (runs/sine.md).
+     Every dc and dc_slow run of the CI run in runs/ci.md completed, now with the Ts/50 step below.
 
 ## First OTA layout
 
@@ -215,3 +217,23 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   takes MODE as the state of its bank under test, which it compares with a fast copy, so at MODE = 1 it
   read a ratio of 1. `make crossings` now sweeps MODE on the comparator bench alone, whose rows sweep
   VCM.
+
+## CI time
+
+- **Extracted OTA doubled the transient.** With the first OTA's layout key, a 288-cycle transient of
+  the whole modulator took about 20 minutes of one core, and CI's 25 such runs would have needed about
+  an hour on 8 cores. Timing runs of 64 fast-mode cycles at tt_1p20_27 (one ngspice each, all at once,
+  none sharing a core) gave 261 s with the extracted OTA against 122 s with its schematic, 175 s with
+  the extraction's 819 coupling capacitances left out, and 254 s with its 80 rhigh segments as ideal
+  resistors. Every variant took the same number of time points (about 19,000), so the cost was per
+  point, in the matrix that the coupling capacitances fill. KLU instead of ngspice's default sparse
+  solver gave 148 s with the same bitstream and power. A Ts/50 step instead of Ts/100 gave 11 % more,
+  and together 132 s. In slow mode the pair took 139 s against 230 s. In both modes the 64 decisions and
+  the power equalled those of sparse with Ts/100. The breakpoint source cost 2 %, and reltol 1e-4 would
+  have saved 15 % but moved 4 of the 64 decisions, so it stays at 5e-5. The whole-modulator transients
+  now use KLU with Ts/50. The kit's own .spiceinit leaves KLU off with the remark that it does not yet
+  work for every simulation, so only these transients use it.
+- **Mismatch set out of CI.** Even at half the cost, the five mismatch samples of the whole modulator
+  would add about 50 minutes of one core. The specification asks this case at no corner, so it moved to
+  `make mismatch` (benches/mismatch.toml, figures in runs/mismatch.md).
+
