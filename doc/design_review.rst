@@ -80,14 +80,17 @@ Findings of the first review
      - Three 8-minute transients in sequence per corner put 24 minutes on CI's critical path.
      - costs the 30-minute CI aim
      - The dc command runs its three inputs as concurrent ngspice processes.
-     - runs/timing.md (one 288-cycle run at tt_1p20_27 and at ss_1p08_m40, and the whole CI).
+     - runs/timing.md (one 288-cycle run at tt_1p20_27 and at ss_1p08_m40) and runs/ci.md (the whole
+       CI: 1805 s in run 6, 5 s over the 30-minute aim, listed in signoff/pending).
    * - DR10
      - Slow mode runs on transistors in CI only at typical, so a slow-mode failure at a corner passes CI.
      - a binding behaviour left unchecked
-     - An own row, dc_mean_slow_corners, on dc_slow's bitstream mean at +0.25 FS at every locked corner,
-       beside the locked typical-only row, with headroom_slow on the same runs. It replaces the make
-       target of the plan.
-     - dc_mean_slow_corners and headroom_slow at every locked corner in CI (runs/ci.md).
+     - Own rows dc_mean_slow_corners and headroom_slow_corners on dc_slow at every locked corner, beside
+       the locked typical-only row. They were in CI until CI run 5 timed out with 20 transients at once;
+       since the specification asks slow mode at typical only, they now run as ``make slow-corners``
+       (benches/slow.toml), and CI keeps slow mode at typical (dc_mean_slow, headroom_slow).
+     - runs/slow_corners.md (every corner met; least headroom 0.245 V at ff_1p32_85). Typical in CI
+       (runs/ci.md, run 6).
 
 Cases of the second reading
 ---------------------------
@@ -171,8 +174,10 @@ read for failing cases (P1 to P5).
      - breaks sndr_slow through distortion
      - Every first-stage and common-mode inverter is four quarters, three switched off in slow mode by a
        drain switch, so the unit keeps its current density and VCM moves by under 3 mV between modes.
-     - vcm_window (0.490 V to 0.570 V over every corner and both modes), the headroom rows at every corner
-       in CI, and the sine runs' largest harmonic.
+     - vcm_window (0.490 V to 0.570 V over every corner and both modes) in CI; headroom_fast at every
+       corner in CI (0.235 V at worst, ff_1p32_85), headroom_slow at typical in CI and at every corner in
+       runs/slow_corners.md (0.245 V at worst). The sine runs' largest harmonic: not yet measured, the
+       first attempt was stopped (runs/sine.md).
    * - L3
      - ota2_ac and int2_loop loaded the second OTA with about 30 fF per side, while the decided comparator
        presents about 0.3 pF for half of every cycle.
@@ -186,7 +191,8 @@ read for failing cases (P1 to P5).
      - A source that drives nothing puts time points 0.5 to 6 ns after each rising edge, so the step
        restarts small through every decision. Decks that write wrdata set numdgt=15, because the small
        steps otherwise printed as repeated times.
-     - The dc and dc_slow runs at every corner in CI (runs/ci.md). Every sine run completing
+     - The dc runs at every corner and dc_slow at typical in CI (runs/ci.md), dc_slow at every corner
+       in runs/slow_corners.md. Every sine run completing
        (runs/sine.md): the first attempt ran 2 h 11 min to 2 h 26 min of CPU per run without a stall and
        was stopped by hand before any finished, so this part is open.
 
@@ -231,7 +237,8 @@ Cases of the revised plan
      - The slow-mode failure at ff_1p32_85 had no CI row.
      - a binding behaviour left unchecked
      - Own rows on dc_slow at every corner and on output headroom at the largest DC input.
-     - The own rows in CI.
+     - headroom_fast at every corner in CI; dc_slow's rows at typical in CI and at every corner in
+       runs/slow_corners.md (``make slow-corners``).
 
 Cases of the second-loop change
 -------------------------------
@@ -267,13 +274,14 @@ single-device runs on the kit, not with the project's circuits. Its suggestion o
      - The halved R2 costs the first OTA about 3 dB of gain.
      - breaks ota1_gain at ff_1p32_85 in slow mode
      - The first OTA's output stage keeps three quarters of its current in slow mode.
-     - ota1_gain, every corner in CI: 50.3 dB at ff_1p32_85 in slow mode (schematic).
+     - ota1_gain, every corner in CI: 50.3 dB at ff_1p32_85 in slow mode (extracted, CI run 6).
    * - CZ4
      - The first OTA's peak output current rises to 7.7 uA per side, near a third of its slow-mode output
        current.
      - distortion in slow mode
      - Output stage at three quarters of its current in slow mode (37.5 uA per side).
-     - Headroom rows and dc_slow at every corner in CI; the slow-mode sine runs.
+     - headroom_slow and dc_mean_slow at typical in CI, at every corner in runs/slow_corners.md; the
+       slow-mode sine runs (not yet measured).
    * - CZ5
      - Noise of the halved R2 and Rdac2.
      - none, the noise falls

@@ -26,35 +26,45 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Every figure below comes from CI run 3 in runs/ci.md (`bash .ci/run` in a clean clone, verdict
-SIGNOFF OPEN), simulated on schematics: no block is drawn yet, and the model is not built. "Worst" is the
-worst value over the four locked corners, and over both modes or both VCM extremes where the row has
-them. Rows marked unmet stand in signoff/pending.
+Unless another run is named, every figure below comes from CI run 6 in runs/ci.md (`bash .ci/run` in a
+clean clone, commit 199dd26, verdict SIGNOFF OPEN, 1805 s). In that run every bench that holds the first
+OTA simulated its extracted layout (Magic, through signoff), and every other block its schematic; the
+Source column says "extracted" where the first OTA is in the bench. "Worst" is the worst value over the
+four locked corners, and over both modes or both VCM extremes where the row has them. Rows marked unmet
+stand in signoff/pending. The model is not built, so no SNDR row has a figure yet.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
 | Peak SNDR, fast mode (sndr_fast) | at least 70 dB | not measured | not measured | model, not built |
 | Peak SNDR, slow mode (sndr_slow) | at least 70 dB | not measured | not measured | model, not built |
-| First OTA DC gain (ota1_gain) | at least 46 dB | 54.4 dB fast, 54.1 dB slow | 51.1 dB, ff_1p32_85 fast | schematic |
-| Second OTA DC gain (ota2_gain) | at least 46 dB | 52.1 dB fast, 51.3 dB slow | 48.5 dB, ff_1p32_85 fast | schematic |
-| First integrator loop margin (int1_pm) | at least 50 deg | 70.4 deg fast, 67.0 deg slow | 64.0 deg, ff_1p32_85 slow | schematic |
-| Second integrator loop margin (int2_pm) | at least 50 deg | 64.2 deg fast, 65.9 deg slow | 63.2 deg, ff_1p32_85 fast | schematic |
-| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 57.8 deg fast, 58.7 deg slow | 52.2 deg, ff_1p32_85 fast | schematic |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 75.9 deg fast, 70.3 deg slow | 65.9 deg, ff_1p32_85 slow | schematic |
-| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 32.1 dB fast, 26.5 dB slow | 26.5 dB, slow, sample 8 (unmet) | schematic |
-| Start-up (startup) | at most 32 cycles | 16 fast, 11 slow | 28, ss_1p08_m40 fast | schematic |
-| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | schematic |
+| First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 55.5 dB fast, 54.2 dB slow | 50.3 dB, ff_1p32_85 slow | extracted |
+| First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 57.4 dB fast, 55.2 dB slow | 47.4 dB, ff_1p32_85 slow | extracted |
+| Second OTA DC gain (ota2_gain) | at least 46 dB | 57.0 dB fast, 54.8 dB slow | 48.2 dB, ff_1p32_85 slow | schematic |
+| First integrator loop margin (int1_pm) | at least 50 deg | 63.3 deg fast, 70.5 deg slow | 58.6 deg, ff_1p32_85 fast | extracted |
+| Second integrator loop margin (int2_pm) | at least 50 deg | 74.9 deg fast, 68.4 deg slow | 64.3 deg, ff_1p32_85 slow | schematic |
+| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 63.1 deg fast, 56.1 deg slow | 49.3 deg, ff_1p32_85 slow | extracted |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 66.1 deg fast, 54.2 deg slow | 46.2 deg, ff_1p32_85 slow | schematic |
+| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 33.2 dB fast, 29.3 dB slow | 29.3 dB, slow, sample 9 (unmet, out of reach) | extracted |
+| Start-up (startup) | at most 32 cycles | 16 fast, 5 slow | 28, ss_1p08_m40 fast | extracted |
+| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
 | Model against transistors (model_err) | at most 0.02 | not measured | not measured | model, not built |
-| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.409 mW | typical only | schematic |
-| Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | schematic |
-| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.173 mW | typical only | schematic |
+| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.449 mW | typical only | extracted |
+| Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.242 | typical only | extracted |
+| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.238 mW (unmet) | typical only | extracted |
 | Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | not measured | not measured | model, not built |
 
-Our own rows, from the same run:
+Our own rows, from the same run unless named:
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| VCM window (vcm_window) | 0.35 V to 0.6 V | 0.562 V fast, 0.387 V slow | 0.614 V at ss_1p08_85 fast, 0.345 V at ff_1p32_85 slow (unmet) | schematic |
+| VCM window (vcm_window) | 0.35 V to 0.6 V | 0.518 V fast, 0.518 V slow | 0.490 V at ff_1p32_85 slow, 0.570 V at ss_1p08_85 fast | schematic |
+| Second loop crossover over the clock (int2_speed) | at least 3 | 5.77 fast, 4.16 slow | 3.14, ss_1p08_85 slow | schematic |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.349 V | 0.235 V, ff_1p32_85 | extracted |
+| OTA output headroom at +0.6 FS, slow (headroom_slow) | at least 0.15 V | 0.345 V | typical in CI; 0.245 V at ff_1p32_85 in runs/slow_corners.md | extracted |
+| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25, runs/slow_corners.md | extracted |
+| Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.234 to 0.258 | typical only, runs/mismatch.md | extracted |
+| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
+| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -10.1 mV to 11.2 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.1 ns | 10.2 ns, ss_1p08_m40, VCM 0.35 V | schematic |
@@ -64,9 +74,23 @@ Our own rows, from the same run:
 | DAC driver on-resistance over 100 kohm (dac_ron) | at most 0.01 | 0.0029 | 0.0054, ss_1p08_m40, VCM 0.35 V | schematic |
 | Comparator and DAC driver current (cmp_supply) | at most 30 uA | 1.9 uA | 2.5 uA, ff_1p32_85 | schematic |
 
-At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS, and the
-first OTA's input offset spread from -5.6 mV to 6.0 mV over the 20 samples. The run's full figures are
+At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS. The first
+OTA's input offset, printed by ota1_cmrr for each of its 20 samples, spread from -2.5 mV to 3.7 mV in
+fast mode and from -6.8 mV to 8.4 mV in slow mode (extracted). The run's full figures are
 in runs/ci/values.csv and runs/ci/table.md, copied from that run's build/signoff/storvo/spec folder.
+
+The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 221.8 um by 66.07 um, 14,654 um2, with
+743 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 6: DRC clean, LVS matched).
+
+Outside CI:
+
+- Crossings (runs/crossings.md, `make crossings`, commit f182c84, extracted first OTA): every row held at
+  ss_1p08_85_bcs, ff_1p32_m40_wcs and ff_1p08_85_bcs in both modes. The thinnest were ota2_cm_pm
+  46.1 deg and ota2_gain 47.9 dB at ff_1p08_85_bcs in slow mode, and int2_speed 3.59 at ss_1p08_85_bcs
+  in slow mode.
+- Transistor sine runs (runs/sine.md, `make sine`): the first attempt was stopped by hand for CI time
+  before any run finished, so there is no transistor SNDR or harmonic figure yet. The ideal loop at the
+  same five corners and modes gave 72.0 dB to 75.9 dB.
 
 ## Pins
 
@@ -92,7 +116,7 @@ make check   # the tests: pytest, the layout rule measurement, then signoff run 
 
 Both install the Python packages they need (requirements.txt), netlist the xschem cells into build/, and
 draw the first OTA into build/layout/ota1.gds with Magic.
-Three more targets run outside CI, because they take long and the specification does not ask them at
+Four more targets run outside CI, because they take long and the specification does not ask them at
 every corner:
 
 - `make crossings` runs each block's shortest bench in both modes at three crossings of transistor,
@@ -100,11 +124,15 @@ every corner:
   runs/crossings.md records its figures.
 - `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
   discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
-  tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values (about two and a half
-  hours of five cores). runs/sine.md records each attempt, and doc/sine_spectrum.png is to hold one
-  spectrum.
+  tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values. With the current
+  transient settings this is estimated at two and a half hours of five cores, from 64-cycle timing runs
+  (design notes, CI time); no run has finished yet. runs/sine.md records each attempt, and the target
+  writes one spectrum to doc/sine_spectrum.png.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
-  (row dc_mean_mismatch, about 10 minutes on two cores). runs/mismatch.md records its figures.
+  (row dc_mean_mismatch). runs/mismatch.md records its figures.
+- `make slow-corners` runs slow mode at every locked corner (rows dc_mean_slow_corners and
+  headroom_slow_corners); CI runs slow mode at typical, which is what the specification asks.
+  runs/slow_corners.md records its figures.
 CI runs `.ci/run`, which installs the system packages, calls `make check`, and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic,
@@ -123,14 +151,17 @@ failed is on the pending list, signoff/pending, which CI prints.
 | signoff/ | storvo.toml and ota1.toml (the drawn first OTA), the locked limits they include, and the pending list |
 | layout/ | the first OTA's Magic script (layout/ota1.tcl), the GDS marker and picture scripts, and our own rule measurement (layout/rules.py) |
 | tests/ | pytest tests, their cases, and the planted fault patches |
-| runs/ | recorded runs: the CI record (ci.md, ci/), crossings, sine runs, the Rdac2 sweep of the ideal loop (k2d_cz), CMRR attempts, timing |
-| doc/ | design review table, design notes, the layout picture and one sine-run spectrum |
+| runs/ | recorded runs: the CI record (ci.md, ci/), crossings, sine runs, mismatch, slow mode at every corner, the Rdac2 sweep of the ideal loop (k2d_cz), CMRR attempts, timing |
+| doc/ | design review table, design notes and the layout picture |
 
 ## What we do not do yet
 
 - The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending. The
   ideal loop (storvo/ideal.py) that will become its core is built and tested.
 - The datasheet is not written.
+- The transistor sine runs have no finished record yet (runs/sine.md).
+- CI took 1805 s in its last recorded run, 5 s over the 30 minutes that the project aims at on 8 cores
+  (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

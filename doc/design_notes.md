@@ -236,4 +236,9 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
 - **Mismatch set out of CI.** Even at half the cost, the five mismatch samples of the whole modulator
   would add about 50 minutes of one core. The specification asks this case at no corner, so it moved to
   `make mismatch` (benches/mismatch.toml, figures in runs/mismatch.md).
+- **Time-out in CI.** With the twelve fast-mode and eight slow-mode transients at once beside the block
+  benches (CI run 5), about 20 ngspice processes shared the 8 cores and the dc command was still running
+  when signoff's 30-minute time-out ended it at every corner. The specification asks slow mode at
+  typical only, so slow mode at the other three corners moved to `make slow-corners` (benches/slow.toml,
+  runs/slow_corners.md), and the dc benches have an hour.
 

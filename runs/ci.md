@@ -1,7 +1,9 @@
 # CI records
 
 Each entry is one `bash .ci/run` in a clean clone of main with a copy of the shared folder beside it, an
-empty HOME and CI=true, on the 8-core development machine. Figures are schematic simulations.
+empty HOME and CI=true, on the 8-core development machine, with nothing else running. Figures of runs 1 to
+4 are schematic simulations; from run 5 the first OTA is its extracted layout in every bench that holds
+it, and every other block a schematic.
 
 ## Run 1: failed
 
@@ -47,3 +49,51 @@ empty HOME and CI=true, on the 8-core development machine. Figures are schematic
 - pytest: 31 passed. Fault straight_feedforward: caught by ota1_gain.
 - Verdict: SIGNOFF OPEN, 18 of 23 spec items passed, the same five on the pending list. Every figure in
   its values.csv equals run 3's.
+
+## Run 5: failed
+
+- Commit: "Whole-modulator transients on KLU at a Ts/50 step with the decision breakpoints; the mismatch
+  set moves to make mismatch; crossings and pending brought up to date" (45ebf56).
+- Wall time: 2373 s, of which signoff's spec check on storvo took 2268 s. pytest: 122 passed. Our rule
+  measurement: 0 violated. signoff/ota1.toml: SIGNOFF PASS. Fault straight_feedforward: caught.
+- Verdict: SIGNOFF FAIL. The dc command had not finished after signoff's 30 minutes at any corner, nor
+  dc_slow at tt_1p20_27, so dc_mean, power_fast, dc_mean_slow, headroom_fast, headroom_slow and
+  dc_mean_slow_corners had no value. The twelve fast-mode and eight slow-mode transients ran at once
+  with the block benches, about 20 ngspice processes on 8 cores, and their records were written 30 to
+  34 minutes after they started.
+- signoff also read each out_of_reach entry of the locked ota1_cmrr row whole as a file name
+  ("runs/ota1_cmrr/attempts.md, attempt 1: ...") and reported no such file. The row is on the pending
+  list, now with a reason that starts with "tool:".
+- Every block row that ran was met, except ota1_cmrr (29.3 dB, pending). The three dc_slow corners that
+  finished gave bitstream means of 0.25, 0.25 and 0.242 and headroom of 0.245 V (ff_1p32_85) to
+  0.355 V.
+- Fix: slow mode at the corners other than typical moved to `make slow-corners`, since the
+  specification asks slow mode at typical only, and the dc benches got a time-out of an hour.
+
+## Run 6: passed (SIGNOFF OPEN), 5 s over the 30-minute aim
+
+- Commit: "Slow mode at the other corners and its headroom move to make slow-corners; dc benches get an
+  hour; ota1_cmrr's pending row names the out_of_reach reading" (199dd26).
+- Wall time: 1805 s (30 min 5 s), of which signoff's spec check on storvo took 1706 s and its fault
+  copy 79 s. .ci/run exited 0. This is 5 s over the issue's 30 minutes on 8 cores; see below.
+- pytest: 122 passed. Our rule measurement (layout/rules.py): 0 violated, LU.b 8.7 um against 20 um.
+- signoff/ota1.toml: SIGNOFF PASS. DRC clean, LVS matched, 743 fF of wiring, area 14,654 um2, gain of
+  the extracted OTA alone 47.4 dB at worst (ff_1p32_85, slow mode) against 46, fault miller_strap caught.
+- signoff/storvo.toml: SIGNOFF OPEN, 23 of 27 spec items passed. The four that failed (sndr_fast,
+  sndr_slow, model_err, ota1_cmrr) are on the pending list; power_slow_stretch, a stretch row, missed
+  (0.238 mW against 0.2) and is listed too. Fault straight_feedforward: caught by ota1_gain.
+- Every bench that holds the first OTA simulated its extracted layout ("ota1, extracted by Magic" in
+  each bench's cells.spice, and signoff's notes list every other cell as a SPICE netlist). signoff's
+  values.csv marks the rows "schematic" because the other cells are.
+- dc command, bitstream means at -0.5 / +0.25 / +0.6 of full scale, power at +0.25 and headroom at +0.6:
+  - tt_1p20_27: -0.5, 0.25, 0.602; 0.449 mW; 0.349 V
+  - ss_1p08_m40: -0.5, 0.25, 0.586; 0.375 mW; 0.328 V
+  - ss_1p08_85: -0.5, 0.25, 0.602; 0.380 mW; 0.300 V
+  - ff_1p32_85: -0.492, 0.25, 0.594; 0.522 mW; 0.235 V
+- dc_slow at tt_1p20_27: 0.242 at +0.25 and 0.602 at +0.6, 0.238 mW, headroom 0.345 V.
+- Every figure of the run: runs/ci/values.csv and runs/ci/table.md, copied from build/signoff/storvo/spec.
+- The whole-modulator transients are the critical path: they started about four minutes into the run and
+  their records were written 22 to 24 minutes later, with 14 transients beside the block benches.
+  The next saving would be the -0.5 FS runs, which only the model_err row will read; they stay because
+  the specification asks model_err at every corner.
+

@@ -1,0 +1,23 @@
+# The whole modulator under mismatch
+
+Row dc_mean_mismatch: the bitstream mean over 256 cycles after 32 discarded at +0.25 FS in fast mode at
+tt_1p20_27, for each of 5 fixed-seed mismatch samples, within 0.22 to 0.28. It runs outside CI as
+`make mismatch` (benches/mismatch.toml), since the specification asks it at no corner and five more
+288-cycle transients do not fit CI's 30 minutes. The first OTA is its extracted layout; every other
+block is a schematic.
+
+## Check run before CI run 5 (sparse solver, Ts/100, commit f182c84)
+
+`signoff sim signoff/storvo.toml dc_slow dc_mismatch -j 3 --out build/precheck`, when the bench was
+still in storvo.toml, while other simulations shared the machine.
+
+| Sample | Mean at +0.25 | Power |
+|---|---|---|
+| 1 | 0.242 | 0.449 mW |
+| 2 | 0.250 | 0.445 mW |
+| 3 | 0.234 | 0.455 mW |
+| 4 | 0.258 | 0.454 mW |
+| 5 | 0.242 | 0.451 mW |
+
+Every sample meets the row; the means spread from 0.234 to 0.258. The comparator's offset over 20
+samples (cmp_offset) and the second OTA's (ota2_offset, printed) run in CI.

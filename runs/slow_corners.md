@@ -1,0 +1,35 @@
+# Slow mode at every locked corner
+
+The specification asks slow mode at typical only, which CI runs (dc_mean_slow, headroom_slow). Design
+review DR10 and the landing review's P5 ask it at every corner. Six more 288-cycle transients do not fit
+CI's 30 minutes beside fast mode's twelve (runs/ci.md, run 5), so `make slow-corners` runs the rows
+dc_mean_slow_corners and headroom_slow_corners (benches/slow.toml) outside CI. The first OTA is its
+extracted layout; every other block is a schematic.
+
+Bitstream mean over 256 cycles after 32 discarded at +0.25 FS (limit 0.22 to 0.28), at +0.6 FS, the
+least distance of any OTA output to a rail at +0.6 FS (limit 0.15 V), and supply power at +0.25 FS.
+
+## CI run 5 (KLU, Ts/50, commit 45ebf56)
+
+These transient settings are those of the current benches. The run at tt_1p20_27 was stopped by
+signoff's time-out (runs/ci.md).
+
+| Corner | Mean at +0.25 | Mean at +0.6 | Headroom | Power |
+|---|---|---|---|---|
+| ss_1p08_m40 | 0.242 | 0.594 | 0.355 V | 0.199 mW |
+| ss_1p08_85 | 0.250 | 0.602 | 0.334 V | 0.202 mW |
+| ff_1p32_85 | 0.250 | 0.602 | 0.245 V | 0.276 mW |
+
+## Check run before CI run 5 (sparse solver, Ts/100, commit f182c84)
+
+`signoff sim signoff/storvo.toml dc_slow dc_mismatch -j 3 --out build/precheck`, the same design with the
+earlier transient settings, while other simulations shared the machine.
+
+| Corner | Mean at +0.25 | Mean at +0.6 | Headroom | Power |
+|---|---|---|---|---|
+| tt_1p20_27 | 0.242 | 0.602 | 0.345 V | 0.238 mW |
+| ss_1p08_m40 | 0.250 | 0.602 | 0.354 V | 0.199 mW |
+| ss_1p08_85 | 0.250 | 0.602 | 0.334 V | 0.202 mW |
+| ff_1p32_85 | 0.250 | 0.602 | 0.245 V | 0.276 mW |
+
+Every corner meets both rows. The least headroom is at ff_1p32_85, where VCM is lowest.
