@@ -61,7 +61,7 @@ Our own rows, from the same run unless named:
 | Second loop crossover over the clock (int2_speed) | at least 3 | 5.77 fast, 4.16 slow | 3.14, ss_1p08_85 slow | schematic |
 | OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.349 V | 0.235 V, ff_1p32_85 | extracted |
 | OTA output headroom at +0.6 FS, slow (headroom_slow) | at least 0.15 V | 0.345 V | typical in CI; 0.245 V at ff_1p32_85 in runs/slow_corners.md | extracted |
-| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25, runs/slow_corners.md | extracted |
+| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25 over the corners, runs/slow_corners.md | extracted |
 | Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.234 to 0.258 | typical only, runs/mismatch.md | extracted |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
 | Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -10.1 mV to 11.2 mV | typical only | schematic |

@@ -232,7 +232,9 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   the power equalled those of sparse with Ts/100. The breakpoint source cost 2 %, and reltol 1e-4 would
   have saved 15 % but moved 4 of the 64 decisions, so it stays at 5e-5. The whole-modulator transients
   now use KLU with Ts/50. The kit's own .spiceinit leaves KLU off with the remark that it does not yet
-  work for every simulation, so only these transients use it.
+  work for every simulation, so only these transients use it. Over the full 288 cycles the five
+  mismatch samples gave the same bitstream means as with sparse and Ts/100, and power within 0.01 %
+  (runs/mismatch.md).
 - **Mismatch set out of CI.** Even at half the cost, the five mismatch samples of the whole modulator
   would add about 50 minutes of one core. The specification asks this case at no corner, so it moved to
   `make mismatch` (benches/mismatch.toml, figures in runs/mismatch.md).

@@ -6,6 +6,22 @@ tt_1p20_27, for each of 5 fixed-seed mismatch samples, within 0.22 to 0.28. It r
 288-cycle transients do not fit CI's 30 minutes. The first OTA is its extracted layout; every other
 block is a schematic.
 
+## make mismatch (KLU, Ts/50, commit 645254e)
+
+`make mismatch JOBS=3` on the 8-core development machine, beside `make slow-corners JOBS=2`: 21 min 45 s
+of wall time. signoff's verdict line: dc_mean_mismatch met, 5 values from 0.234 to 0.258.
+
+| Sample | Mean at +0.25 | Power |
+|---|---|---|
+| 1 | 0.242 | 0.449 mW |
+| 2 | 0.250 | 0.445 mW |
+| 3 | 0.234 | 0.455 mW |
+| 4 | 0.258 | 0.454 mW |
+| 5 | 0.242 | 0.451 mW |
+
+Each sample's mean equals that of the earlier run below, with the sparse solver and a Ts/100 step, and
+each power agrees to 0.01 %.
+
 ## Check run before CI run 5 (sparse solver, Ts/100, commit f182c84)
 
 `signoff sim signoff/storvo.toml dc_slow dc_mismatch -j 3 --out build/precheck`, when the bench was

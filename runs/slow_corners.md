@@ -9,6 +9,21 @@ extracted layout; every other block is a schematic.
 Bitstream mean over 256 cycles after 32 discarded at +0.25 FS (limit 0.22 to 0.28), at +0.6 FS, the
 least distance of any OTA output to a rail at +0.6 FS (limit 0.15 V), and supply power at +0.25 FS.
 
+## make slow-corners (KLU, Ts/50, commit 645254e)
+
+`make slow-corners JOBS=2` on the 8-core development machine, beside `make mismatch JOBS=3`: 22 min 10 s
+of wall time. signoff's verdict lines: dc_mean_slow_corners met, 4 values from 0.242 to 0.25;
+headroom_slow_corners met, 4 values from 0.245 V to 0.355 V.
+
+| Corner | Mean at +0.25 | Mean at +0.6 | Headroom | Power |
+|---|---|---|---|---|
+| tt_1p20_27 | 0.242 | 0.602 | 0.345 V | 0.238 mW |
+| ss_1p08_m40 | 0.242 | 0.594 | 0.355 V | 0.199 mW |
+| ss_1p08_85 | 0.250 | 0.602 | 0.334 V | 0.202 mW |
+| ff_1p32_85 | 0.250 | 0.602 | 0.245 V | 0.276 mW |
+
+The three corners that CI run 5 finished gave the same figures.
+
 ## CI run 5 (KLU, Ts/50, commit 45ebf56)
 
 These transient settings are those of the current benches. The run at tt_1p20_27 was stopped by
