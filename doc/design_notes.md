@@ -132,7 +132,9 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   3. The same source on the full-length sine runs of `make sine` at five corners and modes, and on every
      dc and dc_slow run in CI. The five sine runs (Ts/100 step) ran 2 h 11 min to 2 h 26 min of CPU
      without a stall before they were stopped by hand for CI time, none of them finished (runs/sine.md).
-     Every dc and dc_slow run of the CI run in runs/ci.md completed, now with the Ts/50 step below.
+     Every dc and dc_slow run of CI run 6 (runs/ci.md), of `make slow-corners` and of `make mismatch`
+     completed, with the Ts/50 step and KLU of "CI time" below. CI run 5 stopped none on a time step;
+     its failure was signoff's time-out.
 
 ## First OTA layout
 
