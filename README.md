@@ -126,7 +126,7 @@ every corner:
   discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
   tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values. With the current
   transient settings this is estimated at two and a half hours of five cores, from 64-cycle timing runs
-  (design notes, CI time); no run has finished yet. runs/sine.md records each attempt, and the target
+  (runs/transient_cost.md); no run has finished yet. runs/sine.md records each attempt, and the target
   writes one spectrum to doc/sine_spectrum.png.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
   (row dc_mean_mismatch). runs/mismatch.md records its figures.

@@ -227,8 +227,8 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   an hour on 8 cores. Timing runs of 64 fast-mode cycles at tt_1p20_27 (one ngspice each, all at once,
   none sharing a core) gave 261 s with the extracted OTA against 122 s with its schematic, 175 s with
   the extraction's 819 coupling capacitances left out, and 254 s with its 80 rhigh segments as ideal
-  resistors. Every variant took the same number of time points (about 19,000), so the cost was per
-  point, in the matrix that the coupling capacitances fill. KLU instead of ngspice's default sparse
+  resistors. These four took the same number of time points (about 19,000), so the cost was per
+  point, in the matrix that the coupling capacitances fill (runs/transient_cost.md). KLU instead of ngspice's default sparse
   solver gave 148 s with the same bitstream and power. A Ts/50 step instead of Ts/100 gave 11 % more,
   and together 132 s. In slow mode the pair took 139 s against 230 s. In both modes the 64 decisions and
   the power equalled those of sparse with Ts/100. The breakpoint source cost 2 %, and reltol 1e-4 would
