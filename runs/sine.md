@@ -3,8 +3,7 @@
 `make sine` runs the whole modulator on transistors with a -4 dBFS sine for a 4096-cycle record after
 32 discarded cycles, five runs at once, beside the ideal loop at each run's element values
 (scripts/sine_runs.py writes its report to build/sine/report.md; each attempt's tables are copied here
-from it). A run is judged on each integrator's peak differential
-swing within 15 % of the ideal loop's and its largest harmonic below -80 dBc, with its SNDR recorded
+from it). A run is judged on each integrator's peak differential swing within 15 % of the ideal loop's and its largest harmonic below -80 dBc, with its SNDR recorded
 beside the ideal loop's. The first OTA is its extracted layout (storvo.toml's layout key); every other
 block is a schematic. Transients carry no device noise, so SNDR here is SQNR with distortion.
 
@@ -18,7 +17,7 @@ block is a schematic. Transients carry no device noise, so SNDR here is SQNR wit
   any had written its record. None had stopped on a time step by then.
 - Why they were stopped: a 64-cycle timing run showed that the extracted first OTA's coupling
   capacitances doubled the cost of the whole-modulator transient (261 s against 122 s with the OTA's
-  schematic; design notes, "CI time"). At that rate one 4096-cycle run needs about 4.8 hours of one core,
+  schematic; runs/transient_cost.md). At that rate one 4096-cycle run needs about 4.8 hours of one core,
   which would have left no cores for CI within the session. The transients now use KLU with a Ts/50
   step, which gave the same bitstream and power over 64 cycles in both modes in half the time.
 - The ideal-loop figures were written before the transistor runs started and stand:
@@ -44,4 +43,5 @@ Element values at each corner, from the values deck that each run makes (the P s
 | fast | ff_1p32_85 | 91.0 | 6.63 | 91.1 | 253.3 | 29.41 | 0.543 | 3.316 | 14.70 | 29.34 |
 | slow | tt_1p20_27 | 100.0 | 29.44 | 100.1 | 278.4 | 32.31 | 0.603 | 14.733 | 16.15 | 6.01 |
 | slow | ff_1p32_85 | 91.0 | 26.51 | 91.1 | 253.3 | 29.41 | 0.543 | 13.266 | 14.70 | 7.33 |
+
 Attempt 2 runs with the KLU settings, at about half the cost.
