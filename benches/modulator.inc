@@ -28,6 +28,11 @@ rclk clk_src clk 100
 * occur at the corners, so every deck that writes wrdata sets numdgt=15, or time points repeat.
 vbrk brk 0 pulse(0 1 {tstart+0.5n} 1n 3n 1.5n {tclk})
 rbrk brk 0 1meg
+* The second source adds points every 0.5 ns from 1 ns to 2.5 ns, as in the comparator offset bench:
+* a 4096-cycle sine run at tt_1p20_27 in fast mode still stopped 1.6 ns into a decision, in cycle 2905
+* (runs/sine.md, attempt 2), where the step restarted at 1.5 ns had just doubled.
+vbrk_fine brk_fine 0 pulse(0 1 {tstart+1n} 0.5n 0.5n 0.5n {tclk})
+rbrk_fine brk_fine 0 1meg
 
 * REFERENCE BUFFER AND INPUT DRIVER
 * Both follow the VCM pin, which sees only the input capacitance of the driver. A deck that wants a
