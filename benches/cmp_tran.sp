@@ -45,7 +45,8 @@ cinn inn 0 0.5p
 
 * COMPARATOR AND ITS DAC DRIVER
 xcmp vdd 0 inp inn clk q qb cmp
-xdrv vrefp vrefn vdd 0 q dp dn dacdrv
+xdrv vrefp vrefn vdd 0 q qb dp dn bs dacdrv
+cbs bs 0 10f
 
 * DAC RESISTORS
 * Each output feeds one 100 kohm and one 278 kohm rppd into virtual grounds held at VCM.

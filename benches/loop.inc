@@ -21,7 +21,9 @@ rinn in_src inn 100
 * DAC HELD HIGH
 vdata data_src 0 {vdd}
 rdata data_src data 1k
-xdac vrefp vrefn vdd 0 data dp dn dacdrv
+vdatab datab_src 0 0
+rdatab datab_src datab 1k
+xdac vrefp vrefn vdd 0 data datab dp dn bsdac dacdrv
 
 * COMPARATOR LOAD
 * Held decided, its heaviest load: the clock high and the input pair in triode on a grounded tail.

@@ -168,7 +168,8 @@ read for failing cases (P1 to P5).
      - Second OTA on a 0.385 by 4.5 um unit with ten short output fingers and a 0.18 pF Miller capacitor,
        R2, Rdac2 and Rz halved with C2 doubled, and a 0.6 pF lead capacitor across each Rz.
      - Own row int2_speed (int2_loop crossover over the clock, both modes, every corner in CI): 3.14 at
-       worst (ss_1p08_85, slow mode). The sine runs (runs/sine.md).
+       worst (ss_1p08_85, slow mode). Sine attempt 2 (runs/sine.md): both integrators within 15 % of
+       the ideal loop in every finished run, the second at 1.12 times at ff_1p32_85 in fast mode.
    * - L2
      - Slow-mode VCM sat 175 mV below fast mode, and the OTA outputs came down to 0.10 V at ff_1p32_85.
      - breaks sndr_slow through distortion
@@ -176,8 +177,10 @@ read for failing cases (P1 to P5).
        drain switch, so the unit keeps its current density and VCM moves by under 3 mV between modes.
      - vcm_window (0.490 V to 0.570 V over every corner and both modes) in CI; headroom_fast at every
        corner in CI (0.235 V at worst, ff_1p32_85), headroom_slow at typical in CI and at every corner in
-       runs/slow_corners.md (0.245 V at worst). The sine runs' largest harmonic: not yet measured, the
-       first attempt was stopped (runs/sine.md).
+       runs/slow_corners.md (0.245 V at worst). Sine attempt 2 (runs/sine.md): both slow-mode runs met
+       the harmonic judgement (-86.7 dBc at typical, -84.3 dBc at ff_1p32_85), while both finished
+       fast-mode runs missed it on a second harmonic from the DAC's timing (DT1 to DT7). Attempt 3, on
+       the fixed design, has not run yet.
    * - L3
      - ota2_ac and int2_loop loaded the second OTA with about 30 fF per side, while the decided comparator
        presents about 0.3 pF for half of every cycle.
@@ -192,9 +195,10 @@ read for failing cases (P1 to P5).
        restarts small through every decision. Decks that write wrdata set numdgt=15, because the small
        steps otherwise printed as repeated times.
      - The dc runs at every corner and dc_slow at typical in CI (runs/ci.md), dc_slow at every corner
-       in runs/slow_corners.md. Every sine run completing
-       (runs/sine.md): the first attempt ran 2 h 11 min to 2 h 26 min of CPU per run without a stall and
-       was stopped by hand before any finished, so this part is open.
+       in runs/slow_corners.md. Every sine run completing (runs/sine.md): in attempt 2 four of five
+       completed and the fast-mode run at typical stopped 1.6 ns into a decision in cycle 2905, so a
+       second source now adds points every 0.5 ns from 1 ns to 2.5 ns. This part stays open until
+       attempt 3 has run.
 
 Cases of the revised plan
 -------------------------
@@ -224,15 +228,16 @@ Cases of the revised plan
      - a gate that passes or fails by chance
      - Each sine run is judged against the ideal loop at its corner's element values: swings within 15 %
        and the largest harmonic below -80 dBc. SNDR is recorded beside the ideal loop's.
-     - runs/sine.md, written by `make sine`.
+     - runs/sine.md, written by `make sine`. The ideal loop's own harmonic bins hold shaped noise at
+       -85 dBc to -98 dBc per three-bin span, 5 dB to 18 dB under the judgement (runs/sine.md).
    * - P4
      - A global step of Ts/400 costs 1.5 times the run time and still stopped a long run.
      - costs the CI budget and leaves L4 open
      - Breakpoints after each rising edge, as L4, so the global step went back from Ts/100 to Ts/50.
        KLU solves the transients, since the extracted first OTA doubled their cost on the default
        solver. The mismatch set of the whole modulator runs outside CI (``make mismatch``).
-     - The CI time in runs/ci.md. The sine runs: the first attempt was stopped by hand before any
-       finished (runs/sine.md), so this part is open.
+     - The CI time in runs/ci.md. The sine runs: four of five completed in attempt 2, at about 2.3 h to
+       2.5 h of one core each, and one stalled (runs/sine.md), so this part is open.
    * - P5
      - The slow-mode failure at ff_1p32_85 had no CI row.
      - a binding behaviour left unchecked
@@ -281,7 +286,8 @@ single-device runs on the kit, not with the project's circuits. Its suggestion o
      - distortion in slow mode
      - Output stage at three quarters of its current in slow mode (37.5 uA per side).
      - headroom_slow and dc_mean_slow at typical in CI, at every corner in runs/slow_corners.md; the
-       slow-mode sine runs (not yet measured).
+       slow-mode sine runs of attempt 2 (runs/sine.md), -86.7 dBc and -84.3 dBc at the largest
+       harmonic.
    * - CZ5
      - Noise of the halved R2 and Rdac2.
      - none, the noise falls
@@ -315,3 +321,79 @@ single-device runs on the kit, not with the project's circuits. Its suggestion o
      - none, Rdac1 is the tighter bound
      - none
      - dac_ron in CI, which divides by the 100 k Rdac1.
+
+Cases of the DAC timing change
+------------------------------
+
+The second flip-flop and the twin DAC driver chains (design notes, "DAC timing") were read for failing
+cases in a separate pass that had only the specification and the change, by hand analysis without
+simulation. Its figures are its own estimates. The runs named below were made here afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DT1
+     - A decision still resolving at the falling edge leaves lq and lqb both high, both flip-flops take
+       a one, and the DAC gives zero for a cycle while BS reads +1. At a 50 % clock the latch has about
+       70 ns to settle, so this needs an input far below any the loop presents. At a 20 % high phase it
+       could happen a few times per record.
+     - none at the specified 50 % duty
+     - none. The CLK pin is specified at 50 % duty.
+     - cmp_resolve (10.3 ns at worst against 20 ns) and cmp_ff_hold (79.9 ns at worst against 10 ns)
+       in CI. No bench runs a shorter high phase, and no run compares BS with the sign of DP - DN cycle
+       by cycle.
+   * - DT2
+     - In a mirror-symmetric noise-free deck at zero input, lq and lqb could start equal, and the two
+       flip-flops would then keep D equal to DB.
+     - would stall a simulation, not silicon
+     - It did stall one: the start-up run at tt_1p20_27 in fast mode stopped 0.51 us into the supply
+       ramp with the latch at its balance point. The lqb hold pull-up is 0.7 um against 0.5 um on lq,
+       so the latch powers up tipped.
+     - startup at every corner in both modes in CI. A 64-cycle hand run of the whole modulator at zero
+       input from the supply ramp at tt_1p20_27 in fast mode, before the tip: DP and DN differed by
+       0.6 V at every cycle and the bitstream toggled from the first decision (runs/dac_skew.md). The
+       sine runs start at zero input. Equal lq and lqb forced by an initial condition was not run.
+   * - DT3
+     - The skew row runs without mismatch, where the twin chains cancel by construction. Random mismatch
+       of the 26 devices in the two paths, and unequal routes of Q and QB (about 0.4 ps per fF), add a
+       skew of a few ps.
+     - could raise the second harmonic, at 10 ps to about -93 dBc
+     - none
+     - Row dac_skew_mismatch in ``make mismatch``, 20 fixed-seed samples at typical and both VCM
+       extremes (runs/dac_skew.md): sigma 4.3 ps to 5.8 ps and -8.7 ps to 14.2 ps with chains four times
+       the minimum width, one of 40 values outside 10 ps, listed in signoff/pending. The routes belong to
+       the DAC driver's layout, which is not drawn.
+   * - DT4
+     - The skew is measured in a deck with a 50 ps maximum step and has no known-answer test, so a
+       wrong measure could pass a broken design.
+     - a gate that could pass a fault
+     - none
+     - The design before the fix as the known case: the measure gave -50 ps to -81 ps, and a separate
+       hand deck with a 20 ps step and a Python edge search gave -51 ps and -77 ps at the same corners.
+       The fixed design gave 1.1 ps with a 50 ps and with a 2 ps maximum step (runs/dac_skew.md). The
+       measure moved to its own bench (dac_skew), whose input toggles by 50 mV so that every sample
+       under mismatch decides. A planted-shift test of the measure alone is not built.
+   * - DT5
+     - The SNDR rows are judged on the model, which has no DAC skew, so neither the fault nor the fix
+       shows in them.
+     - hides a distortion from the binding rows
+     - The ideal loop takes a skew (storvo/ideal.py, tests in tests/test_ideal.py), for the model to read
+       from the worst dac_skew.
+     - The model is not built yet (signoff/pending).
+   * - DT6
+     - A heavy load on BS would slow its edge past the half period and draw current from this supply.
+     - none for an on-chip decimator
+     - BS is buffered off the DP chain, so its load does not reach the DAC.
+     - cmp_supply in CI with 10 fF on BS. The pin table names the load that the benches use.
+   * - DT7
+     - The extra buffer stages add loop delay, and the hold margin and latch loading change.
+     - none
+     - none
+     - int2_pm and dc_mean in CI, cmp_ff_hold in CI.
+

@@ -12,7 +12,9 @@ xint1 VDD VSS MODE VBP1 VBP1S VBPO1 INP INN DP DN OUT1P OUT1N SUM1P SUM1N SUM1P 
 xint2 VDD VSS MODE VBP2 VBP2S VBPO2 OUT1P OUT1N DP DN OUT2P OUT2N SUM2P SUM2N SUM2P SUM2N SUM1P SUM1N integ2
 
 * QUANTIZER AND DAC
-xcmp VDD VSS OUT2P OUT2N CLK BS BSB cmp
-xdac VREFP VREFN VDD VSS BS DP DN dacdrv
+* The comparator's two flip-flops drive the DAC driver's two identical chains; BS is buffered off
+* the DP chain, so the pin's load does not skew the DAC's steps.
+xcmp VDD VSS OUT2P OUT2N CLK Q QB cmp
+xdac VREFP VREFN VDD VSS Q QB DP DN BS dacdrv
 
 .ends storvo

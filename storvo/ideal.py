@@ -227,13 +227,16 @@ class Run:
     v2_samples: np.ndarray  # second integrator at each rising edge
 
 
-def simulate(loop, cycles, amplitude=0.0, frequency=0.0, window=None, dac=None, initial=-1.0):
+def simulate(loop, cycles, amplitude=0.0, frequency=0.0, window=None, dac=None, initial=-1.0, skew=0.0):
     """Runs the loop for `cycles` clock cycles from rest, the first rising edge at t = 0.
 
     The input is amplitude * sin(2 pi frequency t), differential in volts. The decision taken at
     edge k drives the DAC from half a cycle after it to half a cycle after the next edge. With dac
     given (one value per cycle, scaled by REFERENCE) the loop is open and the quantizer unused.
     window = (first, last) cycles, counted from 1, over which the peaks are taken.
+    skew delays each rising DAC step by that many seconds against the falling ones (negative: the
+    falling steps come later). It enters as the charge of the late step, an impulse on the
+    states, which is exact to first order in skew over the period.
     """
     first, last = window or (1, cycles)
     omega = 2 * np.pi * frequency
@@ -255,6 +258,9 @@ def simulate(loop, cycles, amplitude=0.0, frequency=0.0, window=None, dac=None, 
         decisions[k] = (1.0 if samples[k] > 0 else -1.0) if dac is None else dac[k]
         for half in range(2):
             if half:
+                step = decisions[k] * REFERENCE - state[4]
+                late = max(skew, 0.0) if step > 0 else max(-skew, 0.0)
+                state = state - m[:, 4] * step * late
                 state[4] = decisions[k] * REFERENCE
             points = advance @ state
             if first <= k + 1 <= last:

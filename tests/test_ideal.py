@@ -77,6 +77,30 @@ def test_swings_follow_the_resistor_scale():
     assert sine_run(scaled, -4, cycles=1024).v1_peak == pytest.approx(run.v1_peak, rel=1e-6)
 
 
+def test_skew_shifts_the_mean_by_the_late_charge():
+    # At zero input about one cycle in two steps up. Each rising step held back by the skew leaves
+    # 2 REFERENCE skew of charge out, so the loop moves its mean by 2 skew / Ts per rising step.
+    loop, cycles, skew = nominal_loop(), 2048 + 32, 1e-9
+    plain = ideal.simulate(loop, cycles).decisions[32:]
+    late = ideal.simulate(loop, cycles, skew=skew).decisions[32:]
+    early = ideal.simulate(loop, cycles, skew=-skew).decisions[32:]
+    rising = np.count_nonzero(np.diff(late) > 0) / late.size
+    assert late.mean() - plain.mean() == pytest.approx(2 * skew / PERIOD * rising, abs=2 / late.size)
+    assert early.mean() - plain.mean() == pytest.approx(-(late.mean() - plain.mean()), abs=2 / late.size)
+
+
+def test_skew_raises_the_second_harmonic():
+    loop = nominal_loop()
+    frequency = TONE_BIN / (RECORD * PERIOD)
+    amplitude = ideal.REFERENCE * 10 ** (-4 / 20)
+    levels = []
+    for skew in (0.0, 100e-12):
+        run = ideal.simulate(loop, RECORD + 32, amplitude, frequency, skew=skew)
+        power = spectrum.analyse(run.decisions[32:], TONE_BIN).power
+        levels.append(10 * np.log10(power[2 * TONE_BIN - 1:2 * TONE_BIN + 2].sum() / power[TONE_BIN - 1:TONE_BIN + 2].sum()))
+    assert levels[0] < -85 and levels[1] > -80
+
+
 # NETLIST AND VALUES
 
 def test_netlist_elements():

@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {drives the tail, four resets and the flip-flop} -60 -20 0 0 0.2 0.2 {}
+T {drives the tail, four resets and both flip-flops} -60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MCKN2
 l=0.13u
 w=2u
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 20 80 0 1 {name=l13 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} -20 110 0 0 {name=l14 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {drives the tail, four resets and the flip-flop} -60 150 0 0 0.2 0.2 {}
+T {drives the tail, four resets and both flip-flops} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 280 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
 C {devices/lab_pin.sym} 0 250 0 1 {name=l17 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 0 310 0 1 {name=l18 sig_type=std_logic lab=VSS}
@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 1700 280 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {reset pull-up} 1620 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 450 0 0 {name=MQP2
 l=0.13u
-w=0.5u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 1700 480 0 1 {name=l121 sig_type=std_logic lab=lqb}
 C {devices/lab_pin.sym} 1660 450 0 0 {name=l122 sig_type=std_logic lab=lq}
 C {devices/lab_pin.sym} 1700 420 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 450 0 1 {name=l124 sig_type=std_logic lab=VDD}
-T {hold pull-up} 1620 490 0 0 0.2 0.2 {}
+T {hold pull-up, wider to tip the latch at power-up} 1620 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 620 0 0 {name=MQN1
 l=0.13u
 w=1u
@@ -453,7 +453,7 @@ C {devices/lab_pin.sym} 1660 790 0 0 {name=l130 sig_type=std_logic lab=lq}
 C {devices/lab_pin.sym} 1700 820 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 790 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {series pair, twice the unit} 1620 830 0 0 0.2 0.2 {}
-T {MASTER} 2040 -520 0 0 0.4 0.4 {}
+T {MASTER ON LQ} 2040 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -400 0 0 {name=MMT1
 l=0.13u
 w=0.5u
@@ -558,7 +558,7 @@ C {devices/lab_pin.sym} 2080 790 0 0 {name=l162 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 2120 820 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 790 0 1 {name=l164 sig_type=std_logic lab=VSS}
 T {weak keeper} 2040 830 0 0 0.2 0.2 {}
-T {SLAVE} 2460 -520 0 0 0.4 0.4 {}
+T {SLAVE ON LQ} 2460 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -400 0 0 {name=MST1
 l=0.13u
 w=0.5u
@@ -663,47 +663,231 @@ C {devices/lab_pin.sym} 2500 790 0 0 {name=l194 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2540 820 0 1 {name=l195 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2540 790 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {weak keeper} 2460 830 0 0 0.2 0.2 {}
-T {OUTPUT BUFFERS} 2880 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -400 0 0 {name=MOQ1
+T {MASTER ON LQB} 2880 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -400 0 0 {name=MMT1b
 l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2960 -370 0 1 {name=l197 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2920 -400 0 0 {name=l198 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 2960 -430 0 1 {name=l199 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2960 -400 0 1 {name=l200 sig_type=std_logic lab=VDD}
-T {drives the DAC buffer and the route} 2880 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -230 0 0 {name=MOQ2
-l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 -260 0 1 {name=l201 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2920 -230 0 0 {name=l202 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 2960 -200 0 1 {name=l203 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2960 -230 0 1 {name=l204 sig_type=std_logic lab=VSS}
-T {drives the DAC buffer and the route} 2880 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -60 0 0 {name=MOB1
+C {devices/lab_pin.sym} 2960 -430 0 1 {name=l197 sig_type=std_logic lab=lqb}
+C {devices/lab_pin.sym} 2920 -400 0 0 {name=l198 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 2960 -370 0 1 {name=l199 sig_type=std_logic lab=m1b}
+C {devices/lab_pin.sym} 2960 -400 0 1 {name=l200 sig_type=std_logic lab=VSS}
+T {master gate, open while CLK is high} 2880 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -230 0 0 {name=MMT2b
 l=0.13u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 -30 0 1 {name=l205 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2920 -60 0 0 {name=l206 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 2960 -200 0 1 {name=l201 sig_type=std_logic lab=lqb}
+C {devices/lab_pin.sym} 2920 -230 0 0 {name=l202 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 2960 -260 0 1 {name=l203 sig_type=std_logic lab=m1b}
+C {devices/lab_pin.sym} 2960 -230 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {master gate} 2880 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -60 0 0 {name=MMI1b
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 -30 0 1 {name=l205 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 2920 -60 0 0 {name=l206 sig_type=std_logic lab=m1b}
 C {devices/lab_pin.sym} 2960 -90 0 1 {name=l207 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2960 -60 0 1 {name=l208 sig_type=std_logic lab=VDD}
-T {same as Q, keeps s1 and s2 balanced} 2880 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 110 0 0 {name=MOB2
+T {minimum inverter} 2880 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 110 0 0 {name=MMI2b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 80 0 1 {name=l209 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 2920 110 0 0 {name=l210 sig_type=std_logic lab=m1b}
+C {devices/lab_pin.sym} 2960 140 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2960 110 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {minimum inverter} 2880 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 280 0 0 {name=MMF1b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 310 0 1 {name=l213 sig_type=std_logic lab=mfpb}
+C {devices/lab_pin.sym} 2920 280 0 0 {name=l214 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 2960 250 0 1 {name=l215 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2960 280 0 1 {name=l216 sig_type=std_logic lab=VDD}
+T {weak keeper} 2880 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 450 0 0 {name=MMF2b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 480 0 1 {name=l217 sig_type=std_logic lab=m1b}
+C {devices/lab_pin.sym} 2920 450 0 0 {name=l218 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 2960 420 0 1 {name=l219 sig_type=std_logic lab=mfpb}
+C {devices/lab_pin.sym} 2960 450 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {keeper on while CLK is low} 2880 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 620 0 0 {name=MMF3b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 590 0 1 {name=l221 sig_type=std_logic lab=m1b}
+C {devices/lab_pin.sym} 2920 620 0 0 {name=l222 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 2960 650 0 1 {name=l223 sig_type=std_logic lab=mfnb}
+C {devices/lab_pin.sym} 2960 620 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {keeper on while CLK is low} 2880 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 790 0 0 {name=MMF4b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 760 0 1 {name=l225 sig_type=std_logic lab=mfnb}
+C {devices/lab_pin.sym} 2920 790 0 0 {name=l226 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 2960 820 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2960 790 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {weak keeper} 2880 830 0 0 0.2 0.2 {}
+T {SLAVE ON LQB} 3300 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -400 0 0 {name=MST1b
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 -430 0 1 {name=l229 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 3340 -400 0 0 {name=l230 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 3380 -370 0 1 {name=l231 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3380 -400 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {slave gate, open while CLK is low} 3300 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -230 0 0 {name=MST2b
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 -200 0 1 {name=l233 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 3340 -230 0 0 {name=l234 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 3380 -260 0 1 {name=l235 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3380 -230 0 1 {name=l236 sig_type=std_logic lab=VDD}
+T {slave gate} 3300 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -60 0 0 {name=MSI1b
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 -30 0 1 {name=l237 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 3340 -60 0 0 {name=l238 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3380 -90 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3380 -60 0 1 {name=l240 sig_type=std_logic lab=VDD}
+T {minimum inverter} 3300 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 110 0 0 {name=MSI2b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 80 0 1 {name=l241 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 3340 110 0 0 {name=l242 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3380 140 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3380 110 0 1 {name=l244 sig_type=std_logic lab=VSS}
+T {minimum inverter} 3300 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 280 0 0 {name=MSF1b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 310 0 1 {name=l245 sig_type=std_logic lab=sfpb}
+C {devices/lab_pin.sym} 3340 280 0 0 {name=l246 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 3380 250 0 1 {name=l247 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3380 280 0 1 {name=l248 sig_type=std_logic lab=VDD}
+T {weak keeper} 3300 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 450 0 0 {name=MSF2b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 480 0 1 {name=l249 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3340 450 0 0 {name=l250 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 3380 420 0 1 {name=l251 sig_type=std_logic lab=sfpb}
+C {devices/lab_pin.sym} 3380 450 0 1 {name=l252 sig_type=std_logic lab=VDD}
+T {keeper on while CLK is high} 3300 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 620 0 0 {name=MSF3b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 590 0 1 {name=l253 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3340 620 0 0 {name=l254 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 3380 650 0 1 {name=l255 sig_type=std_logic lab=sfnb}
+C {devices/lab_pin.sym} 3380 620 0 1 {name=l256 sig_type=std_logic lab=VSS}
+T {keeper on while CLK is high} 3300 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 790 0 0 {name=MSF4b
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3380 760 0 1 {name=l257 sig_type=std_logic lab=sfnb}
+C {devices/lab_pin.sym} 3340 790 0 0 {name=l258 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 3380 820 0 1 {name=l259 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3380 790 0 1 {name=l260 sig_type=std_logic lab=VSS}
+T {weak keeper} 3300 830 0 0 0.2 0.2 {}
+T {OUTPUT BUFFERS} 3720 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -400 0 0 {name=MOQ1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3800 -370 0 1 {name=l261 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 3760 -400 0 0 {name=l262 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 3800 -430 0 1 {name=l263 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3800 -400 0 1 {name=l264 sig_type=std_logic lab=VDD}
+T {drives the DAC driver's D input and the route} 3720 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 -230 0 0 {name=MOQ2
 l=0.13u
 w=1u
 ng=1
@@ -711,16 +895,42 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2960 80 0 1 {name=l209 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2920 110 0 0 {name=l210 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 2960 140 0 1 {name=l211 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2960 110 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {same as Q} 2880 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2940 280 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2940 250 0 1 {name=l213 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2940 310 0 1 {name=l214 sig_type=std_logic lab=VSS}
-T {route to the DAC drivers} 2880 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2940 450 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2940 420 0 1 {name=l215 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2940 480 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {short route} 2880 490 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3800 -260 0 1 {name=l265 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 3760 -230 0 0 {name=l266 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 3800 -200 0 1 {name=l267 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3800 -230 0 1 {name=l268 sig_type=std_logic lab=VSS}
+T {drives the DAC driver's D input and the route} 3720 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -60 0 0 {name=MOB1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3800 -30 0 1 {name=l269 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 3760 -60 0 0 {name=l270 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3800 -90 0 1 {name=l271 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3800 -60 0 1 {name=l272 sig_type=std_logic lab=VDD}
+T {twin of MOQ1 on the second flip-flop} 3720 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 110 0 0 {name=MOB2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3800 80 0 1 {name=l273 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 3760 110 0 0 {name=l274 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 3800 140 0 1 {name=l275 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3800 110 0 1 {name=l276 sig_type=std_logic lab=VSS}
+T {twin of MOQ2} 3720 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3780 280 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 3780 250 0 1 {name=l277 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 3780 310 0 1 {name=l278 sig_type=std_logic lab=VSS}
+T {route to the DAC driver} 3720 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3780 450 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 3780 420 0 1 {name=l279 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 3780 480 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {twin route to the DAC driver} 3720 490 0 0 0.2 0.2 {}

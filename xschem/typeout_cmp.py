@@ -103,8 +103,8 @@ def cmp_cell():
     clock = [
         pmos("MCKP1", "ckb", "CLK", "VDD", "1u", LMIN, reason="first clock stage, light load on the source"),
         nmos("MCKN1", "ckb", "CLK", "VSS", "0.5u", LMIN, reason="first clock stage"),
-        pmos("MCKP2", "ck", "ckb", "VDD", "4u", LMIN, ng=2, reason="drives the tail, four resets and the flip-flop"),
-        nmos("MCKN2", "ck", "ckb", "VSS", "2u", LMIN, reason="drives the tail, four resets and the flip-flop"),
+        pmos("MCKP2", "ck", "ckb", "VDD", "4u", LMIN, ng=2, reason="drives the tail, four resets and both flip-flops"),
+        nmos("MCKN2", "ck", "ckb", "VSS", "2u", LMIN, reason="drives the tail, four resets and both flip-flops"),
         wire("CW1", "ck", "6f", reason="clock spine"),
         wire("CW2", "ckb", "3f", reason="short local route"),
     ]
@@ -141,40 +141,47 @@ def cmp_cell():
         nmos("MSN1", "lq", "sb", "sa", "1u", LMIN, reason="series pair, twice the unit"),
         nmos("MSN2", "sa", "lqb", "VSS", "1u", LMIN, reason="series pair, twice the unit"),
         pmos("MQP1", "lqb", "rb", "VDD", "0.5u", LMIN, reason="reset pull-up"),
-        pmos("MQP2", "lqb", "lq", "VDD", "0.5u", LMIN, reason="hold pull-up"),
+        pmos("MQP2", "lqb", "lq", "VDD", "0.7u", LMIN, reason="hold pull-up, wider to tip the latch at power-up"),
         nmos("MQN1", "lqb", "rb", "ra", "1u", LMIN, reason="series pair, twice the unit"),
         nmos("MQN2", "ra", "lq", "VSS", "1u", LMIN, reason="series pair, twice the unit"),
     ]
-    master = [
-        nmos("MMT1", "lq", "ck", "m1", "0.5u", LMIN, reason="master gate, open while CLK is high"),
-        pmos("MMT2", "lq", "ckb", "m1", "0.5u", LMIN, reason="master gate"),
-        pmos("MMI1", "m2", "m1", "VDD", "0.5u", LMIN, reason="minimum inverter"),
-        nmos("MMI2", "m2", "m1", "VSS", "0.3u", LMIN, reason="minimum inverter"),
-        pmos("MMF1", "mfp", "m2", "VDD", "0.3u", LMIN, reason="weak keeper"),
-        pmos("MMF2", "m1", "ck", "mfp", "0.3u", LMIN, reason="keeper on while CLK is low"),
-        nmos("MMF3", "m1", "ckb", "mfn", "0.3u", LMIN, reason="keeper on while CLK is low"),
-        nmos("MMF4", "mfn", "m2", "VSS", "0.3u", LMIN, reason="weak keeper"),
-    ]
-    slave = [
-        nmos("MST1", "m2", "ckb", "s1", "0.5u", LMIN, reason="slave gate, open while CLK is low"),
-        pmos("MST2", "m2", "ck", "s1", "0.5u", LMIN, reason="slave gate"),
-        pmos("MSI1", "s2", "s1", "VDD", "0.5u", LMIN, reason="minimum inverter"),
-        nmos("MSI2", "s2", "s1", "VSS", "0.3u", LMIN, reason="minimum inverter"),
-        pmos("MSF1", "sfp", "s2", "VDD", "0.3u", LMIN, reason="weak keeper"),
-        pmos("MSF2", "s1", "ckb", "sfp", "0.3u", LMIN, reason="keeper on while CLK is high"),
-        nmos("MSF3", "s1", "ck", "sfn", "0.3u", LMIN, reason="keeper on while CLK is high"),
-        nmos("MSF4", "sfn", "s2", "VSS", "0.3u", LMIN, reason="weak keeper"),
-    ]
+    # One flip-flop per latch output, so that Q and QB come out of twin paths after the same edge.
+    # With Q alone retimed, it rose up to 77 ps sooner than it fell, and the loop made a second harmonic.
+    def gated_latch(stage, data, node, out, open_n, open_p, tag):
+        """One transmission-gate latch, open while open_n is high, with a keeper clocked the other way."""
+        letter = stage[0].upper()
+        phase = "high" if open_n == "ck" else "low"
+        other = "low" if phase == "high" else "high"
+        keep_p, keep_n = f"{stage[0]}fp{tag}", f"{stage[0]}fn{tag}"
+        return [
+            nmos(f"M{letter}T1{tag}", data, open_n, node, "0.5u", LMIN, reason=f"{stage} gate, open while CLK is {phase}"),
+            pmos(f"M{letter}T2{tag}", data, open_p, node, "0.5u", LMIN, reason=f"{stage} gate"),
+            pmos(f"M{letter}I1{tag}", out, node, "VDD", "0.5u", LMIN, reason="minimum inverter"),
+            nmos(f"M{letter}I2{tag}", out, node, "VSS", "0.3u", LMIN, reason="minimum inverter"),
+            pmos(f"M{letter}F1{tag}", keep_p, out, "VDD", "0.3u", LMIN, reason="weak keeper"),
+            pmos(f"M{letter}F2{tag}", node, open_n, keep_p, "0.3u", LMIN, reason=f"keeper on while CLK is {other}"),
+            nmos(f"M{letter}F3{tag}", node, open_p, keep_n, "0.3u", LMIN, reason=f"keeper on while CLK is {other}"),
+            nmos(f"M{letter}F4{tag}", keep_n, out, "VSS", "0.3u", LMIN, reason="weak keeper"),
+        ]
+
+    def flip_flop(data, tag):
+        master = gated_latch("master", data, f"m1{tag}", f"m2{tag}", "ck", "ckb", tag)
+        slave = gated_latch("slave", f"m2{tag}", f"s1{tag}", f"s2{tag}", "ckb", "ck", tag)
+        return master, slave
+
+    master, slave = flip_flop("lq", "")
+    master_b, slave_b = flip_flop("lqb", "b")
     output = [
-        pmos("MOQ1", "Q", "s1", "VDD", "2u", LMIN, reason="drives the DAC buffer and the route"),
-        nmos("MOQ2", "Q", "s1", "VSS", "1u", LMIN, reason="drives the DAC buffer and the route"),
-        pmos("MOB1", "QB", "s2", "VDD", "2u", LMIN, reason="same as Q, keeps s1 and s2 balanced"),
-        nmos("MOB2", "QB", "s2", "VSS", "1u", LMIN, reason="same as Q"),
-        wire("CW5", "Q", "10f", reason="route to the DAC drivers"),
-        wire("CW6", "QB", "2f", reason="short route"),
+        pmos("MOQ1", "Q", "s1", "VDD", "2u", LMIN, reason="drives the DAC driver's D input and the route"),
+        nmos("MOQ2", "Q", "s1", "VSS", "1u", LMIN, reason="drives the DAC driver's D input and the route"),
+        pmos("MOB1", "QB", "s1b", "VDD", "2u", LMIN, reason="twin of MOQ1 on the second flip-flop"),
+        nmos("MOB2", "QB", "s1b", "VSS", "1u", LMIN, reason="twin of MOQ2"),
+        wire("CW5", "Q", "10f", reason="route to the DAC driver"),
+        wire("CW6", "QB", "10f", reason="twin route to the DAC driver"),
     ]
     groups = [("CLOCK BUFFER", clock), ("STRONGARM", strongarm), ("RESET", reset), ("OUTPUT ISOLATION", isolation), ("NAND SR LATCH", latch),
-              ("MASTER", master), ("SLAVE", slave), ("OUTPUT BUFFERS", output)]
+              ("MASTER ON LQ", master), ("SLAVE ON LQ", slave), ("MASTER ON LQB", master_b),
+              ("SLAVE ON LQB", slave_b), ("OUTPUT BUFFERS", output)]
     ports = ["VDD", "VSS", "INP", "INN", "CLK", "Q", "QB"]
     notes = [("Wire loads are estimated at 2 fF for a local net, 6 fF for the clock spine and 10 fF for the route to the DAC drivers.", -600, -680),
              ("The latch is driven through two inverters per side. Driven directly, its input capacitance follows the stored state\nand gave the StrongARM a hysteresis larger than 1 mV.", -600, -640)]
@@ -183,30 +190,40 @@ def cmp_cell():
 
 
 def dacdrv_cell():
-    buffer = [
-        pmos("MBP1", "db", "D", "VDD", "1u", LMIN, reason="input buffer, light load on Q"),
-        nmos("MBN1", "db", "D", "VSS", "0.5u", LMIN, reason="input buffer"),
-        pmos("MBP2", "dd", "db", "VDD", "2u", LMIN, reason="drives the DN driver gates"),
-        nmos("MBN2", "dd", "db", "VSS", "1u", LMIN, reason="drives the DN driver gates"),
-        pmos("MBP3", "de", "db", "VDD", "2u", LMIN, reason="twin of the DN buffer, drives the DP driver"),
-        nmos("MBN3", "de", "db", "VSS", "1u", LMIN, reason="twin of the DN buffer"),
-        pmos("MBP4", "dpg", "de", "VDD", "2u", LMIN, reason="DP gates, one stage more for the inversion"),
-        nmos("MBN4", "dpg", "de", "VSS", "1u", LMIN, reason="DP gates"),
+    # Twin chains from Q and QB, so that a rising and a falling decision pass the same edges. Four times
+    # the minimum width lowered the skew's spread under mismatch.
+    def chain(data, first, second, gate, tag):
+        return [
+            pmos(f"MBP1{tag}", first, data, "VDD", "4u", LMIN, ng=2, reason="input buffer, four times the minimum for mismatch"),
+            nmos(f"MBN1{tag}", first, data, "VSS", "2u", LMIN, reason="input buffer"),
+            pmos(f"MBP2{tag}", second, first, "VDD", "8u", LMIN, ng=2, reason="second stage"),
+            nmos(f"MBN2{tag}", second, first, "VSS", "4u", LMIN, ng=2, reason="second stage"),
+            pmos(f"MBP3{tag}", gate, second, "VDD", "8u", LMIN, ng=2, reason="drives the reference inverter's gates"),
+            nmos(f"MBN3{tag}", gate, second, "VSS", "4u", LMIN, ng=2, reason="drives the reference inverter's gates"),
+        ]
+    buffer_p = chain("D", "pa", "pb", "dpg", "")
+    buffer_n = chain("DB", "na", "nb", "dng", "B")
+    bitstream = [
+        pmos("MSP", "BS", "pa", "VDD", "1u", LMIN, reason="bitstream output, off the DP chain's first node"),
+        nmos("MSN", "BS", "pa", "VSS", "0.5u", LMIN, reason="bitstream output"),
+        pmos("MSPB", "bsd", "na", "VDD", "1u", LMIN, reason="dummy twin of MSP, equal load on na"),
+        nmos("MSNB", "bsd", "na", "VSS", "0.5u", LMIN, reason="dummy twin of MSN"),
     ]
     drivers = [
         pmos("MDPP", "DP", "dpg", "VREFP", "24u", LMIN, ng=6, body="VREFP",
              reason="Vsg is only VREFP, 24 um for under 0.6 kohm at VCM 0.35 V cold"),
         nmos("MDPN", "DP", "dpg", "VREFN", "6u", LMIN, ng=2, reason="6 um for under 0.5 kohm at VCM 0.6 V cold"),
-        pmos("MDNP", "DN", "dd", "VREFP", "24u", LMIN, ng=6, body="VREFP", reason="same as the DP pull-up"),
-        nmos("MDNN", "DN", "dd", "VREFN", "6u", LMIN, ng=2, reason="same as the DP pull-down"),
+        pmos("MDNP", "DN", "dng", "VREFP", "24u", LMIN, ng=6, body="VREFP", reason="same as the DP pull-up"),
+        nmos("MDNN", "DN", "dng", "VREFN", "6u", LMIN, ng=2, reason="same as the DP pull-down"),
         wire("CW1", "DP", "10f", reason="route to two DAC resistors"),
         wire("CW2", "DN", "10f", reason="route to two DAC resistors"),
     ]
-    groups = [("INPUT BUFFER", buffer), ("REFERENCE INVERTERS", drivers)]
-    ports = ["VREFP", "VREFN", "VDD", "VSS", "D", "DP", "DN"]
+    groups = [("DP CHAIN", buffer_p), ("DN CHAIN", buffer_n), ("BITSTREAM OUTPUT", bitstream),
+              ("REFERENCE INVERTERS", drivers)]
+    ports = ["VREFP", "VREFN", "VDD", "VSS", "D", "DB", "DP", "DN", "BS"]
     notes = [("Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors.", -600, -620)]
-    sides = [("VREFP", "left"), ("VREFN", "left"), ("VDD", "left"), ("VSS", "left"), ("D", "left"),
-             ("DP", "right"), ("DN", "right")]
+    sides = [("VREFP", "left"), ("VREFN", "left"), ("VDD", "left"), ("VSS", "left"), ("D", "left"), ("DB", "left"),
+             ("DP", "right"), ("DN", "right"), ("BS", "right")]
     return schematic(groups, ports, notes), symbol(sides, "dacdrv")
 
 

@@ -5,8 +5,8 @@ microcontroller's audio and sensor ADC. It is built from IHP SG13G2 sg13_lv devi
 to 1.32 V over -40 C to 85 C with no trim. Two active-RC integrators, each around the NMOS-inverter
 two-stage OTA of Tanaka and Tanimoto ("Design of 1 V Operating Fully Differential OTA Using NMOS
 Inverters", Section 3), form a CIFB loop that NRZ resistor DACs close. A StrongARM comparator samples on
-the rising clock edge, and a flip-flop retimes its decision on the falling edge, so the DAC pulse is half
-a cycle late. A resistor in series with the second integrating capacitor compensates that delay, and an
+the rising clock edge, and two twin flip-flops retime both sides of its decision on the falling edge,
+so the DAC pulse is half a cycle late and steps at the same time in either direction. A resistor in series with the second integrating capacitor compensates that delay, and an
 rppd T-network from the second integrator back to the first moves the NTF zeros into the band.
 
 MODE selects the speed: 6.4 MHz for a 50 kHz band (fast, MODE = 1) or 1.6 MHz for 12.5 kHz (slow,
@@ -17,9 +17,10 @@ resistor, so the normalized loop is the same in both modes.
                 +--------------- resonator (rppd T-network) ----------------+
                 |                                                           |
                 v                                                           |
- INP/INN -Rin1-(+)-[ integ1: ota1, C1 bank ]-R2-(+)-[ integ2: ota2, Rz + C2 bank ]-+-[ cmp ]-+-> BS
+ INP/INN -Rin1-(+)-[ integ1: ota1, C1 bank ]-R2-(+)-[ integ2: ota2, Rz + C2 bank ]-+-[ cmp ]-+ Q/QB
                 ^                               ^                                          |
                 +-Rdac1------ DP/DN ----- Rdac2-+--------------[ dacdrv ]<-----------------+
+                                                                    +-> BS
 
  bias (IBIAS, MODE) -> VBP1, VBPO1 to ota1; VBP2, VBPO2 to ota2; VCM to its pin
 ```
@@ -88,9 +89,15 @@ Outside CI:
   ss_1p08_85_bcs, ff_1p32_m40_wcs and ff_1p08_85_bcs in both modes. The thinnest were ota2_cm_pm
   46.1 deg and ota2_gain 47.9 dB at ff_1p08_85_bcs in slow mode, and int2_speed 3.59 at ss_1p08_85_bcs
   in slow mode.
-- Transistor sine runs (runs/sine.md, `make sine`): the first attempt was stopped by hand for CI time
-  before any run finished, so there is no transistor SNDR or harmonic figure yet. The ideal loop at the
-  same five corners and modes gave 72.0 dB to 75.9 dB.
+- Transistor sine runs (runs/sine.md, `make sine`, attempt 2 at commit f0cd00c, extracted first OTA):
+  both slow-mode runs met the judgements, at 75.6 dB (tt_1p20_27) and 74.9 dB (ff_1p32_85) against the
+  ideal loop's 75.9 dB and 75.7 dB, with the largest harmonic at -86.7 dBc and -84.3 dBc. Both finished
+  fast-mode runs kept their swings within 15 % of the ideal loop but missed the -80 dBc judgement on a
+  second harmonic (-74.7 dBc at ss_1p08_85, -77.6 dBc at ff_1p32_85), and the run at typical stalled in
+  cycle 2905. The second harmonic came from a 50 ps to 81 ps skew between the DAC's rising and falling
+  steps, which the twin flip-flops and DAC chains now hold under 2 ps at every corner without mismatch
+  (runs/dac_skew.md). Attempt 3, on
+  the fixed design, has not run yet.
 
 ## Pins
 
@@ -103,7 +110,7 @@ Outside CI:
 | INP, INN | input | full scale plus and minus 0.6 V differential, centred on VCM |
 | VREFP, VREFN | input | VCM + 0.3 V and VCM - 0.3 V |
 | VCM | output | common-mode reference for the input driver and the reference buffer |
-| BS | output | bitstream, high for +1, changes after the falling clock edge |
+| BS | output | bitstream, high for +1, changes after the falling clock edge (buffered in the DAC driver, 10 fF in the benches) |
 
 ## Set-up and use
 
@@ -124,10 +131,9 @@ every corner:
   runs/crossings.md records its figures.
 - `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
   discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
-  tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values. With the current
-  transient settings this is estimated at two and a half hours of five cores, from 64-cycle timing runs
-  (runs/transient_cost.md); no run has finished yet. runs/sine.md records each attempt, and the target
-  writes one spectrum to doc/sine_spectrum.png.
+  tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values. Each run took
+  2.3 h to 2.6 h of one core in attempt 2. runs/sine.md records each attempt, and the target writes one
+  spectrum to doc/sine_spectrum.png.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
   (row dc_mean_mismatch). runs/mismatch.md records its figures.
 - `make slow-corners` runs slow mode at every locked corner (rows dc_mean_slow_corners and
@@ -159,7 +165,8 @@ failed is on the pending list, signoff/pending, which CI prints.
 - The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending. The
   ideal loop (storvo/ideal.py) that will become its core is built and tested.
 - The datasheet is not written.
-- The transistor sine runs have no finished record yet (runs/sine.md).
+- The transistor sine runs on the fixed DAC timing (attempt 3) have not run. Attempt 2 missed the
+  harmonic judgement in fast mode and stalled once (runs/sine.md).
 - CI took 1805 s in its last recorded run, 5 s over the 30 minutes that the project aims at on 8 cores
   (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.

@@ -135,6 +135,41 @@ schematic simulations at tt_1p20_27 unless another corner is named.
      Every dc and dc_slow run of CI run 6 (runs/ci.md), of `make slow-corners` and of `make mismatch`
      completed, with the Ts/50 step and KLU of "CI time" below. CI run 5 stopped none on a time step;
      its failure was signoff's time-out.
+  4. Sine attempt 2 (KLU, Ts/50, the source of attempt 2): the fast-mode run at tt_1p20_27 stopped in
+     cycle 2905 of 4128, 1.6 ns after the rising edge, between the points at 1.5 ns and 3 ns, where the
+     step restarted at 1.5 ns had just doubled. The other four ran to the end (runs/sine.md). A second
+     source now adds points every 0.5 ns from 1 ns to 2.5 ns, as the comparator offset bench has had
+     since one of its samples stopped 2.2 ns into a decision. It costs 3 % more time points and kept the
+     64 decisions of a timing run (runs/transient_cost.md, e11). Whether it holds over full-length runs
+     is attempt 3 of the sine runs.
+
+## DAC timing
+
+- **Second harmonic in fast mode.** Sine attempt 2 missed the -80 dBc harmonic judgement in fast mode
+  with a second harmonic of -74.7 dBc at ss_1p08_85 and -77.6 dBc at ff_1p32_85, while slow mode gave
+  -84 dBc to -87 dBc (runs/sine.md). The retiming flip-flop's Q rose sooner than it fell, and the DAC
+  driver took Q alone, so the differential DAC step came 50 ps to 81 ps earlier after a rising decision
+  than after a falling one (cmp_tran with the step timing added, on the design of that attempt). Each
+  early step adds a fixed charge, and the number of rising steps follows the transition density, an even
+  function of the input, so the error is a second harmonic in proportion to skew over the period. The
+  ideal loop with the measured skew gave -75 dBc at ss_1p08_85 in fast mode (runs/dac_skew.md).
+- **Fix.** A second flip-flop, the twin of the first, samples the latch's other output on the same edge,
+  and the DAC driver has two identical three-inverter chains, Q to DP and QB to DN, so every transition
+  passes through the same edges on both sides. BS is buffered off the DP chain's first node with a
+  dummy twin on the DN chain, so the pin's load does not skew the steps. Without mismatch the skew is
+  now 0.2 ps to 1.7 ps at every corner and both VCM extremes (own row dac_skew, limit 10 ps, CI).
+- **Symmetric latch at power-up.** With the second flip-flop the latch's two outputs carried equal
+  loads, and the start-up run at tt_1p20_27 in fast mode stopped with a time step too small 0.51 us
+  into the supply ramp, where the latch sat on its balance point. A 2 fF capacitance on lqb or a
+  0.7 um lqb hold pull-up (0.5 um on lq) each let the same deck run through, and the wider pull-up is
+  in the cell. The flip-flops sample the latch long after it settles, so the asymmetry costs no skew.
+- **Skew under mismatch.** Over 20 fixed-seed samples at typical (`make mismatch`, row
+  dac_skew_mismatch, VCM 0.35 V and 0.6 V) the skew spread with a sigma of 5.2 ps to 6.0 ps, from
+  -11.8 ps to 16.3 ps, with minimum-size chains. Flip-flops four times wider left it as it was (sigma
+  5.2 ps to 6.4 ps), so they went back to minimum size. Chains four times wider gave a sigma of 4.3 ps
+  to 5.8 ps and -8.7 ps to 14.2 ps, one of 40 values outside 10 ps, and they stay. The source of the
+  rest is not found yet. By the ideal loop's scaling 14 ps puts the second harmonic near -90 dBc in
+  fast mode, so the row's miss is listed and the sine runs judge the loop.
 
 ## First OTA layout
 

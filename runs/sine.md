@@ -44,4 +44,57 @@ Element values at each corner, from the values deck that each run makes (the P s
 | slow | tt_1p20_27 | 100.0 | 29.44 | 100.1 | 278.4 | 32.31 | 0.603 | 14.733 | 16.15 | 6.01 |
 | slow | ff_1p32_85 | 91.0 | 26.51 | 91.1 | 253.3 | 29.41 | 0.543 | 13.266 | 14.70 | 7.33 |
 
-Attempt 2 runs with the KLU settings, at about half the cost.
+
+## Attempt 2: two runs meet, two miss on a second harmonic, one stalled
+
+- Commit f0cd00c, the design of attempt 1 with the transient settings of CI run 7: KLU, a Ts/50 step,
+  reltol 5e-5 and the decision breakpoints at 0.5, 1.5, 3 and 6 ns after each rising edge.
+- Started at 18:52 on the 8-core development machine. For the first 100 minutes nothing else ran; from
+  then on the timing runs e8b and e11 (runs/transient_cost.md), `make mismatch`, attempt 2b below and a
+  few comparator benches shared the machine, never more than eight processes at once.
+
+| Mode | Corner | SNDR (dB) | Ideal SNDR (dB) | Largest harmonic (dBc) | Ideal (dBc) | Int1 peak / ideal (V) | Int2 peak / ideal (V) | Verdict | ngspice time |
+|---|---|---|---|---|---|---|---|---|---|
+| fast | tt_1p20_27 | none | 75.7 | none | -97.8 | none / 0.306 | none / 0.341 | stalled at 455.0 us (cycle 2905) | 99.9 min |
+| fast | ss_1p08_85 | 70.0 | 73.3 | -74.7 (HD2) | -93.5 | 0.285 / 0.266 | 0.296 / 0.294 | misses harmonic | 136.9 min |
+| fast | ff_1p32_85 | 70.1 | 72.0 | -77.6 (HD2) | -89.5 | 0.447 / 0.410 | 0.515 / 0.459 | misses harmonic | 142.6 min |
+| slow | tt_1p20_27 | 75.6 | 75.9 | -86.7 (HD2) | -88.9 | 0.324 / 0.304 | 0.369 / 0.346 | meets all | 151.6 min |
+| slow | ff_1p32_85 | 74.9 | 75.7 | -84.3 (HD2) | -88.5 | 0.409 / 0.395 | 0.468 / 0.443 | meets all | 152.8 min |
+
+The element values were those of attempt 1. doc/sine_spectrum.png is the spectrum of the fast-mode run
+at ss_1p08_85 from this attempt.
+
+What the runs show:
+
+- Swings. Every finished run keeps both integrators within 15 % of the ideal loop (ratios 1.01 to
+  1.12), so the second loop follows its direct path at every corner run (L1), and slow mode keeps its
+  swing at ff_1p32_85 (L2). The largest ratio is the second integrator at ff_1p32_85 in fast mode.
+- Slow mode. Both runs meet both judgements. The third harmonic of the first cut (-73 dBc at typical)
+  is gone, and the SNDR is within 0.8 dB of the ideal loop's.
+- Fast mode. Both finished runs miss the harmonic judgement on the second harmonic. A fully
+  differential loop without mismatch makes no second harmonic unless something single-ended sets the
+  DAC's timing. The comparator bench (cmp_tran with the DAC step timing added) measured the DAC's
+  differential step 50 ps to 54 ps (tt_1p20_27) and 80 ps to 81 ps (ss_1p08_85) earlier after a rising
+  decision than after a falling one, on the design of this attempt (commit 1299292, VCM 0.35 V and
+  0.6 V). The retiming flip-flop's Q rose sooner than it fell, and the DAC driver took Q alone. The ideal
+  loop with that skew on its DAC steps (runs/dac_skew.md) gives a second harmonic of -75 dBc at -80 ps
+  at ss_1p08_85, against -74.7 dBc on transistors. In slow mode the same skew is a quarter as large
+  against the period, which fits the -84 dBc to -87 dBc there. The fix is in the design notes ("DAC
+  timing").
+- Stall. The fast-mode run at typical stopped with a time step too small, ngspice naming ibias, 1.6 ns
+  after the rising edge of cycle 2905, between the breakpoints at 1.5 ns and 3 ns. A second breakpoint
+  source, with points every 0.5 ns from 1 ns to 2.5 ns (the comparator offset bench's), went into the
+  whole-modulator benches at a cost of 3 % more time points (runs/transient_cost.md, e11).
+
+The ideal loop's own largest harmonic (-88.5 dBc to -97.8 dBc) is shaped quantization noise in the
+harmonic's bins, not distortion. Over bins 7, 8, 12 and 13, which hold no harmonic, the noise in a
+three-bin span averages -84.8 dBc (fast, ff_1p32_85) to -98.4 dBc (fast, tt_1p20_27), and -90.7 dBc and
+-91.1 dBc in slow mode, so a transistor run's harmonic reading has a floor 5 dB to 18 dB below the
+-80 dBc judgement. These figures come from the ideal spectra that this attempt saved.
+
+## Attempt 2b: the typical fast-mode run again, stopped by hand
+
+- Commit 1299292 (attempt 2's design with the second breakpoint source), `make sine
+  SINE_RUNS=fast:tt_1p20_27`, started at 20:39.
+- Stopped by hand at 21:23 after 45 minutes of CPU, with no record written, because the DAC timing fix
+  changes every run. Attempt 3 runs all five on the fixed design.

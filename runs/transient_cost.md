@@ -26,3 +26,19 @@ committed; this table is their record. Time is ngspice's CPU time from /usr/bin/
 agree. A loop of this kind diverges chaotically from any small change, so differing decisions with equal
 power say only that the numerics changed. e5 and e6 were diagnostic edits of the extracted netlist, not
 candidates. The committed settings since then are those of e8 and e9 (benches/modulator.inc).
+
+## The finer decision breakpoints
+
+After sine attempt 2 stopped 1.6 ns into a decision (runs/sine.md), a second breakpoint source with
+points every 0.5 ns from 1 ns to 2.5 ns after each rising edge went into benches/modulator.inc (commit
+1299292). One timing run each, 64 cycles at +0.25 FS, fast mode, tt_1p20_27, KLU at Ts/50, run at once
+while five sine runs shared the machine, each with a core of its own; the decks were hand-made copies
+around the header and cells that signoff wrote for the sine run, and are not committed.
+
+| Run | Mode | First OTA | Solver | Step | Other | CPU | Time points | Decisions against e8 |
+|---|---|---|---|---|---|---|---|---|
+| e8b | fast | extracted | KLU | Ts/50 | as committed before 1299292 (e8 again) | 151 s | 16,467 | (reference) |
+| e11 | fast | extracted | KLU | Ts/50 | second breakpoint source | 148 s | 16,974 | all 64 decisions equal; power not compared |
+
+Time points are the lines of each run's wrdata file of BS. The second source adds 3 % of time points
+and no measurable CPU time.
