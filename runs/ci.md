@@ -97,3 +97,22 @@ it, and every other block a schematic.
   The next saving would be the -0.5 FS runs, which only the model_err row will read; they stay because
   the specification asks model_err at every corner.
 
+
+## Run 7: passed (SIGNOFF OPEN)
+
+- Commit: "Record of the transient timing runs; design notes say which of them kept the same time points;
+  stale cost comments mended" (44df29a), which changed only documents, comments and run records after
+  run 6.
+- Wall time: 1603 s (26 min 43 s), of which signoff's spec check on storvo took 1507 s and its fault copy
+  76 s. .ci/run exited 0.
+- signoff/ota1.toml: SIGNOFF PASS (DRC 5 s, LVS 1 s, extraction 1 s, spec 5 s, fault 2 s).
+- signoff/storvo.toml: SIGNOFF OPEN, the same 23 of 27 spec items passed as in run 6, the same four on
+  the pending list. Fault straight_feedforward: caught by ota1_gain.
+- Its values.csv and table.md equal run 6's byte for byte (compared with diff), so runs/ci/ stands as it
+  is.
+- Wall time of each whole-modulator bench folder in this run, from its first to its last file: dc at the
+  four corners 1245 s to 1283 s, dc_slow 1278 s; beside them the eight startup runs took 159 s to 223 s
+  each and the twenty cmp_offset samples 49 s to 55 s each.
+- Runs 6 and 7 ran the same benches with the same figures and differ by 202 s in wall time. The issue
+  tracker's landing entry after run 7 reads "CI passed in 1519 s"; its log is not on this machine, so it
+  is not counted here as a record.
