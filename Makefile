@@ -58,10 +58,10 @@ crossings: deps netlists layout
 	python3 scripts/crossings_table.py $(CROSSINGS_OUT)/blocks/spec/values.csv $(CROSSINGS_OUT)/cmp/spec/values.csv \
 		> $(CROSSINGS_OUT)/figures.md
 
-# the whole modulator at +0.25 FS over 5 fixed-seed mismatch samples at typical, outside CI; figures
-# in runs/mismatch.md
+# the whole modulator at +0.25 FS over 5 fixed-seed mismatch samples and the DAC step skew over 20, at
+# typical, outside CI; figures in runs/mismatch.md and runs/dac_skew.md
 mismatch: deps netlists layout
-	signoff sim benches/mismatch.toml dc_mismatch -j $(JOBS) --out build/mismatch
+	signoff sim benches/mismatch.toml dc_mismatch dac_skew -j $(JOBS) --out build/mismatch
 
 # slow mode at every locked corner, outside CI; figures in runs/slow_corners.md
 slow-corners: deps netlists layout

@@ -81,7 +81,8 @@ Findings of the first review
      - costs the 30-minute CI aim
      - The dc command runs its three inputs as concurrent ngspice processes.
      - runs/timing.md (one 288-cycle run at tt_1p20_27 and at ss_1p08_m40) and runs/ci.md (the whole
-       CI: 1805 s in run 6, 5 s over the 30-minute aim, listed in signoff/pending).
+       CI: 1603 s in run 7, then 1976 s in run 8 with the twin flip-flops and DAC chains, 176 s over
+       the 30-minute aim, listed in signoff/pending).
    * - DR10
      - Slow mode runs on transistors in CI only at typical, so a slow-mode failure at a corner passes CI.
      - a binding behaviour left unchecked
@@ -176,11 +177,11 @@ read for failing cases (P1 to P5).
      - Every first-stage and common-mode inverter is four quarters, three switched off in slow mode by a
        drain switch, so the unit keeps its current density and VCM moves by under 3 mV between modes.
      - vcm_window (0.490 V to 0.570 V over every corner and both modes) in CI; headroom_fast at every
-       corner in CI (0.235 V at worst, ff_1p32_85), headroom_slow at typical in CI and at every corner in
+       corner in CI (0.295 V at worst, ss_1p08_85, CI run 8), headroom_slow at typical in CI and at every corner in
        runs/slow_corners.md (0.245 V at worst). Sine attempt 2 (runs/sine.md): both slow-mode runs met
        the harmonic judgement (-86.7 dBc at typical, -84.3 dBc at ff_1p32_85), while both finished
        fast-mode runs missed it on a second harmonic from the DAC's timing (DT1 to DT7). Attempt 3, on
-       the fixed design, has not run yet.
+       the fixed design, was started and had not finished when this was written.
    * - L3
      - ota2_ac and int2_loop loaded the second OTA with about 30 fF per side, while the decided comparator
        presents about 0.3 pF for half of every cycle.

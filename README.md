@@ -27,8 +27,8 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 6 in runs/ci.md (`bash .ci/run` in a
-clean clone, commit 199dd26, verdict SIGNOFF OPEN, 1805 s). In that run every bench that holds the first
+Unless another run is named, every figure below comes from CI run 8 in runs/ci.md (`bash .ci/run` in a
+clean clone, commit a8287ab, verdict SIGNOFF OPEN, 1976 s), with the twin flip-flops and DAC chains. In that run every bench that holds the first
 OTA simulated its extracted layout (Magic, through signoff), and every other block its schematic; the
 Source column says "extracted" where the first OTA is in the bench. "Worst" is the worst value over the
 four locked corners, and over both modes or both VCM extremes where the row has them. Rows marked unmet
@@ -46,10 +46,10 @@ stand in signoff/pending. The model is not built, so no SNDR row has a figure ye
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 63.1 deg fast, 56.1 deg slow | 49.3 deg, ff_1p32_85 slow | extracted |
 | Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 66.1 deg fast, 54.2 deg slow | 46.2 deg, ff_1p32_85 slow | schematic |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 33.2 dB fast, 29.3 dB slow | 29.3 dB, slow, sample 9 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 16 fast, 5 slow | 28, ss_1p08_m40 fast | extracted |
-| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
+| Start-up (startup) | at most 32 cycles | 17 fast, 4 slow | 27, ss_1p08_m40 fast | extracted |
+| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.258, ff_1p32_85 | extracted |
 | Model against transistors (model_err) | at most 0.02 | not measured | not measured | model, not built |
-| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.449 mW | typical only | extracted |
+| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.450 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.242 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.238 mW (unmet) | typical only | extracted |
 | Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | not measured | not measured | model, not built |
@@ -60,20 +60,22 @@ Our own rows, from the same run unless named:
 |---|---|---|---|---|
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.518 V fast, 0.518 V slow | 0.490 V at ff_1p32_85 slow, 0.570 V at ss_1p08_85 fast | schematic |
 | Second loop crossover over the clock (int2_speed) | at least 3 | 5.77 fast, 4.16 slow | 3.14, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.349 V | 0.235 V, ff_1p32_85 | extracted |
-| OTA output headroom at +0.6 FS, slow (headroom_slow) | at least 0.15 V | 0.345 V | typical in CI; 0.245 V at ff_1p32_85 in runs/slow_corners.md | extracted |
-| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25 over the corners, runs/slow_corners.md | extracted |
-| Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.234 to 0.258 | typical only, runs/mismatch.md | extracted |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.295 V, ss_1p08_85 | extracted |
+| OTA output headroom at +0.6 FS, slow (headroom_slow) | at least 0.15 V | 0.337 V | typical in CI; 0.245 V at ff_1p32_85 in runs/slow_corners.md, before the DAC timing fix | extracted |
+| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25 over the corners, runs/slow_corners.md, before the DAC timing fix | extracted |
+| Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.234 to 0.258 | typical only, runs/mismatch.md, before the DAC timing fix | extracted |
+| DAC step skew under mismatch, 20 samples per VCM extreme (dac_skew_mismatch) | -10 ps to 10 ps | -8.7 ps to 14.2 ps (unmet) | typical only, runs/dac_skew.md, before the latch tip | schematic |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
-| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -10.1 mV to 11.2 mV | typical only | schematic |
+| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -8.1 mV to 6.5 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
-| Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.1 ns | 10.2 ns, ss_1p08_m40, VCM 0.35 V | schematic |
+| Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.2 ns | 10.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
 | Latch holds through reset (cmp_latch_hold) | 1 | 1 | 1 everywhere | schematic |
 | Retimed output follows each decision (cmp_retime) | 1 | 1 | 1 everywhere | schematic |
 | Flip-flop hold margin (cmp_ff_hold) | at least 10 ns | 80.2 ns | 79.9 ns, ff_1p32_85 | schematic |
 | DAC driver on-resistance over 100 kohm (dac_ron) | at most 0.01 | 0.0029 | 0.0054, ss_1p08_m40, VCM 0.35 V | schematic |
-| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 1.9 uA | 2.5 uA, ff_1p32_85 | schematic |
+| DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.5 ps, 0.8 ps | 1.8 ps, ss_1p08_m40, VCM 0.6 V | schematic |
+| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.6 uA | 3.4 uA, ff_1p32_85 | schematic |
 
 At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS. The first
 OTA's input offset, printed by ota1_cmrr for each of its 20 samples, spread from -2.5 mV to 3.7 mV in
@@ -81,7 +83,7 @@ fast mode and from -6.8 mV to 8.4 mV in slow mode (extracted). The run's full fi
 in runs/ci/values.csv and runs/ci/table.md, copied from that run's build/signoff/storvo/spec folder.
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 221.8 um by 66.07 um, 14,654 um2, with
-743 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 6: DRC clean, LVS matched).
+743 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 8: DRC clean, LVS matched).
 
 Outside CI:
 
@@ -96,8 +98,8 @@ Outside CI:
   second harmonic (-74.7 dBc at ss_1p08_85, -77.6 dBc at ff_1p32_85), and the run at typical stalled in
   cycle 2905. The second harmonic came from a 50 ps to 81 ps skew between the DAC's rising and falling
   steps, which the twin flip-flops and DAC chains now hold under 2 ps at every corner without mismatch
-  (runs/dac_skew.md). Attempt 3, on
-  the fixed design, has not run yet.
+  (runs/dac_skew.md). Attempt 3, on the fixed design (commit a8287ab), was started at 22:45 and had not
+  finished when this was written.
 
 ## Pins
 
@@ -135,7 +137,8 @@ every corner:
   2.3 h to 2.6 h of one core in attempt 2. runs/sine.md records each attempt, and the target writes one
   spectrum to doc/sine_spectrum.png.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
-  (row dc_mean_mismatch). runs/mismatch.md records its figures.
+  (row dc_mean_mismatch), and the DAC step skew over 20 (row dac_skew_mismatch). runs/mismatch.md and
+  runs/dac_skew.md record their figures.
 - `make slow-corners` runs slow mode at every locked corner (rows dc_mean_slow_corners and
   headroom_slow_corners); CI runs slow mode at typical, which is what the specification asks.
   runs/slow_corners.md records its figures.
@@ -165,10 +168,10 @@ failed is on the pending list, signoff/pending, which CI prints.
 - The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending. The
   ideal loop (storvo/ideal.py) that will become its core is built and tested.
 - The datasheet is not written.
-- The transistor sine runs on the fixed DAC timing (attempt 3) have not run. Attempt 2 missed the
+- The transistor sine runs on the fixed DAC timing (attempt 3) have no record yet. Attempt 2 missed the
   harmonic judgement in fast mode and stalled once (runs/sine.md).
-- CI took 1805 s in its last recorded run, 5 s over the 30 minutes that the project aims at on 8 cores
-  (runs/ci.md, listed in signoff/pending).
+- CI took 1976 s in its last recorded run (run 8, with the twin flip-flops and DAC chains), 176 s over
+  the 30 minutes that the project aims at on 8 cores (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

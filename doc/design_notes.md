@@ -280,4 +280,6 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   when signoff's 30-minute time-out ended it at every corner. The specification asks slow mode at
   typical only, so slow mode at the other three corners moved to `make slow-corners` (benches/slow.toml,
   runs/slow_corners.md), and the dc benches have an hour.
-
+- **CI over 30 minutes again.** CI run 7 took 1603 s, and CI run 8 with the twin flip-flops and DAC
+  chains took 1976 s, with each whole-modulator transient about three minutes longer (runs/ci.md).
+  Which part of the change costs the time is not measured yet.

@@ -116,3 +116,28 @@ it, and every other block a schematic.
 - Runs 6 and 7 ran the same benches with the same figures and differ by 202 s in wall time. The issue
   tracker's landing entry after run 7 reads "CI passed in 1519 s"; its log is not on this machine, so it
   is not counted here as a record.
+
+## Run 8: passed (SIGNOFF OPEN), 176 s over the 30-minute aim
+
+- Commit: "CI run 7 recorded" (a8287ab), whose design is that of "Twin retiming flip-flops and DAC
+  driver chains after a second harmonic in fast-mode sine runs" (1d1a4fd): two flip-flops and twin DAC
+  chains, the lqb hold pull-up that tips the latch at power-up, the dac_skew bench and row, and the
+  second decision breakpoint source in every whole-modulator bench.
+- Wall time: 1976 s (32 min 56 s), of which signoff's spec check on storvo took 1864 s and its fault copy
+  80 s. .ci/run exited 0. Nothing else ran on the machine.
+- pytest: 124 passed. Our rule measurement: 0 violated. signoff/ota1.toml: SIGNOFF PASS.
+- signoff/storvo.toml: SIGNOFF OPEN, 24 of 28 spec items passed; the four that failed (sndr_fast,
+  sndr_slow, model_err, ota1_cmrr) are on the pending list, and power_slow_stretch missed (0.238 mW)
+  and is listed. Fault straight_feedforward: caught by ota1_gain.
+- dc command, bitstream means at -0.5 / +0.25 / +0.6 of full scale, power at +0.25 and headroom at +0.6:
+  - tt_1p20_27: -0.5, 0.25, 0.602; 0.450 mW; 0.352 V
+  - ss_1p08_m40: -0.5, 0.25, 0.602; 0.376 mW; 0.331 V
+  - ss_1p08_85: -0.5, 0.25, 0.602; 0.381 mW; 0.295 V
+  - ff_1p32_85: -0.5, 0.258, 0.594; 0.523 mW; 0.314 V
+- dc_slow at tt_1p20_27: 0.242 at +0.25 and 0.602 at +0.6, 0.238 mW, headroom 0.337 V.
+- The new row dac_skew: 0.2 ps to 1.8 ps over the corners and VCM extremes.
+- Every figure of the run: runs/ci/values.csv and runs/ci/table.md, copied from build/signoff/storvo/spec.
+- The whole-modulator transients ran about 24 minutes each against about 21 in run 7, and they are the
+  critical path. Which of the changes costs the time was not measured: the second breakpoint source
+  added 3 % of time points in a 64-cycle run (runs/transient_cost.md, e11), and the comparator and DAC
+  driver went from 63 to 87 transistors, with faster edges.

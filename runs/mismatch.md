@@ -6,6 +6,23 @@ tt_1p20_27, for each of 5 fixed-seed mismatch samples, within 0.22 to 0.28. It r
 288-cycle transients do not fit CI's 30 minutes. The first OTA is its extracted layout; every other
 block is a schematic.
 
+## make mismatch (second breakpoint source, commit 1299292)
+
+`make mismatch JOBS=2` on the 8-core development machine, beside sine runs, from 20:44 to 21:21.
+This is the design before the DAC timing fix (design notes, "DAC timing"). signoff's verdict line:
+dc_mean_mismatch met, 5 values from 0.234 to 0.258.
+
+| Sample | Mean at +0.25 | Power |
+|---|---|---|
+| 1 | 0.242 | 0.449 mW |
+| 2 | 0.250 | 0.445 mW |
+| 3 | 0.234 | 0.455 mW |
+| 4 | 0.258 | 0.454 mW |
+| 5 | 0.242 | 0.451 mW |
+
+The means and powers equal those of the run below, so the second breakpoint source moved none of them.
+The twin flip-flops and DAC chains have not been run under mismatch in the whole modulator.
+
 ## make mismatch (KLU, Ts/50, commit 645254e)
 
 `make mismatch JOBS=3` on the 8-core development machine, beside `make slow-corners JOBS=2`: 21 min 45 s

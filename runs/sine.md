@@ -98,3 +98,9 @@ three-bin span averages -84.8 dBc (fast, ff_1p32_85) to -98.4 dBc (fast, tt_1p20
   SINE_RUNS=fast:tt_1p20_27`, started at 20:39.
 - Stopped by hand at 21:23 after 45 minutes of CPU, with no record written, because the DAC timing fix
   changes every run. Attempt 3 runs all five on the fixed design.
+
+## Attempt 3: started, no record yet
+
+- Commit a8287ab, the design of CI run 8: twin flip-flops and DAC chains, the tipped latch and both
+  decision breakpoint sources. `make sine`, all five runs, started at 22:45 on the 8-core development
+  machine, beside `make mismatch`'s benches on three cores. No run had finished when this was written.

@@ -10,23 +10,24 @@
 | First OTA common-mode feedback loop phase margin, both modes | at least 45 | 49.348 | deg | ff_1p32_85 mode=0 | 49.348 | 72.105 | met on the schematic |
 | Second OTA common-mode feedback loop phase margin, both modes | at least 45 | 46.202 | deg | ff_1p32_85 mode=0 | 46.202 | 80.811 | met on the schematic |
 | First OTA CMRR at 10 kHz, worst of 20 fixed-seed mismatch samples, both modes | at least 50 | 29.315 | dB | tt_1p20_27 mode=0 sample 9 | 29.315 | 68.175 | missed on the schematic |
-| Clock cycles from supply ramp end until both OTA output common modes settle within 10 mV (the 32 discarded start-up cycles) | at most 32 | 28 | cycles | ss_1p08_m40 mode=1 | 4 | 28 | met on the schematic |
-| Bitstream mean (+-1 scale) over 256 cycles after 32 discarded, DC input +0.25 FS, fast mode (transistors) | at least 0.22, at most 0.28 | 0.25 |  | tt_1p20_27 | 0.25 | 0.25 | met on the schematic |
+| Clock cycles from supply ramp end until both OTA output common modes settle within 10 mV (the 32 discarded start-up cycles) | at most 32 | 27 | cycles | ss_1p08_m40 mode=1 | 2 | 27 | met on the schematic |
+| Bitstream mean (+-1 scale) over 256 cycles after 32 discarded, DC input +0.25 FS, fast mode (transistors) | at least 0.22, at most 0.28 | 0.25781 |  | ff_1p32_85 | 0.25 | 0.25781 | met on the schematic |
 | Largest model-minus-transistor difference of the bitstream mean over the same 256 cycles, at three DC inputs, fast mode | at most 0.02 |  |  |  |  |  | not measured |
-| Supply power excluding references and input source, fast mode, typical, 1.2 V (transistors) | at most 0.75 | 0.44893 | mW | tt_1p20_27 | 0.44893 | 0.44893 | met on the schematic |
+| Supply power excluding references and input source, fast mode, typical, 1.2 V (transistors) | at most 0.75 | 0.44953 | mW | tt_1p20_27 | 0.44953 | 0.44953 | met on the schematic |
 | Bitstream mean over 256 cycles after 32 discarded, DC input +0.25 FS, slow mode (transistors) | at least 0.22, at most 0.28 | 0.24219 |  | tt_1p20_27 | 0.24219 | 0.24219 | met on the schematic |
-| Stretch: supply power in slow mode, typical, 1.2 V (transistors) | at most 0.2 | 0.23761 | mW | tt_1p20_27 | 0.23761 | 0.23761 | missed on the schematic (stretch) |
+| Stretch: supply power in slow mode, typical, 1.2 V (transistors) | at most 0.2 | 0.23776 | mW | tt_1p20_27 | 0.23776 | 0.23776 | missed on the schematic (stretch) |
 | VCM pin within its window, both modes (schematic) | at least 0.35, at most 0.6 | 0.57002 | V | ss_1p08_85 mode=1 | 0.4902 | 0.57002 | met on the schematic |
 | Second integrator loop crossover over the clock frequency, both modes (schematic) | at least 3 | 3.1396 |  | ss_1p08_85 mode=0 | 3.1396 | 8.6092 | met on the schematic |
 | Slow-mode C1 bank series time constant over Ts across the VCM window (schematic) | at most 0.02 | 0.0092458 |  | ss_1p08_m40 vcm=0.6 | 0.0015039 | 0.0092458 | met on the schematic |
 | Slow over fast C1 bank capacitance at 400 kHz (schematic) | at least 3.96, at most 4.04 | 3.9997 |  | ss_1p08_m40 vcm=0.6 | 3.9997 | 4 | met on the schematic |
-| Comparator decision on 1 mV from the opposite state, CLK pin to latch output, at the VCM extremes | at most 20 | 10.207 | ns | ss_1p08_m40 vcm=0.35 | 1.7708 | 10.207 | met on the schematic |
+| Comparator decision on 1 mV from the opposite state, CLK pin to latch output, at the VCM extremes | at most 20 | 10.282 | ns | ss_1p08_m40 vcm=0.35 | 1.806 | 10.282 | met on the schematic |
 | SR latch keeps each decision through the whole reset phase, both signs (1 = held) | at least 1 | 1 |  | tt_1p20_27 vcm=0.35 | 1 | 1 | met on the schematic |
 | Q follows each decision after the falling edge and holds it through the next evaluation | at least 1 | 1 |  | tt_1p20_27 vcm=0.35 | 1 | 1 | met on the schematic |
-| Retiming flip-flop hold margin, sampling edge to the next move of its data | at least 10 | 79.873 | ns | ff_1p32_85 vcm=0.6 | 79.873 | 88.266 | met on the schematic |
+| Retiming flip-flop hold margin, sampling edge to the next move of its data | at least 10 | 79.888 | ns | ff_1p32_85 vcm=0.6 | 79.888 | 88.291 | met on the schematic |
+| Delay from the falling clock edge to the DAC step after a rising decision, less that after a falling one | at least -10, at most 10 | 1.8 | ps | ss_1p08_m40 vcm=0.6 | 0.2 | 1.8 | met on the schematic |
 | Worst DAC driver on-resistance over 100 kohm, loaded by the DAC resistors | at most 0.01 | 0.0054349 |  | ss_1p08_m40 vcm=0.35 | 0.0015598 | 0.0054349 | met on the schematic |
-| Comparator, latch, flip-flop, clock buffer and DAC driver supply current, fast mode | at most 30 | 2.464 | uA | ff_1p32_85 | 1.5029 | 2.464 | met on the schematic |
-| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.23508 | V | ff_1p32_85 | 0.23508 | 0.34936 | met on the schematic |
-| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, slow mode, typical (transistors) | at least 0.15 | 0.34489 | V | tt_1p20_27 | 0.34489 | 0.34489 | met on the schematic |
-| Printed only: second OTA input offset in its integrator, each of 20 fixed-seed mismatch samples, both modes | at least -15, at most 15 | 11.182 | mV | tt_1p20_27 mode=0 sample 3 | -10.096 | 11.182 | met on the schematic (stretch) |
-| Comparator input offset with its DAC driver, each of 20 fixed-seed mismatch samples, fast clock | at least -15, at most 15 | 4.9998 | mV | tt_1p20_27 sample 3 | -3.0003 | 4.9998 | met on the schematic |
+| Comparator, latch, flip-flop, clock buffer and DAC driver supply current, fast mode | at most 30 | 3.3761 | uA | ff_1p32_85 | 2.1131 | 3.3761 | met on the schematic |
+| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.2949 | V | ss_1p08_85 | 0.2949 | 0.35236 | met on the schematic |
+| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, slow mode, typical (transistors) | at least 0.15 | 0.33739 | V | tt_1p20_27 | 0.33739 | 0.33739 | met on the schematic |
+| Printed only: second OTA input offset in its integrator, each of 20 fixed-seed mismatch samples, both modes | at least -15, at most 15 | -8.1106 | mV | tt_1p20_27 mode=0 sample 16 | -8.1106 | 6.4746 | met on the schematic (stretch) |
+| Comparator input offset with its DAC driver, each of 20 fixed-seed mismatch samples, fast clock | at least -15, at most 15 | 4.9998 | mV | tt_1p20_27 sample 10 | -3.0003 | 4.9998 | met on the schematic |
