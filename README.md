@@ -63,8 +63,8 @@ Our own rows, from the same run unless named:
 | OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.295 V, ss_1p08_85 | extracted |
 | OTA output headroom at +0.6 FS, slow (headroom_slow) | at least 0.15 V | 0.337 V | typical in CI; 0.245 V at ff_1p32_85 in runs/slow_corners.md, before the DAC timing fix | extracted |
 | Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25 over the corners, runs/slow_corners.md, before the DAC timing fix | extracted |
-| Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.234 to 0.258 | typical only, runs/mismatch.md, before the DAC timing fix | extracted |
-| DAC step skew under mismatch, 20 samples per VCM extreme (dac_skew_mismatch) | -10 ps to 10 ps | -8.7 ps to 14.2 ps (unmet) | typical only, runs/dac_skew.md, before the latch tip | schematic |
+| Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.242 to 0.25 | typical only, runs/mismatch.md | extracted |
+| DAC step skew under mismatch, 20 samples per VCM extreme (dac_skew_mismatch) | -10 ps to 10 ps | -8.7 ps to 14.2 ps (unmet) | typical only, runs/dac_skew.md | schematic |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
 | Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -8.1 mV to 6.5 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |

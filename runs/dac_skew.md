@@ -36,7 +36,12 @@ Checks of the measure:
 |---|---|---|---|
 | twin flip-flops and chains, all minimum size | 5.2 / 6.0 | -11.8 to 16.3 | 4 |
 | flip-flops four times wider | 5.2 / 6.4 | -12.1 to 20.3 | 4 |
-| chains four times wider (as built) | 4.3 / 5.8 | -8.7 to 14.2 | 1 |
+| chains four times wider | 4.3 / 5.8 | -8.7 to 14.2 | 1 |
+| as built, with the tipped latch (commit a8287ab) | 4.3 / 5.8 | -8.7 to 14.2 | 1 |
+
+The first three lines were hand runs of `signoff sim benches/mismatch.toml dac_skew` on uncommitted
+variants before commit 1d1a4fd; the last is the run recorded in runs/mismatch.md. The tip of the latch
+moved no sample's skew by more than 0.1 ps.
 
 ## Ideal loop with the skew
 

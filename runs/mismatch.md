@@ -6,6 +6,21 @@ tt_1p20_27, for each of 5 fixed-seed mismatch samples, within 0.22 to 0.28. It r
 288-cycle transients do not fit CI's 30 minutes. The first OTA is its extracted layout; every other
 block is a schematic.
 
+## make mismatch (twin flip-flops and DAC chains, commit a8287ab)
+
+`signoff sim benches/mismatch.toml dc_mismatch dac_skew -j 3 --out build/mismatch`, which is what
+`make mismatch` runs from the next commit on, on the 8-core development machine beside the five sine
+runs of attempt 3, from 22:46 to 23:15. signoff's verdict line: dc_mean_mismatch met, 5 values from
+0.242 to 0.25. The DAC skew over the same seeds is in runs/dac_skew.md.
+
+| Sample | Mean at +0.25 | Power |
+|---|---|---|
+| 1 | 0.242 | 0.449 mW |
+| 2 | 0.250 | 0.445 mW |
+| 3 | 0.242 | 0.455 mW |
+| 4 | 0.250 | 0.455 mW |
+| 5 | 0.250 | 0.451 mW |
+
 ## make mismatch (second breakpoint source, commit 1299292)
 
 `make mismatch JOBS=2` on the 8-core development machine, beside sine runs, from 20:44 to 21:21.
@@ -21,7 +36,6 @@ dc_mean_mismatch met, 5 values from 0.234 to 0.258.
 | 5 | 0.242 | 0.451 mW |
 
 The means and powers equal those of the run below, so the second breakpoint source moved none of them.
-The twin flip-flops and DAC chains have not been run under mismatch in the whole modulator.
 
 ## make mismatch (KLU, Ts/50, commit 645254e)
 
