@@ -4,15 +4,7 @@ import argparse
 import json
 from pathlib import Path
 
-import numpy as np
-
 from storvo import bench, ideal, sine, spectrum
-
-
-def harmonic_dbc(power, order, tone_bin):
-    span = slice(order * tone_bin - 1, order * tone_bin + 2)
-    tone = slice(tone_bin - 1, tone_bin + 2)
-    return 10 * np.log10(power[span].sum() / power[tone].sum())
 
 
 def main():
@@ -35,7 +27,7 @@ def main():
             result = spectrum.analyse(run.decisions[sine.DISCARD:], tone_bin)
             name = "fast" if mode else "slow"
             print(f"| {name} | {summary['corner']} | {skew * 1e12:+.0f} | {result.sndr_db:.1f} "
-                  f"| {harmonic_dbc(result.power, 2, tone_bin):.1f} |")
+                  f"| {spectrum.harmonic_dbc(result.power, 2, tone_bin):.1f} |")
 
 
 if __name__ == "__main__":

@@ -258,9 +258,10 @@ def simulate(loop, cycles, amplitude=0.0, frequency=0.0, window=None, dac=None, 
         decisions[k] = (1.0 if samples[k] > 0 else -1.0) if dac is None else dac[k]
         for half in range(2):
             if half:
-                step = decisions[k] * REFERENCE - state[4]
-                late = max(skew, 0.0) if step > 0 else max(-skew, 0.0)
-                state = state - m[:, 4] * step * late
+                if skew:
+                    step = decisions[k] * REFERENCE - state[4]
+                    late = max(skew, 0.0) if step > 0 else max(-skew, 0.0)
+                    state = state - m[:, 4] * step * late
                 state[4] = decisions[k] * REFERENCE
             points = advance @ state
             if first <= k + 1 <= last:

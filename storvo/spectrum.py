@@ -43,6 +43,13 @@ def folded_bin(order, tone_bin, points):
     return min(alias, points - alias)
 
 
+def harmonic_dbc(power, order, tone_bin):
+    """One harmonic's power over the tone's, each summed over its own bins, from a Spectrum's power."""
+    points = 2 * (power.size - 1)
+    harmonic = power[_span(folded_bin(order, tone_bin, points))].sum()
+    return float(_db(harmonic / power[_span(tone_bin)].sum()))
+
+
 def analyse(values, tone_bin, osr=OSR):
     """Spectrum figures of a record of +1/-1 decisions (or any sampled signal, full scale 1).
 

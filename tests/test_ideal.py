@@ -97,7 +97,7 @@ def test_skew_raises_the_second_harmonic():
     for skew in (0.0, 100e-12):
         run = ideal.simulate(loop, RECORD + 32, amplitude, frequency, skew=skew)
         power = spectrum.analyse(run.decisions[32:], TONE_BIN).power
-        levels.append(10 * np.log10(power[2 * TONE_BIN - 1:2 * TONE_BIN + 2].sum() / power[TONE_BIN - 1:TONE_BIN + 2].sum()))
+        levels.append(spectrum.harmonic_dbc(power, 2, TONE_BIN))
     assert levels[0] < -85 and levels[1] > -80
 
 
