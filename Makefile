@@ -49,7 +49,7 @@ sine: deps netlists layout
 # The comparator's rows sweep VCM alone, so it gets both clocks from --at. capbank_z compares the
 # two modes within one run and must keep its own MODE.
 CROSSINGS ?= ss_1p08_85_bcs,ff_1p32_m40_wcs,ff_1p08_85_bcs
-CROSSING_BENCHES ?= bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z startup
+CROSSING_BENCHES ?= bias_dc ota1_ac ota2_ac int1_loop int2_loop capbank_z dac_skew startup
 CROSSINGS_OUT ?= build/crossings
 JOBS ?= 2
 crossings: deps netlists layout
@@ -61,11 +61,11 @@ crossings: deps netlists layout
 # the whole modulator at +0.25 FS over 5 fixed-seed mismatch samples and the DAC step skew over 20, at
 # typical, outside CI; figures in runs/mismatch.md and runs/dac_skew.md
 mismatch: deps netlists layout
-	signoff sim benches/mismatch.toml dc_mismatch dac_skew -j $(JOBS) --out build/mismatch
+	signoff sim benches/mismatch.toml dc_mismatch dac_skew ota2_offset -j $(JOBS) --out build/mismatch
 
 # slow mode at every locked corner, outside CI; figures in runs/slow_corners.md
 slow-corners: deps netlists layout
-	signoff sim benches/slow.toml dc_slow -j $(JOBS) --out build/slow
+	signoff sim benches/slow.toml dc_slow_corners -j $(JOBS) --out build/slow
 
 test: deps
 	python3 -m pytest -q tests

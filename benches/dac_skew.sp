@@ -5,42 +5,14 @@
 .param tedge=0.5n
 .param vin=50m
 
-* SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vrefp_source vrefp_src 0 {vcm+0.3}
-rrefp vrefp_src vrefp 50
-vrefn_source vrefn_src 0 {vcm-0.3}
-rrefn vrefn_src vrefn 50
-
-* CLOCK
-vclk clk_src 0 pulse(0 {vdd} {tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-rclk clk_src clk 1k
-
 * INPUTS
 * The difference changes sign a quarter period after each falling edge, so the decision at every
 * rising edge is the opposite of the last, and the falling edges 2 and 4 step the DAC up, 3 and 5 down.
 vdiff diff 0 pulse({-vin} {vin} {0.75*tclk} 1n 1n {tclk-1n} {2*tclk})
 binp inp_src 0 v={vcm}+v(diff)/2
 binn inn_src 0 v={vcm}-v(diff)/2
-rinp inp_src inp 2k
-rinn inn_src inn 2k
-cinp inp 0 0.5p
-cinn inn 0 0.5p
 
-* COMPARATOR AND DAC DRIVER
-xcmp vdd 0 inp inn clk q qb cmp
-xdrv vrefp vrefn vdd 0 q qb dp dn bs dacdrv
-cbs bs 0 10f
-
-* DAC RESISTORS
-xrdac1p dp vg1p 0 rppd w=0.5u l=194.35u b=0 m=1
-xrdac2p dp vg2p 0 rppd w=0.5u l=541.5u b=0 m=1
-xrdac1n dn vg1n 0 rppd w=0.5u l=194.35u b=0 m=1
-xrdac2n dn vg2n 0 rppd w=0.5u l=541.5u b=0 m=1
-vvg1p vg1p 0 {vcm}
-vvg2p vg2p 0 {vcm}
-vvg1n vg1n 0 {vcm}
-vvg2n vg2n 0 {vcm}
+.include cmp_fixture.inc
 
 .csparam tclk={tclk}
 .csparam vsupply={vdd}

@@ -22,17 +22,8 @@ vclk clk_src 0 pulse(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tc
 rclk clk_src clk 100
 
 * DECISION BREAKPOINTS
-* This source drives nothing. Its corners put time points 0.5, 1.5, 3 and 6 ns after each rising edge,
-* so the step restarts small through every comparator decision, where Newton otherwise diverged on a
-* step that had just doubled and stopped the run with a time step too small. Steps of a few fs then
-* occur at the corners, so every deck that writes wrdata sets numdgt=15, or time points repeat.
-vbrk brk 0 pulse(0 1 {tstart+0.5n} 1n 3n 1.5n {tclk})
-rbrk brk 0 1meg
-* The second source adds points every 0.5 ns from 1 ns to 2.5 ns, as in the comparator offset bench:
-* a 4096-cycle sine run at tt_1p20_27 in fast mode still stopped 1.6 ns into a decision, in cycle 2905
-* (runs/sine.md, attempt 2), where the step restarted at 1.5 ns had just doubled.
-vbrk_fine brk_fine 0 pulse(0 1 {tstart+1n} 0.5n 0.5n 0.5n {tclk})
-rbrk_fine brk_fine 0 1meg
+.param trise={tstart}
+.include breakpoints.inc
 
 * REFERENCE BUFFER AND INPUT DRIVER
 * Both follow the VCM pin, which sees only the input capacitance of the driver. A deck that wants a

@@ -89,9 +89,10 @@ Findings of the first review
      - Own rows dc_mean_slow_corners and headroom_slow_corners on dc_slow at every locked corner, beside
        the locked typical-only row. They were in CI until CI run 5 timed out with 20 transients at once;
        since the specification asks slow mode at typical only, they now run as ``make slow-corners``
-       (benches/slow.toml), and CI keeps slow mode at typical (dc_mean_slow, headroom_slow).
-     - runs/slow_corners.md (every corner met; least headroom 0.245 V at ff_1p32_85). Typical in CI
-       (runs/ci.md, run 6).
+       (benches/slow.toml), and CI keeps slow mode at +0.25 FS at typical (dc_mean_slow). The +0.6 FS
+       headroom run at typical left CI for CI time and runs with the other corners.
+     - runs/slow_corners.md on the fixed DAC timing (every corner met; least headroom 0.275 V at
+       ff_1p32_85). dc_mean_slow at typical in CI (runs/ci.md).
 
 Cases of the second reading
 ---------------------------
@@ -130,8 +131,8 @@ Cases of the second reading
      - Each block's shortest bench runs in both modes at three crossings (``make crossings``): ss with
        bcs passives at 1.08 V and 85 C, ff with wcs passives at 1.32 V and -40 C, and ff with bcs
        passives at 1.08 V and 85 C.
-     - runs/crossings.md (final design, extracted first OTA): every row held at every crossing in both
-       modes. At ss_1p08_85_bcs in fast mode int1_pm is 58.6 deg, int2_pm 68.3 deg and int2_speed 4.1.
+     - runs/crossings.md (twin flip-flops and DAC chains, extracted first OTA): every row held at every
+       crossing in both modes, after two earlier runs stopped in a slow-mode start-up (L4). At ss_1p08_85_bcs in fast mode int1_pm is 58.6 deg, int2_pm 68.3 deg and int2_speed 4.1.
        The model's SNDR at the crossings is not run, because the model is not built (sndr_fast and
        sndr_slow stand pending).
    * - R4
@@ -177,8 +178,8 @@ read for failing cases (P1 to P5).
      - Every first-stage and common-mode inverter is four quarters, three switched off in slow mode by a
        drain switch, so the unit keeps its current density and VCM moves by under 3 mV between modes.
      - vcm_window (0.490 V to 0.570 V over every corner and both modes) in CI; headroom_fast at every
-       corner in CI (0.295 V at worst, ss_1p08_85, CI run 8), headroom_slow at typical in CI and at every corner in
-       runs/slow_corners.md (0.245 V at worst). Sine attempt 2 (runs/sine.md): both slow-mode runs met
+       corner in CI (0.295 V at worst, ss_1p08_85, CI run 8), headroom_slow_corners at every corner in
+       runs/slow_corners.md (0.275 V at worst, ff_1p32_85). Sine attempt 2 (runs/sine.md): both slow-mode runs met
        the harmonic judgement (-86.7 dBc at typical, -84.3 dBc at ff_1p32_85), while both finished
        fast-mode runs missed it on a second harmonic from the DAC's timing (DT1 to DT7). Attempt 3, on
        the fixed design, was started and had not finished when this was written.
@@ -192,9 +193,11 @@ read for failing cases (P1 to P5).
      - Four of nine 4096-cycle runs stopped with a time step too small, from Newton divergence inside the
        comparator's decision.
      - stops long runs and CI at random
-     - A source that drives nothing puts time points 0.5 to 6 ns after each rising edge, so the step
-       restarts small through every decision. Decks that write wrdata set numdgt=15, because the small
-       steps otherwise printed as repeated times.
+     - Sources that drive nothing put time points 0.5 ns, every 0.25 ns from 1 ns to 3 ns and 6 ns after
+       each rising edge and every 0.25 ns through each falling edge (benches/breakpoints.inc), so the
+       step restarts small through every decision and flip-flop transfer. Decks that write wrdata set
+       numdgt=15, because the small steps otherwise printed as repeated times. The root, a Newton
+       iterate that turns NaN, is not mended (design notes, L4 attempts 1 to 5).
      - The dc runs at every corner and dc_slow at typical in CI (runs/ci.md), dc_slow at every corner
        in runs/slow_corners.md. Every sine run completing (runs/sine.md): in attempt 2 four of five
        completed and the fast-mode run at typical stopped 1.6 ns into a decision in cycle 2905, so a
@@ -243,8 +246,8 @@ Cases of the revised plan
      - The slow-mode failure at ff_1p32_85 had no CI row.
      - a binding behaviour left unchecked
      - Own rows on dc_slow at every corner and on output headroom at the largest DC input.
-     - headroom_fast at every corner in CI; dc_slow's rows at typical in CI and at every corner in
-       runs/slow_corners.md (``make slow-corners``).
+     - headroom_fast at every corner in CI; dc_mean_slow at typical in CI; both slow-mode rows at every
+       corner in runs/slow_corners.md (``make slow-corners``).
 
 Cases of the second-loop change
 -------------------------------
@@ -286,7 +289,7 @@ single-device runs on the kit, not with the project's circuits. Its suggestion o
        current.
      - distortion in slow mode
      - Output stage at three quarters of its current in slow mode (37.5 uA per side).
-     - headroom_slow and dc_mean_slow at typical in CI, at every corner in runs/slow_corners.md; the
+     - dc_mean_slow at typical in CI, headroom and mean at every corner in runs/slow_corners.md; the
        slow-mode sine runs of attempt 2 (runs/sine.md), -86.7 dBc and -84.3 dBc at the largest
        harmonic.
    * - CZ5

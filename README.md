@@ -61,12 +61,12 @@ Our own rows, from the same run unless named:
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.518 V fast, 0.518 V slow | 0.490 V at ff_1p32_85 slow, 0.570 V at ss_1p08_85 fast | schematic |
 | Second loop crossover over the clock (int2_speed) | at least 3 | 5.77 fast, 4.16 slow | 3.14, ss_1p08_85 slow | schematic |
 | OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.295 V, ss_1p08_85 | extracted |
-| OTA output headroom at +0.6 FS, slow (headroom_slow) | at least 0.15 V | 0.337 V | typical in CI; 0.245 V at ff_1p32_85 in runs/slow_corners.md, before the DAC timing fix | extracted |
-| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25 over the corners, runs/slow_corners.md, before the DAC timing fix | extracted |
+| OTA output headroom at +0.6 FS, slow, every corner (headroom_slow_corners) | at least 0.15 V | 0.337 V | 0.275 V, ff_1p32_85, runs/slow_corners.md | extracted |
+| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25 over the corners, runs/slow_corners.md | extracted |
 | Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.242 to 0.25 | typical only, runs/mismatch.md | extracted |
 | DAC step skew under mismatch, 20 samples per VCM extreme (dac_skew_mismatch) | -10 ps to 10 ps | -8.7 ps to 14.2 ps (unmet) | typical only, runs/dac_skew.md | schematic |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
-| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -8.1 mV to 6.5 mV | typical only | schematic |
+| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -8.1 mV to 6.5 mV | typical only, CI run 8, now in `make mismatch` | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.2 ns | 10.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
@@ -87,10 +87,10 @@ The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 221.8 um by 66.07 
 
 Outside CI:
 
-- Crossings (runs/crossings.md, `make crossings`, commit f182c84, extracted first OTA): every row held at
-  ss_1p08_85_bcs, ff_1p32_m40_wcs and ff_1p08_85_bcs in both modes. The thinnest were ota2_cm_pm
-  46.1 deg and ota2_gain 47.9 dB at ff_1p08_85_bcs in slow mode, and int2_speed 3.59 at ss_1p08_85_bcs
-  in slow mode.
+- Crossings (runs/crossings.md, `make crossings` on the fixed DAC timing, extracted first OTA): every
+  row held at ss_1p08_85_bcs, ff_1p32_m40_wcs and ff_1p08_85_bcs in both modes. The thinnest were
+  ota2_cm_pm 46.1 deg and ota2_gain 47.9 dB at ff_1p08_85_bcs in slow mode, and int2_speed 3.59 at
+  ss_1p08_85_bcs in slow mode. Start-up took 16 cycles at most and the DAC step skew 1.3 ps at most.
 - Transistor sine runs (runs/sine.md, `make sine`, attempt 2 at commit f0cd00c, extracted first OTA):
   both slow-mode runs met the judgements, at 75.6 dB (tt_1p20_27) and 74.9 dB (ff_1p32_85) against the
   ideal loop's 75.9 dB and 75.7 dB, with the largest harmonic at -86.7 dBc and -84.3 dBc. Both finished
@@ -137,10 +137,11 @@ every corner:
   2.3 h to 2.6 h of one core in attempt 2. runs/sine.md records each attempt, and the target writes one
   spectrum to doc/sine_spectrum.png.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
-  (row dc_mean_mismatch), and the DAC step skew over 20 (row dac_skew_mismatch). runs/mismatch.md and
-  runs/dac_skew.md record their figures.
-- `make slow-corners` runs slow mode at every locked corner (rows dc_mean_slow_corners and
-  headroom_slow_corners); CI runs slow mode at typical, which is what the specification asks.
+  (row dc_mean_mismatch), the DAC step skew over 20 (row dac_skew_mismatch) and the second OTA's offset
+  over 20 per mode (row ota2_offset, printed). runs/mismatch.md and runs/dac_skew.md record their figures.
+- `make slow-corners` runs slow mode at +0.25 and +0.6 FS at every locked corner (rows
+  dc_mean_slow_corners and headroom_slow_corners); CI runs slow mode at +0.25 FS at typical, which is
+  what the specification asks.
   runs/slow_corners.md records its figures.
 CI runs `.ci/run`, which installs the system packages, calls `make check`, and prints signoff/pending.
 

@@ -142,6 +142,19 @@ schematic simulations at tt_1p20_27 unless another corner is named.
      since one of its samples stopped 2.2 ns into a decision. It costs 3 % more time points and kept the
      64 decisions of a timing run (runs/transient_cost.md, e11). Whether it holds over full-length runs
      is attempt 3 of the sine runs.
+  5. `make crossings` on the fixed DAC timing: the slow-mode start-up at ff_1p32_m40_wcs stopped at
+     48.19 us, 1.56 ns after the rising edge of cycle 75, between the points at 1.5 ns and 2 ns. Its deck
+     stopped at the same time when run again by hand, and with a Ts/100 step it stopped in the first
+     decision (1.31 us). A third source with points at 1.25, 1.75, 2.25 and 2.75 ns ran it to the end,
+     but in the next `make crossings` the slow-mode start-up at ff_1p08_85_bcs stopped at 26.62 us,
+     0.3 ns into the falling edge of cycle 40, where both flip-flops transfer and both DAC chains
+     switch. That deck ran through with the two sources of attempt 4, so each change of time points
+     moves the stall rather than curing it. A fourth source with points every 0.25 ns through the
+     falling edge ran all six crossing start-ups to the end, the two that had stopped among them, at
+     about 5 % more CPU than attempt 4's sources. The four sources sit in one include
+     (benches/breakpoints.inc) for the whole-modulator benches and the comparator offset bench. The
+     root, a Newton iterate that turns NaN and never recovers, is not mended, so a long run can still
+     stop.
 
 ## DAC timing
 
@@ -282,4 +295,14 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   runs/slow_corners.md), and the dc benches have an hour.
 - **CI over 30 minutes again.** CI run 7 took 1603 s, and CI run 8 with the twin flip-flops and DAC
   chains took 1976 s, with each whole-modulator transient about three minutes longer (runs/ci.md).
-  Which part of the change costs the time is not measured yet.
+  In 64-cycle timing runs the new comparator and DAC driver cost 18 % more CPU for 5 % more time
+  points, the extra points falling where both flip-flops and both chains switch after the falling
+  edge (runs/transient_cost.md). No solver setting won it back: reltol 1e-4 stopped during the supply
+  ramp, a maximum step of Ts/25 to Ts/4 saved 4 % at most, and merging the second OTA's ten output
+  fingers into one device per side saved nothing, so the cost is in Newton iterations at the edges
+  and not in the device count. CI's load was about 14,700 core-seconds on 8 cores with every core
+  busy from the first minute. Three things the specification does not ask at every corner left CI:
+  the slow-mode +0.6 FS run at typical (headroom_slow, now in `make slow-corners` with the other
+  corners), the second OTA's printed offset over 40 samples (`make mismatch`), and the comparator
+  bench's extra run at the default VCM, since cmp_supply is now read at the two VCM extremes like the
+  other comparator rows. Together they are about 900 core-seconds, or about 110 s of CI.

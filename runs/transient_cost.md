@@ -42,3 +42,58 @@ around the header and cells that signoff wrote for the sine run, and are not com
 
 Time points are the lines of each run's wrdata file of BS. The second source adds 3 % of time points
 and no measurable CPU time.
+
+## The twin flip-flops and DAC chains
+
+CI run 8 took 1976 s against run 7's 1603 s, with every whole-modulator transient about three minutes
+longer (runs/ci.md). Timing runs of 64 fast-mode cycles at +0.25 FS, tt_1p20_27, KLU at Ts/50, each one
+ngspice process with a core of its own, while the five runs of sine attempt 3 shared the machine. The
+header and cells are those that signoff wrote for CI run 8's dc bench, and e11r takes the cells and
+netlist of commit 1299292 (one flip-flop, one DAC chain). The decks are hand-edited copies, not
+committed. CPU is user time from /usr/bin/time; iterations and rejected points are from ngspice's
+`rusage all`, where it was asked.
+
+| Run | Design | Change | CPU | Time points | Iterations | Rejected points |
+|---|---|---|---|---|---|---|
+| e11r | before the DAC timing fix | (reference) | 143 s | 16,974 | | |
+| e12 | twin flip-flops and DAC chains | (reference) | 169 s | 17,882 | | |
+| e12b | twin flip-flops and DAC chains | e12 again, with `rusage all` | 171 s | 17,882 | 82,699 | 5,031 |
+| e13 | twin | maximum step Ts/25 | 162 s | 16,875 | | |
+| e14 | twin | maximum step Ts/10 | 163 s | 16,502 | 79,214 | 4,975 |
+| e15 | twin | maximum step Ts/4 | 171 s | 16,488 | 79,209 | 4,971 |
+| e16 | twin | reltol 1e-4 | stopped | | | |
+| e17 | twin | second OTA's ten output fingers as one ten-finger device per side | 173 s | 17,928 | 82,820 | 4,984 |
+
+- The twin flip-flops and DAC chains cost 18 % more CPU for 5 % more time points. Binned by the
+  phase of the clock, the extra points sit 0.5 ns to 1 ns after the falling edge (54 against 37 a
+  cycle), where both flip-flops and both chains switch with 3 ps to 4 ps steps.
+- e16 stopped with a time step too small at 0.44 us, during the supply ramp, so reltol stays 5e-5.
+- A longer maximum step saves 3 % to 4 % of CPU at most, because the edges set the step and 22 % of
+  the points are rejected by the truncation error, not by the maximum step.
+- In 16-cycle runs of the same deck, itl4 = 30 and bypass = 1 left the iterations and points
+  unchanged, and trtol = 10 took 8 % fewer points; none of them was pursued.
+- e17 removes 36 of the 397 transistors and saves nothing, so the cost is in the iterations at the
+  edges rather than in the number of devices. The profile of a 16-cycle run gives 75 % of the time to
+  the PSP model's evaluation and 5 % to KLU.
+
+One sample of the comparator offset bench (sample 1 of CI run 8) took 34 s of CPU as committed, 31 s
+with a Ts/50 step and 33 s with KLU, with the same offset.
+
+
+## The breakpoint grid of L4 attempt 5
+
+Start-up decks of `make crossings` (80 cycles, slow mode), as signoff wrote them, run by hand with one
+core each beside the sine runs. The quarter grid and the falling-edge grid are those of
+benches/breakpoints.inc.
+
+| Deck | Grid | CPU | Result |
+|---|---|---|---|
+| ff_1p32_m40_wcs, slow | attempt 4 (two sources) | 211 s | stopped at 48.19 us, cycle 75 |
+| ff_1p32_m40_wcs, slow | attempt 4, Ts/100 step | 5 s | stopped at 1.31 us, the first decision |
+| ff_1p32_m40_wcs, slow | with the quarter grid | 234 s | ran to the end |
+| ff_1p08_85_bcs, slow | with the quarter grid | 103 s | stopped at 26.62 us, cycle 40 |
+| ff_1p08_85_bcs, slow | attempt 4 (two sources) | 192 s | ran to the end |
+| ff_1p08_85_bcs, slow | quarter and falling-edge grids | 201 s | ran to the end |
+
+The quarter and falling-edge grids also ran the other four crossing start-ups to the end (194 s to
+230 s each).
