@@ -377,12 +377,14 @@ simulation. Its figures are its own estimates. The runs named below were made he
      - The skew is measured in a deck with a 50 ps maximum step and has no known-answer test, so a
        wrong measure could pass a broken design.
      - a gate that could pass a fault
-     - none
+     - A known-answer test of the measure
      - The design before the fix as the known case: the measure gave -50 ps to -81 ps, and a separate
        hand deck with a 20 ps step and a Python edge search gave -51 ps and -77 ps at the same corners.
        The fixed design gave 1.1 ps with a 50 ps and with a 2 ps maximum step (runs/dac_skew.md). The
        measure moved to its own bench (dac_skew), whose input toggles by 50 mV so that every sample
-       under mismatch decides. A planted-shift test of the measure alone is not built.
+       under mismatch decides. tests/test_dac_skew_deck.py runs the bench's measurement on set DAC
+       steps in place of the comparator: a rising step 30 ps later reads +30 ps, a falling step 50 ps
+       later reads -50 ps, and a missing step gives no figure.
    * - DT5
      - The SNDR rows are judged on the model, which has no DAC skew, so neither the fault nor the fix
        shows in them.
