@@ -34,8 +34,8 @@ build/layout/ota1.gds: layout/ota1.tcl layout/markers.py build/xschem/ota1.spice
 dc: deps netlists layout
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
 
-# the whole modulator on transistors with a sine, beside the ideal loop; estimated at two and a half
-# hours of five cores (runs/transient_cost.md)
+# the whole modulator on transistors with a sine, beside the ideal loop; about three hours of five
+# cores (runs/sine.md)
 SINE_RECORD ?= 4096
 SINE_RUNS ?= fast:tt_1p20_27 fast:ss_1p08_85 fast:ff_1p32_85 slow:tt_1p20_27 slow:ff_1p32_85
 # the report goes to build/; runs/sine.md keeps every attempt, copied from it

@@ -81,8 +81,8 @@ Findings of the first review
      - costs the 30-minute CI aim
      - The dc command runs its three inputs as concurrent ngspice processes.
      - runs/timing.md (one 288-cycle run at tt_1p20_27 and at ss_1p08_m40) and runs/ci.md (the whole
-       CI: 1603 s in run 7, then 1976 s in run 8 with the twin flip-flops and DAC chains, 176 s over
-       the 30-minute aim, listed in signoff/pending).
+       CI: 1603 s in run 7, then 1976 s in run 8 with the twin flip-flops and DAC chains and 1949 s in
+       run 9, 149 s over the 30-minute aim, listed in signoff/pending).
    * - DR10
      - Slow mode runs on transistors in CI only at typical, so a slow-mode failure at a corner passes CI.
      - a binding behaviour left unchecked
@@ -170,8 +170,10 @@ read for failing cases (P1 to P5).
      - Second OTA on a 0.385 by 4.5 um unit with ten short output fingers and a 0.18 pF Miller capacitor,
        R2, Rdac2 and Rz halved with C2 doubled, and a 0.6 pF lead capacitor across each Rz.
      - Own row int2_speed (int2_loop crossover over the clock, both modes, every corner in CI): 3.14 at
-       worst (ss_1p08_85, slow mode). Sine attempt 2 (runs/sine.md): both integrators within 15 % of
-       the ideal loop in every finished run, the second at 1.12 times at ff_1p32_85 in fast mode.
+       worst (ss_1p08_85, slow mode). Sine attempt 3 (runs/sine.md): both integrators within 15 % of
+       the ideal loop in fast mode at every corner run (1.02 to 1.09 times), and in slow mode at
+       typical; slow mode at ff_1p32_85 swung its second integrator to 1.152 times, a narrow miss
+       listed in signoff/pending.
    * - L2
      - Slow-mode VCM sat 175 mV below fast mode, and the OTA outputs came down to 0.10 V at ff_1p32_85.
      - breaks sndr_slow through distortion
@@ -179,10 +181,11 @@ read for failing cases (P1 to P5).
        drain switch, so the unit keeps its current density and VCM moves by under 3 mV between modes.
      - vcm_window (0.490 V to 0.570 V over every corner and both modes) in CI; headroom_fast at every
        corner in CI (0.295 V at worst, ss_1p08_85, CI run 8), headroom_slow_corners at every corner in
-       runs/slow_corners.md (0.275 V at worst, ff_1p32_85). Sine attempt 2 (runs/sine.md): both slow-mode runs met
-       the harmonic judgement (-86.7 dBc at typical, -84.3 dBc at ff_1p32_85), while both finished
-       fast-mode runs missed it on a second harmonic from the DAC's timing (DT1 to DT7). Attempt 3, on
-       the fixed design, was started and had not finished when this was written.
+       runs/slow_corners.md (0.275 V at worst, ff_1p32_85). Sine runs (runs/sine.md): both slow-mode runs
+       met the harmonic judgement in attempts 2 and 3 (-94.0 dBc at typical and -80.7 dBc at
+       ff_1p32_85 in attempt 3). On the fixed DAC timing (DT1 to DT7) fast mode met it at typical
+       (-98.5 dBc) and ss_1p08_85 (-89.1 dBc) and read -79.95 dBc at ff_1p32_85, a narrow miss listed
+       in signoff/pending.
    * - L3
      - ota2_ac and int2_loop loaded the second OTA with about 30 fF per side, while the decided comparator
        presents about 0.3 pF for half of every cycle.
@@ -199,10 +202,10 @@ read for failing cases (P1 to P5).
        numdgt=15, because the small steps otherwise printed as repeated times. The root, a Newton
        iterate that turns NaN, is not mended (design notes, L4 attempts 1 to 5).
      - The dc runs at every corner and dc_slow at typical in CI (runs/ci.md), dc_slow at every corner
-       in runs/slow_corners.md. Every sine run completing (runs/sine.md): in attempt 2 four of five
-       completed and the fast-mode run at typical stopped 1.6 ns into a decision in cycle 2905, so a
-       second source now adds points every 0.5 ns from 1 ns to 2.5 ns. This part stays open until
-       attempt 3 has run.
+       in runs/slow_corners.md, the six crossing start-ups (runs/crossings.md). Every sine run
+       completing (runs/sine.md): all five of attempt 3 completed with the two sources of attempt 4.
+       The four sources now in the benches have not run a full sine attempt, and since each change of
+       time points moves the stall, a long run can still stop.
 
 Cases of the revised plan
 -------------------------
@@ -240,8 +243,8 @@ Cases of the revised plan
      - Breakpoints after each rising edge, as L4, so the global step went back from Ts/100 to Ts/50.
        KLU solves the transients, since the extracted first OTA doubled their cost on the default
        solver. The mismatch set of the whole modulator runs outside CI (``make mismatch``).
-     - The CI time in runs/ci.md. The sine runs: four of five completed in attempt 2, at about 2.3 h to
-       2.5 h of one core each, and one stalled (runs/sine.md), so this part is open.
+     - The CI time in runs/ci.md, over the 30 minutes again and listed in signoff/pending. The sine
+       runs: all five completed in attempt 3, at 2.8 h to 3.1 h of one core each (runs/sine.md).
    * - P5
      - The slow-mode failure at ff_1p32_85 had no CI row.
      - a binding behaviour left unchecked

@@ -27,8 +27,8 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 8 in runs/ci.md (`bash .ci/run` in a
-clean clone, commit a8287ab, verdict SIGNOFF OPEN, 1976 s), with the twin flip-flops and DAC chains. In that run every bench that holds the first
+Unless another run is named, every figure below comes from CI run 9 in runs/ci.md (`bash .ci/run` in a
+clean clone, commit 0aa29a4, verdict SIGNOFF OPEN, 1949 s), with the twin flip-flops and DAC chains. In that run every bench that holds the first
 OTA simulated its extracted layout (Magic, through signoff), and every other block its schematic; the
 Source column says "extracted" where the first OTA is in the bench. "Worst" is the worst value over the
 four locked corners, and over both modes or both VCM extremes where the row has them. Rows marked unmet
@@ -66,7 +66,7 @@ Our own rows, from the same run unless named:
 | Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.242 to 0.25 | typical only, runs/mismatch.md | extracted |
 | DAC step skew under mismatch, 20 samples per VCM extreme (dac_skew_mismatch) | -10 ps to 10 ps | -8.7 ps to 14.2 ps (unmet) | typical only, runs/dac_skew.md | schematic |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
-| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -8.1 mV to 6.5 mV | typical only, CI run 8, now in `make mismatch` | schematic |
+| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -8.1 mV to 6.5 mV | typical only, CI run 8 (now in `make mismatch`) | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.2 ns | 10.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
@@ -75,7 +75,7 @@ Our own rows, from the same run unless named:
 | Flip-flop hold margin (cmp_ff_hold) | at least 10 ns | 80.2 ns | 79.9 ns, ff_1p32_85 | schematic |
 | DAC driver on-resistance over 100 kohm (dac_ron) | at most 0.01 | 0.0029 | 0.0054, ss_1p08_m40, VCM 0.35 V | schematic |
 | DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.5 ps, 0.8 ps | 1.8 ps, ss_1p08_m40, VCM 0.6 V | schematic |
-| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.6 uA | 3.4 uA, ff_1p32_85 | schematic |
+| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.3 uA, 3.0 uA | 3.8 uA, ff_1p32_85, VCM 0.6 V | schematic |
 
 At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS. The first
 OTA's input offset, printed by ota1_cmrr for each of its 20 samples, spread from -2.5 mV to 3.7 mV in
@@ -83,7 +83,7 @@ fast mode and from -6.8 mV to 8.4 mV in slow mode (extracted). The run's full fi
 in runs/ci/values.csv and runs/ci/table.md, copied from that run's build/signoff/storvo/spec folder.
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 221.8 um by 66.07 um, 14,654 um2, with
-743 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 8: DRC clean, LVS matched).
+743 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 9: DRC clean, LVS matched).
 
 Outside CI:
 
@@ -91,15 +91,13 @@ Outside CI:
   row held at ss_1p08_85_bcs, ff_1p32_m40_wcs and ff_1p08_85_bcs in both modes. The thinnest were
   ota2_cm_pm 46.1 deg and ota2_gain 47.9 dB at ff_1p08_85_bcs in slow mode, and int2_speed 3.59 at
   ss_1p08_85_bcs in slow mode. Start-up took 16 cycles at most and the DAC step skew 1.3 ps at most.
-- Transistor sine runs (runs/sine.md, `make sine`, attempt 2 at commit f0cd00c, extracted first OTA):
-  both slow-mode runs met the judgements, at 75.6 dB (tt_1p20_27) and 74.9 dB (ff_1p32_85) against the
-  ideal loop's 75.9 dB and 75.7 dB, with the largest harmonic at -86.7 dBc and -84.3 dBc. Both finished
-  fast-mode runs kept their swings within 15 % of the ideal loop but missed the -80 dBc judgement on a
-  second harmonic (-74.7 dBc at ss_1p08_85, -77.6 dBc at ff_1p32_85), and the run at typical stalled in
-  cycle 2905. The second harmonic came from a 50 ps to 81 ps skew between the DAC's rising and falling
-  steps, which the twin flip-flops and DAC chains now hold under 2 ps at every corner without mismatch
-  (runs/dac_skew.md). Attempt 3, on the fixed design (commit a8287ab), was started at 22:45 and had not
-  finished when this was written.
+- Transistor sine runs (runs/sine.md, `make sine`, attempt 3 at commit a8287ab with the twin flip-flops
+  and DAC chains, extracted first OTA): all five runs ran to the end. Three met both judgements: fast
+  mode at tt_1p20_27 (72.6 dB against the ideal loop's 75.7 dB, largest harmonic -98.5 dBc), fast mode
+  at ss_1p08_85 (70.9 dB, -89.1 dBc) and slow mode at tt_1p20_27 (72.6 dB, -94.0 dBc). Fast mode at
+  ff_1p32_85 read -79.95 dBc of second harmonic against -80 dBc, and slow mode at ff_1p32_85 swung its
+  second integrator to 1.152 times the ideal loop's against 1.15. The DAC timing fix took the fast-mode
+  second harmonic at ss_1p08_85 from -74.7 dBc (attempt 2) to below -89 dBc.
 
 ## Pins
 
@@ -129,12 +127,12 @@ Four more targets run outside CI, because they take long and the specification d
 every corner:
 
 - `make crossings` runs each block's shortest bench in both modes at three crossings of transistor,
-  passive, supply and temperature corners that no locked corner covers (about 25 minutes on two cores).
+  passive, supply and temperature corners that no locked corner covers (about 13 minutes on three cores).
   runs/crossings.md records its figures.
 - `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
   discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
   tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values. Each run took
-  2.3 h to 2.6 h of one core in attempt 2. runs/sine.md records each attempt, and the target writes one
+  2.8 h to 3.1 h of one core in attempt 3. runs/sine.md records each attempt, and the target writes one
   spectrum to doc/sine_spectrum.png.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
   (row dc_mean_mismatch), the DAC step skew over 20 (row dac_skew_mismatch) and the second OTA's offset
@@ -169,10 +167,10 @@ failed is on the pending list, signoff/pending, which CI prints.
 - The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending. The
   ideal loop (storvo/ideal.py) that will become its core is built and tested.
 - The datasheet is not written.
-- The transistor sine runs on the fixed DAC timing (attempt 3) have no record yet. Attempt 2 missed the
-  harmonic judgement in fast mode and stalled once (runs/sine.md).
-- CI took 1976 s in its last recorded run (run 8, with the twin flip-flops and DAC chains), 176 s over
-  the 30 minutes that the project aims at on 8 cores (runs/ci.md, listed in signoff/pending).
+- Two of the five transistor sine runs of attempt 3 missed a judgement narrowly, at ff_1p32_85 in each
+  mode (runs/sine.md, listed in signoff/pending).
+- CI took 1949 s in its last recorded run (run 9), 149 s over the 30 minutes that the project aims at
+  on 8 cores (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

@@ -183,6 +183,12 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   to 5.8 ps and -8.7 ps to 14.2 ps, one of 40 values outside 10 ps, and they stay. The source of the
   rest is not found yet. By the ideal loop's scaling 14 ps puts the second harmonic near -90 dBc in
   fast mode, so the row's miss is listed and the sine runs judge the loop.
+- **Sine runs on the fixed timing.** In sine attempt 3 (runs/sine.md) the fast-mode second harmonic at
+  ss_1p08_85 fell from -74.7 dBc to below -89 dBc, and every run completed. Two runs at ff_1p32_85
+  missed a judgement narrowly: -79.95 dBc of second harmonic in fast mode, and a second-integrator
+  peak of 1.152 times the ideal loop's in slow mode. Neither has a cause yet. The ideal loop's own
+  second-harmonic readings at ff_1p32_85 in fast mode scatter up to -80.3 dBc from noise in the bins,
+  and a peak swing moves from record to record, so a rerun alone would say little.
 
 ## First OTA layout
 
@@ -305,4 +311,6 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   the slow-mode +0.6 FS run at typical (headroom_slow, now in `make slow-corners` with the other
   corners), the second OTA's printed offset over 40 samples (`make mismatch`), and the comparator
   bench's extra run at the default VCM, since cmp_supply is now read at the two VCM extremes like the
-  other comparator rows. Together they are about 900 core-seconds, or about 110 s of CI.
+  other comparator rows. Together they are about 900 core-seconds, or about 110 s of CI. The fourth
+  breakpoint source of L4 attempt 5 took back about 60 s of it, and CI run 9 took 1949 s, still over
+  the aim and listed.

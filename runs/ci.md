@@ -141,3 +141,46 @@ it, and every other block a schematic.
   critical path. Which of the changes costs the time was not measured: the second breakpoint source
   added 3 % of time points in a 64-cycle run (runs/transient_cost.md, e11), and the comparator and DAC
   driver went from 63 to 87 transistors, with faster edges.
+
+## Run 9: passed (SIGNOFF OPEN), 149 s over the 30-minute aim
+
+- Commit: "Review row DT4 names the known-answer test of the skew measure" (0aa29a4). Against run 8
+  it carries the four breakpoint sources of L4 attempt 5 (about 5 % more CPU in every whole-modulator
+  transient), the comparator benches on one shared fixture (cmp_offset now with the 278 kohm Rdac2),
+  cmp_supply read at the two VCM extremes, and three things out of CI: slow mode's +0.6 FS run
+  (headroom_slow, now in `make slow-corners`), the second OTA's offset (`make mismatch`) and
+  cmp_tran's run at the default VCM.
+- Wall time: 1949 s (32 min 29 s), of which signoff's spec check on storvo took 1840 s and its fault
+  copy 87 s. .ci/run exited 0. Nothing else ran on the machine.
+- pytest: 127 passed. Our rule measurement: 0 violated. signoff/ota1.toml: SIGNOFF PASS.
+- signoff/storvo.toml: SIGNOFF OPEN, 23 of 27 spec items passed; the four that failed (sndr_fast,
+  sndr_slow, model_err, ota1_cmrr) are on the pending list, and power_slow_stretch missed (0.238 mW)
+  and is listed. Fault straight_feedforward: caught by ota1_gain.
+- Every figure that both runs have equals run 8's, except headroom_fast, which moved by at most
+  0.15 mV, and one comparator offset sample, by 0.03 uV. dc command at every corner: the same means,
+  power and headroom as run 8 to the digits given there. cmp_supply reads 1.86 uA to 3.79 uA over the
+  corners and VCM extremes (3.79 uA at ff_1p32_85, VCM 0.6 V).
+- Every figure of the run: runs/ci/values.csv and runs/ci/table.md, copied from build/signoff/storvo/spec.
+- Timing: the eight start-up runs took the first five minutes on all eight cores (202 s to 285 s each),
+  and the thirteen whole-modulator transients then ran from about 280 s to 1780 s to 1860 s, with
+  every core busy until the last few minutes. The load fell by about 900 core-seconds against run 8
+  and the breakpoints added about 500, so the run is 27 s shorter.
+
+## CI time
+
+The 30-minute aim was met by runs 6 and 7 and missed by runs 8 and 9. What was tried, in order:
+
+1. Run 5 timed out with the twenty transients of both modes at every corner. Slow mode at the other
+   corners and the whole-modulator mismatch set moved to make targets, KLU replaced the sparse solver,
+   and the maximum step went from Ts/100 to Ts/50 (design notes, CI time): runs 6 and 7, 1805 s and
+   1603 s.
+2. After run 8 (1976 s, the twin flip-flops and DAC chains), solver settings (runs/transient_cost.md,
+   e12 to e17): reltol 1e-4 stopped in the supply ramp, a longer maximum step saved 4 % at most,
+   itl4, trtol and bypass did not help, and fewer transistors in the second OTA saved nothing.
+3. Run 9: three things that the specification does not ask at every corner left CI (above), about
+   900 core-seconds, while L4 attempt 5 added about 500. 1949 s.
+
+Every core is busy from the first minute to the last few, so the time follows the CPU that the benches
+need, about 14,500 core-seconds, of which the thirteen 288-cycle transients and the eight start-up
+runs are about 85 %. The specification asks all of them at every corner. What is left is the cost of
+each transient, which sits in Newton iterations at the comparator's and flip-flops' edges.

@@ -61,8 +61,8 @@ Element values at each corner, from the values deck that each run makes (the P s
 | slow | tt_1p20_27 | 75.6 | 75.9 | -86.7 (HD2) | -88.9 | 0.324 / 0.304 | 0.369 / 0.346 | meets all | 151.6 min |
 | slow | ff_1p32_85 | 74.9 | 75.7 | -84.3 (HD2) | -88.5 | 0.409 / 0.395 | 0.468 / 0.443 | meets all | 152.8 min |
 
-The element values were those of attempt 1. doc/sine_spectrum.png is the spectrum of the fast-mode run
-at ss_1p08_85 from this attempt.
+The element values were those of attempt 1. The spectrum of the fast-mode run at ss_1p08_85 from this
+attempt was committed as doc/sine_spectrum.png until attempt 3 replaced it.
 
 What the runs show:
 
@@ -99,8 +99,45 @@ three-bin span averages -84.8 dBc (fast, ff_1p32_85) to -98.4 dBc (fast, tt_1p20
 - Stopped by hand at 21:23 after 45 minutes of CPU, with no record written, because the DAC timing fix
   changes every run. Attempt 3 runs all five on the fixed design.
 
-## Attempt 3: started, no record yet
+## Attempt 3: three runs meet, two miss narrowly, none stalled
 
-- Commit a8287ab, the design of CI run 8: twin flip-flops and DAC chains, the tipped latch and both
-  decision breakpoint sources. `make sine`, all five runs, started at 22:45 on the 8-core development
-  machine, beside `make mismatch`'s benches on three cores. No run had finished when this was written.
+- Commit a8287ab, the design of CI run 8: twin flip-flops and DAC chains, the tipped latch and the two
+  decision breakpoint sources of L4 attempt 4 (points 0.5 ns, every 0.5 ns from 1 ns to 2.5 ns, 3 ns and
+  6 ns after each rising edge). KLU, a Ts/50 step and reltol 5e-5.
+- `make sine`, all five runs, first started at 22:45. Those processes ended with the working session
+  before any run finished and left no record. The same target started again at 23:56 in the same
+  worktree and ran to the end at 03:03. Beside it ran the timing runs of runs/transient_cost.md,
+  `make slow-corners`, three `make crossings` and the L4 hand decks, with at most nine ngspice
+  processes on the 8 cores, and that only for about 30 minutes.
+
+| Mode | Corner | SNDR (dB) | Ideal SNDR (dB) | Largest harmonic (dBc) | Ideal (dBc) | Int1 peak / ideal (V) | Int2 peak / ideal (V) | Verdict | ngspice time |
+|---|---|---|---|---|---|---|---|---|---|
+| fast | tt_1p20_27 | 72.6 | 75.7 | -98.5 (HD2) | -97.8 | 0.317 / 0.306 | 0.356 / 0.341 | meets all | 172.5 min |
+| fast | ss_1p08_85 | 70.9 | 73.3 | -89.1 (HD3) | -93.5 | 0.290 / 0.266 | 0.300 / 0.294 | meets all | 167.0 min |
+| fast | ff_1p32_85 | 68.7 | 72.0 | -79.9 (HD2) | -89.5 | 0.442 / 0.410 | 0.495 / 0.459 | misses harmonic | 169.8 min |
+| slow | tt_1p20_27 | 72.6 | 75.9 | -94.0 (HD2) | -88.9 | 0.330 / 0.304 | 0.379 / 0.346 | meets all | 178.1 min |
+| slow | ff_1p32_85 | 75.5 | 75.7 | -80.7 (HD2) | -88.5 | 0.445 / 0.395 | 0.510 / 0.443 | misses int2 swing | 186.7 min |
+
+The element values were those of attempts 1 and 2. doc/sine_spectrum.png is the spectrum of the
+fast-mode run at tt_1p20_27 from this attempt.
+
+What the runs show:
+
+- Stall. All five runs ran their 4128 cycles, the fast-mode run at typical among them, which stopped in
+  cycle 2905 in attempt 2. Attempt 5 of L4 (design notes) changed the breakpoints again after this
+  attempt had started, because two crossing start-ups stopped.
+- DAC timing. The fast-mode second harmonic at ss_1p08_85 fell from -74.7 dBc to below the third
+  harmonic, now the largest at -89.1 dBc. At typical the largest harmonic is -98.5 dBc, at the ideal
+  loop's own level.
+- Fast mode at ff_1p32_85 misses the harmonic judgement by 0.05 dB (-79.95 dBc, HD2), against
+  -77.6 dBc in attempt 2. In attempt 2's ideal spectrum at this corner, shaped noise alone averaged
+  -84.8 dBc in a three-bin span, and the ideal loop's own HD2 readings at this corner scatter from
+  -80.3 dBc to -89.5 dBc over the skews of runs/dac_skew.md, so much of this reading may be noise. The
+  DAC skew bench reads 0.2 ps to 1.8 ps at this corner. What else adds to it is not known. The SNDR is
+  3.3 dB under the ideal loop's.
+- Slow mode at ff_1p32_85 misses the swing judgement by a hair: the second integrator peaked at 1.152
+  times the ideal loop's, against 1.15. Attempt 2 read 1.056 there on the design before the DAC timing
+  fix. A peak is the largest value of 4128 cycles and moves from record to record; the harmonic
+  (-80.7 dBc) meets, and the SNDR (75.5 dB) is 0.2 dB under the ideal loop's.
+- SNDR. The typical runs in both modes read about 3 dB under the ideal loop's, where attempt 2's slow
+  run at typical read 0.3 dB under. The SNDR of one record is recorded, not judged.

@@ -26,8 +26,6 @@
 | Retiming flip-flop hold margin, sampling edge to the next move of its data | at least 10 | 79.888 | ns | ff_1p32_85 vcm=0.6 | 79.888 | 88.291 | met on the schematic |
 | Delay from the falling clock edge to the DAC step after a rising decision, less that after a falling one | at least -10, at most 10 | 1.8 | ps | ss_1p08_m40 vcm=0.6 | 0.2 | 1.8 | met on the schematic |
 | Worst DAC driver on-resistance over 100 kohm, loaded by the DAC resistors | at most 0.01 | 0.0054349 |  | ss_1p08_m40 vcm=0.35 | 0.0015598 | 0.0054349 | met on the schematic |
-| Comparator, latch, flip-flop, clock buffer and DAC driver supply current, fast mode | at most 30 | 3.3761 | uA | ff_1p32_85 | 2.1131 | 3.3761 | met on the schematic |
-| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.2949 | V | ss_1p08_85 | 0.2949 | 0.35236 | met on the schematic |
-| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, slow mode, typical (transistors) | at least 0.15 | 0.33739 | V | tt_1p20_27 | 0.33739 | 0.33739 | met on the schematic |
-| Printed only: second OTA input offset in its integrator, each of 20 fixed-seed mismatch samples, both modes | at least -15, at most 15 | -8.1106 | mV | tt_1p20_27 mode=0 sample 16 | -8.1106 | 6.4746 | met on the schematic (stretch) |
+| Comparator, latch, flip-flop, clock buffer and DAC driver supply current, fast mode, at the VCM extremes | at most 30 | 3.7866 | uA | ff_1p32_85 vcm=0.6 | 1.8644 | 3.7866 | met on the schematic |
+| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.29505 | V | ss_1p08_85 | 0.29505 | 0.35238 | met on the schematic |
 | Comparator input offset with its DAC driver, each of 20 fixed-seed mismatch samples, fast clock | at least -15, at most 15 | 4.9998 | mV | tt_1p20_27 sample 10 | -3.0003 | 4.9998 | met on the schematic |
