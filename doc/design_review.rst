@@ -236,7 +236,10 @@ Cases of the revised plan
      - Each sine run is judged against the ideal loop at its corner's element values: swings within 15 %
        and the largest harmonic below -80 dBc. SNDR is recorded beside the ideal loop's.
      - runs/sine.md, written by `make sine`. The ideal loop's own harmonic bins hold shaped noise at
-       -85 dBc to -98 dBc per three-bin span, 5 dB to 18 dB under the judgement (runs/sine.md).
+       -85 dBc to -98 dBc per three-bin span, 5 dB to 18 dB under the judgement. Over 32 records of the
+       ideal loop (scripts/record_scatter.py, runs/sine.md) its own largest harmonic at ff_1p32_85
+       reaches -80.4 dBc in fast mode and -78.9 dBc in slow mode, and its peaks move by -9 % to +7 %,
+       so at that corner the judgements themselves decide partly by chance.
    * - P4
      - A global step of Ts/400 costs 1.5 times the run time and still stopped a long run.
      - costs the CI budget and leaves L4 open

@@ -97,7 +97,9 @@ Outside CI:
   at ss_1p08_85 (70.9 dB, -89.1 dBc) and slow mode at tt_1p20_27 (72.6 dB, -94.0 dBc). Fast mode at
   ff_1p32_85 read -79.95 dBc of second harmonic against -80 dBc, and slow mode at ff_1p32_85 swung its
   second integrator to 1.152 times the ideal loop's against 1.15. The DAC timing fix took the fast-mode
-  second harmonic at ss_1p08_85 from -74.7 dBc (attempt 2) to below -89 dBc.
+  second harmonic at ss_1p08_85 from -74.7 dBc (attempt 2) to below -89 dBc. At ff_1p32_85 the ideal
+  loop alone reaches -80.4 dBc (fast) and -78.9 dBc (slow) of harmonic reading and moves its peaks by
+  -9 % to +7 % over 32 records, so both misses lie within the judgements' own scatter (runs/sine.md).
 
 ## Pins
 

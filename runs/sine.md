@@ -141,3 +141,26 @@ What the runs show:
   (-80.7 dBc) meets, and the SNDR (75.5 dB) is 0.2 dB under the ideal loop's.
 - SNDR. The typical runs in both modes read about 3 dB under the ideal loop's, where attempt 2's slow
   run at typical read 0.3 dB under. The SNDR of one record is recorded, not judged.
+
+## Scatter of the judgements from record to record
+
+`PYTHONPATH=. python3 scripts/record_scatter.py` on the five summary.json files of attempt 3: the ideal
+loop alone (no transistors), 32 records at each run's element values, the amplitude of record k scaled
+by 1 + k/1000 so that each record follows another trajectory with the same tone. Peak ratios are
+against the record at the nominal amplitude, which is the one that judged the transistor run.
+
+| Mode | Corner | Largest harmonic (dBc), min / median / max | Records above -80 dBc | Int1 peak ratio, min / max | Int2 peak ratio, min / max |
+|---|---|---|---|---|---|
+| fast | ff_1p32_85 | -91.7 / -84.8 / -80.4 | 0 of 32 | 0.920 / 1.032 | 0.929 / 1.040 |
+| fast | ss_1p08_85 | -105.1 / -94.7 / -86.1 | 0 of 32 | 0.964 / 1.020 | 0.980 / 1.016 |
+| fast | tt_1p20_27 | -104.3 / -93.1 / -87.1 | 0 of 32 | 0.968 / 1.041 | 0.964 / 1.027 |
+| slow | ff_1p32_85 | -91.2 / -86.2 / -78.9 | 1 of 32 | 0.911 / 1.071 | 0.948 / 1.068 |
+| slow | tt_1p20_27 | -103.4 / -92.4 / -86.7 | 0 of 32 | 0.975 / 1.047 | 0.983 / 1.034 |
+
+At ff_1p32_85 the ideal loop's own largest harmonic, which is shaped noise in the harmonic's bins,
+reaches -80.4 dBc in fast mode and -78.9 dBc in slow mode, so there the -80 dBc judgement sits inside
+the record-to-record scatter of a loop with no distortion at all. The peaks of one record move by up to
+9 % below and 7 % above the nominal record's, a good part of the 15 % tolerance. The two narrow misses
+of attempt 3 (-79.95 dBc in fast mode, a peak ratio of 1.152 in slow mode, both at ff_1p32_85) lie
+within these spreads. This says the single-record judgement cannot separate them from chance; it does
+not show that the transistors add nothing.
