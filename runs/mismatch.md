@@ -6,6 +6,13 @@ tt_1p20_27, for each of 5 fixed-seed mismatch samples, within 0.22 to 0.28. It r
 288-cycle transients do not fit CI's 30 minutes. The first OTA is its extracted layout; every other
 block is a schematic.
 
+## Second OTA offset (commit 607d411)
+
+Row ota2_offset (printed only) left CI for CI time and is now part of `make mismatch`. It was run alone
+as `signoff sim benches/mismatch.toml ota2_offset -j 4` on the 8-core development machine: 42 s of
+wall time, 40 values (20 fixed-seed samples in each mode at tt_1p20_27) from -8.11 mV to 6.47 mV, the
+same as in CI run 8. The second OTA is a schematic.
+
 ## make mismatch (twin flip-flops and DAC chains, commit a8287ab)
 
 `signoff sim benches/mismatch.toml dc_mismatch dac_skew -j 3 --out build/mismatch`, which is what
