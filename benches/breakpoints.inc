@@ -1,10 +1,10 @@
 * Decision breakpoints for a deck that sets trise, its first rising clock edge, and tclk
 
 * These sources drive nothing. Their corners put time points 0.5 ns, every 0.25 ns from 1 ns to 3 ns,
-* and 6 ns after each rising edge, and every 0.25 ns through the falling edge, so the step restarts
-* small and at first order through every comparator decision and every flip-flop transfer. There
-* Newton otherwise diverged on a step that had just doubled and stopped the run with a time step too
-* small. Steps of a few fs then occur at the corners, so every deck that writes wrdata sets
+* and 6 ns after each rising edge, and 0.25 ns and 0.5 ns either side of each falling edge, so the
+* step restarts small and at first order through every comparator decision and every flip-flop
+* transfer. There Newton otherwise diverged on a step that had just doubled and stopped the run with a
+* time step too small. Steps of a few fs then occur at the corners, so every deck that writes wrdata sets
 * numdgt=15, or time points repeat.
 * With fewer points, runs stopped 1.56 ns and 1.6 ns into a decision and 0.3 ns into a falling edge
 * (design notes, L4).

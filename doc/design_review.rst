@@ -197,7 +197,7 @@ read for failing cases (P1 to P5).
        comparator's decision.
      - stops long runs and CI at random
      - Sources that drive nothing put time points 0.5 ns, every 0.25 ns from 1 ns to 3 ns and 6 ns after
-       each rising edge and every 0.25 ns through each falling edge (benches/breakpoints.inc), so the
+       each rising edge and 0.25 ns and 0.5 ns either side of each falling edge (benches/breakpoints.inc), so the
        step restarts small through every decision and flip-flop transfer. Decks that write wrdata set
        numdgt=15, because the small steps otherwise printed as repeated times. The root, a Newton
        iterate that turns NaN, is not mended (design notes, L4 attempts 1 to 5).

@@ -149,8 +149,8 @@ schematic simulations at tt_1p20_27 unless another corner is named.
      but in the next `make crossings` the slow-mode start-up at ff_1p08_85_bcs stopped at 26.62 us,
      0.3 ns into the falling edge of cycle 40, where both flip-flops transfer and both DAC chains
      switch. That deck ran through with the two sources of attempt 4, so each change of time points
-     moves the stall rather than curing it. A fourth source with points every 0.25 ns through the
-     falling edge ran all six crossing start-ups to the end, the two that had stopped among them, at
+     moves the stall rather than curing it. A fourth source with points 0.25 ns and 0.5 ns either
+     side of the falling edge ran all six crossing start-ups to the end, the two that had stopped among them, at
      about 5 % more CPU than attempt 4's sources. The four sources sit in one include
      (benches/breakpoints.inc) for the whole-modulator benches and the comparator offset bench. The
      root, a Newton iterate that turns NaN and never recovers, is not mended, so a long run can still
