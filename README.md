@@ -77,10 +77,10 @@ Our own rows, from the same run unless named:
 | DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.5 ps, 0.8 ps | 1.8 ps, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.3 uA, 3.0 uA | 3.8 uA, ff_1p32_85, VCM 0.6 V | schematic |
 
-At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS. The first
-OTA's input offset, printed by ota1_cmrr for each of its 20 samples, spread from -2.5 mV to 3.7 mV in
-fast mode and from -6.8 mV to 8.4 mV in slow mode (extracted). The run's full figures are
-in runs/ci/values.csv and runs/ci/table.md, copied from that run's build/signoff/storvo/spec folder.
+At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS (extracted
+first OTA). The first OTA's input offset, printed by ota1_cmrr for each of its 20 samples, spread from
+-2.5 mV to 3.7 mV in fast mode and from -6.8 mV to 8.4 mV in slow mode (extracted). The run's full
+figures are in runs/ci/values.csv and runs/ci/table.md, copied from that run's build/signoff/storvo/spec folder.
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 221.8 um by 66.07 um, 14,654 um2, with
 743 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 9: DRC clean, LVS matched).
@@ -98,7 +98,7 @@ Outside CI:
   ff_1p32_85 read -79.95 dBc of second harmonic against -80 dBc, and slow mode at ff_1p32_85 swung its
   second integrator to 1.152 times the ideal loop's against 1.15. The DAC timing fix took the fast-mode
   second harmonic at ss_1p08_85 from -74.7 dBc (attempt 2) to below -89 dBc. At ff_1p32_85 the ideal
-  loop alone reaches -80.4 dBc (fast) and -78.9 dBc (slow) of harmonic reading and moves its peaks by
+  loop alone (Python, no transistors, scripts/record_scatter.py) reaches -80.4 dBc (fast) and -78.9 dBc (slow) of harmonic reading and moves its peaks by
   -9 % to +7 % over 32 records, so both misses lie within the judgements' own scatter (runs/sine.md).
 
 ## Pins

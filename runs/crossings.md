@@ -35,8 +35,8 @@ mode column, and dac_skew runs the fast clock alone. The comparator's rows sweep
 clocks from `--at`.
 
 Two earlier runs of the same target on this design stopped in a slow-mode start-up with a time step
-too small (ff_1p32_m40_wcs with two breakpoint sources, then ff_1p08_85_bcs with three), each time
-before the comparator benches ran. Both cases are L4 attempt 5 in the design notes; every other figure
+too small (ff_1p32_m40_wcs at 48.19 us with two breakpoint sources, then ff_1p08_85_bcs at 26.62 us
+with three), each time before the comparator benches ran. Those two start-ups gave no figure. Both cases are L4 attempt 5 in the design notes; every other figure
 of those runs equalled the ones below.
 
 ## Results
