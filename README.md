@@ -28,7 +28,8 @@ resistor, so the normalized loop is the same in both modes.
 ## Results
 
 Unless another run is named, every figure below comes from CI run 9 in runs/ci.md (`bash .ci/run` in a
-clean clone, commit 0aa29a4, verdict SIGNOFF OPEN, 1949 s), with the twin flip-flops and DAC chains. In that run every bench that holds the first
+clean clone, commit 0aa29a4, verdict SIGNOFF OPEN, 1949 s), with the twin flip-flops and DAC chains;
+run 10 (commit 3b7b887) gave the same figures. In that run every bench that holds the first
 OTA simulated its extracted layout (Magic, through signoff), and every other block its schematic; the
 Source column says "extracted" where the first OTA is in the bench. "Worst" is the worst value over the
 four locked corners, and over both modes or both VCM extremes where the row has them. Rows marked unmet
@@ -171,8 +172,8 @@ failed is on the pending list, signoff/pending, which CI prints.
 - The datasheet is not written.
 - Two of the five transistor sine runs of attempt 3 missed a judgement narrowly, at ff_1p32_85 in each
   mode (runs/sine.md, listed in signoff/pending).
-- CI took 1949 s in its last recorded run (run 9), 149 s over the 30 minutes that the project aims at
-  on 8 cores (runs/ci.md, listed in signoff/pending).
+- CI took 1949 s in run 9 and 1905 s in run 10, over the 30 minutes that the project aims at on 8
+  cores (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

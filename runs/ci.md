@@ -184,3 +184,15 @@ Every core is busy from the first minute to the last few, so the time follows th
 need, about 14,500 core-seconds, of which the thirteen 288-cycle transients and the eight start-up
 runs are about 85 %. The specification asks all of them at every corner. What is left is the cost of
 each transient, which sits in Newton iterations at the comparator's and flip-flops' edges.
+
+## Run 10: passed (SIGNOFF OPEN), 105 s over the 30-minute aim
+
+- Commit: "Breakpoint comments say where the falling-edge points are" (3b7b887), which after run 9
+  changed only documents, run records, signoff/pending text, an outside-CI script and comments.
+- Wall time: 1905 s (31 min 45 s), of which signoff's spec check on storvo took 1791 s and its fault
+  copy 87 s. .ci/run exited 0. Nothing else ran on the machine.
+- pytest: 127 passed. Our rule measurement: 0 violated. signoff/ota1.toml: SIGNOFF PASS.
+  signoff/storvo.toml: SIGNOFF OPEN, 23 of 27 spec items passed, the same four failures on the pending
+  list as run 9. Fault straight_feedforward: caught by ota1_gain.
+- Its values.csv equals run 9's line for line (compared with diff after sorting), so runs/ci/ stands.
+- The same benches took 44 s less than in run 9, which is the spread between runs of one commit.
