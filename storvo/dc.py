@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LEVELS = {"m050": -0.5, "p025": 0.25, "p060": 0.6}
 OUTPUTS = ("out1p", "out1n", "out2p", "out2n")
 HEADROOM_LEVEL = "p060"
-FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Fatal")
 
 
 def window(mode):
@@ -61,13 +60,6 @@ def deck(name, level, header, netlist, mode=1, outputs=False):
     ])
 
 
-def check_log(log):
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if any(word in line for word in FAILURES)]
-    if bad:
-        raise RuntimeError(f"ngspice failed in {log}: {bad[0].strip()}")
-
-
 def process_limit(count):
     """How many ngspice processes may run at once: every level, unless STORVO_PROCESSES sets fewer."""
     text = os.environ.get("STORVO_PROCESSES", "")
@@ -99,7 +91,7 @@ def run(mode, levels):
     if failed:
         raise RuntimeError(f"ngspice failed on {', '.join(f'dc_{name}.sp' for name in failed)}")
     for name in levels:
-        check_log(folder / f"dc_{name}.log")
+        bench.check_log(folder / f"dc_{name}.log")
 
     for name in levels:
         mean, power, room = summarize(folder / f"dc_{name}.txt", mode, vdd, outputs=name == HEADROOM_LEVEL)

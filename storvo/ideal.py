@@ -1,12 +1,13 @@
 """The modulator loop as netlisted, with ideal integrators, simulated in continuous time."""
 
 import re
-import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.linalg import expm
+
+from storvo import bench
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = 0.6         # VREFP - VREFN, also the differential full scale
@@ -141,14 +142,8 @@ def parse_values(text, elements):
 
 def measure_values(folder, mode, header, netlist, elements=None):
     elements = elements or netlist_elements()
-    folder = Path(folder)
-    (folder / "loop_values.sp").write_text(values_deck(elements, mode, header, netlist))
-    result = subprocess.run(["ngspice", "-b", "loop_values.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    (folder / "loop_values.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on loop_values.sp, exit {result.returncode}")
-    return parse_values(result.stdout, elements)
+    log = bench.run_deck(folder, "loop_values", values_deck(elements, mode, header, netlist))
+    return parse_values(log, elements)
 
 
 # LOOP

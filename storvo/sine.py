@@ -19,7 +19,6 @@ TONE_BIN = 5            # cycles of the tone in the record, 7.8 kHz fast and 1.9
 AMPLITUDE_DBFS = -4
 SWING_TOLERANCE = 0.15
 HARMONIC_LIMIT_DBC = -80
-FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Fatal")
 TRACES = ["v(bs)", "v(xdut.out1p)-v(xdut.out1n)", "v(xdut.out2p)-v(xdut.out2n)"]
 
 
@@ -148,9 +147,9 @@ def run():
         figures["stalled_at_us"] = stopped * 1e6
         figures["stalled_at_cycle"] = (stopped - bench.first_edge(mode)) / bench.clock_period(mode)
         return finish()
-    bad = [line.strip() for line in text.splitlines() if any(word in line for word in FAILURES)]
-    if code != 0 or bad:
-        summary["errors"].append(f"ngspice exit {code}: {bad[0] if bad else 'no message'}")
+    failure = bench.log_failure(text)
+    if code != 0 or failure:
+        summary["errors"].append(f"ngspice exit {code}: {failure or 'no message'}")
         return finish()
 
     try:

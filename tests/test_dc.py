@@ -72,13 +72,13 @@ def test_failed_simulation_log(tmp_path):
     log = tmp_path / "dc_p025.log"
     log.write_text("Doing analysis at TEMP = 27\ndoAnalyses: TRAN:  Timestep too small; time = 3.9e-06\n")
     with pytest.raises(RuntimeError, match="Timestep too small"):
-        dc.check_log(log)
+        bench.check_log(log)
 
 
 def test_clean_log_passes(tmp_path):
     log = tmp_path / "dc_p025.log"
     log.write_text("Doing analysis at TEMP = 27\nNo. of Data Rows : 15000\n")
-    dc.check_log(log)
+    bench.check_log(log)
 
 
 def test_deck_carries_level_and_corner_files():
