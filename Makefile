@@ -4,7 +4,7 @@ CORNER ?= tt_1p20_27
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists layout rules picture dc sine crossings mismatch slow-corners test check signoff clean
+.PHONY: all deps test-deps netlists layout rules picture dc sine crossings mismatch slow-corners test check signoff clean
 
 all: netlists
 
@@ -21,6 +21,11 @@ rules: build/layout/ota1.gds
 
 deps:
 	python3 -m pip install -q -r requirements.txt
+
+# pydsm, the peer simulator in the model's tests, builds from source against OpenBLAS's cblas.h
+test-deps: deps
+	dpkg -s libopenblas-dev >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq libopenblas-dev; }
+	python3 -m pip install -q -r tests/requirements.txt
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/xschem_netlist.py
 	python3 scripts/xschem_netlist.py $< build/xschem
@@ -67,7 +72,7 @@ mismatch: deps netlists layout
 slow-corners: deps netlists layout
 	signoff sim benches/slow.toml dc_slow_corners -j $(JOBS) --out build/slow
 
-test: deps
+test: test-deps
 	python3 -m pytest -q tests
 
 check: test rules signoff

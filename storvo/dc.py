@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from storvo import bench, measure
+from storvo import bench, measure, model
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = {"m050": -0.5, "p025": 0.25, "p060": 0.6}
@@ -70,8 +70,18 @@ def process_limit(count):
     return min(count, int(text))
 
 
+def model_means(folder, header, netlist, vdd, levels):
+    """The model's bitstream means at the same inputs, cycles and corner, from its own block runs."""
+    folder.mkdir(exist_ok=True)
+    corners, _ = model.measure_corner(folder, header, netlist, vdd, modes=(1,))
+    corner = corners[1]
+    means = model.dc_means(corner.values, corner.period, corner.effects(), [LEVELS[name] for name in levels])
+    return dict(zip(levels, means))
+
+
 def run(mode, levels):
-    """Concurrent ngspice processes, one per input level, then the figures of each."""
+    """Concurrent ngspice processes, one per input level, then the figures of each. With all three
+    levels in fast mode the model runs beside them, and model_err compares its means."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -87,12 +97,16 @@ def run(mode, levels):
         log = open(folder / f"dc_{name}.log", "w")
         processes[name] = subprocess.Popen(["ngspice", "-b", f"dc_{name}.sp"], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    compare = mode == 1 and set(levels) == set(LEVELS)
+    predicted = model_means(folder / "model", header, netlist, vdd, levels) if compare else {}
+
     failed = [name for name, process in processes.items() if process.wait() != 0]
     if failed:
         raise RuntimeError(f"ngspice failed on {', '.join(f'dc_{name}.sp' for name in failed)}")
     for name in levels:
         bench.check_log(folder / f"dc_{name}.log")
 
+    errors = []
     for name in levels:
         mean, power, room = summarize(folder / f"dc_{name}.txt", mode, vdd, outputs=name == HEADROOM_LEVEL)
         print(f"mean_{name} = {mean:.6f}")
@@ -100,6 +114,11 @@ def run(mode, levels):
             print(f"power_mw = {power:.6f}")
         if room is not None:
             print(f"headroom_v = {room:.6f}")
+        if name in predicted:
+            print(f"model_mean_{name} = {predicted[name]:.6f}")
+            errors.append(abs(predicted[name] - mean))
+    if compare:
+        print(f"model_err = {max(errors):.6f}")
 
 
 def main(argv):

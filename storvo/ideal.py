@@ -33,6 +33,9 @@ ELEMENTS = {
 }
 CAPACITORS = {"c1", "c2", "cz"}
 CAPACITOR_MODELS = ("cap_cmim", "capbank")
+AMPLIFIER_MODELS = ("ota1", "ota2", "cparasitic")
+LOOP_NODES = {f"{net}{side}" for net in ("in", "sum", "out", "gate", "d", "z", "mid", "t") for side in "pn"}
+SUPPLIES = {"vss": "0", "vdd": "vdd", "mode": "mode"}
 
 
 # NETLIST
@@ -88,17 +91,35 @@ def netlist_elements(folder=ROOT / "spice"):
     return elements
 
 
+def support_instances(folder=ROOT / "spice"):
+    """Instances of the integrators that touch no loop node and are no OTA or wire load, for example
+    a driver of a bank's MODE pin. The values deck copies them, so an element sees its own control."""
+    found = []
+    for subcircuit in sorted({subcircuit for subcircuit, _, _ in ELEMENTS.values()}):
+        for instance in map(parse_instance, subcircuit_lines(folder / f"{subcircuit}.spice", subcircuit)):
+            if instance.model not in AMPLIFIER_MODELS and not LOOP_NODES & set(instance.nodes):
+                found.append((subcircuit, instance))
+    return found
+
+
+def deck_node(subcircuit, node):
+    return SUPPLIES.get(node, f"{subcircuit}_{node}")
+
+
 # ELEMENT VALUES AT A CORNER
 
-def values_deck(elements, mode, header, netlist):
+def values_deck(elements, mode, header, netlist, support=()):
     """ngspice deck that prints every element instance's resistance or capacitance at the corner."""
     lines = ["* Loop element values at the corner", f'.include "{header}"', f'.include "{netlist}"', "",
              "vdd vdd 0 {vdd}", f"vmode mode 0 {{{mode}*vdd}}", ""]
+    for subcircuit, instance in support:
+        nodes = " ".join(deck_node(subcircuit, node) for node in instance.nodes)
+        lines.append(" ".join([f"x_{subcircuit}_{instance.name}", nodes, instance.model] + instance.parameters))
     resistors, capacitors = [], []
     for role, instances in elements.items():
         for index, instance in enumerate(instances):
             tag = f"{role}_{index}"
-            rest = ["0" if node == "vss" else node for node in instance.nodes[2:]]
+            rest = [deck_node(ELEMENTS[role][0], node) for node in instance.nodes[2:]]
             device = " ".join(rest + [instance.model] + instance.parameters)
             if role in CAPACITORS:
                 lines += [f"va_{tag} a_{tag} 0 {COMMON_MODE}",
@@ -142,7 +163,8 @@ def parse_values(text, elements):
 
 def measure_values(folder, mode, header, netlist, elements=None):
     elements = elements or netlist_elements()
-    log = bench.run_deck(folder, "loop_values", values_deck(elements, mode, header, netlist))
+    deck = values_deck(elements, mode, header, netlist, support_instances())
+    log = bench.run_deck(folder, f"loop_values_mode{mode}", deck)
     return parse_values(log, elements)
 
 
