@@ -68,8 +68,8 @@ Findings of the first review
      - breaks ota1_cmrr, perhaps out of reach
      - cmrr_db defined as A_dd / A_cd at 10 kHz per sample; first stage sized for matching as far as the
        replica-node pole allows.
-     - ota1_cmrr with 20 samples in CI. Three attempts are recorded in runs/ota1_cmrr/attempts.md; the
-       best worst-case figure is 26.5 dB, and the row stays pending.
+     - ota1_cmrr with 20 samples in CI. Three attempts are recorded in runs/ota1_cmrr/attempt1.md,
+       attempt2.md and attempt3.md; the best worst-case figure is 26.5 dB, and the row stays pending.
    * - DR8
      - The loop scale of 0.85 did not say which way it ran, and read the wrong way it costs 3 dB to 5 dB.
      - breaks the SNDR rows if misread

@@ -63,7 +63,9 @@ it, and every other block a schematic.
   34 minutes after they started.
 - signoff also read each out_of_reach entry of the locked ota1_cmrr row whole as a file name
   ("runs/ota1_cmrr/attempts.md, attempt 1: ...") and reported no such file. The row is on the pending
-  list, now with a reason that starts with "tool:".
+  list, now with a reason that starts with "tool:". (Later the lock was corrected to name one record per
+  attempt, runs/ota1_cmrr/attempt1.md to attempt3.md, which replace attempts.md, and the row's reason no
+  longer starts with "tool:".)
 - Every block row that ran was met, except ota1_cmrr (29.3 dB, pending). The three dc_slow corners that
   finished gave bitstream means of 0.25, 0.25 and 0.242 and headroom of 0.245 V (ff_1p32_85) to
   0.355 V.
