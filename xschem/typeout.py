@@ -9,7 +9,7 @@ BIAS_PINS = ["VDD", "VSS", "IBIAS", "MODE", "VBP1", "VBP1S", "VBPO1", "VBP2", "V
 WIRE_NOTE = "Wire loads are estimated at 0.1 fF per um of Metal2 over field: 5 fF on local nets, 20 fF on the outputs."
 
 
-def ota(path, p, straight=False):
+def ota(path, p):
     s = Sheet()
     s.pins(OTA_PINS)
     if p.get("wires", True):
@@ -27,11 +27,11 @@ def ota(path, p, straight=False):
     unit("xmainp", "INP", "XP", "main, matched first stage")
     unit("xrepp", "INP", "YP", "replica of main")
     unit("xdiodep", "YP", "YP", "load, replica gain -1")
-    unit("xcrossp", "YP", "XP" if straight else "XN", "cross feedforward")
+    unit("xcrossp", "YP", "XN", "cross feedforward")
     unit("xmainn", "INN", "XN", "main, matched first stage")
     unit("xrepn", "INN", "YN", "replica of main")
     unit("xdioden", "YN", "YN", "load, replica gain -1")
-    unit("xcrossn", "YN", "XN" if straight else "XP", "cross feedforward")
+    unit("xcrossn", "YN", "XP", "cross feedforward")
 
     # SECOND STAGE
     for index in range(p["outs"]):
