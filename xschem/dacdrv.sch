@@ -4,37 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/typeout_cmp.py: edit that script and run it again, not this file.} -600 -700 0 0 0.3 0.3 {}
-T {Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors.} -600 -620 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -600 -400 0 1 {name=p1 lab=VREFP}
-N -600 -400 -540 -400 {lab=VREFP}
-C {devices/lab_pin.sym} -540 -400 0 1 {name=lp1 sig_type=std_logic lab=VREFP}
-C {devices/iopin.sym} -600 -340 0 1 {name=p2 lab=VREFN}
-N -600 -340 -540 -340 {lab=VREFN}
-C {devices/lab_pin.sym} -540 -340 0 1 {name=lp2 sig_type=std_logic lab=VREFN}
-C {devices/iopin.sym} -600 -280 0 1 {name=p3 lab=VDD}
-N -600 -280 -540 -280 {lab=VDD}
-C {devices/lab_pin.sym} -540 -280 0 1 {name=lp3 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} -600 -220 0 1 {name=p4 lab=VSS}
-N -600 -220 -540 -220 {lab=VSS}
-C {devices/lab_pin.sym} -540 -220 0 1 {name=lp4 sig_type=std_logic lab=VSS}
-C {devices/iopin.sym} -600 -160 0 1 {name=p5 lab=D}
-N -600 -160 -540 -160 {lab=D}
-C {devices/lab_pin.sym} -540 -160 0 1 {name=lp5 sig_type=std_logic lab=D}
-C {devices/iopin.sym} -600 -100 0 1 {name=p6 lab=DB}
-N -600 -100 -540 -100 {lab=DB}
-C {devices/lab_pin.sym} -540 -100 0 1 {name=lp6 sig_type=std_logic lab=DB}
-C {devices/iopin.sym} -600 -40 0 1 {name=p7 lab=DP}
-N -600 -40 -540 -40 {lab=DP}
-C {devices/lab_pin.sym} -540 -40 0 1 {name=lp7 sig_type=std_logic lab=DP}
-C {devices/iopin.sym} -600 20 0 1 {name=p8 lab=DN}
-N -600 20 -540 20 {lab=DN}
-C {devices/lab_pin.sym} -540 20 0 1 {name=lp8 sig_type=std_logic lab=DN}
-C {devices/iopin.sym} -600 80 0 1 {name=p9 lab=BS}
-N -600 80 -540 80 {lab=BS}
-C {devices/lab_pin.sym} -540 80 0 1 {name=lp9 sig_type=std_logic lab=BS}
-T {DP CHAIN} -60 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MBP1
+T {Typed out by xschem/typeout_cmp.py with xschem/sheet.py: edit those and run xschem/typeout_cmp.py again, not this file.} -400 -116 0 0 0.25 0.25 {}
+T {Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors.} -400 -78 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 60 0 0 {name=p1 lab=VREFP}
+C {devices/iopin.sym} -400 90 0 0 {name=p2 lab=VREFN}
+C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -400 150 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -400 180 0 0 {name=p5 lab=D}
+C {devices/iopin.sym} -400 210 0 0 {name=p6 lab=DB}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=DP}
+C {devices/iopin.sym} -400 270 0 0 {name=p8 lab=DN}
+C {devices/iopin.sym} -400 300 0 0 {name=p9 lab=BS}
+T {DP CHAIN (three inverters from D)} 20 10 0 0 0.5 0.5 {}
+L 4 0 0 930 0 {dash=8}
+L 4 930 0 930 533 {dash=8}
+L 4 930 533 0 533 {dash=8}
+L 4 0 533 0 0 {dash=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 110 155 0 0 {name=MBP1
 l=0.13u
 w=4u
 ng=2
@@ -42,12 +28,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {input buffer, four times the minimum for mismatch} -60 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -230 0 0 {name=MBN1
+C {devices/lab_pin.sym} 130 185 3 0 {name=l1 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 90 155 0 0 {name=l2 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 130 125 1 0 {name=l3 sig_type=std_logic lab=VDD}
+N 130 155 210 155 {lab=VDD}
+C {devices/lab_pin.sym} 210 155 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {input buffer, four times the minimum for
+mismatch} 50 255 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 110 395 0 0 {name=MBN1
 l=0.13u
 w=2u
 ng=1
@@ -55,12 +43,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -260 0 1 {name=l5 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} -20 -230 0 0 {name=l6 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input buffer} -60 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MBP2
+C {devices/lab_pin.sym} 130 365 1 0 {name=l5 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 90 395 0 0 {name=l6 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 130 425 3 0 {name=l7 sig_type=std_logic lab=VSS}
+N 130 395 210 395 {lab=VSS}
+C {devices/lab_pin.sym} 210 395 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {input buffer} 50 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 410 155 0 0 {name=MBP2
 l=0.13u
 w=8u
 ng=2
@@ -68,12 +57,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {second stage} -60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=MBN2
+C {devices/lab_pin.sym} 430 185 3 0 {name=l9 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 390 155 0 0 {name=l10 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 430 125 1 0 {name=l11 sig_type=std_logic lab=VDD}
+N 430 155 510 155 {lab=VDD}
+C {devices/lab_pin.sym} 510 155 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {second stage} 350 255 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 410 395 0 0 {name=MBN2
 l=0.13u
 w=4u
 ng=2
@@ -81,12 +71,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 80 0 1 {name=l13 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -20 110 0 0 {name=l14 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 20 140 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {second stage} -60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MBP3
+C {devices/lab_pin.sym} 430 365 1 0 {name=l13 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 390 395 0 0 {name=l14 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 430 425 3 0 {name=l15 sig_type=std_logic lab=VSS}
+N 430 395 510 395 {lab=VSS}
+C {devices/lab_pin.sym} 510 395 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {second stage} 350 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 710 155 0 0 {name=MBP3
 l=0.13u
 w=8u
 ng=2
@@ -94,12 +85,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 310 0 1 {name=l17 sig_type=std_logic lab=dpg}
-C {devices/lab_pin.sym} -20 280 0 0 {name=l18 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 280 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {drives the reference inverter's gates} -60 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MBN3
+C {devices/lab_pin.sym} 730 185 3 0 {name=l17 sig_type=std_logic lab=dpg}
+C {devices/lab_pin.sym} 690 155 0 0 {name=l18 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 730 125 1 0 {name=l19 sig_type=std_logic lab=VDD}
+N 730 155 810 155 {lab=VDD}
+C {devices/lab_pin.sym} 810 155 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {drives the reference inverter's gates} 650 255 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 710 395 0 0 {name=MBN3
 l=0.13u
 w=4u
 ng=2
@@ -107,13 +99,18 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 420 0 1 {name=l21 sig_type=std_logic lab=dpg}
-C {devices/lab_pin.sym} -20 450 0 0 {name=l22 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {drives the reference inverter's gates} -60 490 0 0 0.2 0.2 {}
-T {DN CHAIN} 360 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -400 0 0 {name=MBP1B
+C {devices/lab_pin.sym} 730 365 1 0 {name=l21 sig_type=std_logic lab=dpg}
+C {devices/lab_pin.sym} 690 395 0 0 {name=l22 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 730 425 3 0 {name=l23 sig_type=std_logic lab=VSS}
+N 730 395 810 395 {lab=VSS}
+C {devices/lab_pin.sym} 810 395 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {drives the reference inverter's gates} 650 495 0 0 0.25 0.25 {}
+T {DN CHAIN (three inverters from DB)} 1030 10 0 0 0.5 0.5 {}
+L 4 1010 0 1940 0 {dash=8}
+L 4 1940 0 1940 533 {dash=8}
+L 4 1940 533 1010 533 {dash=8}
+L 4 1010 533 1010 0 {dash=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 155 0 0 {name=MBP1B
 l=0.13u
 w=4u
 ng=2
@@ -121,12 +118,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -370 0 1 {name=l25 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 400 -400 0 0 {name=l26 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 440 -430 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 -400 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {input buffer, four times the minimum for mismatch} 360 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -230 0 0 {name=MBN1B
+C {devices/lab_pin.sym} 1140 185 3 0 {name=l25 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1100 155 0 0 {name=l26 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 1140 125 1 0 {name=l27 sig_type=std_logic lab=VDD}
+N 1140 155 1220 155 {lab=VDD}
+C {devices/lab_pin.sym} 1220 155 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {input buffer, four times the minimum for
+mismatch} 1060 255 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 395 0 0 {name=MBN1B
 l=0.13u
 w=2u
 ng=1
@@ -134,12 +133,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -260 0 1 {name=l29 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 400 -230 0 0 {name=l30 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 440 -200 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 -230 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {input buffer} 360 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -60 0 0 {name=MBP2B
+C {devices/lab_pin.sym} 1140 365 1 0 {name=l29 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1100 395 0 0 {name=l30 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 1140 425 3 0 {name=l31 sig_type=std_logic lab=VSS}
+N 1140 395 1220 395 {lab=VSS}
+C {devices/lab_pin.sym} 1220 395 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {input buffer} 1060 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 155 0 0 {name=MBP2B
 l=0.13u
 w=8u
 ng=2
@@ -147,12 +147,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l33 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 400 -60 0 0 {name=l34 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 440 -90 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 -60 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {second stage} 360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 110 0 0 {name=MBN2B
+C {devices/lab_pin.sym} 1440 185 3 0 {name=l33 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1400 155 0 0 {name=l34 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1440 125 1 0 {name=l35 sig_type=std_logic lab=VDD}
+N 1440 155 1520 155 {lab=VDD}
+C {devices/lab_pin.sym} 1520 155 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {second stage} 1360 255 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 395 0 0 {name=MBN2B
 l=0.13u
 w=4u
 ng=2
@@ -160,12 +161,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 80 0 1 {name=l37 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 400 110 0 0 {name=l38 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 440 140 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 110 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {second stage} 360 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MBP3B
+C {devices/lab_pin.sym} 1440 365 1 0 {name=l37 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1400 395 0 0 {name=l38 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1440 425 3 0 {name=l39 sig_type=std_logic lab=VSS}
+N 1440 395 1520 395 {lab=VSS}
+C {devices/lab_pin.sym} 1520 395 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {second stage} 1360 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 155 0 0 {name=MBP3B
 l=0.13u
 w=8u
 ng=2
@@ -173,12 +175,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 310 0 1 {name=l41 sig_type=std_logic lab=dng}
-C {devices/lab_pin.sym} 400 280 0 0 {name=l42 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 440 250 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 280 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {drives the reference inverter's gates} 360 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 450 0 0 {name=MBN3B
+C {devices/lab_pin.sym} 1740 185 3 0 {name=l41 sig_type=std_logic lab=dng}
+C {devices/lab_pin.sym} 1700 155 0 0 {name=l42 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1740 125 1 0 {name=l43 sig_type=std_logic lab=VDD}
+N 1740 155 1820 155 {lab=VDD}
+C {devices/lab_pin.sym} 1820 155 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {drives the reference inverter's gates} 1660 255 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 395 0 0 {name=MBN3B
 l=0.13u
 w=4u
 ng=2
@@ -186,13 +189,18 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 420 0 1 {name=l45 sig_type=std_logic lab=dng}
-C {devices/lab_pin.sym} 400 450 0 0 {name=l46 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 440 480 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 450 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {drives the reference inverter's gates} 360 490 0 0 0.2 0.2 {}
-T {BITSTREAM OUTPUT} 780 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -400 0 0 {name=MSP
+C {devices/lab_pin.sym} 1740 365 1 0 {name=l45 sig_type=std_logic lab=dng}
+C {devices/lab_pin.sym} 1700 395 0 0 {name=l46 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1740 425 3 0 {name=l47 sig_type=std_logic lab=VSS}
+N 1740 395 1820 395 {lab=VSS}
+C {devices/lab_pin.sym} 1820 395 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {drives the reference inverter's gates} 1660 495 0 0 0.25 0.25 {}
+T {BITSTREAM OUTPUT} 20 623 0 0 0.5 0.5 {}
+L 4 0 613 630 613 {dash=8}
+L 4 630 613 630 1146 {dash=8}
+L 4 630 1146 0 1146 {dash=8}
+L 4 0 1146 0 613 {dash=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 110 768 0 0 {name=MSP
 l=0.13u
 w=1u
 ng=1
@@ -200,12 +208,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -370 0 1 {name=l49 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 820 -400 0 0 {name=l50 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 860 -430 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 -400 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {bitstream output, off the DP chain's first node} 780 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -230 0 0 {name=MSN
+C {devices/lab_pin.sym} 130 798 3 0 {name=l49 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 90 768 0 0 {name=l50 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 130 738 1 0 {name=l51 sig_type=std_logic lab=VDD}
+N 130 768 210 768 {lab=VDD}
+C {devices/lab_pin.sym} 210 768 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {bitstream output, off the DP chain's
+first node} 50 868 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 110 1008 0 0 {name=MSN
 l=0.13u
 w=0.5u
 ng=1
@@ -213,12 +223,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -260 0 1 {name=l53 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 820 -230 0 0 {name=l54 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 860 -200 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 -230 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {bitstream output} 780 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -60 0 0 {name=MSPB
+C {devices/lab_pin.sym} 130 978 1 0 {name=l53 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 90 1008 0 0 {name=l54 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 130 1038 3 0 {name=l55 sig_type=std_logic lab=VSS}
+N 130 1008 210 1008 {lab=VSS}
+C {devices/lab_pin.sym} 210 1008 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {bitstream output} 50 1108 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 410 768 0 0 {name=MSPB
 l=0.13u
 w=1u
 ng=1
@@ -226,12 +237,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -30 0 1 {name=l57 sig_type=std_logic lab=bsd}
-C {devices/lab_pin.sym} 820 -60 0 0 {name=l58 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 860 -90 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 -60 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {dummy twin of MSP, equal load on na} 780 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 110 0 0 {name=MSNB
+C {devices/lab_pin.sym} 430 798 3 0 {name=l57 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 390 768 0 0 {name=l58 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 430 738 1 0 {name=l59 sig_type=std_logic lab=VDD}
+N 430 768 510 768 {lab=VDD}
+C {devices/lab_pin.sym} 510 768 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {dummy twin of MSP, equal load on na} 350 868 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 410 1008 0 0 {name=MSNB
 l=0.13u
 w=0.5u
 ng=1
@@ -239,13 +251,18 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 80 0 1 {name=l61 sig_type=std_logic lab=bsd}
-C {devices/lab_pin.sym} 820 110 0 0 {name=l62 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 860 140 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 110 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {dummy twin of MSN} 780 150 0 0 0.2 0.2 {}
-T {REFERENCE INVERTERS} 1200 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -400 0 0 {name=MDPP
+C {devices/lab_pin.sym} 430 978 1 0 {name=l61 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 390 1008 0 0 {name=l62 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 430 1038 3 0 {name=l63 sig_type=std_logic lab=VSS}
+N 430 1008 510 1008 {lab=VSS}
+C {devices/lab_pin.sym} 510 1008 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {dummy twin of MSN} 350 1108 0 0 0.25 0.25 {}
+T {REFERENCE INVERTERS (DP, DN)} 730 623 0 0 0.5 0.5 {}
+L 4 710 613 1640 613 {dash=8}
+L 4 1640 613 1640 1164 {dash=8}
+L 4 1640 1164 710 1164 {dash=8}
+L 4 710 1164 710 613 {dash=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 768 0 0 {name=MDPP
 l=0.13u
 w=24u
 ng=6
@@ -253,12 +270,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 -370 0 1 {name=l65 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} 1240 -400 0 0 {name=l66 sig_type=std_logic lab=dpg}
-C {devices/lab_pin.sym} 1280 -430 0 1 {name=l67 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 1280 -400 0 1 {name=l68 sig_type=std_logic lab=VREFP}
-T {Vsg is only VREFP, 24 um for under 0.6 kohm at VCM 0.35 V cold} 1200 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -230 0 0 {name=MDPN
+C {devices/lab_pin.sym} 840 798 3 0 {name=l65 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 800 768 0 0 {name=l66 sig_type=std_logic lab=dpg}
+C {devices/lab_pin.sym} 840 738 1 0 {name=l67 sig_type=std_logic lab=VREFP}
+N 840 768 920 768 {lab=VREFP}
+C {devices/lab_pin.sym} 920 768 0 1 {name=l68 sig_type=std_logic lab=VREFP}
+T {Vsg is only VREFP, 24 um for under 0.6
+kohm at VCM 0.35 V cold} 760 868 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1008 0 0 {name=MDPN
 l=0.13u
 w=6u
 ng=2
@@ -266,12 +285,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 -260 0 1 {name=l69 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} 1240 -230 0 0 {name=l70 sig_type=std_logic lab=dpg}
-C {devices/lab_pin.sym} 1280 -200 0 1 {name=l71 sig_type=std_logic lab=VREFN}
-C {devices/lab_pin.sym} 1280 -230 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {6 um for under 0.5 kohm at VCM 0.6 V cold} 1200 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -60 0 0 {name=MDNP
+C {devices/lab_pin.sym} 840 978 1 0 {name=l69 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 800 1008 0 0 {name=l70 sig_type=std_logic lab=dpg}
+C {devices/lab_pin.sym} 840 1038 3 0 {name=l71 sig_type=std_logic lab=VREFN}
+N 840 1008 920 1008 {lab=VSS}
+C {devices/lab_pin.sym} 920 1008 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {6 um for under 0.5 kohm at VCM 0.6 V
+cold} 760 1108 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 768 0 0 {name=MDNP
 l=0.13u
 w=24u
 ng=6
@@ -279,12 +300,13 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l73 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1240 -60 0 0 {name=l74 sig_type=std_logic lab=dng}
-C {devices/lab_pin.sym} 1280 -90 0 1 {name=l75 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 1280 -60 0 1 {name=l76 sig_type=std_logic lab=VREFP}
-T {same as the DP pull-up} 1200 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 110 0 0 {name=MDNN
+C {devices/lab_pin.sym} 1140 798 3 0 {name=l73 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1100 768 0 0 {name=l74 sig_type=std_logic lab=dng}
+C {devices/lab_pin.sym} 1140 738 1 0 {name=l75 sig_type=std_logic lab=VREFP}
+N 1140 768 1220 768 {lab=VREFP}
+C {devices/lab_pin.sym} 1220 768 0 1 {name=l76 sig_type=std_logic lab=VREFP}
+T {same as the DP pull-up} 1060 868 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1008 0 0 {name=MDNN
 l=0.13u
 w=6u
 ng=2
@@ -292,16 +314,25 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 80 0 1 {name=l77 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1240 110 0 0 {name=l78 sig_type=std_logic lab=dng}
-C {devices/lab_pin.sym} 1280 140 0 1 {name=l79 sig_type=std_logic lab=VREFN}
-C {devices/lab_pin.sym} 1280 110 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {same as the DP pull-down} 1200 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 280 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1260 250 0 1 {name=l81 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} 1260 310 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {route to two DAC resistors} 1200 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 450 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1260 420 0 1 {name=l83 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1260 480 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {route to two DAC resistors} 1200 490 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1140 978 1 0 {name=l77 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1100 1008 0 0 {name=l78 sig_type=std_logic lab=dng}
+C {devices/lab_pin.sym} 1140 1038 3 0 {name=l79 sig_type=std_logic lab=VREFN}
+N 1140 1008 1220 1008 {lab=VSS}
+C {devices/lab_pin.sym} 1220 1008 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {same as the DP pull-down} 1060 1108 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1420 768 0 0 {name=CW1
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 738 0 0 {name=l81 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 1420 798 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {route to two DAC resistors} 1360 828 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1420 1008 0 0 {name=CW2
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 978 0 0 {name=l83 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1420 1038 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {route to two DAC resistors} 1360 1068 0 0 0.25 0.25 {}

@@ -1,102 +1,100 @@
-"""Storvo bias tree and OTAs, typed out as xschem schematics."""
+"""Storvo bias tree and OTAs, typed out as xschem schematics and symbols by the writer in sheet.py."""
 import sys
 from pathlib import Path
-from sheet import Sheet, symbol
+
+from sheet import Sheet, cap, ninv, ninvs, nmos, pmos, res, wire
 
 OTA_PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VBP", "VBPS", "VBPO", "MODE"]
 BIAS_PINS = ["VDD", "VSS", "IBIAS", "MODE", "VBP1", "VBP1S", "VBPO1", "VBP2", "VBP2S", "VBPO2", "VCM"]
 
+MOS_PITCH = (300, 240)
+WIRE_PITCH = (260, 160)
 WIRE_NOTE = "Wire loads are estimated at 0.1 fF per um of Metal2 over field: 5 fF on local nets, 20 fF on the outputs."
 
 
-def ota(path, p):
-    s = Sheet()
-    s.pins(OTA_PINS)
-    if p.get("wires", True):
-        s.note(-300, -60, WIRE_NOTE)
-    s.note(-300, -90, "Every first-stage and common-mode inverter is a switched unit (ninvs): four equal quarters, three of them off in slow mode, so each stays at its fast-mode current density and VCM does not move with MODE.")
-    s.note(-300, -30, "The output inverters are parallel instances of one size. A single PMOS finger wider than about 20 um carries less current than a 20 um one in the kit model.")
-    s.note(-300, -120, p["unit_note"])
+def ota(cell, p):
+    notes = [WIRE_NOTE] if p.get("wires", True) else []
+    notes += [p["unit_note"],
+              "Every first-stage and common-mode inverter is a switched unit (ninvs): four equal quarters, three of them off in slow mode, so each stays at its fast-mode current density and VCM does not move with MODE.",
+              "The output inverters are parallel instances of one size. A single PMOS finger wider than about 20 um carries less current than a 20 um one in the kit model."]
+    s = Sheet(cell, "xschem/typeout.py", OTA_PINS, right=("OUTP", "OUTN"), notes=notes)
     u = p["unit"]
     o = p["out"]
 
     def unit(name, inp, out, why, size=u):
-        s.ninvs(name, "VDD", "VSS", "MODE", inp, out, "VBP", "VBPS", size, why)
+        return ninvs(name, "VDD", "VSS", "MODE", inp, out, "VBP", "VBPS", size, why)
 
-    # FIRST STAGE
-    unit("xmainp", "INP", "XP", "main, matched first stage")
-    unit("xrepp", "INP", "YP", "replica of main")
-    unit("xdiodep", "YP", "YP", "load, replica gain -1")
-    unit("xcrossp", "YP", "XN", "cross feedforward")
-    unit("xmainn", "INN", "XN", "main, matched first stage")
-    unit("xrepn", "INN", "YN", "replica of main")
-    unit("xdioden", "YN", "YN", "load, replica gain -1")
-    unit("xcrossn", "YN", "XP", "cross feedforward")
+    s.stage("FIRST STAGE (row 1 drives XP, row 2 drives XN)", [
+        unit("xmainp", "INP", "XP", "main, matched first stage"),
+        unit("xrepp", "INP", "YP", "replica of main"),
+        unit("xdiodep", "YP", "YP", "load, replica gain -1"),
+        unit("xcrossp", "YP", "XN", "cross feedforward"),
+        unit("xmainn", "INN", "XN", "main, matched first stage"),
+        unit("xrepn", "INN", "YN", "replica of main"),
+        unit("xdioden", "YN", "YN", "load, replica gain -1"),
+        unit("xcrossn", "YN", "XP", "cross feedforward")])
 
-    # SECOND STAGE
-    for index in range(p["outs"]):
-        s.ninv(f"xoutp{index}", "VDD", "VSS", "XP", "OUTP", "VBPO", o, p["out_why"])
-    for index in range(p["outs"]):
-        s.ninv(f"xoutn{index}", "VDD", "VSS", "XN", "OUTN", "VBPO", o, p["out_why"])
+    half = p["outs"] // 2
+    s.stage(f"SECOND STAGE ({p['outs']} parallel inverters a side: OUTP in rows 1-2, OUTN in rows 3-4)",
+            [ninv(f"xout{side}{index}", "VDD", "VSS", f"X{side.upper()}", f"OUT{side.upper()}", "VBPO", o, p["out_why"])
+             for side in "pn" for index in range(p["outs"])], columns=half)
 
-    # COMMON-MODE FEEDBACK
-    s.res("rhigh", "RAP", "OUTP", "CMS", "VSS", p["avg_w"], p["avg_l"], p["avg_why"])
-    s.res("rhigh", "RAN", "OUTN", "CMS", "VSS", p["avg_w"], p["avg_l"], p["avg_why"])
-    s.cap("CAP", "OUTP", "CMS", p["ca_w"], p["ca_l"], p["ca_why"])
-    s.cap("CAN", "OUTN", "CMS", p["ca_w"], p["ca_l"], p["ca_why"])
-    unit("xsense", "CMS", "CMI", "senses VCM")
-    unit("xcmdiode", "CMI", "CMI", "load, gain -1")
-    unit("xinjp", "CMI", "XP", p["inj_why"], p["inj"])
-    unit("xinjn", "CMI", "XN", p["inj_why"], p["inj"])
+    s.stage("COMMON-MODE FEEDBACK", [
+        res("rhigh", "RAP", "OUTP", "CMS", "VSS", p["avg_w"], p["avg_l"], p["avg_why"]),
+        res("rhigh", "RAN", "OUTN", "CMS", "VSS", p["avg_w"], p["avg_l"], p["avg_why"]),
+        cap("CAP", "OUTP", "CMS", p["ca_w"], p["ca_l"], p["ca_why"]),
+        cap("CAN", "OUTN", "CMS", p["ca_w"], p["ca_l"], p["ca_why"]),
+        unit("xsense", "CMS", "CMI", "senses VCM"),
+        unit("xcmdiode", "CMI", "CMI", "load, gain -1"),
+        unit("xinjp", "CMI", "XP", p["inj_why"], p["inj"]),
+        unit("xinjn", "CMI", "XN", p["inj_why"], p["inj"])], columns=2, pitch=(700, 280), new_row=True)
 
-    # COMPENSATION
-    s.res("rppd", "RCP", "XP", "MCP", "VSS", p["rc_w"], p["rc_l"], p["rc_why"])
-    s.cap("CCP", "MCP", "OUTP", p["cc_w"], p["cc_l"], p["cc_why"])
-    s.res("rppd", "RCN", "XN", "MCN", "VSS", p["rc_w"], p["rc_l"], p["rc_why"])
-    s.cap("CCN", "MCN", "OUTN", p["cc_w"], p["cc_l"], p["cc_why"])
+    s.stage("COMPENSATION (XP side, XN side)", [
+        res("rppd", "RCP", "XP", "MCP", "VSS", p["rc_w"], p["rc_l"], p["rc_why"]),
+        cap("CCP", "MCP", "OUTP", p["cc_w"], p["cc_l"], p["cc_why"]),
+        res("rppd", "RCN", "XN", "MCN", "VSS", p["rc_w"], p["rc_l"], p["rc_why"]),
+        cap("CCN", "MCN", "OUTN", p["cc_w"], p["cc_l"], p["cc_why"])], columns=2, pitch=(700, 280))
 
-    # WIRE LOADS
     if p.get("wires", True):
-        for net in ("XP", "XN", "YP", "YN", "CMS", "CMI"):
-            s.wire(f"CW{net}", net, "VSS", "5f")
-        for net in ("OUTP", "OUTN"):
-            s.wire(f"CW{net}", net, "VSS", "20f")
-    s.write(path + ".sch")
-    symbol(path + ".sym", OTA_PINS)
+        s.stage("WIRE LOADS (estimated)", [wire(f"CW{net}", net, "5f") for net in ("XP", "XN", "YP", "YN", "CMS", "CMI")]
+                + [wire(f"CW{net}", net, "20f") for net in ("OUTP", "OUTN")], columns=4, pitch=WIRE_PITCH)
+    return s
 
 
-def bias(path, p):
-    s = Sheet()
-    s.pins(BIAS_PINS)
-    s.note(-300, -60, "Wire loads are estimated at 0.1 fF per um of Metal2 over field: 20 fF on each bias line, which runs to both OTAs.")
-    s.note(-300, -30, "Every NMOS mirror finger is 2 um by 4 um and carries 1.25 uA. Ratios are set by finger count, because narrow fingers carry less current per um in the kit model.")
+def bias(p):
+    s = Sheet("bias", "xschem/typeout.py", BIAS_PINS, right=BIAS_PINS[4:], notes=[
+        "Wire loads are estimated at 0.1 fF per um of Metal2 over field: 20 fF on each bias line, which runs to both OTAs.",
+        "Every NMOS mirror finger is 2 um by 4 um and carries 1.25 uA. Ratios are set by finger count, because narrow fingers carry less current per um in the kit model."])
 
-    # INPUT DIODE AND MODE INVERTER
-    s.mos("nmos", "MNIN", "IBIAS", "IBIAS", "VSS", "VSS", "16u", "4u", "10 uA diode, eight 2 um fingers", ng=8)
-    s.mos("pmos", "MMBP", "MODEB", "MODE", "VDD", "VDD", "1u", "0.13u", "MODE inverter, static")
-    s.mos("nmos", "MMBN", "MODEB", "MODE", "VSS", "VSS", "0.5u", "0.13u", "MODE inverter, static")
+    s.stage("INPUT DIODE AND MODE INVERTER", [
+        nmos("MNIN", "IBIAS", "IBIAS", "VSS", "16u", "4u", ng=8, why="10 uA diode, eight 2 um fingers"),
+        pmos("MMBP", "MODEB", "MODE", "VDD", "1u", "0.13u", why="MODE inverter, static"),
+        nmos("MMBN", "MODEB", "MODE", "VSS", "0.5u", "0.13u", why="MODE inverter, static")], columns=1, pitch=MOS_PITCH)
 
-    # UNIT MASTERS AND SWITCHED LINES
     for line in ("VBP1", "VBP2"):
-        s.mos("pmos", f"MP_{line}", line, line, "VDD", "VDD", "4u", "4u", "four unit PMOS quarters, 5 uA in both modes", ng=4)
-        s.mos("nmos", f"MNA_{line}", line, "IBIAS", "VSS", "VSS", "8u", "4u", "four fingers, on in both modes", ng=4)
-        s.mos("nmos", f"MTN_{line}", f"{line}S", "MODE", line, "VSS", "1u", "0.13u", "passes the line in fast mode")
-        s.mos("pmos", f"MTP_{line}", f"{line}S", "MODEB", line, "VDD", "1u", "0.13u", "passes the line in fast mode")
-        s.mos("pmos", f"MOFF_{line}", f"{line}S", "MODE", "VDD", "VDD", "0.5u", "0.13u", "idle quarters off in slow mode")
+        s.stage(f"{line} LEG: UNIT MASTER, {line}S SWITCHED LINE", [
+            pmos(f"MP_{line}", line, line, "VDD", "4u", "4u", ng=4, why="four unit PMOS quarters, 5 uA in both modes"),
+            nmos(f"MNA_{line}", line, "IBIAS", "VSS", "8u", "4u", ng=4, why="four fingers, on in both modes"),
+            nmos(f"MTN_{line}", f"{line}S", "MODE", line, "1u", "0.13u", why="passes the line in fast mode"),
+            pmos(f"MTP_{line}", f"{line}S", "MODEB", line, "1u", "0.13u", why="passes the line in fast mode"),
+            pmos(f"MOFF_{line}", f"{line}S", "MODE", "VDD", "0.5u", "0.13u", why="idle quarters off in slow mode")],
+            columns=2, pitch=MOS_PITCH)
 
-    # OUTPUT-STAGE MASTERS
-    for line, fixed, switched in (("VBPO1", 3, 1), ("VBPO2", 2, 2)):
-        s.mos("pmos", f"MP_{line}", line, line, "VDD", "VDD", "4u", "2u", f"output finger, 5 uA fast, {5*fixed/(fixed+switched):g} uA slow")
-        s.mos("nmos", f"MNA_{line}", line, "IBIAS", "VSS", "VSS", f"{2*fixed}u", "4u", "leg on in both modes", ng=fixed)
-        s.mos("nmos", f"MS_{line}", line, "MODE", f"S_{line}", "VSS", "1u", "0.5u", "switch, off when MODE low")
-        s.mos("nmos", f"MNB_{line}", f"S_{line}", "IBIAS", "VSS", "VSS", f"{2*switched}u", "4u", "leg on in fast mode", ng=switched)
+    for index, (line, fixed, switched) in enumerate((("VBPO1", 3, 1), ("VBPO2", 2, 2))):
+        s.stage(f"{line} LEG: OUTPUT-STAGE MASTER", [
+            pmos(f"MP_{line}", line, line, "VDD", "4u", "2u",
+                 why=f"output finger, 5 uA fast, {5*fixed/(fixed+switched):g} uA slow"),
+            nmos(f"MNA_{line}", line, "IBIAS", "VSS", f"{2*fixed}u", "4u", ng=fixed, why="leg on in both modes"),
+            nmos(f"MS_{line}", line, "MODE", f"S_{line}", "1u", "0.5u", why="switch, off when MODE low"),
+            nmos(f"MNB_{line}", f"S_{line}", "IBIAS", "VSS", f"{2*switched}u", "4u", ng=switched,
+                 why="leg on in fast mode")], columns=2, pitch=MOS_PITCH, new_row=index == 0)
 
-    # VCM REPLICA
-    s.ninvs("xvcm", "VDD", "VSS", "MODE", "VCM", "VCM", "VBP1", "VBP1S", p["unit"], "first OTA unit, so VCM tracks its first stage")
-    for net in ("VBP1", "VBP1S", "VBPO1", "VBP2", "VBP2S", "VBPO2", "IBIAS"):
-        s.wire(f"CW{net}", net, "VSS", "20f")
-    s.write(path + ".sch")
-    symbol(path + ".sym", BIAS_PINS)
+    s.stage("VCM REPLICA", [ninvs("xvcm", "VDD", "VSS", "MODE", "VCM", "VCM", "VBP1", "VBP1S", p["unit"],
+                                  "first OTA unit, so VCM tracks its first stage")], columns=1)
+    s.stage("WIRE LOADS (estimated)", [wire(f"CW{net}", net, "20f")
+                                       for net in ("VBP1", "VBP1S", "VBPO1", "VBP2", "VBP2S", "VBPO2", "IBIAS")],
+            columns=3, pitch=WIRE_PITCH)
+    return s
 
 
 QUARTER = ("0.5u", "6u", "1u", "4u")
@@ -121,6 +119,6 @@ BIAS = dict(unit=QUARTER)
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parent)
-    ota(out + "/ota1", OTA1)
-    ota(out + "/ota2", OTA2)
-    bias(out + "/bias", BIAS)
+    ota("ota1", OTA1).write(out)
+    ota("ota2", OTA2).write(out)
+    bias(BIAS).write(out)
