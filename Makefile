@@ -4,7 +4,7 @@ CORNER ?= tt_1p20_27
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps test-deps netlists layout rules picture dc sine crossings mismatch slow-corners test check signoff clean
+.PHONY: all deps test-deps netlists layout rules picture dc sine crossings model-crossings model-sine mismatch slow-corners test check signoff clean
 
 all: netlists
 
@@ -62,6 +62,20 @@ crossings: deps netlists layout
 	signoff sim benches/crossings.toml cmp_tran --corner $(CROSSINGS) --at mode=1,0 -j $(JOBS) --out $(CROSSINGS_OUT)/cmp
 	python3 scripts/crossings_table.py $(CROSSINGS_OUT)/blocks/spec/values.csv $(CROSSINGS_OUT)/cmp/spec/values.csv \
 		> $(CROSSINGS_OUT)/figures.md
+
+# the model at the same crossings, outside CI; figures in runs/crossings.md
+MODEL_CROSSINGS_OUT ?= build/model_crossings
+model-crossings: deps netlists layout
+	signoff sim benches/crossings.toml model --corner $(CROSSINGS) -j $(JOBS) --out $(MODEL_CROSSINGS_OUT)
+
+# the model without noise on each transistor sine run's record, outside CI; figures in runs/sine.md
+MODEL_SINE_OUT ?= build/model_sine
+model-sine: deps netlists layout
+	for run in $(SINE_RUNS); do \
+		mode=$${run%%:*}; corner=$${run#*:}; at=$$([ $$mode = fast ] && echo 1 || echo 0); \
+		signoff sim benches/sine.toml model_sine --corner $$corner --at mode=$$at --at record=$(SINE_RECORD) \
+			--out $(MODEL_SINE_OUT)/$${mode}_$$corner || exit 1; \
+	done
 
 # the whole modulator at +0.25 FS over 5 fixed-seed mismatch samples and the DAC step skew over 20, at
 # typical, outside CI; figures in runs/mismatch.md and runs/dac_skew.md

@@ -1,10 +1,12 @@
 """Error and noise model of the modulator: the loop as netlisted, with the measured OTAs, DAC timing,
 comparator offset and input noise, simulated in continuous time."""
 
+import argparse
 import json
 import os
 import sys
 from dataclasses import dataclass, field
+from types import SimpleNamespace
 
 import numpy as np
 from scipy import signal
@@ -338,6 +340,15 @@ class Corner:
         return 0.85 * np.sqrt(gains / DESIGN_GAINS)
 
 
+def recorded_corner(summary, speed):
+    """A Corner rebuilt from the model.json that a model run wrote, so scripts can rerun the loop on
+    recorded block figures without ngspice."""
+    entry = summary["modes"][speed]
+    return Corner(entry["values"], bench.clock_period(speed == "fast"),
+                  tuple(SimpleNamespace(**amplifier) for amplifier in entry["amplifiers"]),
+                  SimpleNamespace(**entry["timing"]), entry["offset"], SimpleNamespace(**entry["noise"]))
+
+
 def budget(corner, tones=TONES, record=RECORD, amplitudes_dbfs=AMPLITUDES_DBFS):
     """The SNDR sweep as each effect joins the loop in turn."""
     return {step: sweep(corner.values, corner.period, corner.effects(step), amplitudes_dbfs, tones, record)
@@ -401,6 +412,8 @@ def report(corners, extra):
             "values": corner.values,
             "amplifiers": [vars(amplifier) for amplifier in corner.amplifiers],
             "noise": vars(corner.noise),
+            "timing": vars(corner.timing),
+            "offset": corner.offset,
             "sweeps": {step: {"amplitudes_dbfs": list(map(float, result.amplitudes_dbfs)),
                               "sndr_db": [None if np.isnan(x) else float(x) for x in result.sndr_db]}
                        for step, result in sweeps.items()},
@@ -409,11 +422,49 @@ def report(corners, extra):
     return figures, summary
 
 
-def main():
+SCATTER_RECORDS = 32
+
+
+def sine_figures(corner, record, tone, amplitude_dbfs):
+    """The model without noise on a transistor sine run's record, and the scatter of its SNDR over
+    records whose amplitude differs by 0.1 % steps, at each step of the loss budget."""
+    frequency = tone / (record * corner.period)
+    cycles = DISCARD + record
+    scales = 1 + 1e-3 * np.arange(SCATTER_RECORDS)
+    figures = {}
+    for step in STEPS[:-1]:
+        loop = Model(corner.values, corner.period, corner.effects(step))
+        batch = loop.simulate(cycles, REFERENCE * 10 ** (amplitude_dbfs / 20) * scales, frequency,
+                              window=(DISCARD + 1, cycles), peaks=True)
+        results = [spectrum.analyse(bits[DISCARD:], tone) for bits in batch.decisions]
+        sndr = np.array([result.sndr_db for result in results])
+        figures[f"{step}_sndr_db"] = sndr[0]
+        figures[f"{step}_harmonic_dbc"] = results[0].harmonic_dbc
+        figures[f"{step}_int1_peak_v"] = batch.v1_peak[0]
+        figures[f"{step}_int2_peak_v"] = batch.v2_peak[0]
+        figures[f"{step}_sndr_min_db"], figures[f"{step}_sndr_median_db"], figures[f"{step}_sndr_max_db"] = (
+            sndr.min(), np.median(sndr), sndr.max())
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m storvo.model")
+    parser.add_argument("--sine", action="store_true", help="a transistor sine run's record, in the mode, "
+                        "record length and tone bin that SIGNOFF_MODE, SIGNOFF_RECORD and SIGNOFF_TONE give")
+    arguments = parser.parse_args(argv)
     header, netlist, folder = bench.corner_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corners, extra = measure_corner(folder, header, netlist, vdd)
-    figures, summary = report(corners, extra)
+    if arguments.sine:
+        from storvo import sine
+        mode = int(float(os.environ["SIGNOFF_MODE"]))
+        corners, extra = measure_corner(folder, header, netlist, vdd, modes=(mode,))
+        record = int(float(os.environ.get("SIGNOFF_RECORD", sine.RECORD)))
+        tone = int(float(os.environ.get("SIGNOFF_TONE", sine.TONE_BIN)))
+        figures = sine_figures(corners[mode], record, tone, sine.AMPLITUDE_DBFS)
+        summary = {"parameters": extra, "figures": figures, "record": record, "tone_bin": tone}
+    else:
+        corners, extra = measure_corner(folder, header, netlist, vdd)
+        figures, summary = report(corners, extra)
     (folder / "model.json").write_text(json.dumps(summary, indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -421,6 +472,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (RuntimeError, ValueError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")
