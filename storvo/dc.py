@@ -98,7 +98,12 @@ def run(mode, levels):
         processes[name] = subprocess.Popen(["ngspice", "-b", f"dc_{name}.sp"], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     compare = mode == 1 and set(levels) == set(LEVELS)
-    predicted = model_means(folder / "model", header, netlist, vdd, levels) if compare else {}
+    try:
+        predicted = model_means(folder / "model", header, netlist, vdd, levels) if compare else {}
+    except BaseException:
+        for process in processes.values():
+            process.kill()
+        raise
 
     failed = [name for name, process in processes.items() if process.wait() != 0]
     if failed:

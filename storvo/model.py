@@ -12,7 +12,7 @@ import numpy as np
 from scipy import signal
 from scipy.linalg import expm
 
-from storvo import bench, ideal, spectrum
+from storvo import bench, blocks, ideal, noise, offset, spectrum
 
 REFERENCE = ideal.REFERENCE     # VREFP - VREFN, also the differential full scale
 FULL_SCALE_POWER = REFERENCE ** 2 / 2
@@ -29,8 +29,45 @@ class Effects:
     delay: float = 0.0          # DAC step after the falling clock edge, mean of both directions, s
     skew: float = 0.0           # rising step's delay less the falling step's, s
     offset: float = 0.0         # comparator input offset, differential, V
-    noise_v2: float = 0.0       # in-band noise power referred to the differential input, V^2
+    noise: object = None        # NoiseSpectrum referred to the differential input, or None
     seed: int = 1
+
+
+@dataclass(eq=False)
+class NoiseSpectrum:
+    """One-sided input-referred PSD (V^2/Hz) at rising frequencies, read log-log between its points
+    and held flat beyond its ends."""
+    frequency: np.ndarray
+    psd: np.ndarray
+
+    def __post_init__(self):
+        self.frequency = np.asarray(self.frequency, dtype=float)
+        self.psd = np.asarray(self.psd, dtype=float)
+        if (self.frequency.ndim != 1 or self.frequency.shape != self.psd.shape or self.frequency.size < 2
+                or np.any(np.diff(self.frequency) <= 0) or self.frequency[0] <= 0
+                or not np.all(np.isfinite(self.psd)) or np.any(self.psd <= 0)):
+            raise ValueError("noise: the spectrum needs rising positive frequencies and positive finite PSDs")
+
+    @classmethod
+    def white(cls, power, band):
+        return cls(np.array([1.0, band]), np.full(2, power / band))
+
+    def density(self, frequency):
+        return np.exp(np.interp(np.log(np.maximum(frequency, self.frequency[0])), np.log(self.frequency),
+                                np.log(self.psd)))
+
+    def power(self, low, high):
+        grid = np.geomspace(low, high, 400)
+        return float(np.trapezoid(self.density(grid), grid))
+
+    def sequences(self, rng, cycles, records, period):
+        """Samples held over each cycle, cycles by records, with this PSD below half the clock. The
+        hold's droop is under 0.1 dB in the band, so it is left uncorrected."""
+        white = np.fft.rfft(rng.standard_normal((cycles, records)), axis=0)
+        frequency = np.fft.rfftfreq(cycles, period)
+        shape = np.sqrt(self.density(frequency) / (2 * period))
+        shape[0] = 0.0
+        return np.fft.irfft(white * shape[:, None], n=cycles, axis=0)
 
 
 @dataclass
@@ -162,10 +199,6 @@ class Model:
         stack = np.stack(result[1:])
         return stack[:, :size, :size], stack[:, :size, size:size + 2], stack[:, :size, size + 2]
 
-    def noise_sigma(self):
-        """Held once per cycle, a sample of variance sigma^2 puts sigma^2 / OSR into the band."""
-        return np.sqrt(self.effects.noise_v2 * OSR)
-
     def simulate(self, cycles, amplitudes=0.0, frequencies=0.0, levels=0.0, window=None, peaks=False):
         """Runs one record per entry of the broadcast amplitudes, frequencies (Hz) and DC levels
         (volts, differential, the tone's phase zero at the first rising edge) from rest, the first
@@ -194,7 +227,9 @@ class Model:
         tone = np.stack([levels, amplitudes])      # s, c: s stays at the level when the frequency is 0
         first, last = window or (1, cycles)
         rng = np.random.default_rng(self.effects.seed)
-        sigma = self.noise_sigma()
+        noise = None
+        if self.effects.noise is not None:
+            noise = self.effects.noise.sequences(rng, cycles, records, self.period)
         late = self.effects.skew / 2
         step_column = self.matrix[:, self.d]
         offset = self.effects.offset
@@ -204,7 +239,6 @@ class Model:
         for k in range(cycles):
             decision = np.where(self.v2 @ state > offset, 1.0, -1.0)
             decisions[:, k] = decision
-            noise = sigma * rng.standard_normal(records) if sigma else None
             for part, (own, oscillator, held, rotation) in enumerate(spans):
                 if part:
                     step = decision * REFERENCE - state[self.d]
@@ -213,7 +247,7 @@ class Model:
                         state -= np.outer(step_column, step * np.where(step > 0, late, -late))
                 inside = own @ state + np.einsum("prij,jr->pir", oscillator, tone)
                 if noise is not None:
-                    inside += held[:, :, None] * noise
+                    inside += held[:, :, None] * noise[k]
                 if peaks and first <= k + 1 <= last:
                     v1_peak = np.maximum(v1_peak, np.abs(np.einsum("i,pir->pr", self.v1, inside)).max(axis=0))
                     v2_peak = np.maximum(v2_peak, np.abs(np.einsum("i,pir->pr", self.v2, inside)).max(axis=0))
@@ -320,7 +354,8 @@ class Corner:
     amplifiers: tuple
     timing: object              # DAC step delays after each direction of decision
     offset: float
-    noise: object               # in-band noise estimate referred to the input
+    noise: NoiseSpectrum        # both integrators, referred to the input
+    noise_first: NoiseSpectrum = None   # the first integrator alone
 
     def effects(self, upto="noise"):
         """The effects of the loss budget up to and including the named step."""
@@ -330,7 +365,7 @@ class Corner:
             delay=(self.timing.rise_s + self.timing.fall_s) / 2 if count >= 2 else 0.0,
             skew=self.timing.rise_s - self.timing.fall_s if count >= 2 else 0.0,
             offset=self.offset if count >= 3 else 0.0,
-            noise_v2=self.noise.total_v2 if count >= 4 else 0.0,
+            noise=self.noise if count >= 4 else None,
         )
 
     def loop_scale(self):
@@ -346,7 +381,9 @@ def recorded_corner(summary, speed):
     entry = summary["modes"][speed]
     return Corner(entry["values"], bench.clock_period(speed == "fast"),
                   tuple(SimpleNamespace(**amplifier) for amplifier in entry["amplifiers"]),
-                  SimpleNamespace(**entry["timing"]), entry["offset"], SimpleNamespace(**entry["noise"]))
+                  SimpleNamespace(**entry["timing"]), entry["offset"],
+                  NoiseSpectrum(entry["noise"]["frequency"], entry["noise"]["psd"]),
+                  NoiseSpectrum(entry["noise"]["frequency"], entry["noise"]["first_psd"]))
 
 
 def budget(corner, tones=TONES, record=RECORD, amplitudes_dbfs=AMPLITUDES_DBFS):
@@ -358,6 +395,7 @@ def budget(corner, tones=TONES, record=RECORD, amplitudes_dbfs=AMPLITUDES_DBFS):
 # BENCH
 
 OFFSET_SAMPLES = 5
+NOISE_FROM_HZ = 10.0
 
 
 def dbfs(power):
@@ -366,19 +404,26 @@ def dbfs(power):
 
 def measure_corner(folder, header, netlist, vdd, modes=(1, 0)):
     """Every block figure the model takes at this corner, each from its own simulation here."""
-    from storvo import blocks, noise, offset
-
     vcm = blocks.common_mode(folder, header, netlist, 1)
     timing = blocks.dac_delay(folder, header, netlist, vdd, vcm)
     offsets = offset.comparator_offset(folder, header, netlist, vdd, vcm, OFFSET_SAMPLES)
     worst = max(offsets, key=abs)
+    _, _, thermal_ratio = noise.rppd_check(folder, header)
     corners = {}
     for mode in modes:
         values = ideal.measure_values(folder, mode, header, netlist)
         amplifiers = tuple(blocks.amplifier(folder, stage, mode, header, netlist) for stage in (1, 2))
-        estimate = noise.input_noise(folder, header, netlist, mode)
-        corners[mode] = Corner(values, bench.clock_period(mode), amplifiers, timing, worst, estimate)
-    return corners, {"vcm_v": vcm, "cmp_offsets_mv": [1e3 * value for value in offsets]}
+        frequency, first, total = noise.noise_spectra(folder, header, netlist, mode)
+        corners[mode] = Corner(values, bench.clock_period(mode), amplifiers, timing, worst,
+                               NoiseSpectrum(frequency, total), NoiseSpectrum(frequency, first))
+    extra = {"vcm_v": vcm, "cmp_offsets_mv": [1e3 * value for value in offsets], "rppd_thermal_ratio": thermal_ratio}
+    return corners, extra
+
+
+def band_edges(period):
+    """The band from 10 Hz, and from the lowest frequency that the SNDR measurement counts (its third bin)."""
+    high = 1 / (2 * OSR * period)
+    return (NOISE_FROM_HZ, high), (spectrum.DC_BINS / (RECORD * period), high)
 
 
 def report(corners, extra):
@@ -389,7 +434,7 @@ def report(corners, extra):
         "dac_delay_ns": 1e9 * (any_corner.timing.rise_s + any_corner.timing.fall_s) / 2,
         "dac_skew_ps": 1e12 * (any_corner.timing.rise_s - any_corner.timing.fall_s),
         "cmp_offset_mv": 1e3 * any_corner.offset,
-        "rppd_thermal_ratio": any_corner.noise.thermal_ratio,
+        "rppd_thermal_ratio": extra["rppd_thermal_ratio"],
     }
     summary = {"parameters": dict(extra), "modes": {}}
     for mode, corner in corners.items():
@@ -401,8 +446,10 @@ def report(corners, extra):
         for step in STEPS[:-1]:
             figures[f"{speed}_sndr_{step}_db"] = sweeps[step].peak[0]
         figures[f"{speed}_overloaded"] = sweeps["noise"].overloaded
-        figures[f"{speed}_noise_estimate_dbfs"] = dbfs(corner.noise.total_v2)
-        figures[f"{speed}_noise_first_estimate_dbfs"] = dbfs(corner.noise.first_v2)
+        wide, counted = band_edges(corner.period)
+        figures[f"{speed}_noise_estimate_dbfs"] = dbfs(corner.noise.power(*wide))
+        figures[f"{speed}_noise_first_estimate_dbfs"] = dbfs(corner.noise_first.power(*wide))
+        figures[f"{speed}_noise_counted_estimate_dbfs"] = dbfs(corner.noise.power(*counted))
         figures[f"{speed}_loop_scale"] = corner.loop_scale()
         figures[f"{speed}_ntf_zero_hz"] = float(ideal.ntf_zeros(ideal.Loop.from_values(corner.values, corner.period))[0])
         for stage, amplifier in enumerate(corner.amplifiers, start=1):
@@ -411,7 +458,8 @@ def report(corners, extra):
         summary["modes"][speed] = {
             "values": corner.values,
             "amplifiers": [vars(amplifier) for amplifier in corner.amplifiers],
-            "noise": vars(corner.noise),
+            "noise": {"frequency": list(corner.noise.frequency), "psd": list(corner.noise.psd),
+                      "first_psd": list(corner.noise_first.psd)},
             "timing": vars(corner.timing),
             "offset": corner.offset,
             "sweeps": {step: {"amplitudes_dbfs": list(map(float, result.amplitudes_dbfs)),

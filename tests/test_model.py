@@ -72,7 +72,7 @@ def test_noise_enters_the_band_at_its_stated_power():
     """White input noise at -60 dBFS in the band must read -60 dBFS in the spectrum, well above the
     shaped quantization noise at -4 dBFS."""
     power = model.FULL_SCALE_POWER * 10 ** (-60 / 10)
-    effects = model.Effects(noise_v2=power, seed=3)
+    effects = model.Effects(noise=model.NoiseSpectrum.white(power, 1 / (2 * model.OSR * PERIOD)), seed=3)
     batch = model.Model(VALUES, PERIOD, effects).simulate(RECORD + 32, 0.6 * 10 ** (-4 / 20),
                                                          [f / (RECORD * PERIOD) for f in TONES])
     floors = [spectrum.analyse(bits[32:], tone).noise_dbfs for bits, tone in zip(batch.decisions, TONES)]
@@ -100,9 +100,30 @@ def test_lower_bandwidth_lowers_sndr():
 
 
 def test_more_noise_lowers_sndr():
-    quiet = model.FULL_SCALE_POWER * 10 ** (-100 / 10)
-    loud = model.FULL_SCALE_POWER * 10 ** (-70 / 10)
-    assert sndr(model.Effects(noise_v2=loud)) < sndr(model.Effects(noise_v2=quiet)) - 3
+    band = 1 / (2 * model.OSR * PERIOD)
+    quiet = model.NoiseSpectrum.white(model.FULL_SCALE_POWER * 10 ** (-100 / 10), band)
+    loud = model.NoiseSpectrum.white(model.FULL_SCALE_POWER * 10 ** (-70 / 10), band)
+    assert sndr(model.Effects(noise=loud)) < sndr(model.Effects(noise=quiet)) - 3
+
+
+def test_flicker_noise_reads_its_own_shape_in_the_spectrum():
+    """A 1/f spectrum at 1e-12 V^2/Hz at 1 kHz: the record's noise between bins 20 and 40 must match
+    the integral of 1e-9/f over those bins, and ten times the spectrum must read 10 dB more."""
+    period, cycles = PERIOD, 1 << 16
+    flicker = model.NoiseSpectrum(np.array([1.0, 1e6]), np.array([1e-9, 1e-15]))
+    assert flicker.density(1e3) == pytest.approx(1e-12, rel=1e-9)
+    sequence = flicker.sequences(np.random.default_rng(5), cycles, 64, period)
+    power = (np.abs(np.fft.rfft(sequence, axis=0)) ** 2 * 2 * period / cycles).mean(axis=1)
+    frequency = np.fft.rfftfreq(cycles, period)
+    bins = slice(20, 41)
+    assert power[bins].sum() * frequency[1] == pytest.approx(flicker.power(frequency[20], frequency[40]), rel=0.1)
+
+
+@pytest.mark.parametrize("bad", [(np.array([1.0]), np.array([1.0])), (np.array([2.0, 1.0]), np.array([1.0, 1.0])),
+                                 (np.array([1.0, 2.0]), np.array([1.0, -1.0])), (np.array([1.0, 2.0]), np.array([1.0, np.nan]))])
+def test_a_garbled_noise_spectrum_fails(bad):
+    with pytest.raises(ValueError):
+        model.NoiseSpectrum(*bad)
 
 
 def test_a_late_dac_lowers_sndr():
@@ -145,14 +166,14 @@ def test_a_sweep_that_only_overloads_fails():
 
 def test_budget_steps_add_effects_in_order():
     timing = SimpleNamespace(rise_s=2e-9, fall_s=1e-9)
-    noise = SimpleNamespace(total_v2=1e-9)
+    noise = model.NoiseSpectrum.white(1e-9, 50e3)
     corner = model.Corner(VALUES, PERIOD, (IDEALISH, IDEALISH), timing, 0.004, noise)
     assert corner.effects("ideal") == model.Effects()
     assert corner.effects("gain").amplifiers is not None and corner.effects("gain").delay == 0
     assert corner.effects("delay").delay == pytest.approx(1.5e-9)
     assert corner.effects("delay").skew == pytest.approx(1e-9)
     assert corner.effects("delay").offset == 0 and corner.effects("offset").offset == 0.004
-    assert corner.effects("offset").noise_v2 == 0 and corner.effects("noise").noise_v2 == 1e-9
+    assert corner.effects("offset").noise is None and corner.effects("noise").noise is noise
 
 
 def test_a_tone_that_cannot_be_read_fails():
