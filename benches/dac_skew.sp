@@ -4,6 +4,7 @@
 .param tclk={1/6.4e6}
 .param tedge=0.5n
 .param vin=50m
+.param tmax=50p
 
 * INPUTS
 * The difference changes sign a quarter period after each falling edge, so the decision at every
@@ -16,11 +17,12 @@ binn inn_src 0 v={vcm}-v(diff)/2
 
 .csparam tclk={tclk}
 .csparam vsupply={vdd}
+.csparam tmax={tmax}
 
 .control
 save v(clk) v(dp) v(dn)
 let tstop = 5.3*tclk
-tran 10p $&tstop 0 50p
+tran 10p $&tstop 0 $&tmax
 
 * STEP TIMES FROM EACH FALLING EDGE
 * A step that comes the wrong way finds the next crossing a cycle later and reads as a skew of a

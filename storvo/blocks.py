@@ -19,6 +19,8 @@ STOP_HZ = 1e9
 POINTS_PER_DECADE = 20
 CAPACITANCE_HZ = 1e6
 
+DELAY_STEP = 200e-12     # the delays move by under 1 ps from the skew bench's 50 ps, at a third of the cost
+
 MAX_ERROR_DB = 1.0
 MAX_ERROR_DEG = 5.0
 SHAPES = ((1, 0), (2, 0), (2, 1), (3, 0), (3, 1), (3, 2), (4, 1), (4, 2))  # (poles, zeros), simplest first
@@ -219,7 +221,7 @@ def dac_delay(folder, header, netlist, vdd, vcm):
         "print rise_s",
         "print fall_s",
     ]
-    deck = bench_deck("dac_skew", header, netlist, {"vdd": vdd, "vcm": vcm}, control)
+    deck = bench_deck("dac_skew", header, netlist, {"vdd": vdd, "vcm": vcm, "tmax": DELAY_STEP}, control)
     log = bench.run_deck(folder, "dac_delay", deck)
     timing = DacTiming(printed(log, "rise_s"), printed(log, "fall_s"))
     skew = printed(log, "dac_skew_ps")
