@@ -394,7 +394,7 @@ def budget(corner, tones=TONES, record=RECORD, amplitudes_dbfs=AMPLITUDES_DBFS):
 
 # BENCH
 
-OFFSET_SAMPLES = 5
+OFFSET_SAMPLES = 3
 NOISE_FROM_HZ = 10.0
 
 
