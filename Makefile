@@ -4,7 +4,7 @@ CORNER ?= tt_1p20_27
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps test-deps netlists layout rules picture dc sine crossings model-crossings model-sine mismatch slow-corners test check signoff clean
+.PHONY: all deps test-deps netlists layout rules picture dc model sine crossings model-crossings model-sine mismatch slow-corners test check signoff clean
 
 all: netlists
 
@@ -38,6 +38,10 @@ build/layout/ota1.gds: layout/ota1.tcl layout/markers.py build/xschem/ota1.spice
 # main job: the whole modulator at DC in fast mode
 dc: deps netlists layout
 	signoff sim signoff/storvo.toml dc --corner $(CORNER)
+
+# the error model at one corner: its block runs, then the loss budget in both modes
+model: deps netlists layout
+	signoff sim signoff/storvo.toml model --corner $(CORNER)
 
 # the whole modulator on transistors with a sine, beside the ideal loop; about three hours of five
 # cores (runs/sine.md)

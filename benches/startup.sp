@@ -3,7 +3,7 @@
 .include ../spice/storvo.spice
 .param mode=1
 .param level=0.25
-.param cycles=80
+.param cycles=48
 .include modulator.inc
 
 .control

@@ -409,3 +409,45 @@ simulation. Its figures are its own estimates. The runs named below were made he
      - none
      - int2_pm and dc_mean in CI, cmp_ff_hold in CI.
 
+
+Cases of the second landing review
+----------------------------------
+
+The corners-and-layout work was reviewed after it landed: its netlists, benches, layout script,
+signoff configurations and records were read, CI was run again on a clean clone, and the SNDR rows were
+forecast from the netlisted element values. M4, M5 and M7 (wire loads in the comparator and DAC
+driver, CI cost on two cores, and the long-transient stall at the cold corner) are not taken up here
+and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The locked out_of_reach entries of ota1_cmrr were sentences, while signoff reads each entry as
+       the path of one attempt's record and needs three records that differ. The row could not be
+       judged, and its pending reason blamed the command.
+     - a binding row that can't be judged
+     - The lock names runs/ota1_cmrr/attempt1.md to attempt3.md. The record is split into those three
+       files, one attempt each, and the pending row no longer starts with "tool:".
+     - ``signoff lock`` (LOCK PASS) and the ota1_cmrr row in every CI run, which now reads the three
+       records.
+   * - M2
+     - xschem/typeout.py took a ``straight`` argument that typed out the feedforward fault, a planted
+       bug kept as a switch in the product.
+     - a fault switch in the product
+     - The argument is gone, and the fault lives in tests/faults/straight_feedforward.patch alone. The
+       regenerated ota1.sch was byte-identical. The later single generator (xschem/sheet.py) netlists
+       every cell to the same SPICE as before.
+     - The straight_feedforward fault in every CI run (caught by ota1_gain).
+   * - M3
+     - runs/k2d_cz/sweep.py was code kept among the records.
+     - misplaced code
+     - It moved to scripts/k2d_cz_sweep.py. Its record stays in runs/k2d_cz/, and a rerun reproduced
+       both recorded files exactly.
+     - The script itself, run once after the move.

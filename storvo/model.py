@@ -29,6 +29,7 @@ class Effects:
     delay: float = 0.0          # DAC step after the falling clock edge, mean of both directions, s
     skew: float = 0.0           # rising step's delay less the falling step's, s
     offset: float = 0.0         # comparator input offset, differential, V
+    comparator_noise: float = 0.0   # rms noise of each decision, referred to its input, V
     noise: object = None        # NoiseSpectrum referred to the differential input, or None
     seed: int = 1
 
@@ -234,10 +235,13 @@ class Model:
         step_column = self.matrix[:, self.d]
         offset = self.effects.offset
 
+        jitter = self.effects.comparator_noise * rng.standard_normal((cycles, records)) if self.effects.comparator_noise else None
+
         decisions = np.zeros((records, cycles))
         v1_peak, v2_peak = np.zeros(records), np.zeros(records)
         for k in range(cycles):
-            decision = np.where(self.v2 @ state > offset, 1.0, -1.0)
+            threshold = offset if jitter is None else offset + jitter[k]
+            decision = np.where(self.v2 @ state > threshold, 1.0, -1.0)
             decisions[:, k] = decision
             for part, (own, oscillator, held, rotation) in enumerate(spans):
                 if part:

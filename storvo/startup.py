@@ -6,7 +6,7 @@ from pathlib import Path
 
 from storvo import bench, measure
 
-CYCLES = 80
+CYCLES = 48
 TOLERANCE = 0.01
 
 

@@ -139,6 +139,13 @@ def test_an_offset_shifts_the_decision_threshold():
     assert shifted == pytest.approx([0.0], abs=4 / 1024)
 
 
+def test_comparator_noise_is_shaped_away():
+    """5 mV rms on every decision, several times a StrongARM's own, against the 0.3 V quantization
+    error that the loop shapes the same way: the peak moves by less than the sweep's spread."""
+    assert abs(sndr(model.Effects(comparator_noise=5e-3)) - sndr(model.Effects())) < 0.5
+    assert sndr(model.Effects(comparator_noise=0.3)) < sndr(model.Effects()) - 3
+
+
 def test_the_bank_polarity_slip_costs_more_than_ten_db():
     slipped = dict(VALUES, c2=4 * VALUES["c2"])
     assert sndr(model.Effects(), slipped) < sndr(model.Effects()) - 10

@@ -314,3 +314,28 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   other comparator rows. Together they are about 900 core-seconds, or about 110 s of CI. The fourth
   breakpoint source of L4 attempt 5 took back about 60 s of it, and CI run 9 took 1949 s, still over
   the aim and listed.
+
+## Error model
+
+- **First-OTA flicker sank both SNDR rows.** The model's first run on the landed design (runs/sndr/baseline.md)
+  read 70.8 dB fast and 67.7 dB slow at tt_1p20_27, and 69.3 dB and 66.1 dB at ss_1p08_85. Every
+  effect but noise cost nothing that the measurement resolves. The noise run put the in-band noise
+  at -76.4 dBFS (fast) and -71.3 dBFS (slow) over the band that the SNDR measurement counts, against
+  -87.8 dBFS for Rin1 and Rdac1 alone. About 95 % of it was the first OTA, nearly all flicker: the
+  PMOS current-source quarters at 1 by 4 um gave about 65 % and the first-stage NMOS about 30 %. Slow
+  mode is 5 dB worse, because three of each unit's four quarters are off there. The plan had given the
+  whole first OTA -89 dBFS and had not counted flicker separately. The attempts to cut it are recorded
+  one per file in runs/sndr/.
+- **Noise counted as the measurement counts it.** Injected as white noise of the power from 10 Hz to
+  the band edge, the noise cost 2 dB to 3 dB more than the same spectrum does once the Hann-windowed
+  measurement has dropped its two DC bins (781 Hz in fast mode and 195 Hz in slow mode at 16384
+  cycles). The model now draws its noise with the .noise spectrum's own shape, so its SNDR counts
+  what a bench FFT of the same length would count, and it prints the estimate over both bands.
+- **Tone bins above a quarter of the band.** The SNDR measurement needs one harmonic clear in the
+  lower half of the band, so a tone above bin 15 of an 8192-cycle record reads as overload at every
+  amplitude. The model's sweep now raises on a tone that no amplitude can read, and it runs 24 tones,
+  bins 5 to 28, of a 16384-cycle record. Four tones of 8192 cycles moved the peak by 1 dB from one
+  tone set to the next. 24 tones of 16384 cycles moved it by 0.13 dB over five sets.
+- **A comparator offset sample stalled.** At ss_1p08_m40 the offset deck of sample 10 stopped with a
+  time step too small inside a decision. A sample that stalls is run once more at reltol 2e-5, and a
+  second stall fails the bench. Both settings gave the same offset where both ran.

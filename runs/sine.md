@@ -164,3 +164,35 @@ the record-to-record scatter of a loop with no distortion at all. The peaks of o
 of attempt 3 (-79.95 dBc in fast mode, a peak ratio of 1.152 in slow mode, both at ff_1p32_85) lie
 within these spreads. This says the single-record judgement cannot separate them from chance; it does
 not show that the transistors add nothing.
+
+## The model on the same records
+
+The model-sine bench (`make model-sine`, run as five concurrent `signoff sim` calls) at commit 274c031, whose
+circuits are those of attempt 3: the error model without noise (transients
+carry none either), with each run's corner, mode, tone bin 5, -4 dBFS and 4096 cycles after 32
+discarded, its block figures from its own runs at that corner. The first record has the transistor
+run's amplitude, and 31 more scale it by 1.001 to 1.031, so each follows another trajectory with the
+same tone. Each run's model.json is in runs/sine_model/.
+
+| Mode | Corner | Int1 peak, transistors / model (V) | Ratio | Int2 peak, transistors / model (V) | Ratio | SNDR, transistors (dB) | SNDR, model, same record (dB) | Model over 32 records, min / median / max (dB) |
+|---|---|---|---|---|---|---|---|---|
+| fast | tt_1p20_27 | 0.317 / 0.316 | 1.005 | 0.356 / 0.313 | 1.137 | 72.6 | 75.0 | 71.7 / 74.7 / 78.4 |
+| fast | ss_1p08_85 | 0.290 / 0.265 | 1.095 | 0.300 / 0.267 | 1.122 | 70.9 | 73.3 | 69.6 / 72.3 / 75.8 |
+| fast | ff_1p32_85 | 0.442 / 0.432 | 1.024 | 0.495 / 0.457 | 1.084 | 68.7 | 70.2 | 66.4 / 70.7 / 74.2 |
+| slow | tt_1p20_27 | 0.330 / 0.319 | 1.036 | 0.379 / 0.326 | 1.164 | 72.6 | 75.6 | 70.8 / 73.9 / 78.1 |
+| slow | ff_1p32_85 | 0.445 / 0.429 | 1.038 | 0.510 / 0.439 | 1.162 | 75.5 | 69.3 | 68.6 / 72.3 / 75.5 |
+
+- First integrator. The model's peak is within 10 % of the transistors' in every run (0.5 % to 9.5 %).
+- Second integrator. The transistors' peak is 8 % to 16 % above the model's, so four of the five runs
+  miss the 10 % that the model should meet. The gap is systematic. With ideal OTAs the model's peak at
+  fast tt_1p20_27 is 0.341 V. The fitted first OTA alone lowers it to 0.327 V, the second alone to
+  0.324 V and both to 0.311 V (median over the 32 records), because the finite bandwidth rounds the
+  direct path's step. The transistors read 4 % above even the ideal loop, which no effect in the
+  model produces. See the next section for what the transistor waveform shows.
+- SNDR. Each transistor run's SNDR lies inside the model's spread over 32 records at its corner
+  (fast at tt_1p20_27: 72.6 dB against 71.7 dB to 78.4 dB). The model on the identical record reads
+  75.0 dB, but one record's trajectory diverges within a few hundred cycles of any change in the
+  loop, so records can only be compared as a spread. The 3.1 dB by which the typical fast run sits
+  under the ideal loop is within that record-to-record scatter, and no effect in the model costs it:
+  over the 32 records the medians are 74.9 dB ideal, 74.3 dB with the fitted OTAs, 74.3 dB with the
+  loop delay and 74.7 dB with the comparator offset.
