@@ -58,7 +58,11 @@ class NoiseSpectrum:
                                 np.log(self.psd)))
 
     def power(self, low, high):
-        grid = np.geomspace(low, high, 400)
+        """Power between low and high, which must lie inside the spectrum's span."""
+        if not self.frequency[0] <= low < high <= self.frequency[-1]:
+            raise ValueError(f"noise: {low:g} Hz to {high:g} Hz is not inside the spectrum's "
+                             f"{self.frequency[0]:g} Hz to {self.frequency[-1]:g} Hz")
+        grid = np.geomspace(low, high, 2000)
         return float(np.trapezoid(self.density(grid), grid))
 
     def sequences(self, rng, cycles, records, period):
@@ -399,7 +403,6 @@ def budget(corner, tones=TONES, record=RECORD, amplitudes_dbfs=AMPLITUDES_DBFS):
 # BENCH
 
 OFFSET_SAMPLES = 3
-NOISE_FROM_HZ = 10.0
 
 
 def dbfs(power):
@@ -427,7 +430,7 @@ def measure_corner(folder, header, netlist, vdd, modes=(1, 0)):
 def band_edges(period):
     """The band from 10 Hz, and from the lowest frequency that the SNDR measurement counts (its third bin)."""
     high = 1 / (2 * OSR * period)
-    return (NOISE_FROM_HZ, high), (spectrum.DC_BINS / (RECORD * period), high)
+    return (noise.LOW_HZ, high), (spectrum.DC_BINS / (RECORD * period), high)
 
 
 def report(corners, extra):

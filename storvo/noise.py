@@ -1,11 +1,7 @@
 """Input-referred noise of the two integrators from ngspice .noise, an estimate for the clocked loop."""
 
-import argparse
 import math
 import re
-import sys
-import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +15,6 @@ FULL_SCALE_V2 = 0.18  # 0.6 V differential sine amplitude
 LOW_HZ = 10.0
 BAND_HZ = {1: 50e3, 0: 12.5e3}
 POINTS_PER_DECADE = 20
-FLICKER_SPLIT_HZ = 1e3
 RPPD_PROBE_HZ = 10e3
 OUTPUT_MARGIN = 0.2
 MAX_OUTPUT_DIFFERENCE = 10e-3
@@ -28,69 +23,6 @@ MAX_OUTPUT_DIFFERENCE = 10e-3
 FIRST_BLOCKS = ("xint1", "xdac")
 RESONATOR = ("xrtip", "xrtin", "xrshunt", "xrtop", "xrton")
 
-
-@dataclass
-class NoiseEstimate:
-    band_hz: tuple
-    first_v2: float
-    total_v2: float
-    thermal_ratio: float
-
-    @property
-    def first_dbfs(self):
-        return dbfs(self.first_v2)
-
-    @property
-    def total_dbfs(self):
-        return dbfs(self.total_v2)
-
-    def summary(self):
-        low, high = self.band_hz
-        return (f"noise estimate from .noise, {low:g} Hz to {high:g} Hz: first integrator {self.first_dbfs:.1f} dBFS, "
-                f"both integrators {self.total_dbfs:.1f} dBFS, rppd noise over 4kTR {self.thermal_ratio:.3f}")
-
-
-def dbfs(v2):
-    if not (math.isfinite(v2) and v2 > 0):
-        raise ValueError(f"noise power must be positive and finite, not {v2!r}")
-    return 10 * math.log10(v2 / FULL_SCALE_V2)
-
-
-def white_density(v2, band_hz):
-    """The flat density in V/rtHz that gives v2 over the band."""
-    low, high = band_hz
-    return math.sqrt(v2 / (high - low))
-
-
-# BAND INTEGRATION
-
-def band_power(frequency, psd, low, high):
-    """Integral of psd (V^2/Hz) from low to high by trapezoids on a linear frequency axis.
-
-    The band edges are interpolated in log-log between the neighbouring points, so the sweep must
-    reach both edges."""
-    frequency, psd = np.asarray(frequency, dtype=float), np.asarray(psd, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != psd.shape or frequency.size < 2:
-        raise ValueError("band: frequency and psd must be matching 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
-        raise ValueError("band: NaN or infinite value in the spectrum")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise ValueError("band: frequencies must be positive and increasing")
-    if np.any(psd <= 0):
-        raise ValueError("band: the spectrum must be positive")
-    if not 0 < low < high:
-        raise ValueError(f"band: need 0 < low < high, not {low} and {high}")
-    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
-        raise ValueError(f"band: sweep covers {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, "
-                         f"not {low:.4g} Hz to {high:.4g} Hz")
-
-    inside = (frequency > low) & (frequency < high)
-    points = np.concatenate(([low], frequency[inside], [high]))
-    level = np.exp(np.interp(np.log(points), np.log(frequency), np.log(psd)))
-    return float(np.sum(np.diff(points) * (level[1:] + level[:-1]) / 2))
-
-
-# NGSPICE OUTPUT
 
 def read_raw(path):
     """Vector names and values (points by vectors) of a real binary ngspice raw file with one plot."""
@@ -292,60 +224,3 @@ def rppd_check(folder, header):
     celsius = analysis_temperature(log)
     thermal = 4 * BOLTZMANN * (celsius + 273.15) * printed["rppd_ohm"]
     return printed["rppd_ohm"], celsius, printed["rppd_density"] ** 2 / thermal
-
-
-def band_estimate(mode, frequency, first, total, thermal_ratio):
-    band = (LOW_HZ, BAND_HZ[mode])
-    return NoiseEstimate(band, band_power(frequency, first, *band), band_power(frequency, total, *band), thermal_ratio)
-
-
-def input_noise(folder, header, netlist, mode):
-    """In-band noise of the integrators referred to the differential input, at one corner and mode."""
-    spectra = noise_spectra(folder, header, netlist, mode)
-    _, _, ratio = rppd_check(folder, header)
-    return band_estimate(mode, *spectra, ratio)
-
-
-def resistor_floor(ohms, celsius, band_hz):
-    """Input-referred power of Rin1 and Rdac1 alone: 4kT/R from each of the two resistors on each side,
-    and the differential input sets a current difference of vin/R between the sides, so 16kTR per Hz."""
-    low, high = band_hz
-    return 16 * BOLTZMANN * (celsius + 273.15) * ohms * (high - low)
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m storvo.noise")
-    parser.add_argument("--slow", action="store_true", help="slow mode")
-    arguments = parser.parse_args(argv)
-    mode = 0 if arguments.slow else 1
-    header, netlist, folder = bench.corner_files()
-
-    start = time.monotonic()
-    frequency, first, total = noise_spectra(folder, header, netlist, mode)
-    ohms, celsius, ratio = rppd_check(folder, header)
-    estimate = band_estimate(mode, frequency, first, total, ratio)
-    band = estimate.band_hz
-    upper = band_power(frequency, total, FLICKER_SPLIT_HZ, band[1])
-    floor = resistor_floor(ohms, celsius, band)
-
-    figures = {
-        "first_dbfs": estimate.first_dbfs,
-        "total_dbfs": estimate.total_dbfs,
-        "first_nv_rthz": white_density(estimate.first_v2, band) * 1e9,
-        "total_nv_rthz": white_density(estimate.total_v2, band) * 1e9,
-        "below_1k_share": 1 - upper / estimate.total_v2,
-        "thermal_ratio": ratio,
-        "rppd_ohm": ohms,
-        "resistor_dbfs": dbfs(floor),
-        "seconds": time.monotonic() - start,
-    }
-    print(estimate.summary())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (RuntimeError, ValueError, OSError, KeyError) as error:
-        sys.exit(f"noise: {error}")

@@ -1,9 +1,6 @@
 """Comparator input offset with its DAC driver over fixed-seed mismatch samples."""
 
-import argparse
-import os
 import re
-import sys
 import time
 from pathlib import Path
 
@@ -190,24 +187,3 @@ def comparator_offset(folder, header, netlist, vdd, vcm, samples):
         offsets.append(offset_from_file(folder / f"{name}.txt", vdd))
     return offsets
 
-
-def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m storvo.offset")
-    parser.add_argument("--samples", type=int, default=SAMPLES)
-    parser.add_argument("--vcm", type=float, required=True)
-    arguments = parser.parse_args(argv)
-    header, netlist, folder = bench.corner_files()
-
-    start = time.monotonic()
-    offsets = comparator_offset(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), arguments.vcm,
-                                arguments.samples)
-    for seed, offset in enumerate(offsets, start=1):
-        print(f"offset_mv_{seed} = {offset * 1e3:.3f}")
-    print(f"seconds_per_sample = {(time.monotonic() - start) / arguments.samples:.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (RuntimeError, ValueError, OSError, KeyError) as error:
-        sys.exit(f"offset: {error}")

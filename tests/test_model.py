@@ -119,6 +119,21 @@ def test_flicker_noise_reads_its_own_shape_in_the_spectrum():
     assert power[bins].sum() * frequency[1] == pytest.approx(flicker.power(frequency[20], frequency[40]), rel=0.1)
 
 
+def test_band_power_of_white_and_flicker_spectra():
+    frequency = np.geomspace(10, 62.5e3, 77)
+    white = model.NoiseSpectrum(frequency, np.full(frequency.size, 4e-16))
+    assert white.power(10, 50e3) == pytest.approx(4e-16 * (50e3 - 10), rel=1e-9)
+    flicker = model.NoiseSpectrum(frequency, 3e-12 / frequency)
+    assert flicker.power(10, 50e3) == pytest.approx(3e-12 * np.log(5000), rel=1e-4)
+    both = model.NoiseSpectrum(frequency, 2e-16 + 2e-12 / frequency)
+    assert both.power(37, 12.5e3) == pytest.approx(2e-16 * (12.5e3 - 37) + 2e-12 * np.log(12.5e3 / 37), rel=2e-3)
+
+
+def test_band_power_beyond_the_spectrum_fails():
+    with pytest.raises(ValueError):
+        model.NoiseSpectrum(np.array([10.0, 40e3]), np.ones(2)).power(10, 50e3)
+
+
 @pytest.mark.parametrize("bad", [(np.array([1.0]), np.array([1.0])), (np.array([2.0, 1.0]), np.array([1.0, 1.0])),
                                  (np.array([1.0, 2.0]), np.array([1.0, -1.0])), (np.array([1.0, 2.0]), np.array([1.0, np.nan]))])
 def test_a_garbled_noise_spectrum_fails(bad):
