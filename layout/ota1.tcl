@@ -120,7 +120,9 @@ box values 0 0 0 0
 
 # FLOORPLAN
 # One row: first-stage array about the axis, output inverters beyond it. NMOS below,
-# routing channel of metal3 tracks in the middle, PMOS in one well above.
+# routing channel of metal3 tracks in the middle, PMOS in one well above. Each neighbouring
+# pair of units shares one PMOS column, the inner unit's quarters below the outer one's,
+# because a long PMOS quarter is about twice as wide as the NMOS column.
 set tracks {MODE INP INN CMS CMI XP XN YP YN OUTP OUTN VBPO VBPS VBP}
 set wn [dict get $full w_n]; set ln [dict get $full l_n]
 set wp [dict get $full w_p]; set lp [dict get $full l_p]
@@ -139,8 +141,11 @@ set ywell [expr {$ychannel + 0.8 * [llength $tracks] + 0.2}]
 set yp0 [expr {$ywell + 1.5 + $wp / 2.0}]
 set wpo [dict get $outsize w_p]
 set ypo [expr {$ywell + 1.5 + $wpo / 2.0}]
-set ytop [expr {max($yp0 + 3 * $pitchp + [gate $wp], $ypo + [gate $wpo]) + 1.0}]
-set unitpitch [expr {2 * [bar $ln] + 2.4}]
+# A well tie between the two levels keeps every PMOS within reach of a tie (LU.a)
+set ytie [expr {$yp0 + 3 * $pitchp + [gate $wp] + 1.0}]
+set yp1 [expr {$ytie + 1.2 + $wp / 2.0}]
+set ytop [expr {max($yp1 + 3 * $pitchp + [gate $wp], $ypo + [gate $wpo]) + 1.0}]
+set unitpitch [expr {max(2 * [bar $ln] + 2.4, [bar $lp] + 1.2)}]
 set outpitch [expr {2 * [bar [dict get $outsize l_n]] + 0.9}]
 
 # Four stacked fingers of one size, source and drain strapped out to both sides
@@ -156,8 +161,8 @@ proc quarters {type w l xc y0 pitch} {
 # FIRST-STAGE UNIT
 # Three switched NMOS quarters, the fixed quarter, then the MODE switch; four PMOS quarters
 # above the channel with the fixed one on top. sx = -1 mirrors the unit about its centre.
-proc unit {xc sx size in out} {
-    global ywell ysw ymn yn0 yp0 pitchn pitchp track ytop
+proc unit {xc sx size in out xp level} {
+    global ywell ysw ymn yn0 yp0 yp1 pitchn pitchp track ytop
     set wn [dict get $size w_n]; set ln [dict get $size l_n]
     set wp [dict get $size w_p]; set lp [dict get $size l_p]
     set left [expr {$xc - $sx * [bar $ln]}]
@@ -180,46 +185,59 @@ proc unit {xc sx size in out} {
     riser $xmode [expr {$ysw + 0.72}] $track(MODE)
     riser $xc [expr {$yn0 + [gate $wn]}] $track($in)
 
-    # PMOS quarters
-    set pleft [expr {$xc - $sx * [bar $lp]}]
-    set pright [expr {$xc + $sx * [bar $lp]}]
-    quarters sg13_lv_pmos $wp $lp $xc $yp0 $pitchp
-    set yjog [expr {$yp0 - $wp / 2.0 - 0.75}]
-    vbar $pleft $yjog [expr {$yp0 + 3 * $pitchp}]
-    vbar $pright $yp0 $ytop
-    rect m1 [expr {$left - $sx * 0.15}] [expr {$yjog - 0.15}] [expr {$pleft + $sx * 0.15}] [expr {$yjog + 0.15}]
+    # PMOS quarters in the shared column at xp, on level 0 (inner unit) or 1 (outer unit).
+    # The column's outer bar is VDD over both levels, its inner bar carries each level's output.
+    set y0 [expr {$level ? $yp1 : $yp0}]
+    set pinner [expr {$xp - $sx * [bar $lp]}]
+    quarters sg13_lv_pmos $wp $lp $xp $y0 $pitchp
+    set yjog [expr {$yp0 - $wp / 2.0 - 0.75 - 0.6 * $level}]
+    if {$level == 0} {
+        vbar $pinner $yjog [expr {$y0 + 3 * $pitchp}]
+        rect m1 [expr {$left - $sx * 0.15}] [expr {$yjog - 0.15}] [expr {$pinner + $sx * 0.15}] [expr {$yjog + 0.15}]
+        vbar [expr {$xp + $sx * [bar $lp]}] $yp0 $ytop
+    } else {
+        # down past the inner unit's quarters on metal2, just inside the inner bar
+        vbar $pinner $y0 [expr {$y0 + 3 * $pitchp}]
+        set xdown [expr {$xp - $sx * ($lp / 2.0 - 0.05)}]
+        via 1 $xdown $y0
+        rect m2 [expr {$xdown - 0.15}] $yjog [expr {$xdown + 0.15}] $y0
+        via 1 $xdown $yjog
+        rect m1 [expr {$xdown - $sx * 0.16}] [expr {$yjog - 0.15}] [expr {$left + $sx * 0.15}] [expr {$yjog + 0.15}]
+    }
     via 1 $left $ysw
     rect m2 [expr {$left - 0.15}] $ysw [expr {$left + 0.15}] $yjog
     via 1 $left $yjog
     via 2 $left $track($out)
 
-    set xbias [expr {$lp / 4.0}]
-    set xs [expr {$xc - $sx * $xbias}]
-    for {set k 0} {$k < 3} {incr k} {via 1 $xs [expr {$yp0 + $k * $pitchp + [gate $wp]}]}
-    rect m2 [expr {$xs - 0.15}] $track(VBPS) [expr {$xs + 0.15}] [expr {$yp0 + 2 * $pitchp + [gate $wp]}]
+    # Gate risers: the inner level's in the inner half of the column, the outer level's in the outer half
+    set toward [expr {$level ? $sx : -$sx}]
+    set xs [expr {$xp + $toward * $lp * ($level ? 3 : 5) / 16.0}]
+    set xf [expr {$xp + $toward * $lp * ($level ? 5 : 3) / 16.0}]
+    for {set k 0} {$k < 3} {incr k} {via 1 $xs [expr {$y0 + $k * $pitchp + [gate $wp]}]}
+    rect m2 [expr {$xs - 0.15}] $track(VBPS) [expr {$xs + 0.15}] [expr {$y0 + 2 * $pitchp + [gate $wp]}]
     via 2 $xs $track(VBPS)
-    set xf [expr {$xc + $sx * $xbias}]
-    set yf [expr {$yp0 + 3 * $pitchp + [gate $wp]}]
+    set yf [expr {$y0 + 3 * $pitchp + [gate $wp]}]
     via 1 $xf $yf
     rect m2 [expr {$xf - 0.15}] $track(VBP) [expr {$xf + 0.15}] $yf
     via 2 $xf $track(VBP)
 }
 
-# Dummy unit: the eight quarters with every terminal on its own rail
-proc dummy {xc size} {
-    global yn0 yp0 pitchn pitchp ytop
+# Dummy unit: the NMOS quarters at xc and a full PMOS column at xp, every terminal on its own rail
+proc dummy {xc xp size} {
+    global yn0 yp0 yp1 pitchn pitchp ytop
     set wn [dict get $size w_n]; set ln [dict get $size l_n]
     set wp [dict get $size w_p]; set lp [dict get $size l_p]
-    foreach {type w l y0 pitch} [list sg13_lv_nmos $wn $ln $yn0 $pitchn sg13_lv_pmos $wp $lp $yp0 $pitchp] {
-        quarters $type $w $l $xc $y0 $pitch
+    foreach {type w l x y0 pitch} [list sg13_lv_nmos $wn $ln $xc $yn0 $pitchn sg13_lv_pmos $wp $lp $xp $yp0 $pitchp \
+                                       sg13_lv_pmos $wp $lp $xp $yp1 $pitchp] {
+        quarters $type $w $l $x $y0 $pitch
         for {set k 0} {$k < 4} {incr k} {
             set yg [expr {$y0 + $k * $pitch + [gate $w]}]
-            rect m1 [expr {$xc + $l / 2.0 - 0.3}] [expr {$yg - 0.105}] [expr {$xc + [bar $l] + 0.15}] [expr {$yg + 0.105}]
+            rect m1 [expr {$x + $l / 2.0 - 0.3}] [expr {$yg - 0.105}] [expr {$x + [bar $l] + 0.15}] [expr {$yg + 0.105}]
         }
     }
     set ygate [expr {$yn0 + 3 * $pitchn + [gate $wn] + 0.2}]
     foreach x [list [expr {$xc - [bar $ln]}] [expr {$xc + [bar $ln]}]] {vbar $x 0 $ygate}
-    foreach x [list [expr {$xc - [bar $lp]}] [expr {$xc + [bar $lp]}]] {vbar $x $yp0 $ytop}
+    foreach x [list [expr {$xp - [bar $lp]}] [expr {$xp + [bar $lp]}]] {vbar $x $yp0 $ytop}
 }
 
 # OUTPUT INVERTER
@@ -257,16 +275,18 @@ set order {xsense xcmdiode xmainp xmainn xrepn xrepp xdioden xdiodep xcrossp xcr
 set position 0
 foreach {leftunit rightunit} $order {
     set x [expr {($position + 0.5) * $unitpitch}]
+    set xcolumn [expr {($position - $position % 2 + 1) * $unitpitch}]
     foreach name [list $leftunit $rightunit] sx {-1 1} {
         set words [instance $name]
-        unit [expr {$sx * $x}] $sx [sizes $name] [lindex $words 4] [lindex $words 5]
+        unit [expr {$sx * $x}] $sx [sizes $name] [lindex $words 4] [lindex $words 5] [expr {$sx * $xcolumn}] [expr {$position % 2}]
     }
     incr position
 }
 set x [expr {($position + 0.5) * $unitpitch}]
-dummy [expr {-$x}] $full
-dummy $x $full
-set xedge [expr {$x + [bar $ln] + 1.0}]
+set xcolumn [expr {($position + 1) * $unitpitch}]
+dummy [expr {-$x}] [expr {-$xcolumn}] $full
+dummy $x $xcolumn $full
+set xedge [expr {max($x + [bar $ln], $xcolumn + [bar $lp]) + 1.0}]
 
 # OUTPUT STAGE
 # Five inverters of each output on each side, alternating, mirrored about the axis
@@ -283,9 +303,11 @@ rect psd [expr {-$xrow}] -0.3 $xrow 0.3
 rect m1 [expr {-$xrow}] -0.2 $xrow 0.2
 rect psc [expr {-$xrow + 0.2}] -0.08 [expr {$xrow - 0.2}] 0.08
 rect nwell [expr {-$xrow - 0.5}] $ywell [expr {$xrow + 0.5}] [expr {$ytop + 0.8}]
-rect nsd [expr {-$xrow}] [expr {$ytop - 0.3}] $xrow [expr {$ytop + 0.3}]
-rect m1 [expr {-$xrow}] [expr {$ytop - 0.2}] $xrow [expr {$ytop + 0.2}]
-rect nsc [expr {-$xrow + 0.2}] [expr {$ytop - 0.08}] [expr {$xrow - 0.2}] [expr {$ytop + 0.08}]
+foreach y [list $ytie $ytop] {
+    rect nsd [expr {-$xrow}] [expr {$y - 0.3}] $xrow [expr {$y + 0.3}]
+    rect m1 [expr {-$xrow}] [expr {$y - 0.2}] $xrow [expr {$y + 0.2}]
+    rect nsc [expr {-$xrow + 0.2}] [expr {$y - 0.08}] [expr {$xrow - 0.2}] [expr {$y + 0.08}]
+}
 
 # PASSIVES
 # Below the row, reached through a second channel. Each averaging resistor is a chain of

@@ -71,8 +71,8 @@ L 4 1127 0 1127 773 {dash=8}
 L 4 1127 773 497 773 {dash=8}
 L 4 497 773 497 0 {dash=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 607 155 0 0 {name=MP_VBP1
-l=4u
-w=4u
+l=16u
+w=8u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -83,8 +83,8 @@ C {devices/lab_pin.sym} 587 155 0 0 {name=l14 sig_type=std_logic lab=VBP1}
 C {devices/lab_pin.sym} 627 125 1 0 {name=l15 sig_type=std_logic lab=VDD}
 N 627 155 707 155 {lab=VDD}
 C {devices/lab_pin.sym} 707 155 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {four unit PMOS quarters, 5 uA in both
-modes} 547 255 0 0 0.25 0.25 {}
+T {four 2/16 um fingers, one per first-OTA
+quarter, 5 uA in both modes} 547 255 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 907 155 0 0 {name=MNA_VBP1
 l=4u
 w=8u
@@ -347,8 +347,8 @@ L 4 1420 1166 1420 853 {dash=8}
 C {ninvs.sym} 1530 1008 0 0 {name=xvcm
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 1530 968 1 0 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1530 1048 3 0 {name=l86 sig_type=std_logic lab=VSS}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/typeout.py with xschem/sheet.py: edit those and run xschem/typeout.py again, not this file.} -400 -192 0 0 0.25 0.25 {}
-T {Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator.} -400 -154 0 0 0.25 0.25 {}
+T {Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator. PMOS load 2/16 um: at 1/4 um its flicker dominated the first integrator's band, and the longer, larger gate cuts the loads' share by about 10 dB.} -400 -154 0 0 0.25 0.25 {}
 T {Every first-stage and common-mode inverter is a switched unit (ninvs): four equal quarters, three of them off in slow mode, so each stays at its fast-mode current density and VCM does not move with MODE.} -400 -116 0 0 0.25 0.25 {}
 T {The output inverters are parallel instances of one size. A single PMOS finger wider than about 20 um carries less current than a 20 um one in the kit model.} -400 -78 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 60 0 0 {name=p1 lab=VDD}
@@ -26,8 +26,8 @@ L 4 0 593 0 0 {dash=8}
 C {ninvs.sym} 110 155 0 0 {name=xmainp
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 110 115 1 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 110 195 3 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -40,8 +40,8 @@ T {main, matched first stage} 50 275 0 0 0.25 0.25 {}
 C {ninvs.sym} 450 155 0 0 {name=xrepp
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 450 115 1 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 450 195 3 0 {name=l9 sig_type=std_logic lab=VSS}
@@ -54,8 +54,8 @@ T {replica of main} 390 275 0 0 0.25 0.25 {}
 C {ninvs.sym} 790 155 0 0 {name=xdiodep
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 790 115 1 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 790 195 3 0 {name=l16 sig_type=std_logic lab=VSS}
@@ -68,8 +68,8 @@ T {load, replica gain -1} 730 275 0 0 0.25 0.25 {}
 C {ninvs.sym} 1130 155 0 0 {name=xcrossp
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 1130 115 1 0 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1130 195 3 0 {name=l23 sig_type=std_logic lab=VSS}
@@ -82,8 +82,8 @@ T {cross feedforward} 1070 275 0 0 0.25 0.25 {}
 C {ninvs.sym} 110 435 0 0 {name=xmainn
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 110 395 1 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 110 475 3 0 {name=l30 sig_type=std_logic lab=VSS}
@@ -96,8 +96,8 @@ T {main, matched first stage} 50 555 0 0 0.25 0.25 {}
 C {ninvs.sym} 450 435 0 0 {name=xrepn
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 450 395 1 0 {name=l36 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 450 475 3 0 {name=l37 sig_type=std_logic lab=VSS}
@@ -110,8 +110,8 @@ T {replica of main} 390 555 0 0 0.25 0.25 {}
 C {ninvs.sym} 790 435 0 0 {name=xdioden
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 790 395 1 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 790 475 3 0 {name=l44 sig_type=std_logic lab=VSS}
@@ -124,8 +124,8 @@ T {load, replica gain -1} 730 555 0 0 0.25 0.25 {}
 C {ninvs.sym} 1130 435 0 0 {name=xcrossn
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 1130 395 1 0 {name=l50 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1130 475 3 0 {name=l51 sig_type=std_logic lab=VSS}
@@ -432,8 +432,8 @@ T {0.4 pF, cancels averaging pole} 970 1678 0 0 0.25 0.25 {}
 C {ninvs.sym} 330 1898 0 0 {name=xsense
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 330 1858 1 0 {name=l165 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 330 1938 3 0 {name=l166 sig_type=std_logic lab=VSS}
@@ -446,8 +446,8 @@ T {senses VCM} 270 2018 0 0 0.25 0.25 {}
 C {ninvs.sym} 1030 1898 0 0 {name=xcmdiode
 w_n=0.5u
 l_n=6u
-w_p=1u
-l_p=4u
+w_p=2u
+l_p=16u
 }
 C {devices/lab_pin.sym} 1030 1858 1 0 {name=l172 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1030 1938 3 0 {name=l173 sig_type=std_logic lab=VSS}
@@ -460,8 +460,8 @@ T {load, gain -1} 970 2018 0 0 0.25 0.25 {}
 C {ninvs.sym} 330 2178 0 0 {name=xinjp
 w_n=0.25u
 l_n=6u
-w_p=0.5u
-l_p=4u
+w_p=1u
+l_p=16u
 }
 C {devices/lab_pin.sym} 330 2138 1 0 {name=l179 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 330 2218 3 0 {name=l180 sig_type=std_logic lab=VSS}
@@ -474,8 +474,8 @@ T {half unit, same density, halves the common-mode loop gain} 270 2298 0 0 0.25 
 C {ninvs.sym} 1030 2178 0 0 {name=xinjn
 w_n=0.25u
 l_n=6u
-w_p=0.5u
-l_p=4u
+w_p=1u
+l_p=16u
 }
 C {devices/lab_pin.sym} 1030 2138 1 0 {name=l186 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1030 2218 3 0 {name=l187 sig_type=std_logic lab=VSS}

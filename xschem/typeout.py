@@ -71,9 +71,9 @@ def bias(p):
         pmos("MMBP", "MODEB", "MODE", "VDD", "1u", "0.13u", why="MODE inverter, static"),
         nmos("MMBN", "MODEB", "MODE", "VSS", "0.5u", "0.13u", why="MODE inverter, static")], columns=1, pitch=MOS_PITCH)
 
-    for line in ("VBP1", "VBP2"):
+    for line, (width, length, why) in p["masters"].items():
         s.stage(f"{line} LEG: UNIT MASTER, {line}S SWITCHED LINE", [
-            pmos(f"MP_{line}", line, line, "VDD", "4u", "4u", ng=4, why="four unit PMOS quarters, 5 uA in both modes"),
+            pmos(f"MP_{line}", line, line, "VDD", width, length, ng=4, why=why),
             nmos(f"MNA_{line}", line, "IBIAS", "VSS", "8u", "4u", ng=4, why="four fingers, on in both modes"),
             nmos(f"MTN_{line}", f"{line}S", "MODE", line, "1u", "0.13u", why="passes the line in fast mode"),
             pmos(f"MTP_{line}", f"{line}S", "MODEB", line, "1u", "0.13u", why="passes the line in fast mode"),
@@ -97,14 +97,16 @@ def bias(p):
     return s
 
 
-QUARTER = ("0.5u", "6u", "1u", "4u")
-OTA1 = dict(unit=QUARTER, unit_note="Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator.",
+QUARTER = ("0.5u", "6u", "2u", "16u")
+OTA1 = dict(unit=QUARTER, unit_note="Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator. "
+                                    "PMOS load 2/16 um: at 1/4 um its flicker dominated the first integrator's band, and the "
+                                    "longer, larger gate cuts the loads' share by about 10 dB.",
             outs=10, out=("1u", "2u", "4u", "2u"), out_why="one tenth of output, 5 uA fast",
             avg_w="0.5u", avg_l="1000u", avg_why="about 3 Mohm, over ten times slow rout",
             rc_w="0.5u", rc_l="16u", rc_why="about 8.3 kohm, above 1/gm2 slow",
             cc_w="18u", cc_l="18u", cc_why="0.5 pF Miller, loop crossover near 15 MHz",
             ca_w="16u", ca_l="16u", ca_why="0.4 pF, cancels averaging pole",
-            inj=("0.25u", "6u", "0.5u", "4u"), inj_why="half unit, same density, halves the common-mode loop gain",
+            inj=("0.25u", "6u", "1u", "16u"), inj_why="half unit, same density, halves the common-mode loop gain",
             wires=False)
 SHORT = ("0.385u", "4.5u", "1u", "4u")
 OTA2 = dict(OTA1, wires=True, unit=SHORT,
@@ -115,7 +117,9 @@ OTA2 = dict(OTA1, wires=True, unit=SHORT,
             out_why="one tenth of output, 5 uA fast, short for a high second pole",
             rc_l="50u", rc_why="about 26 kohm, zero of Cc just above the crossover",
             cc_w="11u", cc_l="11u", cc_why="about 0.18 pF Miller, crossover above three clock frequencies")
-BIAS = dict(unit=QUARTER)
+BIAS = dict(unit=QUARTER, masters={
+    "VBP1": ("8u", "16u", "four 2/16 um fingers, one per first-OTA quarter, 5 uA in both modes"),
+    "VBP2": ("4u", "4u", "four unit PMOS quarters, 5 uA in both modes")})
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parent)

@@ -199,22 +199,26 @@ centroid on the axis, the sense and common-mode diode units sit on either side o
 injection units are the outermost. Ten output inverters stand on each side beyond the array, alternating
 between the OUTP and OUTN drivers, so each output has five on each side. NMOS are below a Metal3 routing
 channel and PMOS in one N-well above it, with the substrate tie along the bottom of the row and the well
-tie along its top. The averaging resistors (rhigh chains), their capacitors, the Miller resistors (rppd)
-and the Miller capacitors lie below the row, mirrored about the axis. Every port is labelled on Metal1 or
-Metal3 in the top cell. The picture doc/ota1_layout.png is rendered from the built GDS by `make picture`.
+tie along its top. A 2 by 16 um PMOS quarter is about twice as wide as a unit's NMOS column, so each
+pair of neighbouring units shares one PMOS column, the inner unit's four quarters below the outer unit's,
+and a second well tie runs between the two levels. The averaging resistors (rhigh chains), their
+capacitors, the Miller resistors (rppd) and the Miller capacitors lie below the row, mirrored about the
+axis. Every port is labelled on Metal1 or Metal3 in the top cell. The picture doc/ota1_layout.png is
+rendered from the built GDS by `make picture`.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 221.8 um by 66.07 um |
-| Area | 14,654 um2 |
+| Bounding box | 243.6 um by 84.09 um |
+| Area | 20,484 um2 |
 | Devices matched by LVS | 108, with 10 ports |
-| Wiring capacitance in the extracted netlist | 743 fF |
+| Wiring capacitance in the extracted netlist | 984 fF |
 | Farthest N+ from a substrate tie (LU.b, own measurement) | 8.7 um, limit 20 um |
 
 The extracted netlist has capacitance only: diffusion areas and perimeters as drawn, and each wire's
 capacitance to substrate and to its neighbours. Wire resistance is not extracted. The nets of the signal
-path carry 85 fF (OUTN), 76 fF (OUTP), 62 fF (XP and XN), 36 fF (CMI), 32 fF (CMS, YP and YN) and 17 fF
-(INP and INN), coupling included. The schematic no longer carries estimated wire loads.
+path carry 89 fF (OUTN), 78 fF (OUTP), 71 fF (XP and XN), 38 fF (CMI), 35 fF (YP and YN), 32 fF (CMS)
+and 17 fF (INP and INN), coupling included. Most of the rest is on the bias lines VBP (114 fF) and VBPS
+(238 fF), which the long PMOS gates cross. The schematic no longer carries estimated wire loads.
 
 The table below was made while the OTA was drawn, on the design of "Slow mode holds the unit's current
 density" (before the second-loop change of L1 and L3), to compare the extracted OTA with its schematic.
@@ -248,6 +252,12 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   975 fF of wiring on the OTA (92 fF on CMS, 63 fF on CMI, 102 fF on XP). The common-mode margin at
   ff_1p32_85 in slow mode fell to 47.0 deg against 45. Each track now ends at its outermost via, which
   gives 743 fF and 52.1 deg there.
+- **Long PMOS loads.** With the first-stage PMOS at 2 by 16 um and one unit to a column, the row grew
+  to 361.8 um by 70.1 um and 1074 fF of wiring (YP and YN 47 fF, CMI 51 fF, XP 87 fF), and the
+  common-mode margin at ff_1p32_85 in slow mode fell to 44.5 deg against 45. Halving the wiring on YP
+  and YN alone gave back 3.3 deg. Moving the injection units next to the sense units and the main units
+  outermost gave 46.5 deg there, but the bench's operating point then failed at ss_1p08_m40 in slow
+  mode. Sharing one PMOS column between two units brings the row back to 243.6 um wide and gives 47.4 deg.
 - **Schematic fault under the layout key.** Once the modulator's benches simulated the extracted OTA, the
   straight-feedforward fault, which edits the schematic, no longer reached the simulated circuit. At
   typical the gain stayed at 57.5 dB, and the common-mode margin found no crossing because its probe on
