@@ -42,12 +42,15 @@ Findings of the first review
        to 17 kHz.
      - costs most of the SNDR margin
      - Rres is an all-rppd differential T-network (150 k, 20 k shunt, 1 M) in the second integrator.
-     - model sweep of Rres per corner: not run yet (the model is not built).
+     - The model bench at every corner in CI reads each T-network arm from the netlist at the corner
+       and prints the NTF zero (fast_ntf_zero_hz, slow_ntf_zero_hz). It does not sweep Rres.
    * - DR4
      - The noise shares add to -84.9 dBFS, which leaves 0.9 dB of margin at ss_1p08_85.
      - costs margin on a binding row
      - Budget restated at ss_1p08_85 as the sum of its shares; Rin1 and Rdac1 to come down with C1 up.
-     - model noise estimate per corner, sndr_fast: not run yet.
+     - The model bench at every corner in CI (noise estimates from .noise, rows sndr_fast and
+       sndr_slow). The first OTA's flicker, which the budget had not counted, is what misses
+       (runs/sndr/, signoff/pending).
    * - DR5
      - Rc near 1/gm2 in fast mode puts the Miller zero in the right half-plane in slow mode and costs 4 to
        8 degrees.
@@ -75,7 +78,8 @@ Findings of the first review
      - breaks the SNDR rows if misread
      - s is design RC over actual RC; every RC product in spice/integ1.spice and spice/integ2.spice is
        1.18 times its design-point value (tz = 0.76, k2d / k1 k21 = 1.59).
-     - the loop values in the integrator netlists; the model's print of s per corner: not run yet.
+     - The model bench prints the loop scale s at every corner in CI (fast_loop_scale,
+       slow_loop_scale: 0.85 at tt_1p20_27).
    * - DR9
      - Three 8-minute transients in sequence per corner put 24 minutes on CI's critical path.
      - costs the 30-minute CI aim
@@ -133,8 +137,7 @@ Cases of the second reading
        passives at 1.08 V and 85 C.
      - runs/crossings.md (twin flip-flops and DAC chains, extracted first OTA): every row held at every
        crossing in both modes, after two earlier runs stopped in a slow-mode start-up (L4). At ss_1p08_85_bcs in fast mode int1_pm is 58.6 deg, int2_pm 68.3 deg and int2_speed 4.1.
-       The model's SNDR at the crossings is not run, because the model is not built (sndr_fast and
-       sndr_slow stand pending).
+       The model at the crossings: runs/crossings.md (`make model-crossings`).
    * - R4
      - The independent measurement of LU.b and wide-metal spacing on the finished layout was dropped, so a
        latch-up violation that the DRC deck misses would ship.
@@ -397,7 +400,9 @@ simulation. Its figures are its own estimates. The runs named below were made he
      - hides a distortion from the binding rows
      - The ideal loop takes a skew (storvo/ideal.py, tests in tests/test_ideal.py), for the model to read
        from the worst dac_skew.
-     - The model is not built yet (signoff/pending).
+     - The model reads the rising and falling DAC delays at each corner from its own transient of the
+       comparator and DAC driver and applies their difference as a skew (step delay in the loss
+       budget).
    * - DT6
      - A heavy load on BS would slow its edge past the half period and draw current from this supply.
      - none for an on-chip decimator
@@ -451,3 +456,16 @@ and are listed in signoff/pending.
      - It moved to scripts/k2d_cz_sweep.py. Its record stays in runs/k2d_cz/, and a rerun reproduced
        both recorded files exactly.
      - The script itself, run once after the move.
+   * - M6
+     - Forecast: the ideal loop gives 73.4 dB at ss_1p08_85 in fast mode and 72.0 dB to 71.6 dB with two
+       to three times the resistors' noise, while the transistor sine runs read 2.4 dB to 3.1 dB under
+       the ideal loop, more than the 0.8 dB that the budget gives the OTAs and the comparator.
+     - the margin of both SNDR rows
+     - The model prints its loss budget at every corner. It put the loss in the first OTA's flicker,
+       which the budget had not counted, and not in the OTAs' gain and bandwidth, the loop delay or the
+       comparator. Attempt 1 lengthened the first OTA's PMOS loads (noise 3.3 dB to 4.4 dB lower).
+       Attempt 2, a larger first-stage NMOS, broke the common-mode loop and was not kept. The transistor
+       runs' 2.4 dB to 3.1 dB lies within the model's record-to-record spread.
+     - The model bench at every corner in CI (runs/ci/model/), runs/sndr/ (baseline, attempts 1 and 2),
+       and the model beside the transistor runs in runs/sine.md. Both rows still miss at some corner
+       and stand in signoff/pending.

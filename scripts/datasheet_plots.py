@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from storvo import model, sine, spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-WIDE_DBFS = np.arange(-80.0, 0.1, 2.0)
+WIDE_DBFS = np.arange(-30.0, 0.1, 1.0)     # below about -30 dBFS the leak check reads the noise beside the tone
 WIDE_TONES = np.arange(5, 13)           # 8 of the model's 24 tones, to keep the wide sweep short
 CREDIT = "scripts/datasheet_plots.py"
 

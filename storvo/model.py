@@ -232,9 +232,9 @@ class Model:
         tone = np.stack([levels, amplitudes])      # s, c: s stays at the level when the frequency is 0
         first, last = window or (1, cycles)
         rng = np.random.default_rng(self.effects.seed)
-        noise = None
+        drawn = None
         if self.effects.noise is not None:
-            noise = self.effects.noise.sequences(rng, cycles, records, self.period)
+            drawn = self.effects.noise.sequences(rng, cycles, records, self.period)
         late = self.effects.skew / 2
         step_column = self.matrix[:, self.d]
         offset = self.effects.offset
@@ -254,8 +254,8 @@ class Model:
                     if late:
                         state -= np.outer(step_column, step * np.where(step > 0, late, -late))
                 inside = own @ state + np.einsum("prij,jr->pir", oscillator, tone)
-                if noise is not None:
-                    inside += held[:, :, None] * noise[k]
+                if drawn is not None:
+                    inside += held[:, :, None] * drawn[k]
                 if peaks and first <= k + 1 <= last:
                     v1_peak = np.maximum(v1_peak, np.abs(np.einsum("i,pir->pr", self.v1, inside)).max(axis=0))
                     v2_peak = np.maximum(v2_peak, np.abs(np.einsum("i,pir->pr", self.v2, inside)).max(axis=0))

@@ -124,26 +124,28 @@ make dc      # the main job: the whole modulator at DC in fast mode, at tt_1p20_
 make check   # the tests: pytest, the layout rule measurement, then signoff run on each configuration
 ```
 
-Both install the Python packages they need (requirements.txt), netlist the xschem cells into build/, and
-draw the first OTA into build/layout/ota1.gds with Magic.
-Four more targets run outside CI, because they take long and the specification does not ask them at
+Both install the Python packages they need (requirements.txt, and for the tests also
+tests/requirements.txt with Debian's libopenblas-dev), netlist the xschem cells into build/, and draw
+the first OTA into build/layout/ota1.gds with Magic. `make model` runs the error model at one corner
+(`CORNER=ss_1p08_85 make model`, about five minutes of one core).
+Six more targets run outside CI, because they take long and the specification does not ask them at
 every corner:
 
 - `make crossings` runs each block's shortest bench in both modes at three crossings of transistor,
   passive, supply and temperature corners that no locked corner covers (about 13 minutes on three cores).
-  runs/crossings.md records its figures.
+  `make model-crossings` runs the model there. runs/crossings.md records the figures of both.
 - `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
   discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
   tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values. Each run took
-  2.8 h to 3.1 h of one core in attempt 3. runs/sine.md records each attempt, and the target writes one
-  spectrum to doc/sine_spectrum.png.
+  2.8 h to 3.1 h of one core in attempt 3. `make model-sine` runs the model without noise on the same
+  records. runs/sine.md records each attempt and the model beside them.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
   (row dc_mean_mismatch), the DAC step skew over 20 (row dac_skew_mismatch) and the second OTA's offset
   over 20 per mode (row ota2_offset, printed). runs/mismatch.md and runs/dac_skew.md record their figures.
 - `make slow-corners` runs slow mode at +0.25 and +0.6 FS at every locked corner (rows
-  dc_mean_slow_corners and headroom_slow_corners); CI runs slow mode at +0.25 FS at typical, which is
-  what the specification asks.
-  runs/slow_corners.md records its figures.
+  dc_mean_slow_corners and headroom_slow_corners). CI runs slow mode at +0.25 FS at typical, which is
+  what the specification asks. runs/slow_corners.md records its figures.
+
 CI runs `.ci/run`, which installs the system packages, calls `make check`, and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Magic,
@@ -155,15 +157,16 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: ninv, bias, ota1, ota2, capbank, cmp, dacdrv (bias, ota1 and ota2 are typed out by xschem/typeout.py) |
+| xschem/ | leaf cells: ninv, ninvs, bias, ota1, ota2, capbank, cmp, dacdrv. bias, ota1 and ota2 are typed out by xschem/typeout.py, cmp and dacdrv by xschem/typeout_cmp.py, both through the one writer xschem/sheet.py |
 | spice/ | hand-written levels above them: integ1, integ2, storvo |
 | benches/ | ngspice decks, one per bench, and the shared testbench includes |
-| storvo/ | Python: the dc and sine commands, the Hann-windowed SNDR measurement, the ideal loop, and the measurements the benches use |
+| storvo/ | Python: the error model (model.py) and its block runs (blocks.py, noise.py, offset.py), the ideal loop, the dc and sine commands, the Hann-windowed SNDR measurement, and the measurements the benches use |
 | signoff/ | storvo.toml and ota1.toml (the drawn first OTA), the locked limits they include, and the pending list |
 | layout/ | the first OTA's Magic script (layout/ota1.tcl), the GDS marker and picture scripts, and our own rule measurement (layout/rules.py) |
+| scripts/ | sweeps and records outside CI: sine runs, crossings table, record scatter, DAC skew, Rdac2 sweep, SNDR stability, the datasheet's plots |
 | tests/ | pytest tests, their cases, and the planted fault patches |
-| runs/ | recorded runs: the CI record (ci.md, ci/), crossings, sine runs, mismatch, slow mode at every corner, the Rdac2 sweep of the ideal loop (k2d_cz), CMRR attempts, timing |
-| doc/ | design review table, design notes and the layout picture |
+| runs/ | recorded runs: the CI record (ci.md, ci/), the SNDR attempts (sndr/), crossings, sine runs and the model beside them (sine.md, sine_model/), mismatch, slow mode at every corner, the Rdac2 sweep of the ideal loop (k2d_cz), CMRR attempts, timing |
+| doc/ | datasheet, design review table, design notes, and the plots and layout picture |
 
 ## What we do not do yet
 

@@ -334,8 +334,12 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   -87.8 dBFS for Rin1 and Rdac1 alone. About 95 % of it was the first OTA, nearly all flicker: the
   PMOS current-source quarters at 1 by 4 um gave about 65 % and the first-stage NMOS about 30 %. Slow
   mode is 5 dB worse, because three of each unit's four quarters are off there. The plan had given the
-  whole first OTA -89 dBFS and had not counted flicker separately. The attempts to cut it are recorded
-  one per file in runs/sndr/.
+  whole first OTA -89 dBFS and had not counted flicker separately. Attempt 1 (runs/sndr/attempt1.md)
+  took every PMOS on VBP1 from 1/4 um to 2/16 um and cut the noise by 3.3 dB to 4.4 dB, which left the
+  first-stage NMOS with about 80 % of it. Attempt 2 (runs/sndr/attempt2.md) doubled the NMOS area at
+  the same W/L and took the first OTA's common-mode margin to 3 degrees, so it was not kept. Both rows
+  still miss at some corner (signoff/pending). A larger NMOS needs the common-mode loop compensated
+  anew, and slow mode's one-quarter units cost it 6 dB of flicker against fast mode.
 - **Noise counted as the measurement counts it.** Injected as white noise of the power from 10 Hz to
   the band edge, the noise cost 2 dB to 3 dB more than the same spectrum does once the Hann-windowed
   measurement has dropped its two DC bins (781 Hz in fast mode and 195 Hz in slow mode at 16384
@@ -349,3 +353,11 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
 - **A comparator offset sample stalled.** At ss_1p08_m40 the offset deck of sample 10 stopped with a
   time step too small inside a decision. A sample that stalls is run once more at reltol 2e-5, and a
   second stall fails the bench. Both settings gave the same offset where both ran.
+- **Start-up stalled in the supply ramp.** With attempt 1's PMOS loads, whose gates put about eight
+  times the capacitance on VBP1, the start-up bench in slow mode at ss_1p08_85 stopped with a time
+  step too small 0.51 us into the 1 us supply ramp, ngspice naming ibias (CI run 11). Every other
+  whole-modulator run of that CI, the dc command at every corner among them, ran to its end. In the
+  failing deck, reltol 2e-5, a 2 us ramp, 1 pF on IBIAS and a time point every 2 ns through the ramp
+  each ran through. The last changes neither the circuit nor the stimulus, so the start-up deck now
+  carries a breakpoint source with a corner every 2 ns until 0.3 us past the ramp. The dc decks do
+  not, because they ran clean and any change of their time points can move a stall elsewhere.

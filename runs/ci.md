@@ -198,3 +198,45 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   list as run 9. Fault straight_feedforward: caught by ota1_gain.
 - Its values.csv equals run 9's line for line (compared with diff after sorting), so runs/ci/ stands.
 - The same benches took 44 s less than in run 9, which is the spread between runs of one commit.
+
+## Run 11: failed (SIGNOFF FAIL), the error model's first CI
+
+- Commit 0067346 ("Pending list: model, its fault and model_err built; ..."), with the error model and
+  its bench, model_err in the dc command, the bank-polarity fault, SNDR attempt 1 (the first OTA's
+  PMOS loads at 2/16 um, layout redrawn), the 48-cycle start-up bench, and signoff/storvo.toml listing
+  the whole-modulator benches and the model first. Clean clone, empty HOME, CI=true. The transistor
+  sine rerun of runs/sine.md (one ngspice process) and, for the last 15 minutes, eight start-up runs
+  and four start-up trial decks shared the machine.
+- Wall time: 4961 s (82 min 41 s). CPU printed by .ci/run's `times`: 537 min 43 s user and 2 min 1 s
+  system for everything that the run waited for, about 32,400 core-seconds.
+- pytest: 253 passed. Our rule measurement: 0 violated. signoff/ota1.toml: SIGNOFF PASS (area
+  20,484 um2, DRC clean, LVS matched, miller_strap caught).
+- signoff/storvo.toml: SIGNOFF FAIL, for two reasons.
+  - The start-up bench stopped with a time step too small 0.51 us into the supply ramp at ss_1p08_85 in
+    slow mode, so spec was an ERROR. The seven other start-up runs and every other run ended. The
+    start-up deck now holds the step small through the ramp (design notes, error model). At the next
+    commit the eight start-up runs read 2 to 18 cycles (`signoff sim signoff/storvo.toml startup
+    --corner tt_1p20_27,ss_1p08_m40,ss_1p08_85,ff_1p32_85`, worst 18 at ff_1p32_85 in fast mode).
+  - Fault bank_polarity: signoff judges a fault only on a row that passes without it, and sndr_fast
+    misses at ff_1p32_85, so the fault stands in signoff/pending. Its copy read 59.1 dB to 61.8 dB.
+- Otherwise 23 of 27 spec items passed. sndr_fast (69.8 dB at ff_1p32_85), sndr_slow (68.7 dB at
+  ss_1p08_85) and ota1_cmrr are listed, and power_slow_stretch (0.236 mW) missed its stretch.
+  model_err read 0 to 0.0078.
+- Every figure of the run: runs/ci/values.csv and runs/ci/table.md, and each corner's model.json in
+  runs/ci/model/, copied from build/signoff/storvo/spec.
+- Time. signoff started the model and the start-up runs first, so three of the four dc commands began
+  about 15 minutes into the run. Each 288-cycle transient then took 35 to 40 minutes of CPU beside
+  about 14 other processes. The model bench, the model inside each dc command and the fault copy
+  together are about 3,600 core-seconds. What makes each transient dearer than in run 10 was not
+  measured.
+
+## CI time after the model
+
+4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps
+   an 8-cycle tail). On the landed design it read the same cycles within 3 (runs above), about 700
+   core-seconds less.
+5. The model's DAC delay deck runs at a 200 ps step instead of the skew bench's 50 ps (12 s against
+   26 s), and it takes three comparator offset samples, not five.
+
+Run 11 is far over both aims: 4961 s against 30 minutes on 8 cores, and about 32,400 core-seconds
+against the 12,000 that two cores allow in 100 minutes. It stays in signoff/pending (ci_time).
