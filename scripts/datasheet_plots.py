@@ -101,7 +101,8 @@ def main():
     parser.add_argument("--typical", type=Path, required=True, help="model.json of the tt_1p20_27 model run")
     parser.add_argument("--worst", nargs="+", required=True,
                         help="LABEL=model.json of the worst corner of each mode")
-    parser.add_argument("--sine", type=Path, required=True, help="folder of a transistor sine run's summary")
+    parser.add_argument("--sine", type=Path, help="folder of a transistor sine run's summary; without it the "
+                        "sine plot is not made")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
     typical = load(arguments.typical)
@@ -111,7 +112,10 @@ def main():
         runs.append((label, load(name)))
     spectra_at_peak(typical, arguments.out / "model_spectrum.png")
     sndr_against_amplitude(runs, arguments.out / "sndr_amplitude.png")
-    sine_against_model(typical, arguments.sine, arguments.out / "sine_model.png")
+    if arguments.sine:
+        sine_against_model(typical, arguments.sine, arguments.out / "sine_model.png")
+    else:
+        print("no sine run given, so sine_model.png was not made")
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ def main():
                                   model.AMPLITUDES_DBFS, tones, model.RECORD).peak[0]
                       for number, tones in enumerate(choices)]
             spread = max(others + [own]) - min(others + [own])
-            print(f"| {path.parent.name} | {speed} | {own:.2f} | {', '.join(f'{x:.2f}' for x in others)} | {spread:.2f} |")
+            print(f"| {path.stem} | {speed} | {own:.2f} | {', '.join(f'{x:.2f}' for x in others)} | {spread:.2f} |")
 
 
 if __name__ == "__main__":

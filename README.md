@@ -27,47 +27,44 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 9 in runs/ci.md (`bash .ci/run` in a
-clean clone, commit 0aa29a4, verdict SIGNOFF OPEN, 1949 s), with the twin flip-flops and DAC chains;
-run 10 (commit 3b7b887) gave the same figures. In that run every bench that holds the first
-OTA simulated its extracted layout (Magic, through signoff), and every other block its schematic; the
-Source column says "extracted" where the first OTA is in the bench. "Worst" is the worst value over the
-four locked corners, and over both modes or both VCM extremes where the row has them. Rows marked unmet
-stand in signoff/pending. The model is not built, so no SNDR row has a figure yet.
+Unless another run is named, every figure below comes from CI run 11 in runs/ci.md (`bash .ci/run` in a
+clean clone, commit 0067346, 4961 s). Its verdict was SIGNOFF FAIL for two things since mended or
+listed: the start-up bench stalled at ss_1p08_85 in slow mode (the deck now holds the step small
+through the supply ramp, and the start-up figures come from the rerun named in the table), and the
+bank-polarity fault can't be judged while sndr_fast misses (listed in signoff/pending). In that run
+every bench that holds the first OTA simulated its extracted layout (Magic, through signoff) and every
+other block its schematic, and the model took its block figures from the same netlists. "Worst" is the
+worst value over the four locked corners, and over both modes or both VCM extremes where the row has
+them. Rows marked unmet stand in signoff/pending.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | not measured | not measured | model, not built |
-| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | not measured | not measured | model, not built |
-| First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 55.5 dB fast, 54.2 dB slow | 50.3 dB, ff_1p32_85 slow | extracted |
-| First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 57.4 dB fast, 55.2 dB slow | 47.4 dB, ff_1p32_85 slow | extracted |
-| Second OTA DC gain (ota2_gain) | at least 46 dB | 57.0 dB fast, 54.8 dB slow | 48.2 dB, ff_1p32_85 slow | schematic |
-| First integrator loop margin (int1_pm) | at least 50 deg | 63.3 deg fast, 70.5 deg slow | 58.6 deg, ff_1p32_85 fast | extracted |
-| Second integrator loop margin (int2_pm) | at least 50 deg | 74.9 deg fast, 68.4 deg slow | 64.3 deg, ff_1p32_85 slow | schematic |
-| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 63.1 deg fast, 56.1 deg slow | 49.3 deg, ff_1p32_85 slow | extracted |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 66.1 deg fast, 54.2 deg slow | 46.2 deg, ff_1p32_85 slow | schematic |
-| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 33.2 dB fast, 29.3 dB slow | 29.3 dB, slow, sample 9 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 17 fast, 4 slow | 27, ss_1p08_m40 fast | extracted |
-| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.258, ff_1p32_85 | extracted |
-| Model against transistors (model_err) | at most 0.02 | not measured | not measured | model, not built |
-| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.450 mW | typical only | extracted |
-| Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.242 | typical only | extracted |
-| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.238 mW (unmet) | typical only | extracted |
-| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | not measured | not measured | model, not built |
+| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 72.1 dB | 69.8 dB, ff_1p32_85 (unmet) | model |
+| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 70.2 dB | 68.7 dB, ss_1p08_85 (unmet) | model |
+| First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 56.1 dB fast, 54.9 dB slow | 51.1 dB, ff_1p32_85 slow | extracted |
+| First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 59.9 dB fast, 57.7 dB slow | 51.4 dB, ff_1p32_85 slow | extracted |
+| Second OTA DC gain (ota2_gain) | at least 46 dB | 56.7 dB fast, 54.5 dB slow | 48.0 dB, ff_1p32_85 slow | schematic |
+| First integrator loop margin (int1_pm) | at least 50 deg | 62.7 deg fast, 70.4 deg slow | 58.2 deg, ff_1p32_85 fast | extracted |
+| Second integrator loop margin (int2_pm) | at least 50 deg | 75.6 deg fast, 68.7 deg slow | 64.6 deg, ff_1p32_85 slow | schematic |
+| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 61.4 deg fast, 54.6 deg slow | 47.4 deg, ff_1p32_85 slow | extracted |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.3 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
+| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 32.2 dB fast, 26.8 dB slow | 26.8 dB, slow, sample 17 (unmet, out of reach) | extracted |
+| Start-up (startup) | at most 32 cycles | 14 fast, 4 slow | 18, ff_1p32_85 fast | extracted, rerun at commit 79c95d3 |
+| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.242, ss_1p08_85 | extracted |
+| Model against transistors (model_err) | at most 0.02 | 0 | 0.0078, ss_1p08_85 | model and extracted |
+| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.445 mW | typical only | extracted |
+| Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
+| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.236 mW (unmet) | typical only | extracted |
+| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 72.1 dB (unmet) | 69.8 dB, ff_1p32_85 | model |
 
-Our own rows, from the same run unless named:
+Our own rows, from the same run:
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| VCM window (vcm_window) | 0.35 V to 0.6 V | 0.518 V fast, 0.518 V slow | 0.490 V at ff_1p32_85 slow, 0.570 V at ss_1p08_85 fast | schematic |
-| Second loop crossover over the clock (int2_speed) | at least 3 | 5.77 fast, 4.16 slow | 3.14, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.295 V, ss_1p08_85 | extracted |
-| OTA output headroom at +0.6 FS, slow, every corner (headroom_slow_corners) | at least 0.15 V | 0.337 V | 0.275 V, ff_1p32_85, runs/slow_corners.md | extracted |
-| Slow-mode mean at every corner (dc_mean_slow_corners) | 0.22 to 0.28 | 0.242 | 0.242 to 0.25 over the corners, runs/slow_corners.md | extracted |
-| Mean under mismatch, 5 samples, fast (dc_mean_mismatch) | 0.22 to 0.28 | 0.242 to 0.25 | typical only, runs/mismatch.md | extracted |
-| DAC step skew under mismatch, 20 samples per VCM extreme (dac_skew_mismatch) | -10 ps to 10 ps | -8.7 ps to 14.2 ps (unmet) | typical only, runs/dac_skew.md | schematic |
+| VCM window (vcm_window) | 0.35 V to 0.6 V | 0.511 V fast, 0.510 V slow | 0.482 V at ff_1p32_85 slow, 0.559 V at ss_1p08_85 fast | schematic |
+| Second loop crossover over the clock (int2_speed) | at least 3 | 5.62 fast, 4.10 slow | 3.07, ss_1p08_85 slow | schematic |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.296 V, ss_1p08_85 | extracted |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
-| Second OTA offset, 20 samples per mode (ota2_offset, printed) | -15 mV to 15 mV | -8.1 mV to 6.5 mV | typical only, CI run 8 (now in `make mismatch`) | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.2 ns | 10.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
@@ -78,29 +75,41 @@ Our own rows, from the same run unless named:
 | DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.5 ps, 0.8 ps | 1.8 ps, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.3 uA, 3.0 uA | 3.8 uA, ff_1p32_85, VCM 0.6 V | schematic |
 
-At typical the dc command also gave bitstream means of -0.5 at -0.5 FS and 0.602 at +0.6 FS (extracted
-first OTA). The first OTA's input offset, printed by ota1_cmrr for each of its 20 samples, spread from
--2.5 mV to 3.7 mV in fast mode and from -6.8 mV to 8.4 mV in slow mode (extracted). The run's full
-figures are in runs/ci/values.csv and runs/ci/table.md, copied from that run's build/signoff/storvo/spec folder.
-
-The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 221.8 um by 66.07 um, 14,654 um2, with
-743 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 9: DRC clean, LVS matched).
-
 Outside CI:
 
-- Crossings (runs/crossings.md, `make crossings` on the fixed DAC timing, extracted first OTA): every
-  row held at ss_1p08_85_bcs, ff_1p32_m40_wcs and ff_1p08_85_bcs in both modes. The thinnest were
-  ota2_cm_pm 46.1 deg and ota2_gain 47.9 dB at ff_1p08_85_bcs in slow mode, and int2_speed 3.59 at
-  ss_1p08_85_bcs in slow mode. Start-up took 16 cycles at most and the DAC step skew 1.3 ps at most.
-- Transistor sine runs (runs/sine.md, `make sine`, attempt 3 at commit a8287ab with the twin flip-flops
-  and DAC chains, extracted first OTA): all five runs ran to the end. Three met both judgements: fast
-  mode at tt_1p20_27 (72.6 dB against the ideal loop's 75.7 dB, largest harmonic -98.5 dBc), fast mode
-  at ss_1p08_85 (70.9 dB, -89.1 dBc) and slow mode at tt_1p20_27 (72.6 dB, -94.0 dBc). Fast mode at
-  ff_1p32_85 read -79.95 dBc of second harmonic against -80 dBc, and slow mode at ff_1p32_85 swung its
-  second integrator to 1.152 times the ideal loop's against 1.15. The DAC timing fix took the fast-mode
-  second harmonic at ss_1p08_85 from -74.7 dBc (attempt 2) to below -89 dBc. At ff_1p32_85 the ideal
-  loop alone (Python, no transistors, scripts/record_scatter.py) reaches -80.4 dBc (fast) and -78.9 dBc (slow) of harmonic reading and moves its peaks by
-  -9 % to +7 % over 32 records, so both misses lie within the judgements' own scatter (runs/sine.md).
+- The rows of `make mismatch`, `make slow-corners` and `make crossings` and the transistor sine runs
+  were recorded on the design before SNDR attempt 1 (runs/mismatch.md, runs/dac_skew.md,
+  runs/slow_corners.md, runs/crossings.md, runs/sine.md) and were not run again on it. There every
+  block row held at the three crossings, slow mode held both rows at every corner, and three of the
+  five sine runs met both judgements, with fast mode at ff_1p32_85 at -79.95 dBc of second harmonic
+  against -80 dBc and slow mode at ff_1p32_85 swinging its second integrator to 1.152 times the ideal
+  loop's against 1.15.
+- The model at the crossings (`make model-crossings` on the design of CI run 11, runs/crossings.md):
+  68.8 dB fast and 68.5 dB slow at ss_1p08_85_bcs, 69.2 dB and 68.9 dB at ff_1p08_85_bcs. At
+  ff_1p32_m40_wcs the model's states overflowed and it gave no figure (listed in signoff/pending).
+
+The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 84.09 um, 20,484 um2, with
+984 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 11: DRC clean, LVS matched).
+
+## Error model
+
+The model (storvo/model.py, bench `model`, `make model`) is the loop as netlisted, simulated in
+continuous time with exact discretization between DAC steps. At each corner it takes every figure from
+its own ngspice runs: the element values, both OTAs' loaded AC responses fitted with poles and zeros,
+the DAC delay from a transient of the comparator and DAC driver, the worst of three comparator offset
+samples, and the input-referred noise spectrum of both integrators from .noise (flicker included, an
+estimate). It prints the peak SNDR as each effect joins the loop, so the loss budget is in every run's
+output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode's worst corner.
+
+- In CI run 11 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.9 dB at
+  most (ff_1p32_85, fast) and usually nothing that the measurement resolves. Noise costs 1.7 dB to
+  4.3 dB, nearly all of it the first OTA's first-stage flicker (runs/sndr/).
+- The model's discrete-time equivalent NTF, run through pydsm 0.15.2 (PyPI, built from source against
+  Debian's libopenblas-dev) with the same SNDR measurement, gives a peak within 1 dB of the model's own
+  ideal figure (tests/test_pydsm.py).
+- Beside the transistor sine runs (runs/sine.md), the first integrator's swing agrees within 10 % in
+  all five runs, the second integrator's transistor peak is 8 % to 16 % above the model's, and each
+  transistor SNDR lies inside the model's spread over 32 records.
 
 ## Pins
 
@@ -170,13 +179,17 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 ## What we do not do yet
 
-- The Python error and noise model is not built, so sndr_fast, sndr_slow and model_err stand pending. The
-  ideal loop (storvo/ideal.py) that will become its core is built and tested.
-- The datasheet is not written.
+- Both SNDR rows miss at some corner (sndr_fast 69.8 dB at ff_1p32_85, sndr_slow 68.7 dB at
+  ss_1p08_85). The first OTA's first-stage flicker is the largest loss. Two attempts are recorded in
+  runs/sndr/, and a larger first-stage NMOS needs its common-mode loop compensated anew. The
+  bank-polarity fault can't be judged until sndr_fast passes.
+- The second integrator's transistor swing reads 8 % to 16 % above the model's in four of the five
+  sine runs, against the 10 % that the model should meet (runs/sine.md).
 - Two of the five transistor sine runs of attempt 3 missed a judgement narrowly, at ff_1p32_85 in each
-  mode (runs/sine.md, listed in signoff/pending).
-- CI took 1949 s in run 9 and 1905 s in run 10, over the 30 minutes that the project aims at on 8
-  cores (runs/ci.md, listed in signoff/pending).
+  mode, and no sine run covers ss_1p08_m40, where a long run stalled (listed in signoff/pending).
+- CI took 4961 s and about 32,400 core-seconds in run 11, far over the 30 minutes on 8 cores and the
+  12,000 core-seconds that two cores allow (runs/ci.md, listed in signoff/pending).
+- The comparator's flip-flops and the DAC driver's chains carry estimated wire loads on a few nets only.
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

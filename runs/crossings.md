@@ -93,3 +93,26 @@ without a mode are the capacitor bank and the DAC skew bench.
 | dac_ron (vcm 0.6) |  | 0.003906 | 0.003906 | 0.001344 | 0.001344 | 0.002621 | 0.002621 |  |  |  |
 | cmp_supply (vcm 0.35) | uA | 2.035 | 0.5121 | 2.662 | 0.6707 | 2.529 | 0.7321 |  |  |  |
 | cmp_supply (vcm 0.6) | uA | 2.7 | 0.6785 | 3.347 | 0.8414 | 3.241 | 0.9096 |  |  |  |
+
+## The error model at the crossings
+
+`make model-crossings JOBS=3` at commit 79c95d3, the design of CI run 11 (SNDR attempt 1, first OTA
+extracted), the same three crossings. Peak SNDR in dB as each effect joins the loop; noise is the
+estimate over the measurement's counted band.
+
+| Crossing | Mode | Ideal | + gain and bandwidth | + delay | + offset | + noise (row) | Noise (dBFS) |
+|---|---|---|---|---|---|---|---|
+| ss_1p08_85_bcs | fast | 73.1 | 70.6 | 70.0 | 69.8 | 68.8 | -78.3 |
+| ss_1p08_85_bcs | slow | 73.8 | 71.6 | 71.9 | 71.5 | 68.5 | -74.0 |
+| ff_1p08_85_bcs | fast | 73.1 | 70.7 | 70.6 | 70.8 | 69.2 | -78.7 |
+| ff_1p08_85_bcs | slow | 73.8 | 72.2 | 72.0 | 72.2 | 68.9 | -74.5 |
+| ff_1p32_m40_wcs | both | no figure | | | | | |
+
+- With bcs passives the loop runs at a loop scale of 1.0, and the OTAs' finite bandwidth costs 1.6 dB
+  to 2.5 dB in fast mode, as at ff_1p32_85. Both SNDR rows miss at both bcs crossings, like the locked
+  fast corner.
+- At ff_1p32_m40_wcs the model's states overflowed to NaN during the sweep, and the bench failed with
+  no figure. The model's continuous-time matrix there has every eigenvalue in the left half-plane in
+  both modes (largest real part -4.3e3 1/s fast, -1.2e3 1/s slow), so the divergence is in the sampled
+  loop or numerical. The second OTA's fit there has a pair of poles at 74.2 MHz and a right-half-plane
+  zero. The cause was not found, and the crossing is listed in signoff/pending.
