@@ -361,3 +361,11 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   each ran through. The last changes neither the circuit nor the stimulus, so the start-up deck now
   carries a breakpoint source with a corner every 2 ns until 0.3 us past the ramp. The dc decks do
   not, because they ran clean and any change of their time points can move a stall elsewhere.
+- **An OTA fit's realization overflowed the model.** At the crossing ff_1p32_m40_wcs the second OTA's
+  fast-mode response needed four poles and two zeros, and the controllable form that scipy's zpk2ss
+  returns had entries near 1e32. The loop matrix reached 3e42, its matrix exponential lost accuracy
+  (a half-cycle propagator with spectral radius 1.02 for a stable loop), and the sweep overflowed to
+  NaN. The fix is a cascade of first-order sections, whose entries stay near the poles' own size. It
+  is not made yet (signoff/pending), because it moves every figure of the model within its spread and
+  the SNDR rows sit within that spread of their limits.
+

@@ -114,5 +114,9 @@ estimate over the measurement's counted band.
 - At ff_1p32_m40_wcs the model's states overflowed to NaN during the sweep, and the bench failed with
   no figure. The model's continuous-time matrix there has every eigenvalue in the left half-plane in
   both modes (largest real part -4.3e3 1/s fast, -1.2e3 1/s slow), so the divergence is in the sampled
-  loop or numerical. The second OTA's fit there has a pair of poles at 74.2 MHz and a right-half-plane
-  zero. The cause was not found, and the crossing is listed in signoff/pending.
+  loop or numerical. It is numerical. The second OTA's fast-mode fit there has four poles (two at
+  74.2 MHz) and two zeros, and scipy's zpk2ss realizes it with entries near 1e32, so the loop matrix
+  reaches 3e42 and the matrix exponential loses its accuracy: the half-cycle propagator has a spectral
+  radius of 1.02. With either fitted OTA alone, or in slow mode, the loop runs. A realization as a
+  cascade of first-order sections keeps every entry near the poles' own size. It is not made yet, and
+  the crossing is listed in signoff/pending.
