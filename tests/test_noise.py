@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -122,10 +124,20 @@ def test_operating_point_near_low_supply():
 
 # NGSPICE OUTPUT
 
-def test_read_raw_known_divider():
+@pytest.fixture(scope="module")
+def divider_raw(tmp_path_factory):
+    """The raw file that noise_divider.sp writes, made here so that no waveform is committed."""
+    folder = tmp_path_factory.mktemp("divider")
+    shutil.copy(CASES / "noise_divider.sp", folder)
+    subprocess.run(["ngspice", "-b", "noise_divider.sp"], cwd=folder, check=True, capture_output=True,
+                   stdin=subprocess.DEVNULL)
+    return folder / "noise_divider.raw"
+
+
+def test_read_raw_known_divider(divider_raw):
     # written by noise_divider.sp: two 1 kohm resistors at 27 C give 4kT * 500 ohm at the output,
     # and the output sees half the input
-    names, values = noise.read_raw(CASES / "noise_divider.raw")
+    names, values = noise.read_raw(divider_raw)
     output = values[:, names.index("onoise_spectrum")]
     referred = values[:, names.index("inoise_spectrum")]
     thermal = math.sqrt(4 * BOLTZMANN * 300.15 * 500)
@@ -135,24 +147,24 @@ def test_read_raw_known_divider():
     assert "onoise_r1_thermal" in names
 
 
-def test_read_raw_cut_short(tmp_path):
-    data = (CASES / "noise_divider.raw").read_bytes()
+def test_read_raw_cut_short(tmp_path, divider_raw):
+    data = divider_raw.read_bytes()
     path = tmp_path / "cut.raw"
     path.write_bytes(data[:-8])
     with pytest.raises(ValueError, match="bytes of data"):
         noise.read_raw(path)
 
 
-def test_read_raw_garbled_header(tmp_path):
-    data = (CASES / "noise_divider.raw").read_bytes()
+def test_read_raw_garbled_header(tmp_path, divider_raw):
+    data = divider_raw.read_bytes()
     path = tmp_path / "garbled.raw"
     path.write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
     with pytest.raises(ValueError, match="garbled header"):
         noise.read_raw(path)
 
 
-def test_read_raw_nan(tmp_path):
-    data = bytearray((CASES / "noise_divider.raw").read_bytes())
+def test_read_raw_nan(tmp_path, divider_raw):
+    data = bytearray(divider_raw.read_bytes())
     data[-8:] = np.array([np.nan]).astype("<f8").tobytes()
     path = tmp_path / "nan.raw"
     path.write_bytes(bytes(data))
