@@ -5,7 +5,7 @@ import argparse
 import json
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from types import SimpleNamespace
 
 import numpy as np
@@ -292,7 +292,6 @@ def discrete_ntf(values, period):
 class Sweep:
     amplitudes_dbfs: np.ndarray
     sndr_db: np.ndarray         # NaN where the loop overloads
-    signal: np.ndarray = field(repr=False, default=None)
 
     @property
     def peak(self):
@@ -336,7 +335,7 @@ def sweep(values, period, effects, amplitudes_dbfs, tones, record):
             raise ValueError(f"model: tone bin {tone} can't be read at any amplitude ({messages[0]})")
     with np.errstate(divide="ignore", invalid="ignore"):
         sndr = np.where(failed, np.nan, 10 * np.log10(signal_sum / error_sum))
-    return Sweep(amplitudes_dbfs, sndr, signal_sum)
+    return Sweep(amplitudes_dbfs, sndr)
 
 
 def dc_means(values, period, effects, levels, first=DISCARD + 1, last=288):
