@@ -85,14 +85,30 @@ class Batch:
 # STATE EQUATIONS
 
 def amplifier_states(amplifier):
-    """State-space (a, b, c) of an OTA fit, dv/dt driven by its differential input, v = c x."""
-    zeros = -2 * np.pi * np.asarray(amplifier.zeros_hz, dtype=float)
+    """State-space (a, b, c) of an OTA fit, dv/dt driven by its differential input, v = c x.
+
+    A cascade of unity-DC first-order sections, the gain in the first, so that every state is a
+    voltage. Each zero rides on one of the later poles. scipy's companion form of a four-pole fit
+    held entries near 1e32 at ff_1p32_m40_wcs, where the matrix exponential lost its accuracy."""
     poles = -2 * np.pi * np.asarray(amplifier.poles_hz, dtype=float)
-    if len(zeros) >= len(poles) or np.any(poles >= 0):
+    zeros = -2 * np.pi * np.asarray(amplifier.zeros_hz, dtype=float)
+    if len(zeros) >= len(poles) or np.any(poles >= 0) or np.any(zeros == 0):
         raise ValueError("OTA fit: needs more poles than zeros, every pole in the left half-plane")
-    gain = amplifier.gain * np.prod(-poles) / np.prod(-zeros)
-    a, b, c, d = signal.zpk2ss(zeros, poles, gain)
-    return np.real(a), np.real(b)[:, 0], np.real(c)[0]
+    size = len(poles)
+    a, b = np.zeros((size, size)), np.zeros(size)
+    drive, feed = np.zeros(size), amplifier.gain   # the section's input: drive . x + feed * u
+    padded = [None] * (size - len(zeros)) + list(zeros)
+    for index, (pole, zero) in enumerate(zip(poles, padded)):
+        state = np.eye(size)[index]
+        a[index] = pole * (state - drive)
+        b[index] = -pole * feed
+        if zero is None:
+            drive, feed = state, 0.0
+        else:
+            drive, feed = pole / zero * drive + (1 - pole / zero) * state, pole / zero * feed
+    if feed != 0:
+        raise ValueError("OTA fit: the cascade has a direct feedthrough")
+    return a, b, drive
 
 
 def resonator_port(values):

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from storvo import ideal, model, spectrum
+from storvo import blocks, ideal, model, spectrum
 
 PERIOD = 1 / 6.4e6
 RECORD = 8192
@@ -61,6 +61,20 @@ def test_amplifier_states_give_the_fitted_response():
     response = np.array([c @ np.linalg.solve(point * np.eye(len(a)) - a, b) for point in s])
     expected = 500 * (1 - s / (2 * np.pi * 400e6)) / ((1 + s / (2 * np.pi * 2e3)) * (1 + s / (2 * np.pi * 60e6)))
     assert response == pytest.approx(expected, rel=1e-6)
+
+
+def test_a_four_pole_fit_stays_well_scaled():
+    """The second OTA's fast-mode fit at ff_1p32_m40_wcs (model crossings run), with its two near
+    poles at 74.2 MHz and a right half-plane zero, once realized with entries near 1e32."""
+    fit = amplifier(812.9, (70.26e3, 74.1996e6, 74.2001e6, 182.06e6), zeros=(-617.5e6, 26.79e6))
+    a, b, c = model.amplifier_states(fit)
+    largest = 2 * np.pi * 182.06e6
+    assert np.abs(a).max() < 10 * largest
+    assert np.abs(b).max() < 1000 * largest
+    frequencies = np.array([1.0, 1e5, 1e7, 1e8])
+    s = 2j * np.pi * frequencies
+    response = np.array([c @ np.linalg.solve(point * np.eye(len(a)) - a, b) for point in s])
+    assert response == pytest.approx(blocks.transfer(frequencies, fit.gain, fit.poles_hz, fit.zeros_hz), rel=1e-6)
 
 
 def test_an_unstable_amplifier_fit_is_refused():

@@ -365,7 +365,8 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   fast-mode response needed four poles and two zeros, and the controllable form that scipy's zpk2ss
   returns had entries near 1e32. The loop matrix reached 3e42, its matrix exponential lost accuracy
   (a half-cycle propagator with spectral radius 1.02 for a stable loop), and the sweep overflowed to
-  NaN. The fix is a cascade of first-order sections, whose entries stay near the poles' own size. It
-  is not made yet (signoff/pending), because it moves every figure of the model within its spread and
-  the SNDR rows sit within that spread of their limits.
+  NaN. The fix is a cascade of first-order sections with unity DC gain, the OTA's gain in the first,
+  so that every state is a voltage and every entry stays near the poles' own size. On CI run 11's
+  recorded block figures at ff_1p32_85 and ss_1p08_85 it gives the same budget to 0.001 dB, and the
+  crossing now reads 71.8 dB fast and 70.1 dB slow (runs/crossings.md).
 

@@ -106,7 +106,8 @@ estimate over the measurement's counted band.
 | ss_1p08_85_bcs | slow | 73.8 | 71.6 | 71.9 | 71.5 | 68.5 | -74.0 |
 | ff_1p08_85_bcs | fast | 73.1 | 70.7 | 70.6 | 70.8 | 69.2 | -78.7 |
 | ff_1p08_85_bcs | slow | 73.8 | 72.2 | 72.0 | 72.2 | 68.9 | -74.5 |
-| ff_1p32_m40_wcs | both | no figure | | | | | |
+| ff_1p32_m40_wcs | fast | 72.7 | 72.8 | 72.4 | 72.9 | 71.8 | -81.4 |
+| ff_1p32_m40_wcs | slow | 71.8 | 72.0 | 71.9 | 72.3 | 70.1 | -77.3 |
 
 - With bcs passives the loop runs at a loop scale of 1.0, and the OTAs' finite bandwidth costs 1.6 dB
   to 2.5 dB in fast mode, as at ff_1p32_85. Both SNDR rows miss at both bcs crossings, like the locked
@@ -118,5 +119,8 @@ estimate over the measurement's counted band.
   74.2 MHz) and two zeros, and scipy's zpk2ss realizes it with entries near 1e32, so the loop matrix
   reaches 3e42 and the matrix exponential loses its accuracy: the half-cycle propagator has a spectral
   radius of 1.02. With either fitted OTA alone, or in slow mode, the loop runs. A realization as a
-  cascade of first-order sections keeps every entry near the poles' own size. It is not made yet, and
-  the crossing is listed in signoff/pending.
+  cascade of first-order sections keeps every entry near the poles' own size. The model now realizes each fit that
+  way. Its rows at ff_1p32_m40_wcs come from `signoff sim benches/crossings.toml model --corner
+  ff_1p32_m40_wcs` on the cascade (the commit after fb8fa55), and both rows are met there. On CI run
+  11's recorded block figures at ff_1p32_85 and ss_1p08_85 the cascade gives every step of the budget
+  to the same 0.001 dB as the old realization.
