@@ -21,6 +21,13 @@ rmode mode_src mode 1k
 vclk clk_src 0 pulse(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_src clk 100
 
+* RAMP BREAKPOINTS
+* This source drives nothing. Its corners put a time point every 2 ns until 0.3 us past the supply
+* ramp, because runs stopped with a time step too small in the ramp at node ibias (design notes, CI
+* time). Each corner needs a pulse width above zero, since ngspice sets no breakpoints for PW = 0.
+vbrk_ramp brk_ramp 0 pulse(0 1 0 2n 2n 2n 8n {ceil((tramp + 0.3u)/8n)})
+rbrk_ramp brk_ramp 0 1meg
+
 * DECISION BREAKPOINTS
 .param trise={tstart}
 .include breakpoints.inc
@@ -48,9 +55,11 @@ cbs bs 0 10f
 
 * The whole-loop transient stalled on a time step near 1e-21 s at the 85 C corners with reltol = 1e-4,
 * at random points late in the run, so these runs take a tighter tolerance. The decision breakpoints
-* above hold the step small where the stall began, so the global step is Ts/50. KLU solves the matrix:
-* with the extracted first OTA's coupling capacitances the default sparse solver doubled the run time.
-* Over 64 cycles at tt_1p20_27 KLU with Ts/50 gave the same bitstream and power as sparse with Ts/100
-* in both modes, in half the time in fast mode and 0.6 of it in slow mode (design notes, CI time).
-.option reltol=5e-5 klu
+* above hold the step small where the stall began. KLU solves the matrix: with the extracted first
+* OTA's coupling capacitances the default sparse solver doubled the run time.
+* chgtol is 1e-12 C, not the default 1e-14 C. At the default the truncation error of the comparator's
+* and flip-flops' femtofarad nodes set the step at every edge, and the transient cost 2.4 times as
+* much. The integrating capacitors carry 0.3 pC to several pC, so their tolerance loosens by three
+* times at most. The global step stays Ts/50 (design notes, CI time).
+.option reltol=5e-5 chgtol=1e-12 klu
 .tran {tclk/50} {tstop} 0 {tclk/50}

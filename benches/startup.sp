@@ -6,13 +6,6 @@
 .param cycles=48
 .include modulator.inc
 
-* RAMP BREAKPOINTS
-* This source drives nothing. Its corners put a time point every 2 ns until 0.3 us past the supply
-* ramp, because with the long PMOS loads on VBP1 the slow-mode run at ss_1p08_85 stopped with a time
-* step too small 0.51 us into the ramp, on a Ts/50 step (design notes, error model).
-vbrk_ramp brk_ramp 0 pulse(0 1 0 2n 2n 0 4n {ceil((tramp + 0.3u)/4n)})
-rbrk_ramp brk_ramp 0 1meg
-
 .control
 save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 run

@@ -86,7 +86,9 @@ Outside CI:
   loop's against 1.15.
 - The model at the crossings (`make model-crossings` on the design of CI run 11, runs/crossings.md):
   68.8 dB fast and 68.5 dB slow at ss_1p08_85_bcs, 69.2 dB and 68.9 dB at ff_1p08_85_bcs. At
-  ff_1p32_m40_wcs the model's states overflowed and it gave no figure (listed in signoff/pending).
+  ff_1p32_m40_wcs, once each OTA fit was realized as a cascade of sections, 71.8 dB and 70.1 dB
+  (`signoff sim benches/crossings.toml model --corner ff_1p32_m40_wcs` with the cascade of commit
+  79f1275).
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 84.09 um, 20,484 um2, with
 984 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 11: DRC clean, LVS matched).

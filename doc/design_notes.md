@@ -325,6 +325,33 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   breakpoint source of L4 attempt 5 took back about 60 s of it, and CI run 9 took 1949 s, still over
   the aim and listed.
 
+- **Transient cost after the error model.** CI run 11 and the landing CI after it took about 30,000
+  core-seconds, and each 288-cycle transient 25 to 40 minutes of CPU. SNDR attempt 1 was not the
+  cause: 64-cycle timing runs of its design and of CI run 10's took the same 330 s to 340 s and the
+  same 84,000 Newton iterations (runs/transient_cost.md), while the same deck took 171 s on the
+  machine of the earlier timing runs. Of the settings tried, only the charge tolerance moved the cost
+  much. At chgtol 1e-12 C the femtofarad nodes of the comparator, flip-flops and DAC chains stop
+  setting the step at each edge, and a 64-cycle run took 35,000 iterations instead of 84,000. The
+  whole-modulator benches now run at chgtol 1e-12 with reltol, KLU and the Ts/50 step unchanged.
+- **Checks of the looser charge tolerance.** In 288-cycle dc runs at tt_1p20_27 and ff_1p32_85
+  (Ts/50) every bitstream mean equalled CI run 11's or moved by 2 decisions of 256, power moved by
+  0.01 %, headroom by 0.6 mV, and model_err stayed at 0.0078 or below. A trial with Ts/25 as well
+  ran all four corners' dc runs and the start-up runs to the end once the ramp grid below was mended,
+  with start-up at 2 to 18 cycles as before, but its ff_1p32_85 headroom at +0.6 FS read 0.262 V against 0.315 V, a smooth excursion
+  of the second integrator over cycles 58 to 63. Such an excursion can be the loop's own pattern, but
+  the Ts/50 runs never showed it, so the step stays at Ts/50.
+- **Breakpoint source without breakpoints.** The ramp grid of the start-up deck (error model, below)
+  had a pulse width of zero, and ngspice then sets no breakpoints, so the deck ran on the global step
+  through the ramp. In the Ts/25 trial the slow-mode start-up and the -0.5 FS dc run at ss_1p08_m40
+  stopped with a time step too small 0.73 us to 0.76 us into the ramp, at node ibias. The grid now
+  has 2 ns edges and a 2 ns width, and sits in benches/modulator.inc for every whole-modulator deck.
+  tests/test_breakpoints.py counts its points and those of the old form. With it the same runs went
+  to the end.
+- **BLAS threads.** numpy's OpenBLAS starts a thread per core in every model process, and in CI a dozen
+  of them run beside the ngspice runs. On the model's loop at one recorded corner that cost 63 s of
+  CPU against 43 s with one thread, for the same figures. The storvo package sets
+  OPENBLAS_NUM_THREADS to 1 unless the caller sets it.
+
 ## Error model
 
 - **First-OTA flicker sank both SNDR rows.** The model's first run on the landed design (runs/sndr/baseline.md)
@@ -358,9 +385,11 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   step too small 0.51 us into the 1 us supply ramp, ngspice naming ibias (CI run 11). Every other
   whole-modulator run of that CI, the dc command at every corner among them, ran to its end. In the
   failing deck, reltol 2e-5, a 2 us ramp, 1 pF on IBIAS and a time point every 2 ns through the ramp
-  each ran through. The last changes neither the circuit nor the stimulus, so the start-up deck now
-  carries a breakpoint source with a corner every 2 ns until 0.3 us past the ramp. The dc decks do
-  not, because they ran clean and any change of their time points can move a stall elsewhere.
+  each ran through. The last changes neither the circuit nor the stimulus, so the start-up deck took
+  a breakpoint source meant to put a corner every 2 ns until 0.3 us past the ramp. That source had a
+  pulse width of zero, for which ngspice sets no breakpoints, so it added no time points, and the
+  eight start-up runs that then ran to their end did so without it. The source now has a width, sits
+  in every whole-modulator deck, and tests/test_breakpoints.py counts its points (CI time).
 - **An OTA fit's realization overflowed the model.** At the crossing ff_1p32_m40_wcs the second OTA's
   fast-mode response needed four poles and two zeros, and the controllable form that scipy's zpk2ss
   returns had entries near 1e32. The loop matrix reached 3e42, its matrix exponential lost accuracy

@@ -240,3 +240,12 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
 
 Run 11 is far over both aims: 4961 s against 30 minutes on 8 cores, and about 32,400 core-seconds
 against the 12,000 that two cores allow in 100 minutes. It stays in signoff/pending (ci_time).
+
+6. The landing CI after run 11 (commit ba013fa, on the landing machine, whose log the issue tracker
+   keeps) took 4084 s and 505 minutes of user CPU, about 30,300 core-seconds. Timing runs then showed
+   that the charge tolerance set the step at every edge (runs/transient_cost.md). The whole-modulator
+   benches now run at chgtol 1e-12 C, which took a 64-cycle run from 84,000 to 35,000 Newton
+   iterations, with the dc figures as before (design notes, CI time).
+7. The model processes run numpy's BLAS on one thread, about a third less CPU for the loop.
+8. The dc and dc_slow time-outs are 90 minutes, so that they hold on a 2-core machine where two dc
+   commands share the cores.

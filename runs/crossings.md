@@ -121,6 +121,6 @@ estimate over the measurement's counted band.
   radius of 1.02. With either fitted OTA alone, or in slow mode, the loop runs. A realization as a
   cascade of first-order sections keeps every entry near the poles' own size. The model now realizes each fit that
   way. Its rows at ff_1p32_m40_wcs come from `signoff sim benches/crossings.toml model --corner
-  ff_1p32_m40_wcs` on the cascade (the commit after fb8fa55), and both rows are met there. On CI run
+  ff_1p32_m40_wcs` with the cascade of commit 79f1275, and both rows are met there. On CI run
   11's recorded block figures at ff_1p32_85 and ss_1p08_85 the cascade gives every step of the budget
   to the same 0.001 dB as the old realization.

@@ -97,3 +97,43 @@ benches/breakpoints.inc.
 
 The quarter and falling-edge grids also ran the other four crossing start-ups to the end (194 s to
 230 s each).
+
+## Tolerances after CI run 11
+
+CI run 11 took about 32,400 core-seconds, and its whole-modulator transients took 35 to 40 minutes of
+CPU each. Timing runs of 64 cycles after the ramp at +0.25 FS, fast mode, tt_1p20_27, each one ngspice
+process with `rusage all`, on the header and cells that signoff wrote for `make dc` at commit ba013fa.
+t0 to t5 ran at once on an idle machine, t6 to t10 at once, then u1 to u4 and u5 beside other runs, so
+CPU seconds compare only within a batch; the Newton iterations do not depend on the load. The decks
+were hand-made copies and are not committed.
+
+| Run | Change against the committed deck | CPU | Iterations | Accepted points | Rejected points |
+|---|---|---|---|---|---|
+| t0 | none (reltol 5e-5, chgtol 1e-14, gear, KLU, Ts/50) | 339 s | 84,057 | 18,945 | 4,703 |
+| t1 | first OTA from its schematic, not extracted | 254 s | 83,292 | 18,842 | 4,575 |
+| t2 | reltol 1e-4 | 287 s | 70,613 | 16,196 | 3,468 |
+| t3 | trtol 10 | 317 s | 77,451 | 17,361 | 4,145 |
+| t4 | no decision breakpoints | 321 s | 81,269 | 16,833 | 5,264 |
+| t5 | the design of CI run 10 (3b7b887), before SNDR attempt 1 | 330 s | 83,884 | 18,944 | 4,667 |
+| t6 | method trap | 289 s | 68,096 | 15,293 | 3,319 |
+| t7 | reltol 1e-4, trtol 10 | 278 s | 66,072 | 14,973 | 3,103 |
+| t8 | chgtol 1e-13 | 234 s | 54,788 | 12,323 | 1,888 |
+| t9 | abstol 1e-10 | 324 s | 80,749 | 18,949 | 4,686 |
+| t10 | vntol 1e-5 | 339 s | 83,435 | 18,976 | 4,690 |
+| u1 | chgtol 1e-13, reltol 1e-4, trtol 10 | 256 s | 46,658 | 10,581 | 1,072 |
+| u2 | chgtol 1e-13, trap | 260 s | 47,046 | 10,702 | 1,125 |
+| u3 | chgtol 1e-12 | 207 s | 35,350 | 9,098 | 338 |
+| u4 | chgtol 1e-13, trap, reltol 1e-4 | 206 s | 36,498 | 9,455 | 438 |
+| u5 | chgtol 1e-12, maximum step Ts/25 | 152 s | 31,893 | 7,633 | 347 |
+
+- t5 costs what t0 costs, so SNDR attempt 1 did not make the transient dearer. The same deck took
+  171 s in e12b, so this machine ran about half as fast as the one of the earlier timing runs.
+- Accepted points fall in two bursts of each cycle in t0: about 110 in the 4 ns after the rising edge
+  (clock edge and decision) and about 82 in the 1 ns after the falling edge (flip-flops and DAC
+  chains), against about 95 over the rest of the cycle.
+- The charge tolerance is what holds the step small at the edges. Its default of 1e-14 C sits above
+  the charge of few nodes, and at 1e-12 C the truncation error of the small digital nodes stops
+  setting the step, while the integrating capacitors (pF at tenths of a volt) keep their relative
+  tolerance. The rejected points fall from 4,703 to 338.
+- Every run's decisions part from t0's at cycle 5, as any numerical change does in this loop, and the
+  supply power over cycles 33 to 64 stays within 1 % of t0's.
