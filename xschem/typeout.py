@@ -21,6 +21,8 @@ def ota(cell, p):
     u = p["unit"]
     o = p["out"]
 
+    sense = p.get("sense", u)
+
     def unit(name, inp, out, why, size=u):
         return ninvs(name, "VDD", "VSS", "MODE", inp, out, "VBP", "VBPS", size, why)
 
@@ -44,8 +46,8 @@ def ota(cell, p):
         res("rhigh", "RAN", "OUTN", "CMS", "VSS", p["avg_w"], p["avg_l"], p["avg_why"]),
         cap("CAP", "OUTP", "CMS", p["ca_w"], p["ca_l"], p["ca_why"]),
         cap("CAN", "OUTN", "CMS", p["ca_w"], p["ca_l"], p["ca_why"]),
-        unit("xsense", "CMS", "CMI", "senses VCM"),
-        unit("xcmdiode", "CMI", "CMI", "load, gain -1"),
+        unit("xsense", "CMS", "CMI", p.get("sense_why", "senses VCM"), sense),
+        unit("xcmdiode", "CMI", "CMI", "load, gain -1", sense),
         unit("xinjp", "CMI", "XP", p["inj_why"], p["inj"]),
         unit("xinjn", "CMI", "XN", p["inj_why"], p["inj"])], columns=2, pitch=(700, 280), new_row=True)
 
@@ -98,18 +100,21 @@ def bias(p):
 
 
 QUARTER = ("0.5u", "6u", "2u", "16u")
-OTA1 = dict(unit=QUARTER, unit_note="Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator. "
-                                    "PMOS load 2/16 um: at 1/4 um its flicker dominated the first integrator's band, and the "
-                                    "longer, larger gate cuts the loads' share by about 10 dB.",
-            outs=10, out=("1u", "2u", "4u", "2u"), out_why="one tenth of output, 5 uA fast",
+TRIPLE = ("1.5u", "6u", "6u", "16u")
+OTA1 = dict(unit=TRIPLE, unit_note="Unit quarter NMOS 1.5/6 um with a 6/16 um PMOS load: three VCM-replica quarters in parallel at "
+                                   "the same current density, so VCM holds. First-stage flicker limited the slow-mode SNDR, "
+                                   "and three times the gate area cuts the band noise by about 5 dB. A longer NMOS at the "
+                                   "same W/L loads YP harder for the same noise and cost the common-mode margin.",
+            sense=QUARTER, sense_why="senses VCM, kept at one replica quarter because its noise is common mode and cancels",
+            outs=20, out=("1u", "2u", "4u", "2u"), out_why="one twentieth of output, 5 uA fast, second pole above 10 MHz",
             avg_w="0.5u", avg_l="1000u", avg_why="about 3 Mohm, over ten times slow rout",
             rc_w="0.5u", rc_l="16u", rc_why="about 8.3 kohm, above 1/gm2 slow",
-            cc_w="18u", cc_l="18u", cc_why="0.5 pF Miller, loop crossover near 15 MHz",
+            cc_w="31u", cc_l="31u", cc_why="about 1.4 pF Miller, three times the old one with the triple unit: less loses common-mode margin to the YP pole in slow mode",
             ca_w="16u", ca_l="16u", ca_why="0.4 pF, cancels averaging pole",
-            inj=("0.25u", "6u", "1u", "16u"), inj_why="half unit, same density, halves the common-mode loop gain",
+            inj=("0.25u", "6u", "1u", "16u"), inj_why="half replica quarter, same density, sets the common-mode loop gain",
             wires=False)
 SHORT = ("0.385u", "4.5u", "1u", "4u")
-OTA2 = dict(OTA1, wires=True, unit=SHORT,
+OTA2 = dict(OTA1, wires=True, unit=SHORT, sense=SHORT, sense_why="senses VCM",
             ca_w="7u", ca_l="7u", ca_why="0.07 pF, small for common-mode margin with the small Cc",
             unit_note="Unit quarter NMOS 0.385/4.5 um: short, so the second integrator loop crosses at three clock frequencies or more; its Vgs stays within 10 mV of the 0.5/6 VCM replica at every corner.",
             inj=("0.15u", "7u", "0.25u", "4u"), inj_why="quarter current, keeps the common-mode crossover below the second pole",

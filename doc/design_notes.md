@@ -340,6 +340,20 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   the same W/L and took the first OTA's common-mode margin to 3 degrees, so it was not kept. Both rows
   still miss at some corner (signoff/pending). A larger NMOS needs the common-mode loop compensated
   anew, and slow mode's one-quarter units cost it 6 dB of flicker against fast mode.
+- **Larger first-stage units broke the common-mode loop.** Two or three replica quarters in parallel in
+  each first-stage unit (SNDR attempt 3, runs/sndr/attempt3.md) cut the in-band noise by 3 dB to 5 dB,
+  but with the 0.5 pF Miller capacitor the common-mode margin fell to 6 degrees in slow mode at
+  ff_1p32_85 (schematic). The larger gates load YP, and above the YP pole the cross units stop
+  cancelling the common mode that returns from the outputs through C1 to the inputs, so the main units
+  close a positive common-mode loop. Cc has to grow with the YP capacitance, and at three quarters a
+  1.4 pF Cc holds 64 degrees.
+- **Miller zero after a larger Cc.** With Cc tripled and the 8.3 kohm Miller resistor kept, the first
+  integrator's loop gain came back through 0 dB near 67 MHz in fast mode at ss_1p08_m40, and int1_pm
+  read 40 degrees there (schematic, attempt 3). By hand estimate the zero of Rc with Cc had moved from
+  about 39 MHz to about 13 MHz. Rc must shrink with Cc, which attempt 3 has not done yet.
+- **Slower start-up with the larger Cc.** The same design took 33 to 37 cycles to settle from the supply
+  ramp in fast mode at ss_1p08_m40, ss_1p08_85 and ff_1p32_85, against 32 (schematic, attempt 3). Its
+  cause was not isolated, and it is open with the Miller zero above.
 - **Noise counted as the measurement counts it.** Injected as white noise of the power from 10 Hz to
   the band edge, the noise cost 2 dB to 3 dB more than the same spectrum does once the Hann-windowed
   measurement has dropped its two DC bins (781 Hz in fast mode and 195 Hz in slow mode at 16384

@@ -1,0 +1,171 @@
+# Attempt 3: three replica quarters in each first-stage unit, first cut
+
+After attempt 1 the first-stage NMOS carried about two thirds of the in-band noise in slow mode, and in
+fast mode at ff_1p32_85 the first OTA's response cost 1.9 dB against the ideal loop. This attempt puts
+three VCM-replica quarters in parallel in each of the eight differential-path units, triples the Miller
+capacitor to hold the common-mode margin, and doubles the output stage. Every figure below is from the
+schematic of the first OTA. The layout was not redrawn, so nothing here is from an extracted layout.
+
+## Where the fast-mode loss sits
+
+We reran the loop on CI run 11's recorded ff_1p32_85 corner (runs/ci/model/ff_1p32_85.json, first OTA
+extracted) with one figure of the first OTA's fit changed at a time, through `model.recorded_corner` and
+`model.sweep` with the model's own tones, amplitudes and record. The table gives the peak SNDR in fast
+mode with gain and bandwidth, before noise.
+
+| First OTA fit | Peak SNDR |
+|---|---|
+| Ideal OTAs | 73.13 dB |
+| As recorded (448, poles 37 kHz and 5.2 MHz, zero at -45 MHz) | 71.17 dB |
+| Second pole twice as high | 71.63 dB |
+| Second pole four times as high | 71.55 dB |
+| No zero | 71.25 dB |
+| One pole at the same gain-bandwidth (16.7 MHz) | 71.96 dB |
+| Gain-bandwidth 1.5 times higher | 71.90 dB |
+| Gain-bandwidth 0.7 times as high | 70.29 dB |
+| Twice the gain at the same gain-bandwidth | 71.69 dB |
+
+The zero costs nothing and the second pole about 0.4 dB. Even a one-pole OTA at the recorded
+gain-bandwidth loses 1.2 dB at this corner, where the loop is fastest (loop scale 1.04). The same runs
+on the noise put ss_1p08_85 in slow mode at 70.3 dB with half the first integrator's noise power and at
+70.8 dB with 0.35 of it, so slow mode needs 3 dB to 4.5 dB less noise.
+
+## Noise by device
+
+Device shares of the in-band noise from the model's own .noise raw files (baseline run below), over
+the band that the SNDR measurement counts:
+
+| Devices | ss_1p08_85 slow | ss_1p08_85 fast |
+|---|---|---|
+| NMOS of main, replica, diode and cross units (8) | 65 % | 47 % |
+| PMOS of the same units | 19 % | 23 % |
+| Injection inverters, NMOS and PMOS | 12 % | 10 % |
+| Rin1 and Rdac1 | 2 % | 19 % |
+
+Each of the eight units reaches the differential output with the same weight, since the replica and
+diode set YP to minus the input and the cross unit turns it back into a current. Growing the main
+units alone therefore cannot cut the noise by more than a quarter. The sense and common-mode diode
+units add nothing that the device sum resolves, because their noise is common mode.
+
+## Candidates
+
+Screening runs: the signoff decks of the baseline run (ota1_ac, int1_loop, bias_dc) rerun by ngspice
+with the candidate's ota1 subcircuit put into the run's cells file, and the model's own block
+functions (`blocks.amplifier` for both OTAs and `noise.noise_spectra`) run on that file, with the
+baseline run's passives, DAC timing and comparator offset, through `model.sweep`. These scripts were
+not committed. Fast mode first, then slow, worst of tt_1p20_27, ss_1p08_m40, ss_1p08_85 and
+ff_1p32_85 for the first four candidates and of tt_1p20_27 and ff_1p32_85 for the rest.
+
+| Candidate | Change | ota1_cm_pm, worst | int1_pm, worst | sndr_fast at ff_1p32_85 | sndr_slow at ss_1p08_85 |
+|---|---|---|---|---|---|
+| Baseline | | 52.4 deg (ff slow) | 60.5 deg (ff fast) | 69.72 dB | 68.81 dB |
+| A1 | 20 output inverters a side | 52.4 deg | 67.1 deg | 70.04 dB | 68.77 dB |
+| A2 | Cc 15 by 15 um (0.34 pF) | 29.0 deg | 46.9 deg | not run | not run |
+| A3 | output current doubled by the VBPO1 master | not run | not run | not run | not run |
+| B1 | units doubled (NMOS 1/6, PMOS 4/16), sense and diode kept | 6.0 deg | 40.3 deg | 70.76 dB | 70.21 dB |
+| B2 | as B1 with NMOS 1.4/8.4 um | -54 deg | 28.5 deg | not run | not run |
+| C1 | B1 with Cc 25 by 25 um | 61.2 deg | 67.2 deg | not run | not run |
+| C2 | C1 with 20 output inverters | 60.5 deg | 75.0 deg | 70.78 dB | 70.26 dB |
+| C3 | C2 with Cc 22 by 22 um | 44.5 deg | 67.0 deg | not run | not run |
+| C5 | C2 with Cc 24 by 24 um | 56.4 deg | 73.8 deg | not run | not run |
+| D1 | units tripled (NMOS 1.5/6, PMOS 6/16), Cc 31 by 31 um, 20 output inverters | 64.1 deg | 78.2 deg | 70.90 dB | 70.69 dB |
+| D2 | D1 with Cc 27 by 27 um | 49.5 deg | 73.9 deg | 70.55 dB | 70.67 dB |
+
+A3 was queued and not run once A1 had shown what the output stage gives. A larger unit loads YP, the
+replica node, with gate capacitance. Above the YP pole the cross units no longer cancel the common
+mode that returns from the outputs through C1 to the inputs, and that path closes a positive
+common-mode loop through the main units. Its gain grows with the ratio of the YP capacitance to Cc,
+so the Miller capacitor has to grow with the units (B1 against C1, C3 against C2). A longer NMOS at
+the same W/L (B2) loads YP harder for the same noise. D2 buys gain-bandwidth with a smaller Cc but
+gains nothing in the model and leaves 4.5 degrees of common-mode margin, so D1 was taken forward.
+
+## Change
+
+D1, in xschem/typeout.py, with xschem/ota1.sch typed out from it. The bias cell, the VCM replica, the
+second OTA and the loop are unchanged.
+
+| Device of ota1 | Before | After |
+|---|---|---|
+| Quarter of xmainp, xmainn, xrepp, xrepn, xdiodep, xdioden, xcrossp, xcrossn (NMOS / PMOS) | 0.5/6 um, 2/16 um | 1.5/6 um, 6/16 um |
+| xsense, xcmdiode | 0.5/6 um, 2/16 um | unchanged |
+| xinjp, xinjn | 0.25/6 um, 1/16 um | unchanged |
+| Output inverters (NMOS 1/2 um, PMOS 4/2 um) | xoutp0-9, xoutn0-9 | xoutp0-19, xoutn0-19 |
+| CCP, CCN | 18 by 18 um | 31 by 31 um |
+| RCP, RCN, RAP, RAN, CAP, CAN | | unchanged |
+
+The new units run at the replica's current density, so VCM does not move (bias_dc below). The first OTA
+draws about 80 uA more in its first stage and 100 uA more in its output stage in fast mode, an estimate
+from the mirror ratios that puts power_fast near 0.66 mW at typical against 0.75 mW. The dc bench was
+not run, so that row has no figure from this design.
+
+## Rows
+
+`signoff sim signoff/storvo.toml model ota1_ac int1_loop bias_dc startup --corner
+tt_1p20_27,ss_1p08_m40,ss_1p08_85,ff_1p32_85 --schematic -j 3` on this branch, against the same
+command on main at commit ba013fa without startup (baseline). Fast mode first, then slow. Attempt 1
+recorded start-up in 14 and 4 cycles at tt_1p20_27 and 12 and 7 at ss_1p08_m40 on the extracted layout.
+
+| Row (limit) | Corner | Baseline | Attempt 3 |
+|---|---|---|---|
+| sndr_fast (at least 70 dB) | ff_1p32_85 | 69.72 dB | 70.90 dB |
+| | ss_1p08_85 | 70.88 dB | 71.66 dB |
+| | ss_1p08_m40 | not run | 72.54 dB |
+| | tt_1p20_27 | not run | 73.37 dB |
+| sndr_slow (at least 70 dB) | ff_1p32_85 | 68.85 dB | 70.78 dB |
+| | ss_1p08_85 | 68.81 dB | 70.69 dB |
+| | ss_1p08_m40 | not run | 71.72 dB |
+| | tt_1p20_27 | not run | 72.84 dB |
+| ota1_gain (at least 46 dB) | tt_1p20_27 | 56.14, 54.85 dB | 59.96, 58.26 dB |
+| | ss_1p08_m40 | 65.15, 57.29 dB | 68.80, 60.88 dB |
+| | ss_1p08_85 | 55.00, 52.02 dB | 59.57, 55.80 dB |
+| | ff_1p32_85 | 53.03, 51.15 dB | 56.38, 54.93 dB |
+| ota1_cm_pm (at least 45 deg) | tt_1p20_27 | 65.91, 59.41 deg | 80.25, 66.05 deg |
+| | ss_1p08_m40 | 74.71, 66.17 deg | 90.45, 64.99 deg |
+| | ss_1p08_85 | 65.67, 62.97 deg | 80.08, 61.28 deg |
+| | ff_1p32_85 | 58.74, 52.44 deg | 76.24, 64.10 deg |
+| int1_pm (at least 50 deg) | tt_1p20_27 | 65.47, 71.42 deg | 85.44, 81.91 deg |
+| | ss_1p08_m40 | 71.11, 73.35 deg | **40.42**, 86.95 deg |
+| | ss_1p08_85 | 65.86, 73.24 deg | 91.15, 82.03 deg |
+| | ff_1p32_85 | 60.46, 70.12 deg | 85.65, 78.19 deg |
+| vcm_window (0.35 V to 0.6 V) | tt_1p20_27 | 0.511, 0.510 V | 0.511, 0.510 V |
+| | ss_1p08_m40 | 0.543, 0.541 V | 0.543, 0.541 V |
+| | ss_1p08_85 | 0.559, 0.557 V | 0.559, 0.557 V |
+| | ff_1p32_85 | 0.482, 0.482 V | 0.482, 0.482 V |
+| startup (at most 32 cycles) | tt_1p20_27 | not run | 29, 9 |
+| | ss_1p08_m40 | not run | **35**, 10 |
+| | ss_1p08_85 | not run | **37**, 9 |
+| | ff_1p32_85 | not run | **33**, 7 |
+
+Model details at the two worst corners (estimates from .noise, in the band that the measurement
+counts):
+
+| Corner | Mode | Ideal | With gain and bandwidth | Noise before | Noise after | Row |
+|---|---|---|---|---|---|---|
+| ff_1p32_85 | fast | 73.13 dB | 71.19 dB, now 71.53 dB | -78.71 dBFS | -82.47 dBFS | 70.90 dB |
+| ff_1p32_85 | slow | 73.84 dB | 72.38 dB, now 72.35 dB | -74.44 dBFS | -79.36 dBFS | 70.78 dB |
+| ss_1p08_85 | fast | 72.33 dB | 72.71 dB, now 72.48 dB | -78.12 dBFS | -81.94 dBFS | 71.66 dB |
+| ss_1p08_85 | slow | 71.37 dB | 72.26 dB, now 71.88 dB | -73.93 dBFS | -79.14 dBFS | 70.69 dB |
+
+Nearly all of the gain is from noise, 3.8 dB to 5.2 dB less of it. The response gained 0.34 dB at
+ff_1p32_85 in fast mode, because the output stage lifted the second pole from 6.1 MHz to 19.6 MHz
+while the gain-bandwidth stayed near its old value. Every SNDR figure sits 0.69 dB to 0.90 dB above its
+limit at the worst corner, little more than the 0.5 dB that the peak moves between tone sets
+(runs/sndr/stability.md).
+
+## Outcome
+
+Not kept as it stands. Both SNDR rows are met at every locked corner on the schematic, and so are
+ota1_gain, ota1_cm_pm and vcm_window, but two rows now miss. int1_pm in fast mode at ss_1p08_m40 reads
+40.4 degrees against 50, at a second crossing at 67 MHz. The tripled Cc with the old 8.3 kohm Miller
+resistor puts the compensation zero near 13 MHz by hand estimate, where it used to sit near 39 MHz, and
+at the cold corner the loop gain rises back through 0 dB above it. Start-up in fast mode takes 33 to 37
+cycles at every corner but typical against 32. The larger Cc is the likely cause, which was not
+checked. The next step is a shorter RCP and RCN that return the zero to about its old frequency (about
+2.8 kohm, still above 1/gm2 of the doubled output stage), a look at what sets the fast-mode settling
+(Cc between 25 um and 31 um, or more injection current), then the same command again and the dc bench
+for power_fast. The commit on branch sndr3 holds this first cut so that the figures above can be
+reproduced.
+
+Not run: the dc and dc_slow benches (power_fast, dc_mean, model_err), ota1_cmrr, the second OTA's rows,
+the crossings and the sine runs. The layout (layout/ota1.tcl) was not redrawn, so `signoff run
+signoff/ota1.toml` was not run on this design.
