@@ -135,15 +135,15 @@ C {devices/lab_pin.sym} 1170 435 0 1 {name=l54 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1110 395 1 0 {name=l55 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1150 395 1 0 {name=l56 sig_type=std_logic lab=VBPS}
 T {cross feedforward} 1070 555 0 0 0.25 0.25 {}
-T {SECOND STAGE (20 parallel inverters a side: OUTP in rows 1-2, OUTN in rows 3-4)} 1490 10 0 0 0.5 0.5 {}
-L 4 1470 0 4900 0 {dash=8}
-L 4 4900 0 4900 1171 {dash=8}
-L 4 4900 1171 1470 1171 {dash=8}
+T {SECOND STAGE (10 parallel inverters a side: OUTP in rows 1-2, OUTN in rows 3-4)} 1490 10 0 0 0.5 0.5 {}
+L 4 1470 0 3200 0 {dash=8}
+L 4 3200 0 3200 1171 {dash=8}
+L 4 3200 1171 1470 1171 {dash=8}
 L 4 1470 1171 1470 0 {dash=8}
 C {ninv.sym} 1580 155 0 0 {name=xoutp0
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
 C {devices/lab_pin.sym} 1580 115 1 0 {name=l57 sig_type=std_logic lab=VDD}
@@ -151,12 +151,12 @@ C {devices/lab_pin.sym} 1580 195 3 0 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 155 0 0 {name=l59 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1620 155 0 1 {name=l60 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1560 115 1 0 {name=l61 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1520 275 0 0 0.25 0.25 {}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1520 275 0 0 0.25 0.25 {}
 C {ninv.sym} 1920 155 0 0 {name=xoutp1
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
 C {devices/lab_pin.sym} 1920 115 1 0 {name=l62 sig_type=std_logic lab=VDD}
@@ -164,12 +164,12 @@ C {devices/lab_pin.sym} 1920 195 3 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1880 155 0 0 {name=l64 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1960 155 0 1 {name=l65 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1900 115 1 0 {name=l66 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1860 275 0 0 0.25 0.25 {}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1860 275 0 0 0.25 0.25 {}
 C {ninv.sym} 2260 155 0 0 {name=xoutp2
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
 C {devices/lab_pin.sym} 2260 115 1 0 {name=l67 sig_type=std_logic lab=VDD}
@@ -177,12 +177,12 @@ C {devices/lab_pin.sym} 2260 195 3 0 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 155 0 0 {name=l69 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 2300 155 0 1 {name=l70 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 2240 115 1 0 {name=l71 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2200 275 0 0 0.25 0.25 {}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2200 275 0 0 0.25 0.25 {}
 C {ninv.sym} 2600 155 0 0 {name=xoutp3
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
 C {devices/lab_pin.sym} 2600 115 1 0 {name=l72 sig_type=std_logic lab=VDD}
@@ -190,12 +190,12 @@ C {devices/lab_pin.sym} 2600 195 3 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2560 155 0 0 {name=l74 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 2640 155 0 1 {name=l75 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 2580 115 1 0 {name=l76 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2540 275 0 0 0.25 0.25 {}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2540 275 0 0 0.25 0.25 {}
 C {ninv.sym} 2940 155 0 0 {name=xoutp4
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
 C {devices/lab_pin.sym} 2940 115 1 0 {name=l77 sig_type=std_logic lab=VDD}
@@ -203,463 +203,203 @@ C {devices/lab_pin.sym} 2940 195 3 0 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2900 155 0 0 {name=l79 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 2980 155 0 1 {name=l80 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 2920 115 1 0 {name=l81 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2880 275 0 0 0.25 0.25 {}
-C {ninv.sym} 3280 155 0 0 {name=xoutp5
-w_n=1u
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2880 275 0 0 0.25 0.25 {}
+C {ninv.sym} 1580 435 0 0 {name=xoutp5
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 3280 115 1 0 {name=l82 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3280 195 3 0 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3240 155 0 0 {name=l84 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 3320 155 0 1 {name=l85 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3260 115 1 0 {name=l86 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3220 275 0 0 0.25 0.25 {}
-C {ninv.sym} 3620 155 0 0 {name=xoutp6
-w_n=1u
+C {devices/lab_pin.sym} 1580 395 1 0 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 475 3 0 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 435 0 0 {name=l84 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 1620 435 0 1 {name=l85 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1560 395 1 0 {name=l86 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1520 555 0 0 0.25 0.25 {}
+C {ninv.sym} 1920 435 0 0 {name=xoutp6
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 3620 115 1 0 {name=l87 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3620 195 3 0 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3580 155 0 0 {name=l89 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 3660 155 0 1 {name=l90 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3600 115 1 0 {name=l91 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3560 275 0 0 0.25 0.25 {}
-C {ninv.sym} 3960 155 0 0 {name=xoutp7
-w_n=1u
+C {devices/lab_pin.sym} 1920 395 1 0 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 475 3 0 {name=l88 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 435 0 0 {name=l89 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 1960 435 0 1 {name=l90 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1900 395 1 0 {name=l91 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1860 555 0 0 0.25 0.25 {}
+C {ninv.sym} 2260 435 0 0 {name=xoutp7
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 3960 115 1 0 {name=l92 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3960 195 3 0 {name=l93 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3920 155 0 0 {name=l94 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 4000 155 0 1 {name=l95 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3940 115 1 0 {name=l96 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3900 275 0 0 0.25 0.25 {}
-C {ninv.sym} 4300 155 0 0 {name=xoutp8
-w_n=1u
+C {devices/lab_pin.sym} 2260 395 1 0 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 475 3 0 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 435 0 0 {name=l94 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 2300 435 0 1 {name=l95 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2240 395 1 0 {name=l96 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2200 555 0 0 0.25 0.25 {}
+C {ninv.sym} 2600 435 0 0 {name=xoutp8
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 4300 115 1 0 {name=l97 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4300 195 3 0 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4260 155 0 0 {name=l99 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 4340 155 0 1 {name=l100 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 4280 115 1 0 {name=l101 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4240 275 0 0 0.25 0.25 {}
-C {ninv.sym} 4640 155 0 0 {name=xoutp9
-w_n=1u
+C {devices/lab_pin.sym} 2600 395 1 0 {name=l97 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2600 475 3 0 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2560 435 0 0 {name=l99 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 2640 435 0 1 {name=l100 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2580 395 1 0 {name=l101 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2540 555 0 0 0.25 0.25 {}
+C {ninv.sym} 2940 435 0 0 {name=xoutp9
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 4640 115 1 0 {name=l102 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4640 195 3 0 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4600 155 0 0 {name=l104 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 4680 155 0 1 {name=l105 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 4620 115 1 0 {name=l106 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4580 275 0 0 0.25 0.25 {}
-C {ninv.sym} 1580 435 0 0 {name=xoutp10
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 1580 395 1 0 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 475 3 0 {name=l108 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1540 435 0 0 {name=l109 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1620 435 0 1 {name=l110 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1560 395 1 0 {name=l111 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1520 555 0 0 0.25 0.25 {}
-C {ninv.sym} 1920 435 0 0 {name=xoutp11
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 1920 395 1 0 {name=l112 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 475 3 0 {name=l113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 435 0 0 {name=l114 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1960 435 0 1 {name=l115 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1900 395 1 0 {name=l116 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1860 555 0 0 0.25 0.25 {}
-C {ninv.sym} 2260 435 0 0 {name=xoutp12
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 2260 395 1 0 {name=l117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 475 3 0 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 435 0 0 {name=l119 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 2300 435 0 1 {name=l120 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2240 395 1 0 {name=l121 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2200 555 0 0 0.25 0.25 {}
-C {ninv.sym} 2600 435 0 0 {name=xoutp13
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 2600 395 1 0 {name=l122 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2600 475 3 0 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2560 435 0 0 {name=l124 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 2640 435 0 1 {name=l125 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2580 395 1 0 {name=l126 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2540 555 0 0 0.25 0.25 {}
-C {ninv.sym} 2940 435 0 0 {name=xoutp14
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 2940 395 1 0 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2940 475 3 0 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2900 435 0 0 {name=l129 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 2980 435 0 1 {name=l130 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2920 395 1 0 {name=l131 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2880 555 0 0 0.25 0.25 {}
-C {ninv.sym} 3280 435 0 0 {name=xoutp15
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 3280 395 1 0 {name=l132 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3280 475 3 0 {name=l133 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3240 435 0 0 {name=l134 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 3320 435 0 1 {name=l135 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3260 395 1 0 {name=l136 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3220 555 0 0 0.25 0.25 {}
-C {ninv.sym} 3620 435 0 0 {name=xoutp16
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 3620 395 1 0 {name=l137 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3620 475 3 0 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3580 435 0 0 {name=l139 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 3660 435 0 1 {name=l140 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3600 395 1 0 {name=l141 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3560 555 0 0 0.25 0.25 {}
-C {ninv.sym} 3960 435 0 0 {name=xoutp17
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 3960 395 1 0 {name=l142 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3960 475 3 0 {name=l143 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3920 435 0 0 {name=l144 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 4000 435 0 1 {name=l145 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3940 395 1 0 {name=l146 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3900 555 0 0 0.25 0.25 {}
-C {ninv.sym} 4300 435 0 0 {name=xoutp18
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 4300 395 1 0 {name=l147 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4300 475 3 0 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4260 435 0 0 {name=l149 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 4340 435 0 1 {name=l150 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 4280 395 1 0 {name=l151 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4240 555 0 0 0.25 0.25 {}
-C {ninv.sym} 4640 435 0 0 {name=xoutp19
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 4640 395 1 0 {name=l152 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4640 475 3 0 {name=l153 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4600 435 0 0 {name=l154 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 4680 435 0 1 {name=l155 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 4620 395 1 0 {name=l156 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4580 555 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2940 395 1 0 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2940 475 3 0 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 435 0 0 {name=l104 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 2980 435 0 1 {name=l105 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2920 395 1 0 {name=l106 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2880 555 0 0 0.25 0.25 {}
 C {ninv.sym} 1580 715 0 0 {name=xoutn0
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 1580 675 1 0 {name=l157 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 755 3 0 {name=l158 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1540 715 0 0 {name=l159 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1620 715 0 1 {name=l160 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1560 675 1 0 {name=l161 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1520 835 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1580 675 1 0 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 755 3 0 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 715 0 0 {name=l109 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1620 715 0 1 {name=l110 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1560 675 1 0 {name=l111 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1520 835 0 0 0.25 0.25 {}
 C {ninv.sym} 1920 715 0 0 {name=xoutn1
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 1920 675 1 0 {name=l162 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 755 3 0 {name=l163 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 715 0 0 {name=l164 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1960 715 0 1 {name=l165 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1900 675 1 0 {name=l166 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1860 835 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1920 675 1 0 {name=l112 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 755 3 0 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 715 0 0 {name=l114 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1960 715 0 1 {name=l115 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1900 675 1 0 {name=l116 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1860 835 0 0 0.25 0.25 {}
 C {ninv.sym} 2260 715 0 0 {name=xoutn2
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 2260 675 1 0 {name=l167 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 755 3 0 {name=l168 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 715 0 0 {name=l169 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2300 715 0 1 {name=l170 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2240 675 1 0 {name=l171 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2200 835 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2260 675 1 0 {name=l117 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 755 3 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 715 0 0 {name=l119 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 2300 715 0 1 {name=l120 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2240 675 1 0 {name=l121 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2200 835 0 0 0.25 0.25 {}
 C {ninv.sym} 2600 715 0 0 {name=xoutn3
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 2600 675 1 0 {name=l172 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2600 755 3 0 {name=l173 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2560 715 0 0 {name=l174 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2640 715 0 1 {name=l175 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2580 675 1 0 {name=l176 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2540 835 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2600 675 1 0 {name=l122 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2600 755 3 0 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2560 715 0 0 {name=l124 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 2640 715 0 1 {name=l125 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2580 675 1 0 {name=l126 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2540 835 0 0 0.25 0.25 {}
 C {ninv.sym} 2940 715 0 0 {name=xoutn4
-w_n=1u
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 2940 675 1 0 {name=l177 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2940 755 3 0 {name=l178 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2900 715 0 0 {name=l179 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2980 715 0 1 {name=l180 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2920 675 1 0 {name=l181 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2880 835 0 0 0.25 0.25 {}
-C {ninv.sym} 3280 715 0 0 {name=xoutn5
-w_n=1u
+C {devices/lab_pin.sym} 2940 675 1 0 {name=l127 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2940 755 3 0 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 715 0 0 {name=l129 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 2980 715 0 1 {name=l130 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2920 675 1 0 {name=l131 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2880 835 0 0 0.25 0.25 {}
+C {ninv.sym} 1580 995 0 0 {name=xoutn5
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 3280 675 1 0 {name=l182 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3280 755 3 0 {name=l183 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3240 715 0 0 {name=l184 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 3320 715 0 1 {name=l185 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 3260 675 1 0 {name=l186 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3220 835 0 0 0.25 0.25 {}
-C {ninv.sym} 3620 715 0 0 {name=xoutn6
-w_n=1u
+C {devices/lab_pin.sym} 1580 955 1 0 {name=l132 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 1035 3 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 995 0 0 {name=l134 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1620 995 0 1 {name=l135 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1560 955 1 0 {name=l136 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1520 1115 0 0 0.25 0.25 {}
+C {ninv.sym} 1920 995 0 0 {name=xoutn6
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 3620 675 1 0 {name=l187 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3620 755 3 0 {name=l188 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3580 715 0 0 {name=l189 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 3660 715 0 1 {name=l190 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 3600 675 1 0 {name=l191 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3560 835 0 0 0.25 0.25 {}
-C {ninv.sym} 3960 715 0 0 {name=xoutn7
-w_n=1u
+C {devices/lab_pin.sym} 1920 955 1 0 {name=l137 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 1035 3 0 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 995 0 0 {name=l139 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1960 995 0 1 {name=l140 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1900 955 1 0 {name=l141 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 1860 1115 0 0 0.25 0.25 {}
+C {ninv.sym} 2260 995 0 0 {name=xoutn7
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 3960 675 1 0 {name=l192 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3960 755 3 0 {name=l193 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3920 715 0 0 {name=l194 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 4000 715 0 1 {name=l195 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 3940 675 1 0 {name=l196 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3900 835 0 0 0.25 0.25 {}
-C {ninv.sym} 4300 715 0 0 {name=xoutn8
-w_n=1u
+C {devices/lab_pin.sym} 2260 955 1 0 {name=l142 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 1035 3 0 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 995 0 0 {name=l144 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 2300 995 0 1 {name=l145 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2240 955 1 0 {name=l146 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2200 1115 0 0 0.25 0.25 {}
+C {ninv.sym} 2600 995 0 0 {name=xoutn8
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 4300 675 1 0 {name=l197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4300 755 3 0 {name=l198 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4260 715 0 0 {name=l199 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 4340 715 0 1 {name=l200 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 4280 675 1 0 {name=l201 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4240 835 0 0 0.25 0.25 {}
-C {ninv.sym} 4640 715 0 0 {name=xoutn9
-w_n=1u
+C {devices/lab_pin.sym} 2600 955 1 0 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2600 1035 3 0 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2560 995 0 0 {name=l149 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 2640 995 0 1 {name=l150 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2580 955 1 0 {name=l151 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2540 1115 0 0 0.25 0.25 {}
+C {ninv.sym} 2940 995 0 0 {name=xoutn9
+w_n=2u
 l_n=2u
-w_p=4u
+w_p=8u
 l_p=2u
 }
-C {devices/lab_pin.sym} 4640 675 1 0 {name=l202 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4640 755 3 0 {name=l203 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4600 715 0 0 {name=l204 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 4680 715 0 1 {name=l205 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 4620 675 1 0 {name=l206 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4580 835 0 0 0.25 0.25 {}
-C {ninv.sym} 1580 995 0 0 {name=xoutn10
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 1580 955 1 0 {name=l207 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 1035 3 0 {name=l208 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1540 995 0 0 {name=l209 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1620 995 0 1 {name=l210 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1560 955 1 0 {name=l211 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1520 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 1920 995 0 0 {name=xoutn11
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 1920 955 1 0 {name=l212 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 1035 3 0 {name=l213 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 995 0 0 {name=l214 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1960 995 0 1 {name=l215 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1900 955 1 0 {name=l216 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 1860 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 2260 995 0 0 {name=xoutn12
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 2260 955 1 0 {name=l217 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 1035 3 0 {name=l218 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 995 0 0 {name=l219 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2300 995 0 1 {name=l220 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2240 955 1 0 {name=l221 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2200 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 2600 995 0 0 {name=xoutn13
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 2600 955 1 0 {name=l222 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2600 1035 3 0 {name=l223 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2560 995 0 0 {name=l224 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2640 995 0 1 {name=l225 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2580 955 1 0 {name=l226 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2540 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 2940 995 0 0 {name=xoutn14
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 2940 955 1 0 {name=l227 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2940 1035 3 0 {name=l228 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2900 995 0 0 {name=l229 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2980 995 0 1 {name=l230 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2920 955 1 0 {name=l231 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 2880 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 3280 995 0 0 {name=xoutn15
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 3280 955 1 0 {name=l232 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3280 1035 3 0 {name=l233 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3240 995 0 0 {name=l234 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 3320 995 0 1 {name=l235 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 3260 955 1 0 {name=l236 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3220 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 3620 995 0 0 {name=xoutn16
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 3620 955 1 0 {name=l237 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3620 1035 3 0 {name=l238 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3580 995 0 0 {name=l239 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 3660 995 0 1 {name=l240 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 3600 955 1 0 {name=l241 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3560 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 3960 995 0 0 {name=xoutn17
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 3960 955 1 0 {name=l242 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3960 1035 3 0 {name=l243 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3920 995 0 0 {name=l244 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 4000 995 0 1 {name=l245 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 3940 955 1 0 {name=l246 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 3900 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 4300 995 0 0 {name=xoutn18
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 4300 955 1 0 {name=l247 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4300 1035 3 0 {name=l248 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4260 995 0 0 {name=l249 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 4340 995 0 1 {name=l250 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 4280 955 1 0 {name=l251 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4240 1115 0 0 0.25 0.25 {}
-C {ninv.sym} 4640 995 0 0 {name=xoutn19
-w_n=1u
-l_n=2u
-w_p=4u
-l_p=2u
-}
-C {devices/lab_pin.sym} 4640 955 1 0 {name=l252 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4640 1035 3 0 {name=l253 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4600 995 0 0 {name=l254 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 4680 995 0 1 {name=l255 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 4620 955 1 0 {name=l256 sig_type=std_logic lab=VBPO}
-T {one twentieth of output, 5 uA fast, second
-pole above 10 MHz} 4580 1115 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2940 955 1 0 {name=l152 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2940 1035 3 0 {name=l153 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 995 0 0 {name=l154 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 2980 995 0 1 {name=l155 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2920 955 1 0 {name=l156 sig_type=std_logic lab=VBPO}
+T {one tenth of output, 10 uA fast, second pole
+above 10 MHz} 2880 1115 0 0 0.25 0.25 {}
 T {COMMON-MODE FEEDBACK} 20 1261 0 0 0.5 0.5 {}
 L 4 0 1251 1710 1251 {dash=8}
 L 4 1710 1251 1710 2354 {dash=8}
@@ -674,8 +414,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 330 1326 0 0 {name=l257 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 330 1386 0 0 {name=l258 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 330 1326 0 0 {name=l157 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 330 1386 0 0 {name=l158 sig_type=std_logic lab=CMS}
 T {about 3 Mohm, over ten times slow rout} 270 1416 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1030 1356 0 0 {name=RAN
 w=0.5u
@@ -686,8 +426,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1030 1326 0 0 {name=l259 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1030 1386 0 0 {name=l260 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 1030 1326 0 0 {name=l159 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1030 1386 0 0 {name=l160 sig_type=std_logic lab=CMS}
 T {about 3 Mohm, over ten times slow rout} 970 1416 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 330 1636 0 0 {name=CAP
 model=cap_cmim
@@ -696,8 +436,8 @@ l=16u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 330 1606 0 0 {name=l261 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 330 1666 0 0 {name=l262 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 330 1606 0 0 {name=l161 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 330 1666 0 0 {name=l162 sig_type=std_logic lab=CMS}
 T {0.4 pF, cancels averaging pole} 270 1696 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1030 1636 0 0 {name=CAN
 model=cap_cmim
@@ -706,8 +446,8 @@ l=16u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1030 1606 0 0 {name=l263 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1030 1666 0 0 {name=l264 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 1030 1606 0 0 {name=l163 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1030 1666 0 0 {name=l164 sig_type=std_logic lab=CMS}
 T {0.4 pF, cancels averaging pole} 970 1696 0 0 0.25 0.25 {}
 C {ninvs.sym} 330 1916 0 0 {name=xsense
 w_n=0.5u
@@ -715,13 +455,13 @@ l_n=6u
 w_p=2u
 l_p=16u
 }
-C {devices/lab_pin.sym} 330 1876 1 0 {name=l265 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 330 1956 3 0 {name=l266 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 350 1956 3 0 {name=l267 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 290 1916 0 0 {name=l268 sig_type=std_logic lab=CMS}
-C {devices/lab_pin.sym} 370 1916 0 1 {name=l269 sig_type=std_logic lab=CMI}
-C {devices/lab_pin.sym} 310 1876 1 0 {name=l270 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 350 1876 1 0 {name=l271 sig_type=std_logic lab=VBPS}
+C {devices/lab_pin.sym} 330 1876 1 0 {name=l165 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 330 1956 3 0 {name=l166 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 1956 3 0 {name=l167 sig_type=std_logic lab=MODE}
+C {devices/lab_pin.sym} 290 1916 0 0 {name=l168 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 370 1916 0 1 {name=l169 sig_type=std_logic lab=CMI}
+C {devices/lab_pin.sym} 310 1876 1 0 {name=l170 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 350 1876 1 0 {name=l171 sig_type=std_logic lab=VBPS}
 T {senses VCM, kept at one replica quarter because its noise is common mode and cancels} 270 2036 0 0 0.25 0.25 {}
 C {ninvs.sym} 1030 1916 0 0 {name=xcmdiode
 w_n=0.5u
@@ -729,13 +469,13 @@ l_n=6u
 w_p=2u
 l_p=16u
 }
-C {devices/lab_pin.sym} 1030 1876 1 0 {name=l272 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1030 1956 3 0 {name=l273 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1050 1956 3 0 {name=l274 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 990 1916 0 0 {name=l275 sig_type=std_logic lab=CMI}
-C {devices/lab_pin.sym} 1070 1916 0 1 {name=l276 sig_type=std_logic lab=CMI}
-C {devices/lab_pin.sym} 1010 1876 1 0 {name=l277 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1050 1876 1 0 {name=l278 sig_type=std_logic lab=VBPS}
+C {devices/lab_pin.sym} 1030 1876 1 0 {name=l172 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1030 1956 3 0 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1050 1956 3 0 {name=l174 sig_type=std_logic lab=MODE}
+C {devices/lab_pin.sym} 990 1916 0 0 {name=l175 sig_type=std_logic lab=CMI}
+C {devices/lab_pin.sym} 1070 1916 0 1 {name=l176 sig_type=std_logic lab=CMI}
+C {devices/lab_pin.sym} 1010 1876 1 0 {name=l177 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1050 1876 1 0 {name=l178 sig_type=std_logic lab=VBPS}
 T {load, gain -1} 970 2036 0 0 0.25 0.25 {}
 C {ninvs.sym} 330 2196 0 0 {name=xinjp
 w_n=0.25u
@@ -743,13 +483,13 @@ l_n=6u
 w_p=1u
 l_p=16u
 }
-C {devices/lab_pin.sym} 330 2156 1 0 {name=l279 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 330 2236 3 0 {name=l280 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 350 2236 3 0 {name=l281 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 290 2196 0 0 {name=l282 sig_type=std_logic lab=CMI}
-C {devices/lab_pin.sym} 370 2196 0 1 {name=l283 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 310 2156 1 0 {name=l284 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 350 2156 1 0 {name=l285 sig_type=std_logic lab=VBPS}
+C {devices/lab_pin.sym} 330 2156 1 0 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 330 2236 3 0 {name=l180 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 2236 3 0 {name=l181 sig_type=std_logic lab=MODE}
+C {devices/lab_pin.sym} 290 2196 0 0 {name=l182 sig_type=std_logic lab=CMI}
+C {devices/lab_pin.sym} 370 2196 0 1 {name=l183 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 310 2156 1 0 {name=l184 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 350 2156 1 0 {name=l185 sig_type=std_logic lab=VBPS}
 T {half replica quarter, same density, sets the common-mode loop gain} 270 2316 0 0 0.25 0.25 {}
 C {ninvs.sym} 1030 2196 0 0 {name=xinjn
 w_n=0.25u
@@ -757,13 +497,13 @@ l_n=6u
 w_p=1u
 l_p=16u
 }
-C {devices/lab_pin.sym} 1030 2156 1 0 {name=l286 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1030 2236 3 0 {name=l287 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1050 2236 3 0 {name=l288 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 990 2196 0 0 {name=l289 sig_type=std_logic lab=CMI}
-C {devices/lab_pin.sym} 1070 2196 0 1 {name=l290 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1010 2156 1 0 {name=l291 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1050 2156 1 0 {name=l292 sig_type=std_logic lab=VBPS}
+C {devices/lab_pin.sym} 1030 2156 1 0 {name=l186 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1030 2236 3 0 {name=l187 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1050 2236 3 0 {name=l188 sig_type=std_logic lab=MODE}
+C {devices/lab_pin.sym} 990 2196 0 0 {name=l189 sig_type=std_logic lab=CMI}
+C {devices/lab_pin.sym} 1070 2196 0 1 {name=l190 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1010 2156 1 0 {name=l191 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1050 2156 1 0 {name=l192 sig_type=std_logic lab=VBPS}
 T {half replica quarter, same density, sets the common-mode loop gain} 970 2316 0 0 0.25 0.25 {}
 T {COMPENSATION (XP side, XN side)} 1810 1261 0 0 0.5 0.5 {}
 L 4 1790 1251 3200 1251 {dash=8}
@@ -772,16 +512,16 @@ L 4 3200 1752 1790 1752 {dash=8}
 L 4 1790 1752 1790 1251 {dash=8}
 C {sg13g2_pr/rppd.sym} 1880 1356 0 0 {name=RCP
 w=0.5u
-l=16u
+l=5.4u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1880 1326 0 0 {name=l293 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1880 1386 0 0 {name=l294 sig_type=std_logic lab=MCP}
-T {about 8.3 kohm, above 1/gm2 slow} 1820 1416 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1880 1326 0 0 {name=l193 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 1880 1386 0 0 {name=l194 sig_type=std_logic lab=MCP}
+T {about 2.8 kohm, zero near 40 MHz with the 1.4 pF Cc, above 1/gm2 slow} 1820 1416 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2580 1356 0 0 {name=CCP
 model=cap_cmim
 w=31u
@@ -789,22 +529,22 @@ l=31u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2580 1326 0 0 {name=l295 sig_type=std_logic lab=MCP}
-C {devices/lab_pin.sym} 2580 1386 0 0 {name=l296 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2580 1326 0 0 {name=l195 sig_type=std_logic lab=MCP}
+C {devices/lab_pin.sym} 2580 1386 0 0 {name=l196 sig_type=std_logic lab=OUTP}
 T {about 1.4 pF Miller, three times the old one with the triple unit: less loses common-mode margin to
 the YP pole in slow mode} 2520 1416 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1880 1636 0 0 {name=RCN
 w=0.5u
-l=16u
+l=5.4u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1880 1606 0 0 {name=l297 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1880 1666 0 0 {name=l298 sig_type=std_logic lab=MCN}
-T {about 8.3 kohm, above 1/gm2 slow} 1820 1696 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1880 1606 0 0 {name=l197 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1880 1666 0 0 {name=l198 sig_type=std_logic lab=MCN}
+T {about 2.8 kohm, zero near 40 MHz with the 1.4 pF Cc, above 1/gm2 slow} 1820 1696 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2580 1636 0 0 {name=CCN
 model=cap_cmim
 w=31u
@@ -812,7 +552,7 @@ l=31u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2580 1606 0 0 {name=l299 sig_type=std_logic lab=MCN}
-C {devices/lab_pin.sym} 2580 1666 0 0 {name=l300 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2580 1606 0 0 {name=l199 sig_type=std_logic lab=MCN}
+C {devices/lab_pin.sym} 2580 1666 0 0 {name=l200 sig_type=std_logic lab=OUTN}
 T {about 1.4 pF Miller, three times the old one with the triple unit: less loses common-mode margin to
 the YP pole in slow mode} 2520 1696 0 0 0.25 0.25 {}

@@ -73,10 +73,10 @@ def bias(p):
         pmos("MMBP", "MODEB", "MODE", "VDD", "1u", "0.13u", why="MODE inverter, static"),
         nmos("MMBN", "MODEB", "MODE", "VSS", "0.5u", "0.13u", why="MODE inverter, static")], columns=1, pitch=MOS_PITCH)
 
-    for line, (width, length, why) in p["masters"].items():
+    for line, (width, length, fingers, why) in p["masters"].items():
         s.stage(f"{line} LEG: UNIT MASTER, {line}S SWITCHED LINE", [
-            pmos(f"MP_{line}", line, line, "VDD", width, length, ng=4, why=why),
-            nmos(f"MNA_{line}", line, "IBIAS", "VSS", "8u", "4u", ng=4, why="four fingers, on in both modes"),
+            pmos(f"MP_{line}", line, line, "VDD", width, length, ng=fingers, why=why),
+            nmos(f"MNA_{line}", line, "IBIAS", "VSS", f"{2*fingers}u", "4u", ng=fingers, why=f"{fingers} fingers, on in both modes"),
             nmos(f"MTN_{line}", f"{line}S", "MODE", line, "1u", "0.13u", why="passes the line in fast mode"),
             pmos(f"MTP_{line}", f"{line}S", "MODEB", line, "1u", "0.13u", why="passes the line in fast mode"),
             pmos(f"MOFF_{line}", f"{line}S", "MODE", "VDD", "0.5u", "0.13u", why="idle quarters off in slow mode")],
@@ -106,9 +106,9 @@ OTA1 = dict(unit=TRIPLE, unit_note="Unit quarter NMOS 1.5/6 um with a 6/16 um PM
                                    "and three times the gate area cuts the band noise by about 5 dB. A longer NMOS at the "
                                    "same W/L loads YP harder for the same noise and cost the common-mode margin.",
             sense=QUARTER, sense_why="senses VCM, kept at one replica quarter because its noise is common mode and cancels",
-            outs=20, out=("1u", "2u", "4u", "2u"), out_why="one twentieth of output, 5 uA fast, second pole above 10 MHz",
+            outs=10, out=("2u", "2u", "8u", "2u"), out_why="one tenth of output, 10 uA fast, second pole above 10 MHz",
             avg_w="0.5u", avg_l="1000u", avg_why="about 3 Mohm, over ten times slow rout",
-            rc_w="0.5u", rc_l="16u", rc_why="about 8.3 kohm, above 1/gm2 slow",
+            rc_w="0.5u", rc_l="5.4u", rc_why="about 2.8 kohm, zero near 40 MHz with the 1.4 pF Cc, above 1/gm2 slow",
             cc_w="31u", cc_l="31u", cc_why="about 1.4 pF Miller, three times the old one with the triple unit: less loses common-mode margin to the YP pole in slow mode",
             ca_w="16u", ca_l="16u", ca_why="0.4 pF, cancels averaging pole",
             inj=("0.25u", "6u", "1u", "16u"), inj_why="half replica quarter, same density, sets the common-mode loop gain",
@@ -123,8 +123,10 @@ OTA2 = dict(OTA1, wires=True, unit=SHORT, sense=SHORT, sense_why="senses VCM",
             rc_l="50u", rc_why="about 26 kohm, zero of Cc just above the crossover",
             cc_w="11u", cc_l="11u", cc_why="about 0.18 pF Miller, crossover above three clock frequencies")
 BIAS = dict(unit=QUARTER, masters={
-    "VBP1": ("8u", "16u", "four 2/16 um fingers, one per first-OTA quarter, 5 uA in both modes"),
-    "VBP2": ("4u", "4u", "four unit PMOS quarters, 5 uA in both modes")})
+    "VBP1": ("32u", "16u", 16, "sixteen 2/16 um fingers, 20 uA in both modes. Four times the unit density's "
+                                "5 uA, because the tripled first-OTA loads hang about 40 pF on VBP1 and VBP1S, "
+                                "which 5 uA took 37 cycles to pull down after the supply ramp in fast mode"),
+    "VBP2": ("4u", "4u", 4, "four unit PMOS quarters, 5 uA in both modes")})
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parent)

@@ -264,6 +264,21 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   the averaging node has no name in an extraction that does not match the schematic. The drawing now
   takes each first-stage unit's IN and OUT nets from the netlist, and the fault rebuilds the layout, so
   the faulted OTA is drawn, matches its schematic and gives 24.0 dB fast and 22.5 dB slow at typical.
+- **Narrow outer unit across a wide inner one.** With the 6 um first-stage PMOS the redrawn row failed
+  LVS with XP shorted to XN (SNDR attempt 3). The outer unit of a column placed its drain jog below its
+  own bottom quarter, so the 1 um injection unit's jog landed inside the 6 um cross unit's quarter
+  below it and touched that unit's drain. Every jog now sits below the well's first quarter, whatever
+  the unit's own width.
+- **Well ties for tall columns.** The same row broke LU.a, because the lower PMOS level is about 28 um
+  tall and its only tie sat above it. A tie under each VDD bar along the bottom edge of the well now
+  keeps every PMOS within 20 um of a tie. A continuous tie there broke LU.d (contacts more than 6 um
+  apart), since the drain bars and jogs cross that edge in metal1, and a tie at the outermost bar broke
+  NW.e until it was narrowed to 2 um.
+- **Bench bias of the drawn OTA.** benches/ota1_drawn_ac.sp still biased VBP and VCM with the 1 by 4 um
+  PMOS of the first drawing. With the tripled units the OTA's outputs railed there (gain 3 dB at
+  typical and -51 dB at ss_1p08_m40, schematic and layout alike). The bench's master and VCM replica now
+  use the bias cell's 2 by 16 um fingers at the unit density, and the gain reads 51.3 dB or more on
+  the extracted layout.
 
 ## Mismatch, headroom and crossings
 
@@ -350,10 +365,23 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
 - **Miller zero after a larger Cc.** With Cc tripled and the 8.3 kohm Miller resistor kept, the first
   integrator's loop gain came back through 0 dB near 67 MHz in fast mode at ss_1p08_m40, and int1_pm
   read 40 degrees there (schematic, attempt 3). By hand estimate the zero of Rc with Cc had moved from
-  about 39 MHz to about 13 MHz. Rc must shrink with Cc, which attempt 3 has not done yet.
-- **Slower start-up with the larger Cc.** The same design took 33 to 37 cycles to settle from the supply
-  ramp in fast mode at ss_1p08_m40, ss_1p08_85 and ff_1p32_85, against 32 (schematic, attempt 3). Its
-  cause was not isolated, and it is open with the Miller zero above.
+  about 39 MHz to about 13 MHz. RCP and RCN went from 16 um to 5.4 um (about 2.8 kohm), which puts the
+  zero back near 40 MHz, and int1_pm reads 63 degrees or more at the four locked corners (schematic).
+- **Slower start-up with the larger first-OTA units.** The same design took 33 to 37 cycles to settle from
+  the supply ramp in fast mode at ss_1p08_m40, ss_1p08_85 and ff_1p32_85, against 32 (schematic,
+  attempt 3). Neither a smaller Cc (22 um) nor twice the injection current moved it by more than one
+  cycle. The cause is the VBP1 line. The tripled PMOS loads put about 40 pF of gate on VBP1 and VBP1S
+  (estimate from gate area), which rise with the supply and are then pulled down by the 5 uA master
+  alone. VBP1 was still falling 45 cycles after the ramp, and VCM and both output common modes
+  followed it. Slow mode is quick because VBP1S is parked at VDD there and VBP1 carries a quarter of
+  the load. With a master of two, three and four times the current at the same density, fast mode at
+  ss_1p08_85 settled in 23, 15 and 10 cycles (schematic).
+- **Start-up deck stalls on the VBP1 master size.** With the master at eight or twelve fingers the
+  start-up run in slow mode stopped with a time step too small 0.48 us to 0.75 us into the supply
+  ramp at ss_1p08_85, and at twelve also at ss_1p08_m40. With ten fingers it stopped at tt_1p20_27.
+  Sixteen fingers ran through the ramp in both modes at all four locked corners, so the master has
+  sixteen fingers (20 uA). This is the ramp stall of the kit notes and not a fault of the circuit, and
+  any later change to the VBP1 line must rerun the start-up bench in slow mode at every corner.
 - **Noise counted as the measurement counts it.** Injected as white noise of the power from 10 Hz to
   the band edge, the noise cost 2 dB to 3 dB more than the same spectrum does once the Hann-windowed
   measurement has dropped its two DC bins (781 Hz in fast mode and 195 Hz in slow mode at 16384

@@ -1,10 +1,12 @@
-# Attempt 3: three replica quarters in each first-stage unit, first cut
+# Attempt 3: three replica quarters in each first-stage unit
 
 After attempt 1 the first-stage NMOS carried about two thirds of the in-band noise in slow mode, and in
 fast mode at ff_1p32_85 the first OTA's response cost 1.9 dB against the ideal loop. This attempt puts
 three VCM-replica quarters in parallel in each of the eight differential-path units, triples the Miller
-capacitor to hold the common-mode margin, and doubles the output stage. Every figure below is from the
-schematic of the first OTA. The layout was not redrawn, so nothing here is from an extracted layout.
+capacitor to hold the common-mode margin, doubles the output stage and quadruples the VBP1 master. It
+was done in two cuts. The first cut (commit 57620d4) met both SNDR rows on the schematic but missed
+int1_pm and fast-mode start-up, and was not drawn. The second cut mends both, draws the OTA again and
+is the design kept. Each figure below says whether it is from the schematic or the extracted layout.
 
 ## Where the fast-mode loss sits
 
@@ -47,7 +49,7 @@ diode set YP to minus the input and the cross unit turns it back into a current.
 units alone therefore cannot cut the noise by more than a quarter. The sense and common-mode diode
 units add nothing that the device sum resolves, because their noise is common mode.
 
-## Candidates
+## Candidates of the first cut
 
 Screening runs: the signoff decks of the baseline run (ota1_ac, int1_loop, bias_dc) rerun by ngspice
 with the candidate's ota1 subcircuit put into the run's cells file, and the model's own block
@@ -79,7 +81,7 @@ so the Miller capacitor has to grow with the units (B1 against C1, C3 against C2
 the same W/L (B2) loads YP harder for the same noise. D2 buys gain-bandwidth with a smaller Cc but
 gains nothing in the model and leaves 4.5 degrees of common-mode margin, so D1 was taken forward.
 
-## Change
+## Change in the first cut
 
 D1, in xschem/typeout.py, with xschem/ota1.sch typed out from it. The bias cell, the VCM replica, the
 second OTA and the loop are unchanged.
@@ -98,7 +100,7 @@ draws about 80 uA more in its first stage and 100 uA more in its output stage in
 from the mirror ratios that puts power_fast near 0.66 mW at typical against 0.75 mW. The dc bench was
 not run, so that row has no figure from this design.
 
-## Rows
+## Rows of the first cut
 
 `signoff sim signoff/storvo.toml model ota1_ac int1_loop bias_dc startup --corner
 tt_1p20_27,ss_1p08_m40,ss_1p08_85,ff_1p32_85 --schematic -j 3` on this branch, against the same
@@ -152,7 +154,7 @@ while the gain-bandwidth stayed near its old value. Every SNDR figure sits 0.69 
 limit at the worst corner, little more than the 0.5 dB that the peak moves between tone sets
 (runs/sndr/stability.md).
 
-## Outcome
+## Outcome of the first cut
 
 Not kept as it stands. Both SNDR rows are met at every locked corner on the schematic, and so are
 ota1_gain, ota1_cm_pm and vcm_window, but two rows now miss. int1_pm in fast mode at ss_1p08_m40 reads
@@ -169,3 +171,139 @@ reproduced.
 Not run: the dc and dc_slow benches (power_fast, dc_mean, model_err), ota1_cmrr, the second OTA's rows,
 the crossings and the sine runs. The layout (layout/ota1.tcl) was not redrawn, so `signoff run
 signoff/ota1.toml` was not run on this design.
+
+## Second cut
+
+### Device count
+
+The first cut already drew each of the eight differential-path units as one ninvs at three times the
+replica width, so only its output stage was off the block's usual shape. Its twenty inverters a side
+(NMOS 1/2 um, PMOS 4/2 um) are now ten a side at twice the width (NMOS 2/2 um, PMOS 8/2 um), so the
+OTA has the same instances as on main (xmainp/n, xrepp/n, xdiodep/n, xcrossp/n, xsense, xcmdiode,
+xinjp/n, xoutp0-9, xoutn0-9) and layout/ota1.tcl draws it with no change of topology. The wider
+inverters run at the same current density from the unchanged VBPO1 master, and VCM, which the bias
+cell's replica sets, did not move (bias_dc below).
+
+### Miller zero
+
+RCP and RCN went from 0.5/16 um to 0.5/5.4 um (about 2.8 kohm at 260 ohm/sq), which puts the zero of
+the 1.4 pF Cc back near 40 MHz, still above 1/gm2 of the output stage in slow mode. On the schematic
+this alone took int1_pm from 40.4 deg to 73.9 deg at ss_1p08_m40 in fast mode, and the worst corner is
+now ff_1p32_85 in fast mode at 63 deg. The first OTA's fitted second pole fell from 19.6 MHz to 11.2 MHz
+at ff_1p32_85 in fast mode, which cost sndr_fast 0.15 dB there.
+
+### Start-up
+
+Neither the output stage nor the Miller resistor moved start-up (35, 37 and 33 cycles in fast mode at
+ss_1p08_m40, ss_1p08_85 and ff_1p32_85, schematic). We reran the start-up deck of one signoff run by
+hand at ss_1p08_85 in fast mode with the inner nodes of the first OTA and the bias lines saved, and
+with one change at a time in the run's cells file (`ngspice -b run.sp` in a copy of the run folder,
+cycles counted with `storvo.measure.settle_cycles` as the bench's post does).
+
+| Change at ss_1p08_85, fast mode, schematic | Start-up |
+|---|---|
+| None | 37 cycles |
+| CCP and CCN 22 by 22 um | 36 cycles |
+| Injection units doubled (0.5/6 um, 2/16 um) | 36 cycles |
+| VBP1 master twice the current (16/16 um PMOS, 16/4 um NMOS, eight fingers) | 23 cycles |
+| VBP1 master three times (twelve fingers) | 15 cycles |
+| VBP1 master four times (sixteen fingers) | 10 cycles |
+
+The slow node is VBP1, not the output common mode. It rose to 0.7 V with the supply and was still
+falling 45 cycles later (0.21 V against 0.20 V at the end), and VCM and both output common modes
+followed it. The tripled PMOS loads put about 40 pF of gate on VBP1 and VBP1S (estimate from gate area),
+and the master's 5 uA pulls that down slowly. Slow mode settles in 10 cycles or less because VBP1S sits
+at VDD there.
+
+The master runs at the unit density, so the fix leaves VCM and every unit current as they were. With
+twelve fingers the full command below gave 15, 15 and 18 cycles in fast mode at the three slow corners,
+but the slow-mode runs at ss_1p08_m40 and ss_1p08_85 stopped with a time step too small 0.75 us and
+0.48 us into the supply ramp, so those rows had no value. This is the ramp stall of the kit notes. We
+ran the slow-mode deck through the ramp only (cycles set to 2 in a copy, the same step and breakpoints)
+for several finger counts:
+
+| VBP1 master fingers | Ramp in slow mode, schematic |
+|---|---|
+| 6 | runs at ss_1p08_m40 and ss_1p08_85 |
+| 8 | stops at ss_1p08_85 (0.51 us) |
+| 10 | runs at both ss corners, ff_1p32_85 and in fast mode, stops at tt_1p20_27 (0.44 us) |
+| 12 | stops at ss_1p08_m40 (0.75 us) and ss_1p08_85 (0.48 us) |
+| 16 | runs in both modes at all four locked corners |
+
+Sixteen fingers (20 uA, 32/16 um PMOS, 32/4 um NMOS) is the only count tried that runs everywhere and
+settles in fast mode well within the row, so the bias cell has it. It costs 15 uA against main.
+
+### Drawing
+
+layout/ota1.tcl drew the new sizes with XP shorted to XN and with PMOS beyond a well tie's reach (LU.a).
+The short was the 1 um injection unit's drain jog, which the script placed below that unit's own bottom
+quarter, inside the 6 um cross unit's quarter beneath it. Every jog now sits below the first quarter of
+the well, and a well tie under each VDD bar along the bottom of the well keeps every PMOS within reach.
+benches/ota1_drawn_ac.sp still biased the OTA with the 1 by 4 um PMOS master and VCM replica of the
+first drawing, and with the tripled units the OTA's outputs railed there on the schematic as well
+(3.3 dB at tt_1p20_27, -51.5 dB at ss_1p08_m40). Its master and replica now use the bias cell's 2 by 16
+um fingers at the unit density. `signoff run signoff/ota1.toml` then ends SIGNOFF PASS: DRC, LVS and
+extraction pass, and ota1_gain on the extracted layout reads 51.31 dB at worst (ff_1p32_85, slow mode)
+against 46 dB. The row is 31629 um2.
+
+### Change against main
+
+In xschem/typeout.py, with xschem/ota1.sch and xschem/bias.sch typed out from it, and in
+layout/ota1.tcl and benches/ota1_drawn_ac.sp as above. The second OTA and the loop are unchanged.
+
+| Device | Main | This attempt |
+|---|---|---|
+| xmainp/n, xrepp/n, xdiodep/n, xcrossp/n (quarter NMOS / PMOS) | 0.5/6 um, 2/16 um | 1.5/6 um, 6/16 um |
+| xsense, xcmdiode, xinjp, xinjn | | unchanged |
+| xoutp0-9, xoutn0-9 (NMOS / PMOS) | 1/2 um, 4/2 um | 2/2 um, 8/2 um |
+| CCP, CCN | 18 by 18 um (0.5 pF) | 31 by 31 um (1.4 pF) |
+| RCP, RCN | 0.5/16 um (8.3 kohm) | 0.5/5.4 um (2.8 kohm) |
+| MP_VBP1 (bias) | 8/16 um, four fingers | 32/16 um, sixteen fingers |
+| MNA_VBP1 (bias) | 8/4 um, four fingers, 5 uA | 32/4 um, sixteen fingers, 20 uA |
+| xmvbp, xvp, xvps (drawn-OTA bench) | 4/4 um four fingers, 1/4 um, 3/4 um | 8/16 um four fingers, 2/16 um, 6/16 um |
+
+### Rows
+
+`signoff sim signoff/storvo.toml model ota1_ac int1_loop bias_dc startup --corner
+tt_1p20_27,ss_1p08_m40,ss_1p08_85,ff_1p32_85 --schematic -j 3` for both cuts, every figure from the
+schematic. Fast mode first, then slow.
+
+| Row (limit) | Corner | First cut | Second cut |
+|---|---|---|---|
+| sndr_fast (at least 70 dB) | tt_1p20_27 | 73.37 dB | 73.49 dB |
+| | ss_1p08_m40 | 72.54 dB | 72.50 dB |
+| | ss_1p08_85 | 71.66 dB | 71.80 dB |
+| | ff_1p32_85 | 70.90 dB | 70.95 dB |
+| sndr_slow (at least 70 dB) | tt_1p20_27 | 72.84 dB | 72.62 dB |
+| | ss_1p08_m40 | 71.72 dB | 71.63 dB |
+| | ss_1p08_85 | 70.69 dB | 70.83 dB |
+| | ff_1p32_85 | 70.78 dB | 70.91 dB |
+| ota1_gain (at least 46 dB) | tt_1p20_27 | 59.96, 58.26 dB | 59.63, 58.00 dB |
+| | ss_1p08_m40 | 68.80, 60.88 dB | 68.49, 60.63 dB |
+| | ss_1p08_85 | 59.57, 55.80 dB | 59.59, 55.70 dB |
+| | ff_1p32_85 | 56.38, 54.93 dB | 56.09, 54.58 dB |
+| ota1_cm_pm (at least 45 deg) | tt_1p20_27 | 80.25, 66.05 deg | 71.76, 63.41 deg |
+| | ss_1p08_m40 | 90.45, 64.99 deg | 79.86, 61.61 deg |
+| | ss_1p08_85 | 80.08, 61.28 deg | 72.80, 59.12 deg |
+| | ff_1p32_85 | 76.24, 64.10 deg | 69.31, 61.94 deg |
+| int1_pm (at least 50 deg) | tt_1p20_27 | 85.44, 81.91 deg | 68.05, 71.58 deg |
+| | ss_1p08_m40 | **40.42**, 86.95 deg | 73.88, 74.77 deg |
+| | ss_1p08_85 | 91.15, 82.03 deg | 67.42, 72.62 deg |
+| | ff_1p32_85 | 85.65, 78.19 deg | 62.93, 70.47 deg |
+| vcm_window (0.35 V to 0.6 V) | tt_1p20_27 | 0.511, 0.510 V | 0.511, 0.510 V |
+| | ss_1p08_m40 | 0.543, 0.541 V | 0.543, 0.541 V |
+| | ss_1p08_85 | 0.559, 0.557 V | 0.559, 0.557 V |
+| | ff_1p32_85 | 0.482, 0.482 V | 0.482, 0.482 V |
+| startup (at most 32 cycles) | tt_1p20_27 | 29, 9 | 16, 4 |
+| | ss_1p08_m40 | **35**, 10 | 13, 6 |
+| | ss_1p08_85 | **37**, 9 | 10, 7 |
+| | ff_1p32_85 | **33**, 7 | **no value**, 3 |
+
+In the second cut the fast-mode start-up run at ff_1p32_85 stopped with a time step too small at
+2.19 us, about seven cycles after the first clock edge, which is the comparator-decision stall of the
+kit notes rather than the ramp stall above. With twelve master fingers the same run settled in 18
+cycles (schematic), so we expect this corner to be well within the row, but the row has no figure for
+it. At tt_1p20_27 the first OTA's common mode overshoots VCM by 14 mV and comes back with a time
+constant of several cycles, which is why typical takes longer than the slow corners. The first OTA's
+output common mode in the first integrator stays between 0.466 V and 0.551 V (int1_loop), so both
+outputs keep at least 0.46 V from either rail at rest.
