@@ -139,13 +139,13 @@ foreach net $tracks {
 }
 set ywell [expr {$ychannel + 0.8 * [llength $tracks] + 0.2}]
 # Well ties along the bottom of the well, one under each VDD bar, since the drain bars and
-# jogs cross the rest of that edge in metal1
+# jogs cross the rest of that edge in metal1. With the tie between the levels and the one on
+# top they keep every PMOS of a 6 um column within reach of a tie (LU.a).
 set ytiebottom [expr {$ywell + 1.2}]
 set vddbars {}
 set yp0 [expr {$ywell + 2.5 + $wp / 2.0}]
 set wpo [dict get $outsize w_p]
 set ypo [expr {$ywell + 2.5 + $wpo / 2.0}]
-# A well tie between the two levels keeps every PMOS within reach of a tie (LU.a)
 set ytie [expr {$yp0 + 3 * $pitchp + [gate $wp] + 1.0}]
 set yp1 [expr {$ytie + 1.2 + $wp / 2.0}]
 set ytop [expr {max($yp1 + 3 * $pitchp + [gate $wp], $ypo + [gate $wpo]) + 1.0}]

@@ -366,7 +366,7 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   integrator's loop gain came back through 0 dB near 67 MHz in fast mode at ss_1p08_m40, and int1_pm
   read 40 degrees there (schematic, attempt 3). By hand estimate the zero of Rc with Cc had moved from
   about 39 MHz to about 13 MHz. RCP and RCN went from 16 um to 5.4 um (about 2.8 kohm), which puts the
-  zero back near 40 MHz, and int1_pm reads 63 degrees or more at the four locked corners (schematic).
+  zero back near 40 MHz, and int1_pm reads 62.9 degrees or more at the four locked corners (schematic).
 - **Slower start-up with the larger first-OTA units.** The same design took 33 to 37 cycles to settle from
   the supply ramp in fast mode at ss_1p08_m40, ss_1p08_85 and ff_1p32_85, against 32 (schematic,
   attempt 3). Neither a smaller Cc (22 um) nor twice the injection current moved it by more than one
@@ -381,7 +381,10 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   ramp at ss_1p08_85, and at twelve also at ss_1p08_m40. With ten fingers it stopped at tt_1p20_27.
   Sixteen fingers ran through the ramp in both modes at all four locked corners, so the master has
   sixteen fingers (20 uA). This is the ramp stall of the kit notes and not a fault of the circuit, and
-  any later change to the VBP1 line must rerun the start-up bench in slow mode at every corner.
+  any later change to the VBP1 line must rerun the start-up bench in slow mode at every corner. With
+  sixteen fingers the fast-mode run at ff_1p32_85 stopped instead at 2.19 us, in a comparator decision
+  about seven cycles after the first clock edge, so that corner has no start-up figure (twelve fingers
+  gave 18 cycles there).
 - **Noise counted as the measurement counts it.** Injected as white noise of the power from 10 Hz to
   the band edge, the noise cost 2 dB to 3 dB more than the same spectrum does once the Hann-windowed
   measurement has dropped its two DC bins (781 Hz in fast mode and 195 Hz in slow mode at 16384

@@ -187,10 +187,11 @@ cell's replica sets, did not move (bias_dc below).
 ### Miller zero
 
 RCP and RCN went from 0.5/16 um to 0.5/5.4 um (about 2.8 kohm at 260 ohm/sq), which puts the zero of
-the 1.4 pF Cc back near 40 MHz, still above 1/gm2 of the output stage in slow mode. On the schematic
-this alone took int1_pm from 40.4 deg to 73.9 deg at ss_1p08_m40 in fast mode, and the worst corner is
-now ff_1p32_85 in fast mode at 63 deg. The first OTA's fitted second pole fell from 19.6 MHz to 11.2 MHz
-at ff_1p32_85 in fast mode, which cost sndr_fast 0.15 dB there.
+the 1.4 pF Cc back near 40 MHz, still above 1/gm2 of the output stage in slow mode. With this resistor and
+the new output stage, int1_pm went from 40.4 deg to 73.9 deg at ss_1p08_m40 in fast mode on the
+schematic, and the worst corner is now ff_1p32_85 in fast mode at 62.9 deg. The first OTA's fitted
+second pole fell from 19.6 MHz to 11.2 MHz at ff_1p32_85 in fast mode, and sndr_fast there moved from
+70.90 dB to 70.95 dB.
 
 ### Start-up
 
@@ -216,8 +217,8 @@ and the master's 5 uA pulls that down slowly. Slow mode settles in 10 cycles or 
 at VDD there.
 
 The master runs at the unit density, so the fix leaves VCM and every unit current as they were. With
-twelve fingers the full command below gave 15, 15 and 18 cycles in fast mode at the three slow corners,
-but the slow-mode runs at ss_1p08_m40 and ss_1p08_85 stopped with a time step too small 0.75 us and
+twelve fingers the full command below gave 8, 15, 15 and 18 cycles in fast mode at tt_1p20_27,
+ss_1p08_m40, ss_1p08_85 and ff_1p32_85, but the slow-mode runs at ss_1p08_m40 and ss_1p08_85 stopped with a time step too small 0.75 us and
 0.48 us into the supply ramp, so those rows had no value. This is the ramp stall of the kit notes. We
 ran the slow-mode deck through the ramp only (cycles set to 2 in a copy, the same step and breakpoints)
 for several finger counts:
@@ -230,7 +231,7 @@ for several finger counts:
 | 12 | stops at ss_1p08_m40 (0.75 us) and ss_1p08_85 (0.48 us) |
 | 16 | runs in both modes at all four locked corners |
 
-Sixteen fingers (20 uA, 32/16 um PMOS, 32/4 um NMOS) is the only count tried that runs everywhere and
+Sixteen fingers (20 uA, 32/16 um PMOS, 32/4 um NMOS) ran through the ramp everywhere it was tried and
 settles in fast mode well within the row, so the bias cell has it. It costs 15 uA against main.
 
 ### Drawing
@@ -307,3 +308,36 @@ it. At tt_1p20_27 the first OTA's common mode overshoots VCM by 14 mV and comes 
 constant of several cycles, which is why typical takes longer than the slow corners. The first OTA's
 output common mode in the first integrator stays between 0.466 V and 0.551 V (int1_loop), so both
 outputs keep at least 0.46 V from either rail at rest.
+
+The model on the extracted first OTA, `signoff sim signoff/storvo.toml model --corner
+ff_1p32_85,ss_1p08_85 -j 1` after `make layout` (every other block from its schematic):
+
+| Row (limit) | Corner | Extracted first OTA |
+|---|---|---|
+| sndr_fast (at least 70 dB) | ff_1p32_85 | 70.91 dB |
+| | ss_1p08_85 | 71.76 dB |
+| sndr_slow (at least 70 dB) | ff_1p32_85 | 70.87 dB |
+| | ss_1p08_85 | 70.83 dB |
+
+The dc bench on the schematic, `signoff sim signoff/storvo.toml dc --corner tt_1p20_27 --schematic`,
+run once on the final sizes:
+
+| Row (limit) | tt_1p20_27, schematic |
+|---|---|
+| power_fast (at most 0.75 mW) | 0.676 mW |
+| headroom_fast (at least 0.15 V) | 0.367 V |
+| dc_mean (0.22 to 0.28) | 0.250 |
+| model_err (at most 0.02) | 0 |
+
+## Outcome
+
+Kept. On the schematic the second cut meets sndr_fast, sndr_slow, ota1_gain, ota1_cm_pm, int1_pm and
+vcm_window at the four locked corners, and start-up in seven of its eight runs (16 cycles at most).
+The eighth, fast mode at ff_1p32_85, stopped in the simulator and has no figure.
+Power in fast mode is 0.676 mW at typical. The drawn OTA signs off, and the model on the extracted OTA keeps both SNDR rows at ff_1p32_85 and ss_1p08_85. The SNDR
+margins stay small (0.83 dB to 0.95 dB at the worst corners), within reach of the 0.5 dB that the peak
+moves between tone sets.
+
+Not run on this design: the model on the extracted OTA at tt_1p20_27 and ss_1p08_m40, ota1_ac,
+int1_loop, bias_dc and startup on the extracted OTA, the dc_slow bench, ota1_cmrr, the second OTA's
+rows, the crossings, mismatch and the sine runs.
