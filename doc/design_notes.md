@@ -353,8 +353,10 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   0.01 %, headroom by 0.6 mV, and model_err stayed at 0.0078 or below. A trial with Ts/25 as well
   ran all four corners' dc runs and the start-up runs to the end once the ramp grid below was mended,
   with start-up at 2 to 18 cycles as before, but its ff_1p32_85 headroom at +0.6 FS read 0.262 V against 0.315 V, a smooth excursion
-  of the second integrator over cycles 58 to 63. Such an excursion can be the loop's own pattern, but
-  the Ts/50 runs never showed it, so the step stays at Ts/50.
+  of the second integrator over cycles 58 to 63. We kept Ts/50 for that. CI run 12 then read
+  0.262 V at Ts/50 too, once the ramp grid below had changed the start of the run, so the excursion
+  is one of the loop's own patterns at +0.6 FS, which a change of the first time points selects. The
+  row's limit is 0.15 V.
 - **Breakpoint source without breakpoints.** The ramp grid of the start-up deck (error model, below)
   had a pulse width of zero, and ngspice then sets no breakpoints, so the deck ran on the global step
   through the ramp. In the Ts/25 trial the slow-mode start-up and the -0.5 FS dc run at ss_1p08_m40
