@@ -464,8 +464,12 @@ and are listed in signoff/pending.
      - The model prints its loss budget at every corner. It put the loss in the first OTA's flicker,
        which the budget had not counted, and not in the OTAs' gain and bandwidth, the loop delay or the
        comparator. Attempt 1 lengthened the first OTA's PMOS loads (noise 3.3 dB to 4.4 dB lower).
-       Attempt 2, a larger first-stage NMOS, broke the common-mode loop and was not kept. The transistor
+       Attempt 2, a larger first-stage NMOS, broke the common-mode loop and was not kept. Attempt 3
+       tripled the width of the eight differential-path units, with a larger Miller capacitor, a
+       smaller Miller resistor, a doubled output stage and a four-times VBP1 master for start-up. Drawn
+       and extracted, it met both rows at every corner (70.9 dB and 70.8 dB at the worst), but in CI
+       run 13 two of its dc transients at ff_1p32_85 stalled, so it was taken out again. The transistor
        runs' 2.4 dB to 3.1 dB lies within the model's record-to-record spread.
-     - The model bench at every corner in CI (runs/ci/model/), runs/sndr/ (baseline, attempts 1 and 2),
-       and the model beside the transistor runs in runs/sine.md. Both rows still miss at some corner
-       and stand in signoff/pending.
+     - The model bench at every corner in CI (runs/ci/model/), runs/sndr/ (baseline and attempts 1 to
+       3), and the model beside the transistor runs in runs/sine.md. Both rows still miss at some
+       corner on the design in CI and stand in signoff/pending.

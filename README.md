@@ -27,11 +27,10 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 11 in runs/ci.md (`bash .ci/run` in a
-clean clone, commit 0067346, 4961 s). Its verdict was SIGNOFF FAIL for two things since mended or
-listed: the start-up bench stalled at ss_1p08_85 in slow mode (the deck now holds the step small
-through the supply ramp, and the start-up figures come from the rerun named in the table), and the
-bank-polarity fault can't be judged while sndr_fast misses (listed in signoff/pending). In that run
+Unless another run is named, every figure below comes from CI run 12 in runs/ci.md (`bash .ci/run` in a
+clean clone, commit 7cd8865, whose circuits, layout and benches the current commit carries unchanged).
+Its verdict was SIGNOFF OPEN: everything that failed is listed in signoff/pending, and the
+bank-polarity fault can't be judged while sndr_fast misses. In that run
 every bench that holds the first OTA simulated its extracted layout (Magic, through signoff) and every
 other block its schematic, and the model took its block figures from the same netlists. "Worst" is the
 worst value over the four locked corners, and over both modes or both VCM extremes where the row has
@@ -49,9 +48,9 @@ them. Rows marked unmet stand in signoff/pending.
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 61.4 deg fast, 54.6 deg slow | 47.4 deg, ff_1p32_85 slow | extracted |
 | Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.3 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 32.2 dB fast, 26.8 dB slow | 26.8 dB, slow, sample 17 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 14 fast, 4 slow | 18, ff_1p32_85 fast | extracted, rerun at commit 79c95d3 |
-| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.242, ss_1p08_85 | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0 | 0.0078, ss_1p08_85 | model and extracted |
+| Start-up (startup) | at most 32 cycles | 14 fast, 4 slow | 18, ff_1p32_85 fast | extracted |
+| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
+| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0078, tt_1p20_27 and ss_1p08_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.445 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.236 mW (unmet) | typical only | extracted |
@@ -63,7 +62,7 @@ Our own rows, from the same run:
 |---|---|---|---|---|
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.511 V fast, 0.510 V slow | 0.482 V at ff_1p32_85 slow, 0.559 V at ss_1p08_85 fast | schematic |
 | Second loop crossover over the clock (int2_speed) | at least 3 | 5.62 fast, 4.10 slow | 3.07, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.296 V, ss_1p08_85 | extracted |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.262 V, ff_1p32_85 | extracted |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
@@ -91,7 +90,7 @@ Outside CI:
   79f1275).
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 84.09 um, 20,484 um2, with
-984 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 11: DRC clean, LVS matched).
+984 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 12: DRC clean, LVS matched).
 
 ## Error model
 
@@ -103,7 +102,7 @@ samples, and the input-referred noise spectrum of both integrators from .noise (
 estimate). It prints the peak SNDR as each effect joins the loop, so the loss budget is in every run's
 output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode's worst corner.
 
-- In CI run 11 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.9 dB at
+- In CI run 12 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.9 dB at
   most (ff_1p32_85, fast) and usually nothing that the measurement resolves. Noise costs 1.7 dB to
   4.3 dB, nearly all of it the first OTA's first-stage flicker (runs/sndr/).
 - The model's discrete-time equivalent NTF, run through pydsm 0.15.2 (PyPI, built from source against
@@ -182,15 +181,17 @@ failed is on the pending list, signoff/pending, which CI prints.
 ## What we do not do yet
 
 - Both SNDR rows miss at some corner (sndr_fast 69.8 dB at ff_1p32_85, sndr_slow 68.7 dB at
-  ss_1p08_85). The first OTA's first-stage flicker is the largest loss. Two attempts are recorded in
-  runs/sndr/, and a larger first-stage NMOS needs its common-mode loop compensated anew. The
+  ss_1p08_85). The first OTA's first-stage flicker is the largest loss. Three attempts are recorded in
+  runs/sndr/. The third met both rows on the extracted OTA (70.9 dB and 70.8 dB at the worst corners)
+  but stalled two dc transients at ff_1p32_85 in CI run 13 and was taken out again. The
   bank-polarity fault can't be judged until sndr_fast passes.
 - The second integrator's transistor swing reads 8 % to 16 % above the model's in four of the five
   sine runs, against the 10 % that the model should meet (runs/sine.md).
 - Two of the five transistor sine runs of attempt 3 missed a judgement narrowly, at ff_1p32_85 in each
   mode, and no sine run covers ss_1p08_m40, where a long run stalled (listed in signoff/pending).
-- CI took 4961 s and about 32,400 core-seconds in run 11, far over the 30 minutes on 8 cores and the
-  12,000 core-seconds that two cores allow (runs/ci.md, listed in signoff/pending).
+- CI took about 18,200 core-seconds in run 12 with the charge tolerance loosened (about 30,300 before),
+  still over the 30 minutes on 8 cores and the 12,000 core-seconds that two cores allow (runs/ci.md,
+  listed in signoff/pending).
 - The comparator's flip-flops and the DAC driver's chains carry estimated wire loads on a few nets only.
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3

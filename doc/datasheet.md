@@ -11,7 +11,8 @@ decimator turns the bitstream into samples.
 
 These are engineering notes. Every figure names its source (model, schematic or extracted: the first
 OTA's extracted layout with every other block as a schematic) and the run that made it. Unless another run
-is named, figures come from CI run 11 (runs/ci.md, commit 0067346). Noise figures are estimates from
+is named, figures come from CI run 12 (runs/ci.md, commit 7cd8865, whose circuits and benches the
+current commit carries unchanged). Noise figures are estimates from
 ngspice's .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -60,9 +61,9 @@ signoff/pending.
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 61.4 deg fast, 54.6 deg slow | 47.4 deg, ff_1p32_85 slow | extracted |
 | Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.3 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 32.2 dB fast, 26.8 dB slow | 26.8 dB, slow, sample 17 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 14 fast, 4 slow | 18, ff_1p32_85 fast | extracted, rerun at commit 79c95d3 |
-| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.242, ss_1p08_85 | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0 | 0.0078, ss_1p08_85 | model and extracted |
+| Start-up (startup) | at most 32 cycles | 14 fast, 4 slow | 18, ff_1p32_85 fast | extracted |
+| Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
+| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0078, tt_1p20_27 and ss_1p08_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.445 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.236 mW (unmet) | typical only | extracted |
@@ -74,7 +75,7 @@ Rows of our own, from the same run:
 |---|---|---|---|---|
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.511 V fast, 0.510 V slow | 0.482 V at ff_1p32_85 slow, 0.559 V at ss_1p08_85 fast | schematic |
 | Second loop crossover over the clock (int2_speed) | at least 3 | 5.62 fast, 4.10 slow | 3.07, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.296 V, ss_1p08_85 | extracted |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.262 V, ff_1p32_85 | extracted |
 | Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
@@ -141,13 +142,14 @@ centroid, and simulated from its extraction in every bench that holds it.
 | Bounding box | 243.6 um by 84.09 um |
 | Area | 20,484 um2 |
 | Extracted wiring capacitance | 984 fF |
-| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 11) |
+| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 12) |
 
 ![First OTA layout](ota1_layout.png)
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the recorded model runs of CI run 11 (runs/ci/model/). The
+Made by scripts/datasheet_plots.py from the recorded model runs of CI run 11 (runs/ci/model/), whose
+figures CI run 12 repeated exactly. The
 model's spectrum is one 16384-cycle record at tone bin 11 and the peak amplitude. The SNDR curve takes
 8 of the model's 24 tones at each amplitude and starts at -30 dBFS, because below that the
 measurement's leak check reads the noise beside a small tone as leakage.
@@ -156,6 +158,7 @@ measurement's leak check reads the noise beside a small tone as leakage.
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-The transistor sine run's spectrum beside the model's is not plotted yet: this machine no longer held
-attempt 3's records, and the rerun of the typical fast-mode run had not finished (signoff/pending).
-doc/sine_spectrum.png is attempt 3's transistor spectrum beside the ideal loop, from scripts/sine_runs.py.
+The transistor sine run's spectrum beside the model's is not plotted yet. The one run made for it, 2048
+cycles at tt_1p20_27 in fast mode, used a tone bin that the measurement does not take at that length and
+gave no figure (runs/sine.md, signoff/pending). doc/sine_spectrum.png is sine attempt 3's transistor
+spectrum beside the ideal loop, from scripts/sine_runs.py.

@@ -267,18 +267,21 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
 - **Narrow outer unit across a wide inner one.** With the 6 um first-stage PMOS the redrawn row failed
   LVS with XP shorted to XN (SNDR attempt 3). The outer unit of a column placed its drain jog below its
   own bottom quarter, so the 1 um injection unit's jog landed inside the 6 um cross unit's quarter
-  below it and touched that unit's drain. Every jog now sits below the well's first quarter, whatever
-  the unit's own width.
+  below it and touched that unit's drain. Every jog then sat below the well's first quarter, whatever
+  the unit's own width. The change left layout/ota1.tcl with attempt 3.
 - **Well ties for tall columns.** The same row broke LU.a, because the lower PMOS level is about 28 um
   tall and its only tie sat above it. A tie under each VDD bar along the bottom edge of the well now
-  keeps every PMOS within 20 um of a tie. A continuous tie there broke LU.d (contacts more than 6 um
+  kept every PMOS within 20 um of a tie. A continuous tie there broke LU.d (contacts more than 6 um
   apart), since the drain bars and jogs cross that edge in metal1, and a tie at the outermost bar broke
-  NW.e until it was narrowed to 2 um.
+  NW.e until it was narrowed to 2 um. These ties also left with attempt 3.
 - **Bench bias of the drawn OTA.** benches/ota1_drawn_ac.sp still biased VBP and VCM with the 1 by 4 um
   PMOS of the first drawing. With the tripled units the OTA's outputs railed there (gain 3 dB at
-  typical and -51 dB at ss_1p08_m40, schematic and layout alike). The bench's master and VCM replica now
-  use the bias cell's 2 by 16 um fingers at the unit density, and the gain reads 51.3 dB or more on
-  the extracted layout.
+  typical and -51 dB at ss_1p08_m40, schematic and layout alike). With the bench's master and VCM
+  replica on the bias cell's 2 by 16 um fingers at the unit density, the gain read 51.3 dB or more on
+  the extracted layout. That bench change left with attempt 3, so on the design in CI the bench still
+  biases the OTA from the 1 by 4 um devices of the first drawing, not from attempt 1's 2 by 16 um
+  loads. ota1.toml's gain row reads 51.4 dB there (CI run 11), but the bench does not match the bias
+  cell, and matching it is open.
 
 ## Mismatch, headroom and crossings
 
@@ -414,6 +417,15 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   sixteen fingers the fast-mode run at ff_1p32_85 stopped instead at 2.19 us, in a comparator decision
   about seven cycles after the first clock edge, so that corner has no start-up figure (twelve fingers
   gave 18 cycles there).
+- **Attempt 3 in CI.** Merged on main with the looser charge tolerance, attempt 3 met both SNDR rows
+  on the extracted OTA at every corner and started in 3 to 19 cycles at all eight corners and modes.
+  In CI run 13 two of the three 288-cycle dc transients at ff_1p32_85 then stopped with a time step
+  too small in mid-run (19.75 us at node ibias, 39.9 us at node mode), and the second OTA's AC bench
+  lost its operating point at ss_1p08_m40 in fast mode (gmin and source stepping failed, and the
+  transient fallback left the copy's common-mode loop at -68 dB). A nodeset near VCM on that bench's
+  outputs brought back 64.4 dB and 81.3 degrees, equal to CI run 12's, but the stalls' cause was not
+  found in the time left. The circuits, layout and benches went back to commit 7cd8865, whose CI run 12
+  passed, and attempt 3 is recorded as taken out (runs/sndr/attempt3.md).
 - **Noise counted as the measurement counts it.** Injected as white noise of the power from 10 Hz to
   the band edge, the noise cost 2 dB to 3 dB more than the same spectrum does once the Hann-windowed
   measurement has dropped its two DC bins (781 Hz in fast mode and 195 Hz in slow mode at 16384

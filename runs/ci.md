@@ -222,13 +222,52 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
 - Otherwise 23 of 27 spec items passed. sndr_fast (69.8 dB at ff_1p32_85), sndr_slow (68.7 dB at
   ss_1p08_85) and ota1_cmrr are listed, and power_slow_stretch (0.236 mW) missed its stretch.
   model_err read 0 to 0.0078.
-- Every figure of the run: runs/ci/values.csv and runs/ci/table.md, and each corner's model.json in
-  runs/ci/model/, copied from build/signoff/storvo/spec.
+- Every figure of the run was in runs/ci/ (values.csv, table.md, model/) until run 12's replaced it
+  (git history keeps it).
 - Time. signoff started the model and the start-up runs first, so three of the four dc commands began
   about 15 minutes into the run. Each 288-cycle transient then took 35 to 40 minutes of CPU beside
   about 14 other processes. The model bench, the model inside each dc command and the fault copy
   together are about 3,600 core-seconds. What makes each transient dearer than in run 10 was not
   measured.
+
+## Run 12: passed (SIGNOFF OPEN), the charge tolerance
+
+- Commit 7cd8865 ("Whole-modulator benches at chgtol 1e-12, ..."), the design of CI run 11 with the
+  whole-modulator benches at chgtol 1e-12 C and the mended ramp grid, one BLAS thread a model process
+  and 90-minute dc time-outs. Clean clone, empty HOME, CI=true. The machine was shared throughout: a
+  helper's SNDR attempt 3 runs (up to three ngspice processes, one 288-cycle dc command among them),
+  a 2048-cycle transistor sine run, and for the last 20 minutes eight start-up runs and the model at
+  four corners, so about 20 processes shared the 8 cores in the middle of the run.
+- Wall time: 3580 s. CPU printed by .ci/run's `times`: 301 min 53 s user and 1 min 22 s system, about
+  18,200 core-seconds, against about 30,300 in the landing CI of commit ba013fa.
+- pytest: 256 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 24 of 27
+  spec items passed; sndr_fast, sndr_slow and ota1_cmrr failed and were listed, and the
+  bank-polarity fault was listed while sndr_fast missed.
+- Against run 11 (values.csv compared with diff after sorting) only the whole-modulator figures moved:
+  dc_mean at ss_1p08_85 and ff_1p32_85 from 0.242 to 0.25, model_err between 0 and 0.0078 at two
+  corners each way, power_fast by 0.003 %, and headroom_fast by 0.6 mV to 3 mV except at ff_1p32_85,
+  where it read 0.262 V against 0.315 V (design notes, CI time). Start-up read 2 to 18 cycles, as
+  the rerun after run 11 did. The model's figures were equal.
+- The 288-cycle transients took 11 to 14 minutes of CPU each under that load. Every figure of the run
+  is in runs/ci/values.csv and runs/ci/table.md, and each corner's model.json in runs/ci/model/,
+  copied from build/signoff/storvo/spec. The model's figures equal run 11's exactly.
+
+## Run 13: failed (SIGNOFF FAIL), SNDR attempt 3
+
+- Commit 4abbdb6, CI run 12's benches with SNDR attempt 3 merged (runs/sndr/attempt3.md). Clean clone,
+  empty HOME, CI=true. One 2048-cycle sine run shared the machine.
+- Wall time: 2712 s. CPU printed by .ci/run's `times`: 307 min 2 s user and 1 min 25 s system, about
+  18,500 core-seconds.
+- pytest: 256 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF FAIL, 21 of 27
+  spec items passed. sndr_fast (70.9 dB at worst, ff_1p32_85) and sndr_slow (70.8 dB, ss_1p08_85)
+  passed, and the bank-polarity fault was caught. Two of the three dc transients at ff_1p32_85
+  stopped with a time step too small, so that corner gave no dc_mean, model_err or headroom_fast, and
+  the second OTA's AC bench lost its operating point at ss_1p08_m40 in fast mode, so ota2_gain and
+  ota2_cm_pm had no figure there. ota1_cmrr read 30.5 dB at worst and was listed.
+- Attempt 3 was taken out again (design notes, error model). A run 14 of the same design with the
+  second OTA bench mended was to be stopped at once, because the dc stalls had no cure. The first kill
+  missed its processes, so it ran for 34 minutes beside run 15 and was then stopped during its dc
+  transients. It gave no verdict.
 
 ## CI time after the model
 

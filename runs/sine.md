@@ -196,3 +196,12 @@ same tone. Each run's model.json is in runs/sine_model/.
   under the ideal loop is within that record-to-record scatter, and no effect in the model costs it:
   over the 32 records the medians are 74.9 dB ideal, 74.3 dB with the fitted OTAs, 74.3 dB with the
   loop delay and 74.7 dB with the comparator offset.
+
+## A 2048-cycle run for the datasheet plot, no figure
+
+For the datasheet's plot of a transistor run beside the model, one shorter run was made at
+tt_1p20_27 in fast mode on the benches of commit 7cd8865 (chgtol 1e-12, a Ts/25 step in that trial),
+the design of CI run 11, with `signoff sim benches/sine.toml sine --corner tt_1p20_27 --at mode=1
+--at record=2048 --at tone=3`. It ran its 2080 cycles to the end in about 75 minutes of CPU, with no
+stall, but the bench gave no figure. At 2048 cycles the SNDR measurement takes a tone only in bins 5
+to 13, and bin 3 was chosen by mistake. The plot waits for a 4096-cycle run at bin 5 (signoff/pending).

@@ -5,8 +5,9 @@ fast mode at ff_1p32_85 the first OTA's response cost 1.9 dB against the ideal l
 three VCM-replica quarters in parallel in each of the eight differential-path units, triples the Miller
 capacitor to hold the common-mode margin, doubles the output stage and quadruples the VBP1 master. It
 was done in two cuts. The first cut (commit 57620d4) met both SNDR rows on the schematic but missed
-int1_pm and fast-mode start-up, and was not drawn. The second cut mends both, draws the OTA again and
-is the design kept. Each figure below says whether it is from the schematic or the extracted layout.
+int1_pm and fast-mode start-up, and was not drawn. The second cut mends both and draws the OTA again.
+It was merged, then taken out after CI run 13 (Outcome). Each figure below says whether it is from the
+schematic or the extracted layout.
 
 ## Where the fast-mode loss sits
 
@@ -331,13 +332,30 @@ run once on the final sizes:
 
 ## Outcome
 
-Kept. On the schematic the second cut meets sndr_fast, sndr_slow, ota1_gain, ota1_cm_pm, int1_pm and
-vcm_window at the four locked corners, and start-up in seven of its eight runs (16 cycles at most).
-The eighth, fast mode at ff_1p32_85, stopped in the simulator and has no figure.
-Power in fast mode is 0.676 mW at typical. The drawn OTA signs off, and the model on the extracted OTA keeps both SNDR rows at ff_1p32_85 and ss_1p08_85. The SNDR
-margins stay small (0.83 dB to 0.95 dB at the worst corners), within reach of the 0.5 dB that the peak
-moves between tone sets.
+Taken out again. On the schematic the second cut meets sndr_fast, sndr_slow, ota1_gain, ota1_cm_pm,
+int1_pm and vcm_window at the four locked corners, and start-up in seven of its eight runs (16 cycles at
+most); the eighth, fast mode at ff_1p32_85, stopped in the simulator on the tolerances of that time.
+Power in fast mode is 0.676 mW at typical. The drawn OTA signs off (31,629 um2).
 
-Not run on this design: the model on the extracted OTA at tt_1p20_27 and ss_1p08_m40, ota1_ac,
-int1_loop, bias_dc and startup on the extracted OTA, the dc_slow bench, ota1_cmrr, the second OTA's
-rows, the crossings, mismatch and the sine runs.
+Merged on main (commit 4abbdb6, with the whole-modulator benches at chgtol 1e-12 and the mended ramp
+grid), it gave these figures:
+
+- `signoff sim signoff/storvo.toml startup model --corner tt_1p20_27,ss_1p08_m40,ss_1p08_85,ff_1p32_85`,
+  first OTA extracted: sndr_fast 73.4, 72.2, 71.8 and 70.9 dB, sndr_slow 72.9, 71.7, 70.8 and 70.9 dB
+  at those corners, and start-up at 3 to 19 cycles in all eight runs.
+- CI run 13 (runs/ci.md): SIGNOFF FAIL. Both SNDR rows passed and the bank-polarity fault was caught,
+  but two of the three 288-cycle dc transients at ff_1p32_85 stopped with a time step too small, in
+  mid-run (at 19.75 us, node ibias, at -0.5 FS, and at 39.9 us, node mode, at +0.6 FS), so dc_mean,
+  model_err and headroom_fast had no figure there. The second OTA's AC bench also lost its operating
+  point at ss_1p08_m40 in fast mode: gmin and source stepping failed, and the transient fallback left
+  the copy's common-mode loop dead. A nodeset near VCM on its outputs mended the bench, but no
+  cause or cure of the stalls could be shown in the time left, so the circuits, layout and benches
+  went back to commit 7cd8865.
+
+ngspice named a bias node and the mode node (ibias, mode) at the stalls, and their cause was not
+found. Neither stall came up at that corner in CI run 12 on the design before this attempt, with the
+same tolerances. The next cut keeps the sizes that carry the SNDR gain, looks for the stall's cause
+first (the four-times VBP1 master is the first suspect, since it also took the second OTA's bench off
+its operating point), and runs the four corners' dc transients before CI.
+
+Not run on this design: the crossings, mismatch and the sine runs. CI run 13 ran every other bench.
