@@ -269,6 +269,17 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   missed its processes, so it ran for 34 minutes beside run 15 and was then stopped during its dc
   transients. It gave no verdict.
 
+## Run 15: passed (SIGNOFF OPEN), attempt 3 taken out
+
+- Commit 0f75e0c, whose circuits, layout and benches equal commit 7cd8865's (CI run 12). Clean clone,
+  empty HOME, CI=true. For its first 34 minutes run 14 shared the machine (run 13 above).
+- Wall time: 3612 s. CPU printed by .ci/run's `times`: 305 min 37 s user and 1 min 24 s system, about
+  18,400 core-seconds.
+- pytest: 256 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 24 of 27
+  spec items passed; sndr_fast, sndr_slow and ota1_cmrr failed and are listed, and the bank-polarity
+  fault is listed while sndr_fast misses. .ci/run exited 0.
+- Its values.csv equals run 12's line for line (compared with diff after sorting), so runs/ci/ stands.
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps
