@@ -148,8 +148,9 @@ centroid, and simulated from its extraction in every bench that holds it.
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the recorded model runs of CI run 11 (runs/ci/model/), whose
-figures CI run 12 repeated exactly. The
+Made by scripts/datasheet_plots.py from the recorded model runs of CI run 11. runs/ci/model/ now holds
+CI run 12's, whose printed figures equal run 11's, while one point of the typical noise spectrum
+differs in its fourth digit. The plots were not made again from them. The
 model's spectrum is one 16384-cycle record at tone bin 11 and the peak amplitude. The SNDR curve takes
 8 of the model's 24 tones at each amplitude and starts at -30 dBFS, because below that the
 measurement's leak check reads the noise beside a small tone as leakage.
