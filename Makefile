@@ -43,10 +43,12 @@ dc: deps netlists layout
 model: deps netlists layout
 	signoff sim signoff/storvo.toml model --corner $(CORNER)
 
-# the whole modulator on transistors with a sine, beside the ideal loop; about three hours of five
-# cores (runs/sine.md)
+# the whole modulator on transistors with a sine, beside the ideal loop; about three hours of seven
+# cores (runs/sine.md). The two ss_1p08_m40 runs test the long-transient stall of the cold corner
+# (design review M7).
 SINE_RECORD ?= 4096
-SINE_RUNS ?= fast:tt_1p20_27 fast:ss_1p08_85 fast:ff_1p32_85 slow:tt_1p20_27 slow:ff_1p32_85
+SINE_RUNS ?= fast:tt_1p20_27 fast:ss_1p08_85 fast:ff_1p32_85 fast:ss_1p08_m40 slow:tt_1p20_27 slow:ff_1p32_85 \
+	slow:ss_1p08_m40
 # the report goes to build/; runs/sine.md keeps every attempt, copied from it
 SINE_REPORT ?= build/sine/report.md
 SINE_PLOT ?= doc/sine_spectrum.png

@@ -17,14 +17,14 @@ xmoden modeb mode 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 * The bias tree's first-OTA legs as bench devices: PMOS masters fed from current sinks, the
 * switched line with its transmission gate and pull-up, and a unit inverter as VCM replica.
 ivbp vbp 0 5u
-xmvbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=4
+xmvbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=16u ng=4
 xmtn vbps mode vbp 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xmtp vbps modeb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmoff vbps mode vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 ivbpo vbpo 0 {2.5u+2.5u*mode}
 xmvbpo vbpo vbpo vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xvp vcm vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-xvps vcm vbps vdd vdd sg13_lv_pmos w=3u l=4u ng=3
+xvp vcm vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1
+xvps vcm vbps vdd vdd sg13_lv_pmos w=6u l=16u ng=3
 xvn vcm vcm 0 0 sg13_lv_nmos w=0.5u l=6u ng=1
 xvns vds vcm 0 0 sg13_lv_nmos w=1.5u l=6u ng=3
 xvsw vcm mode vds 0 sg13_lv_nmos w=1u l=0.13u ng=1

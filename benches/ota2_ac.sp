@@ -91,6 +91,12 @@ xcopycn coutn ret cap_cmim w=16u l=16u
 xsense vdd 0 mode ret rcmi vbp2 vbp2s ninvs w_n=0.385u l_n=4.5u w_p=1u l_p=4u
 xdiode vdd 0 mode rcmi rcmi vbp2 vbp2s ninvs w_n=0.385u l_n=4.5u w_p=1u l_p=4u
 
+* OPERATING POINT
+* With SNDR attempt 3's VBP1 master, gmin and source stepping failed at ss_1p08_m40 in fast mode, and
+* ngspice's transient fallback left the copy's common-mode loop dead (loop gain -68 dB). A guess near
+* VCM on the four outputs lets gmin stepping finish.
+.nodeset v(outp)=0.5 v(outn)=0.5 v(coutp)=0.5 v(coutn)=0.5
+
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ret) v(xcm.cms)
 ac dec 40 1 1g

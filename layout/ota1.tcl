@@ -138,10 +138,14 @@ foreach net $tracks {
     incr index
 }
 set ywell [expr {$ychannel + 0.8 * [llength $tracks] + 0.2}]
-set yp0 [expr {$ywell + 1.5 + $wp / 2.0}]
+# Well ties along the bottom of the well, one under each VDD bar, since the drain bars and
+# jogs cross the rest of that edge in metal1. With the tie between the levels and the one on
+# top they keep every PMOS of a 6 um column within reach of a tie (LU.a).
+set ytiebottom [expr {$ywell + 1.2}]
+set vddbars {}
+set yp0 [expr {$ywell + 2.5 + $wp / 2.0}]
 set wpo [dict get $outsize w_p]
-set ypo [expr {$ywell + 1.5 + $wpo / 2.0}]
-# A well tie between the two levels keeps every PMOS within reach of a tie (LU.a)
+set ypo [expr {$ywell + 2.5 + $wpo / 2.0}]
 set ytie [expr {$yp0 + 3 * $pitchp + [gate $wp] + 1.0}]
 set yp1 [expr {$ytie + 1.2 + $wp / 2.0}]
 set ytop [expr {max($yp1 + 3 * $pitchp + [gate $wp], $ypo + [gate $wpo]) + 1.0}]
@@ -162,7 +166,7 @@ proc quarters {type w l xc y0 pitch} {
 # Three switched NMOS quarters, the fixed quarter, then the MODE switch; four PMOS quarters
 # above the channel with the fixed one on top. sx = -1 mirrors the unit about its centre.
 proc unit {xc sx size in out xp level} {
-    global ywell ysw ymn yn0 yp0 yp1 pitchn pitchp track ytop
+    global ywell ysw ymn yn0 yp0 yp1 pitchn pitchp track ytop ytiebottom vddbars
     set wn [dict get $size w_n]; set ln [dict get $size l_n]
     set wp [dict get $size w_p]; set lp [dict get $size l_p]
     set left [expr {$xc - $sx * [bar $ln]}]
@@ -187,14 +191,17 @@ proc unit {xc sx size in out xp level} {
 
     # PMOS quarters in the shared column at xp, on level 0 (inner unit) or 1 (outer unit).
     # The column's outer bar is VDD over both levels, its inner bar carries each level's output.
+    # The jogs sit below the well's first quarter whatever this unit's own width, because a narrow
+    # outer unit's jog would otherwise cross the inner unit's drain.
     set y0 [expr {$level ? $yp1 : $yp0}]
     set pinner [expr {$xp - $sx * [bar $lp]}]
     quarters sg13_lv_pmos $wp $lp $xp $y0 $pitchp
-    set yjog [expr {$yp0 - $wp / 2.0 - 0.75 - 0.6 * $level}]
+    set yjog [expr {$ywell + 0.75 - 0.6 * $level}]
     if {$level == 0} {
         vbar $pinner $yjog [expr {$y0 + 3 * $pitchp}]
         rect m1 [expr {$left - $sx * 0.15}] [expr {$yjog - 0.15}] [expr {$pinner + $sx * 0.15}] [expr {$yjog + 0.15}]
-        vbar [expr {$xp + $sx * [bar $lp]}] $yp0 $ytop
+        vbar [expr {$xp + $sx * [bar $lp]}] $ytiebottom $ytop
+        lappend vddbars [expr {$xp + $sx * [bar $lp]}]
     } else {
         # down past the inner unit's quarters on metal2, just inside the inner bar
         vbar $pinner $y0 [expr {$y0 + 3 * $pitchp}]
@@ -224,7 +231,7 @@ proc unit {xc sx size in out xp level} {
 
 # Dummy unit: the NMOS quarters at xc and a full PMOS column at xp, every terminal on its own rail
 proc dummy {xc xp size} {
-    global yn0 yp0 yp1 pitchn pitchp ytop
+    global yn0 yp0 yp1 pitchn pitchp ytop ytiebottom vddbars
     set wn [dict get $size w_n]; set ln [dict get $size l_n]
     set wp [dict get $size w_p]; set lp [dict get $size l_p]
     foreach {type w l x y0 pitch} [list sg13_lv_nmos $wn $ln $xc $yn0 $pitchn sg13_lv_pmos $wp $lp $xp $yp0 $pitchp \
@@ -237,12 +244,15 @@ proc dummy {xc xp size} {
     }
     set ygate [expr {$yn0 + 3 * $pitchn + [gate $wn] + 0.2}]
     foreach x [list [expr {$xc - [bar $ln]}] [expr {$xc + [bar $ln]}]] {vbar $x 0 $ygate}
-    foreach x [list [expr {$xp - [bar $lp]}] [expr {$xp + [bar $lp]}]] {vbar $x $yp0 $ytop}
+    foreach x [list [expr {$xp - [bar $lp]}] [expr {$xp + [bar $lp]}]] {
+        vbar $x $ytiebottom $ytop
+        lappend vddbars $x
+    }
 }
 
 # OUTPUT INVERTER
 proc output {xc sx size in out} {
-    global yn0 pitchn ypo track ytop
+    global yn0 pitchn ypo track ytop ytiebottom vddbars
     set wn [dict get $size w_n]; set ln [dict get $size l_n]
     set wp [dict get $size w_p]; set lp [dict get $size l_p]
     set yn [expr {$yn0 + $pitchn}]
@@ -253,7 +263,8 @@ proc output {xc sx size in out} {
     strap $xc $ypo $sx $wp $lp
     strap $xc $ypo [expr {-$sx}] $wp $lp
     vbar [expr {$xc + $sx * [bar $ln]}] 0 $yn
-    vbar [expr {$xc + $sx * [bar $lp]}] $ypo $ytop
+    vbar [expr {$xc + $sx * [bar $lp]}] $ytiebottom $ytop
+    lappend vddbars [expr {$xc + $sx * [bar $lp]}]
     set xo [expr {$xc - $sx * [bar $ln]}]
     via 1 $xo $yn
     rect m2 [expr {$xo - 0.15}] $yn [expr {$xo + 0.15}] $ypo
@@ -307,6 +318,11 @@ foreach y [list $ytie $ytop] {
     rect nsd [expr {-$xrow}] [expr {$y - 0.3}] $xrow [expr {$y + 0.3}]
     rect m1 [expr {-$xrow}] [expr {$y - 0.2}] $xrow [expr {$y + 0.2}]
     rect nsc [expr {-$xrow + 0.2}] [expr {$y - 0.08}] [expr {$xrow - 0.2}] [expr {$y + 0.08}]
+}
+foreach x $vddbars {
+    rect nsd [expr {$x - 1.0}] [expr {$ytiebottom - 0.3}] [expr {$x + 1.0}] [expr {$ytiebottom + 0.3}]
+    rect m1 [expr {$x - 0.9}] [expr {$ytiebottom - 0.2}] [expr {$x + 0.9}] [expr {$ytiebottom + 0.2}]
+    rect nsc [expr {$x - 0.8}] [expr {$ytiebottom - 0.08}] [expr {$x + 0.8}] [expr {$ytiebottom + 0.08}]
 }
 
 # PASSIVES

@@ -10,7 +10,8 @@ import numpy as np
 from storvo import bench, sine
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ["fast:tt_1p20_27", "fast:ss_1p08_85", "fast:ff_1p32_85", "slow:tt_1p20_27", "slow:ff_1p32_85"]
+RUNS = ["fast:tt_1p20_27", "fast:ss_1p08_85", "fast:ff_1p32_85", "fast:ss_1p08_m40", "slow:tt_1p20_27",
+        "slow:ff_1p32_85", "slow:ss_1p08_m40"]
 MODES = {"fast": 1, "slow": 0}
 
 

@@ -72,8 +72,8 @@ L 4 1127 773 497 773 {dash=8}
 L 4 497 773 497 0 {dash=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 607 155 0 0 {name=MP_VBP1
 l=16u
-w=8u
-ng=4
+w=32u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -83,12 +83,16 @@ C {devices/lab_pin.sym} 587 155 0 0 {name=l14 sig_type=std_logic lab=VBP1}
 C {devices/lab_pin.sym} 627 125 1 0 {name=l15 sig_type=std_logic lab=VDD}
 N 627 155 707 155 {lab=VDD}
 C {devices/lab_pin.sym} 707 155 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {four 2/16 um fingers, one per first-OTA
-quarter, 5 uA in both modes} 547 255 0 0 0.25 0.25 {}
+T {sixteen 2/16 um fingers, 20 uA in both
+modes. Four times the unit density's 5
+uA, because the tripled first-OTA loads
+hang about 40 pF on VBP1 and VBP1S,
+which 5 uA took 37 cycles to pull down
+after the supply ramp in fast mode} 547 255 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 907 155 0 0 {name=MNA_VBP1
 l=4u
-w=8u
-ng=4
+w=32u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -98,7 +102,7 @@ C {devices/lab_pin.sym} 887 155 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 927 185 3 0 {name=l19 sig_type=std_logic lab=VSS}
 N 927 155 1007 155 {lab=VSS}
 C {devices/lab_pin.sym} 1007 155 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {four fingers, on in both modes} 847 255 0 0 0.25 0.25 {}
+T {16 fingers, on in both modes} 847 255 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 607 395 0 0 {name=MTN_VBP1
 l=0.13u
 w=1u
@@ -174,7 +178,7 @@ C {devices/lab_pin.sym} 1597 155 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1637 185 3 0 {name=l39 sig_type=std_logic lab=VSS}
 N 1637 155 1717 155 {lab=VSS}
 C {devices/lab_pin.sym} 1717 155 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {four fingers, on in both modes} 1557 255 0 0 0.25 0.25 {}
+T {4 fingers, on in both modes} 1557 255 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1317 395 0 0 {name=MTN_VBP2
 l=0.13u
 w=1u

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/typeout_cmp.py with xschem/sheet.py: edit those and run xschem/typeout_cmp.py again, not this file.} -400 -172 0 0 0.25 0.25 {}
-T {Wire loads are estimated at 2 fF for a local net, 6 fF for the clock spine and 10 fF for the route to the DAC drivers.} -400 -134 0 0 0.25 0.25 {}
+T {Typed out by xschem/typeout_cmp.py with xschem/sheet.py: edit those and run xschem/typeout_cmp.py again, not this file.} -400 -190 0 0 0.25 0.25 {}
+T {Wire loads are estimated at 2 fF for a local net, 6 fF for the clock spine and 10 fF for the route to the DAC drivers.
+Every net carries one, the stack and keeper nodes included.} -400 -152 0 0 0.25 0.25 {}
 T {The latch is driven through two inverters per side. Driven directly, its input capacitance follows the stored state
 and gave the StrongARM a hysteresis larger than 1 mV.} -400 -96 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 60 0 0 {name=p1 lab=VDD}
@@ -1050,3 +1051,224 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2130 2569 0 0 {name=l279 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 2130 2629 0 0 {name=l280 sig_type=std_logic lab=VSS}
 T {twin route to the DAC driver} 2070 2659 0 0 0.25 0.25 {}
+T {WIRE LOADS (estimated, 2 fF local nets)} 20 4267 0 0 0.5 0.5 {}
+L 4 0 4257 2350 4257 {dash=8}
+L 4 2350 4257 2350 4780 {dash=8}
+L 4 2350 4780 0 4780 {dash=8}
+L 4 0 4780 0 4257 {dash=8}
+C {sg13g2_pr/cap_cpara.sym} 90 4362 0 0 {name=CW_tail
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 90 4332 0 0 {name=l281 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 90 4392 0 0 {name=l282 sig_type=std_logic lab=VSS}
+T {local net} 30 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 350 4362 0 0 {name=CW_xp
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 350 4332 0 0 {name=l283 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 350 4392 0 0 {name=l284 sig_type=std_logic lab=VSS}
+T {local net} 290 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 610 4362 0 0 {name=CW_xn
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 610 4332 0 0 {name=l285 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 610 4392 0 0 {name=l286 sig_type=std_logic lab=VSS}
+T {local net} 550 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 870 4362 0 0 {name=CW_set
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 870 4332 0 0 {name=l287 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 870 4392 0 0 {name=l288 sig_type=std_logic lab=VSS}
+T {local net} 810 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1130 4362 0 0 {name=CW_sb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1130 4332 0 0 {name=l289 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1130 4392 0 0 {name=l290 sig_type=std_logic lab=VSS}
+T {local net} 1070 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1390 4362 0 0 {name=CW_rst
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1390 4332 0 0 {name=l291 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1390 4392 0 0 {name=l292 sig_type=std_logic lab=VSS}
+T {local net} 1330 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1650 4362 0 0 {name=CW_rb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1650 4332 0 0 {name=l293 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 1650 4392 0 0 {name=l294 sig_type=std_logic lab=VSS}
+T {local net} 1590 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1910 4362 0 0 {name=CW_lq
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1910 4332 0 0 {name=l295 sig_type=std_logic lab=lq}
+C {devices/lab_pin.sym} 1910 4392 0 0 {name=l296 sig_type=std_logic lab=VSS}
+T {local net} 1850 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2170 4362 0 0 {name=CW_lqb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2170 4332 0 0 {name=l297 sig_type=std_logic lab=lqb}
+C {devices/lab_pin.sym} 2170 4392 0 0 {name=l298 sig_type=std_logic lab=VSS}
+T {local net} 2110 4422 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 90 4522 0 0 {name=CW_sa
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 90 4492 0 0 {name=l299 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 90 4552 0 0 {name=l300 sig_type=std_logic lab=VSS}
+T {local net} 30 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 350 4522 0 0 {name=CW_ra
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 350 4492 0 0 {name=l301 sig_type=std_logic lab=ra}
+C {devices/lab_pin.sym} 350 4552 0 0 {name=l302 sig_type=std_logic lab=VSS}
+T {local net} 290 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 610 4522 0 0 {name=CW_m1
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 610 4492 0 0 {name=l303 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 610 4552 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {local net} 550 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 870 4522 0 0 {name=CW_m2
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 870 4492 0 0 {name=l305 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 870 4552 0 0 {name=l306 sig_type=std_logic lab=VSS}
+T {local net} 810 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1130 4522 0 0 {name=CW_mfp
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1130 4492 0 0 {name=l307 sig_type=std_logic lab=mfp}
+C {devices/lab_pin.sym} 1130 4552 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {local net} 1070 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1390 4522 0 0 {name=CW_mfn
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1390 4492 0 0 {name=l309 sig_type=std_logic lab=mfn}
+C {devices/lab_pin.sym} 1390 4552 0 0 {name=l310 sig_type=std_logic lab=VSS}
+T {local net} 1330 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1650 4522 0 0 {name=CW_s1
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1650 4492 0 0 {name=l311 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1650 4552 0 0 {name=l312 sig_type=std_logic lab=VSS}
+T {local net} 1590 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1910 4522 0 0 {name=CW_s2
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1910 4492 0 0 {name=l313 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1910 4552 0 0 {name=l314 sig_type=std_logic lab=VSS}
+T {local net} 1850 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2170 4522 0 0 {name=CW_sfp
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2170 4492 0 0 {name=l315 sig_type=std_logic lab=sfp}
+C {devices/lab_pin.sym} 2170 4552 0 0 {name=l316 sig_type=std_logic lab=VSS}
+T {local net} 2110 4582 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 90 4682 0 0 {name=CW_sfn
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 90 4652 0 0 {name=l317 sig_type=std_logic lab=sfn}
+C {devices/lab_pin.sym} 90 4712 0 0 {name=l318 sig_type=std_logic lab=VSS}
+T {local net} 30 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 350 4682 0 0 {name=CW_m1b
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 350 4652 0 0 {name=l319 sig_type=std_logic lab=m1b}
+C {devices/lab_pin.sym} 350 4712 0 0 {name=l320 sig_type=std_logic lab=VSS}
+T {local net} 290 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 610 4682 0 0 {name=CW_m2b
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 610 4652 0 0 {name=l321 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 610 4712 0 0 {name=l322 sig_type=std_logic lab=VSS}
+T {local net} 550 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 870 4682 0 0 {name=CW_mfpb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 870 4652 0 0 {name=l323 sig_type=std_logic lab=mfpb}
+C {devices/lab_pin.sym} 870 4712 0 0 {name=l324 sig_type=std_logic lab=VSS}
+T {local net} 810 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1130 4682 0 0 {name=CW_mfnb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1130 4652 0 0 {name=l325 sig_type=std_logic lab=mfnb}
+C {devices/lab_pin.sym} 1130 4712 0 0 {name=l326 sig_type=std_logic lab=VSS}
+T {local net} 1070 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1390 4682 0 0 {name=CW_s1b
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1390 4652 0 0 {name=l327 sig_type=std_logic lab=s1b}
+C {devices/lab_pin.sym} 1390 4712 0 0 {name=l328 sig_type=std_logic lab=VSS}
+T {local net} 1330 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1650 4682 0 0 {name=CW_s2b
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1650 4652 0 0 {name=l329 sig_type=std_logic lab=s2b}
+C {devices/lab_pin.sym} 1650 4712 0 0 {name=l330 sig_type=std_logic lab=VSS}
+T {local net} 1590 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1910 4682 0 0 {name=CW_sfpb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1910 4652 0 0 {name=l331 sig_type=std_logic lab=sfpb}
+C {devices/lab_pin.sym} 1910 4712 0 0 {name=l332 sig_type=std_logic lab=VSS}
+T {local net} 1850 4742 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2170 4682 0 0 {name=CW_sfnb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2170 4652 0 0 {name=l333 sig_type=std_logic lab=sfnb}
+C {devices/lab_pin.sym} 2170 4712 0 0 {name=l334 sig_type=std_logic lab=VSS}
+T {local net} 2110 4742 0 0 0.25 0.25 {}

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/typeout_cmp.py with xschem/sheet.py: edit those and run xschem/typeout_cmp.py again, not this file.} -400 -116 0 0 0.25 0.25 {}
-T {Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors.} -400 -78 0 0 0.25 0.25 {}
+T {Typed out by xschem/typeout_cmp.py with xschem/sheet.py: edit those and run xschem/typeout_cmp.py again, not this file.} -400 -134 0 0 0.25 0.25 {}
+T {Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors, and at 2 fF on every
+other net, as in the comparator.} -400 -96 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 60 0 0 {name=p1 lab=VREFP}
 C {devices/iopin.sym} -400 90 0 0 {name=p2 lab=VREFN}
 C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=VDD}
@@ -336,3 +337,72 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1420 978 0 0 {name=l83 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1420 1038 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {route to two DAC resistors} 1360 1068 0 0 0.25 0.25 {}
+T {WIRE LOADS (estimated, 2 fF local nets)} 20 1254 0 0 0.5 0.5 {}
+L 4 0 1244 1050 1244 {dash=8}
+L 4 1050 1244 1050 1607 {dash=8}
+L 4 1050 1607 0 1607 {dash=8}
+L 4 0 1607 0 1244 {dash=8}
+C {sg13g2_pr/cap_cpara.sym} 90 1349 0 0 {name=CW_pa
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 90 1319 0 0 {name=l85 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 90 1379 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {local net} 30 1409 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 350 1349 0 0 {name=CW_pb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 350 1319 0 0 {name=l87 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 350 1379 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {local net} 290 1409 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 610 1349 0 0 {name=CW_dpg
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 610 1319 0 0 {name=l89 sig_type=std_logic lab=dpg}
+C {devices/lab_pin.sym} 610 1379 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {local net} 550 1409 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 870 1349 0 0 {name=CW_na
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 870 1319 0 0 {name=l91 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 870 1379 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {local net} 810 1409 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 90 1509 0 0 {name=CW_nb
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 90 1479 0 0 {name=l93 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 90 1539 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {local net} 30 1569 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 350 1509 0 0 {name=CW_dng
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 350 1479 0 0 {name=l95 sig_type=std_logic lab=dng}
+C {devices/lab_pin.sym} 350 1539 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {local net} 290 1569 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 610 1509 0 0 {name=CW_BS
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 610 1479 0 0 {name=l97 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 610 1539 0 0 {name=l98 sig_type=std_logic lab=VSS}
+T {local net} 550 1569 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 870 1509 0 0 {name=CW_bsd
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 870 1479 0 0 {name=l99 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 870 1539 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {local net} 810 1569 0 0 0.25 0.25 {}

@@ -21,6 +21,8 @@ def ota(cell, p):
     u = p["unit"]
     o = p["out"]
 
+    sense = p.get("sense", u)
+
     def unit(name, inp, out, why, size=u):
         return ninvs(name, "VDD", "VSS", "MODE", inp, out, "VBP", "VBPS", size, why)
 
@@ -44,8 +46,8 @@ def ota(cell, p):
         res("rhigh", "RAN", "OUTN", "CMS", "VSS", p["avg_w"], p["avg_l"], p["avg_why"]),
         cap("CAP", "OUTP", "CMS", p["ca_w"], p["ca_l"], p["ca_why"]),
         cap("CAN", "OUTN", "CMS", p["ca_w"], p["ca_l"], p["ca_why"]),
-        unit("xsense", "CMS", "CMI", "senses VCM"),
-        unit("xcmdiode", "CMI", "CMI", "load, gain -1"),
+        unit("xsense", "CMS", "CMI", p.get("sense_why", "senses VCM"), sense),
+        unit("xcmdiode", "CMI", "CMI", "load, gain -1", sense),
         unit("xinjp", "CMI", "XP", p["inj_why"], p["inj"]),
         unit("xinjn", "CMI", "XN", p["inj_why"], p["inj"])], columns=2, pitch=(700, 280), new_row=True)
 
@@ -71,10 +73,10 @@ def bias(p):
         pmos("MMBP", "MODEB", "MODE", "VDD", "1u", "0.13u", why="MODE inverter, static"),
         nmos("MMBN", "MODEB", "MODE", "VSS", "0.5u", "0.13u", why="MODE inverter, static")], columns=1, pitch=MOS_PITCH)
 
-    for line, (width, length, why) in p["masters"].items():
+    for line, (width, length, fingers, why) in p["masters"].items():
         s.stage(f"{line} LEG: UNIT MASTER, {line}S SWITCHED LINE", [
-            pmos(f"MP_{line}", line, line, "VDD", width, length, ng=4, why=why),
-            nmos(f"MNA_{line}", line, "IBIAS", "VSS", "8u", "4u", ng=4, why="four fingers, on in both modes"),
+            pmos(f"MP_{line}", line, line, "VDD", width, length, ng=fingers, why=why),
+            nmos(f"MNA_{line}", line, "IBIAS", "VSS", f"{2*fingers}u", "4u", ng=fingers, why=f"{fingers} fingers, on in both modes"),
             nmos(f"MTN_{line}", f"{line}S", "MODE", line, "1u", "0.13u", why="passes the line in fast mode"),
             pmos(f"MTP_{line}", f"{line}S", "MODEB", line, "1u", "0.13u", why="passes the line in fast mode"),
             pmos(f"MOFF_{line}", f"{line}S", "MODE", "VDD", "0.5u", "0.13u", why="idle quarters off in slow mode")],
@@ -98,18 +100,21 @@ def bias(p):
 
 
 QUARTER = ("0.5u", "6u", "2u", "16u")
-OTA1 = dict(unit=QUARTER, unit_note="Unit quarter NMOS 0.5/6 um: long for gain and low flicker in the first integrator. "
-                                    "PMOS load 2/16 um: at 1/4 um its flicker dominated the first integrator's band, and the "
-                                    "longer, larger gate cuts the loads' share by about 10 dB.",
-            outs=10, out=("1u", "2u", "4u", "2u"), out_why="one tenth of output, 5 uA fast",
+TRIPLE = ("1.5u", "6u", "6u", "16u")
+OTA1 = dict(unit=TRIPLE, unit_note="Unit quarter NMOS 1.5/6 um with a 6/16 um PMOS load: three VCM-replica quarters in parallel at "
+                                   "the same current density, so VCM holds. First-stage flicker limited the slow-mode SNDR, "
+                                   "and three times the gate area cuts the band noise by about 5 dB. A longer NMOS at the "
+                                   "same W/L loads YP harder for the same noise and cost the common-mode margin.",
+            sense=QUARTER, sense_why="senses VCM, kept at one replica quarter because its noise is common mode and cancels",
+            outs=10, out=("2u", "2u", "8u", "2u"), out_why="one tenth of output, 10 uA fast, second pole above 10 MHz",
             avg_w="0.5u", avg_l="1000u", avg_why="about 3 Mohm, over ten times slow rout",
-            rc_w="0.5u", rc_l="16u", rc_why="about 8.3 kohm, above 1/gm2 slow",
-            cc_w="18u", cc_l="18u", cc_why="0.5 pF Miller, loop crossover near 15 MHz",
+            rc_w="0.5u", rc_l="5.4u", rc_why="about 2.8 kohm, zero near 40 MHz with the 1.4 pF Cc, above 1/gm2 slow",
+            cc_w="31u", cc_l="31u", cc_why="about 1.4 pF Miller, three times the old one with the triple unit: less loses common-mode margin to the YP pole in slow mode",
             ca_w="16u", ca_l="16u", ca_why="0.4 pF, cancels averaging pole",
-            inj=("0.25u", "6u", "1u", "16u"), inj_why="half unit, same density, halves the common-mode loop gain",
+            inj=("0.25u", "6u", "1u", "16u"), inj_why="half replica quarter, same density, sets the common-mode loop gain",
             wires=False)
 SHORT = ("0.385u", "4.5u", "1u", "4u")
-OTA2 = dict(OTA1, wires=True, unit=SHORT,
+OTA2 = dict(OTA1, wires=True, unit=SHORT, sense=SHORT, sense_why="senses VCM",
             ca_w="7u", ca_l="7u", ca_why="0.07 pF, small for common-mode margin with the small Cc",
             unit_note="Unit quarter NMOS 0.385/4.5 um: short, so the second integrator loop crosses at three clock frequencies or more; its Vgs stays within 10 mV of the 0.5/6 VCM replica at every corner.",
             inj=("0.15u", "7u", "0.25u", "4u"), inj_why="quarter current, keeps the common-mode crossover below the second pole",
@@ -118,8 +123,10 @@ OTA2 = dict(OTA1, wires=True, unit=SHORT,
             rc_l="50u", rc_why="about 26 kohm, zero of Cc just above the crossover",
             cc_w="11u", cc_l="11u", cc_why="about 0.18 pF Miller, crossover above three clock frequencies")
 BIAS = dict(unit=QUARTER, masters={
-    "VBP1": ("8u", "16u", "four 2/16 um fingers, one per first-OTA quarter, 5 uA in both modes"),
-    "VBP2": ("4u", "4u", "four unit PMOS quarters, 5 uA in both modes")})
+    "VBP1": ("32u", "16u", 16, "sixteen 2/16 um fingers, 20 uA in both modes. Four times the unit density's "
+                                "5 uA, because the tripled first-OTA loads hang about 40 pF on VBP1 and VBP1S, "
+                                "which 5 uA took 37 cycles to pull down after the supply ramp in fast mode"),
+    "VBP2": ("4u", "4u", 4, "four unit PMOS quarters, 5 uA in both modes")})
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parent)

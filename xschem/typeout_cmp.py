@@ -9,6 +9,13 @@ from sheet import Sheet, nmos, pmos, wire
 LMIN = "0.13u"
 LIN = "6u"  # unit NMOS length, as in the OTA first stage
 MOS_PITCH = (300, 240)
+WIRE_PITCH = (260, 160)
+LOCAL = "2f"  # estimated load of a local net, as on setb and resetb
+
+
+def local_wires(nets):
+    """The estimated local-net load on each net that has no wire of its own (design review, M4)."""
+    return [wire(f"CW_{net}", net, LOCAL, why="local net") for net in nets]
 
 
 def cmp_cell():
@@ -91,7 +98,10 @@ def cmp_cell():
         wire("CW5", "Q", "10f", why="route to the DAC driver"),
         wire("CW6", "QB", "10f", why="twin route to the DAC driver"),
     ]
-    notes = ["Wire loads are estimated at 2 fF for a local net, 6 fF for the clock spine and 10 fF for the route to the DAC drivers.",
+    wires = local_wires(["tail", "xp", "xn", "set", "sb", "rst", "rb", "lq", "lqb", "sa", "ra"]
+                        + [net + tag for tag in ("", "b") for net in ("m1", "m2", "mfp", "mfn", "s1", "s2", "sfp", "sfn")])
+    notes = ["Wire loads are estimated at 2 fF for a local net, 6 fF for the clock spine and 10 fF for the route to the DAC drivers.\n"
+             "Every net carries one, the stack and keeper nodes included.",
              "The latch is driven through two inverters per side. Driven directly, its input capacitance follows the stored state\nand gave the StrongARM a hysteresis larger than 1 mV."]
     s = Sheet("cmp", "xschem/typeout_cmp.py", ["VDD", "VSS", "INP", "INN", "CLK", "Q", "QB"], right=("Q", "QB"), notes=notes)
     s.stage("CLOCK BUFFER", clock, rows=2, pitch=MOS_PITCH)
@@ -103,6 +113,7 @@ def cmp_cell():
     s.stage("FLIP-FLOP ON LQ (master, slave)", master + slave, rows=8, pitch=MOS_PITCH, new_row=True)
     s.stage("FLIP-FLOP ON LQB (master, slave)", master_b + slave_b, rows=8, pitch=MOS_PITCH)
     s.stage("OUTPUT BUFFERS", output, rows=2, pitch=MOS_PITCH)
+    s.stage("WIRE LOADS (estimated, 2 fF local nets)", wires, columns=9, pitch=WIRE_PITCH, new_row=True)
     return s
 
 
@@ -137,11 +148,14 @@ def dacdrv_cell():
     ]
     s = Sheet("dacdrv", "xschem/typeout_cmp.py", ["VREFP", "VREFN", "VDD", "VSS", "D", "DB", "DP", "DN", "BS"],
               right=("DP", "DN", "BS"),
-              notes=["Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors."])
+              notes=["Wire loads are estimated at 10 fF on each output, which runs to two DAC resistors, and at 2 fF on every\n"
+                     "other net, as in the comparator."])
     s.stage("DP CHAIN (three inverters from D)", buffer_p, rows=2, pitch=MOS_PITCH)
     s.stage("DN CHAIN (three inverters from DB)", buffer_n, rows=2, pitch=MOS_PITCH)
     s.stage("BITSTREAM OUTPUT", bitstream, rows=2, pitch=MOS_PITCH, new_row=True)
     s.stage("REFERENCE INVERTERS (DP, DN)", drivers, rows=2, pitch=MOS_PITCH)
+    s.stage("WIRE LOADS (estimated, 2 fF local nets)", local_wires(["pa", "pb", "dpg", "na", "nb", "dng", "BS", "bsd"]),
+            columns=4, pitch=WIRE_PITCH, new_row=True)
     return s
 
 
