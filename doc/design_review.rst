@@ -420,9 +420,9 @@ Cases of the second landing review
 
 The corners-and-layout work was reviewed after it landed: its netlists, benches, layout script,
 signoff configurations and records were read, CI was run again on a clean clone, and the SNDR rows were
-forecast from the netlisted element values. M4, M5 and M7 (wire loads in the comparator and DAC
-driver, CI cost on two cores, and the long-transient stall at the cold corner) are not taken up here
-and are listed in signoff/pending.
+forecast from the netlisted element values. M4 and M7 (wire loads in the comparator and DAC driver,
+and the long-transient stall at the cold corner) came with SNDR attempt 3's return. M5 (CI cost on two
+cores) is listed in signoff/pending with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -456,6 +456,17 @@ and are listed in signoff/pending.
      - It moved to scripts/k2d_cz_sweep.py. Its record stays in runs/k2d_cz/, and a rerun reproduced
        both recorded files exactly.
      - The script itself, run once after the move.
+   * - M4
+     - The flip-flops' and the DAC chains' internal nets carried no estimated wire load, although the
+       specification asks for estimated wire loads in every schematic.
+     - a schematic short of its loads
+     - Every comparator and DAC-driver net that had none carries the cells' 2 fF local estimate, 35
+       nets in all, typed out by xschem/typeout_cmp.py in a stage of its own.
+     - tests/test_wire_loads.py: no transistor net of either cell lacks a load (ports loaded in the
+       cell that drives them aside), a net with its load taken out is found, and the committed
+       schematics are what the generator types out. Every comparator, DAC-driver and whole-modulator
+       row in CI. 64-cycle timing runs w1 and w2 in runs/transient_cost.md: 0.5 %
+       more time points, 2 % fewer iterations.
    * - M6
      - Forecast: the ideal loop gives 73.4 dB at ss_1p08_85 in fast mode and 72.0 dB to 71.6 dB with two
        to three times the resistors' noise, while the transistor sine runs read 2.4 dB to 3.1 dB under

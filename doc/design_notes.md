@@ -83,6 +83,26 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   reltol = 5e-5. The cause looks numerical rather than a circuit fault, since no node moved at the stall.
   The landing review later traced it to the comparator's decision (L4 below), and the 1 pF went.
 
+- **Stalls at the falling edge with attempt 3's sizes (ff_1p32_85).** CI run 13's two dc stalls fell
+  on falling clock edges, 0.05 ns and 0.1 ns after the edge's midpoint (19.75 us and 39.906 us), not
+  in a decision. Run again by hand, CI run 13's -0.5 FS deck stopped at the same time, so the stall is
+  deterministic for a given deck. With every node saved, its last accepted steps were 20, 40, 80 and
+  160 ps from the breakpoint 0.25 ns before the edge, with the clock buffer switching and the slave
+  latch about to take a new decision. The next step, capped at 0.2 ns by the breakpoint 0.25 ns after
+  the edge, would span the clock buffer, the slave latch, Q and the first DAC stages. Newton diverged
+  on it, and every shorter retry down to 4e-21 s failed as well, as the kit notes describe once an
+  iterate has turned to NaN. ngspice named ibias and mode, the first nodes of its list. Since chgtol
+  went to 1e-12 C, the truncation error of these femtofarad nodes no longer shortens that step. The
+  trigger was not isolated further: a step that spans the whole flip-flop transfer, on nodes of a few
+  femtofarads with no wire load. Change: every comparator and DAC-driver net that had no wire load got the cells' 2 fF local
+  estimate (design review M4), which the specification asks for anyway. What it showed: at
+  ff_1p32_85 in fast mode, CI run 13's cells and the same cells with the wire loads each ran five
+  more 288-cycle transients to the end (-0.3, -0.1, +0.1, +0.4 and +0.5 FS), and the wire-load cells
+  ran the dc command's three as well. Without the loads that makes 2 stalls in 2,304 cycles, with them
+  none in 2,304, which alone does not show a cure. The 4096-cycle sine runs at ss_1p08_m40 and CI are
+  the further evidence (runs/sine.md, runs/ci.md). These decks were hand-made copies in /tmp and are
+  not committed.
+
 ## Second cut
 
 - **Slow-mode headroom (L2).** Slow-mode VCM sat 175 mV below fast mode. Every first-stage and

@@ -137,3 +137,24 @@ were hand-made copies and are not committed.
   tolerance. The rejected points fall from 4,703 to 338.
 - Every run's decisions part from t0's at cycle 5, as any numerical change does in this loop, and the
   supply power over cycles 33 to 64 stays within 1 % of t0's.
+
+## The wire loads of design review M4
+
+Timing runs of 64 cycles after the ramp at +0.25 FS, fast mode, tt_1p20_27, each one ngspice process
+with `rusage all`, at the committed tolerances (reltol 5e-5, chgtol 1e-12, gear, KLU, Ts/50). Both
+take SNDR attempt 3's sizes with the first OTA extracted. w1 takes the cells that signoff wrote for CI
+run 13 (commit 4abbdb6), w2 the same cells with a 2 fF wire load on each of the 35 comparator and DAC
+driver nets that had none (commit 8165cc7); nothing else differs. They ran at once while twenty other
+ngspice processes shared the 8 cores, so their CPU compares only with each other. The decks were
+hand-made copies around CI run 13's tt_1p20_27 header and are not committed.
+
+| Run | Cells | CPU | Iterations | Accepted points | Rejected points |
+|---|---|---|---|---|---|
+| w1 | attempt 3, no wire loads on those nets | 245 s | 42,495 | 11,598 | 345 |
+| w2 | attempt 3 with the wire loads | 238 s | 41,612 | 11,660 | 373 |
+
+- The wire loads add 0.5 % of accepted points and take 2 % fewer iterations. CPU moved by 3 %, which
+  is within the spread of a loaded machine. They cost the transient nothing measurable.
+- Against u3 above (the design before attempt 3, same tolerances, 35,350 iterations and 9,098 points),
+  attempt 3's sizes take 20 % more iterations and 27 % more accepted points. That cost came with the
+  attempt and was not traced to a node.
