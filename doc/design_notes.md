@@ -103,6 +103,20 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   the further evidence (runs/sine.md, runs/ci.md). These decks were hand-made copies in /tmp and are
   not committed.
 
+- **The cold-corner stall with the wire loads (M7).** With the wire loads in, the 4096-cycle slow-mode
+  sine run at ss_1p08_m40 (commit 8165cc7) stopped at cycle 48, 3.35 ns after a rising edge. Its deck
+  with every node saved stopped at the same time. The decision had resolved, and the NAND SR latch was
+  flipping (LQ from 1.1 V to 0.26 V in one accepted step of 184 ps); the step after it, doubled to
+  about 370 ps with no breakpoint before 6 ns, did not converge, and no shorter retry did. That is the
+  stall of M7: past the 3 ns end of the decision grid, where the slowest corner's decision and latch
+  still move. So the wire loads do not cure it. A trial grid with points every 0.5 ns from 3.5 ns to
+  11 ns after each rising edge (four more pulse sources) was run on the same deck cut to 310 cycles,
+  and so was the deck as it stands. Both ran to the end, because shortening the run alone changed the
+  trajectory, in the same 1106 s of CPU. In a 64-cycle fast-mode timing run at tt_1p20_27 the trial
+  grid cost 36 % more accepted points and 28 % more CPU (15,892 points, 257 s, against 11,660 points,
+  200 s, run at once). It was not adopted, since CI is already over its time (M5). The stall stays in
+  signoff/pending (stall_cold). These decks were hand-made copies and are not committed.
+
 ## Second cut
 
 - **Slow-mode headroom (L2).** Slow-mode VCM sat 175 mV below fast mode. Every first-stage and

@@ -158,3 +158,15 @@ hand-made copies around CI run 13's tt_1p20_27 header and are not committed.
 - Against u3 above (the design before attempt 3, same tolerances, 35,350 iterations and 9,098 points),
   attempt 3's sizes take 20 % more iterations and 27 % more accepted points. That cost came with the
   attempt and was not traced to a node.
+
+A trial grid for the cold-corner stall (M7, design notes): four more breakpoint sources with points
+every 0.5 ns from 3.5 ns to 11 ns after each rising edge, on w2's deck. w2b is w2 run again beside it;
+the two ran at once, beside CI run 16 and two sine runs.
+
+| Run | Change against w2 | CPU | Iterations | Accepted points | Rejected points |
+|---|---|---|---|---|---|
+| w2b | none | 200 s | 41,619 | 11,660 | 373 |
+| w3 | grid to 11 ns | 257 s | 53,065 | 15,892 | 373 |
+
+- w2b repeats w2's iterations and points exactly, so the run is deterministic for a given deck.
+- The trial grid costs 36 % more accepted points and 28 % more CPU in fast mode. It was not adopted.
