@@ -302,20 +302,19 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   LVS with XP shorted to XN (SNDR attempt 3). The outer unit of a column placed its drain jog below its
   own bottom quarter, so the 1 um injection unit's jog landed inside the 6 um cross unit's quarter
   below it and touched that unit's drain. Every jog then sat below the well's first quarter, whatever
-  the unit's own width. The change left layout/ota1.tcl with attempt 3.
+  the unit's own width. The change left layout/ota1.tcl with attempt 3 and came back with it (commit
+  8165cc7).
 - **Well ties for tall columns.** The same row broke LU.a, because the lower PMOS level is about 28 um
   tall and its only tie sat above it. A tie under each VDD bar along the bottom edge of the well now
   kept every PMOS within 20 um of a tie. A continuous tie there broke LU.d (contacts more than 6 um
   apart), since the drain bars and jogs cross that edge in metal1, and a tie at the outermost bar broke
-  NW.e until it was narrowed to 2 um. These ties also left with attempt 3.
+  NW.e until it was narrowed to 2 um. These ties also left with attempt 3 and came back with it.
 - **Bench bias of the drawn OTA.** benches/ota1_drawn_ac.sp still biased VBP and VCM with the 1 by 4 um
   PMOS of the first drawing. With the tripled units the OTA's outputs railed there (gain 3 dB at
   typical and -51 dB at ss_1p08_m40, schematic and layout alike). With the bench's master and VCM
   replica on the bias cell's 2 by 16 um fingers at the unit density, the gain read 51.3 dB or more on
-  the extracted layout. That bench change left with attempt 3, so on the design in CI the bench still
-  biases the OTA from the 1 by 4 um devices of the first drawing, not from attempt 1's 2 by 16 um
-  loads. ota1.toml's gain row reads 51.4 dB there (CI run 11), but the bench does not match the bias
-  cell, and matching it is open.
+  the extracted layout. That bench change left with attempt 3 and came back with it (commit 8165cc7),
+  so the bench now biases the OTA as the bias cell does.
 
 ## Mismatch, headroom and crossings
 
