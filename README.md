@@ -27,70 +27,69 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 12 in runs/ci.md (`bash .ci/run` in a
-clean clone, commit 7cd8865, whose circuits, layout and benches the current commit carries unchanged).
-Its verdict was SIGNOFF OPEN: everything that failed is listed in signoff/pending, and the
-bank-polarity fault can't be judged while sndr_fast misses. In that run
-every bench that holds the first OTA simulated its extracted layout (Magic, through signoff) and every
-other block its schematic, and the model took its block figures from the same netlists. "Worst" is the
-worst value over the four locked corners, and over both modes or both VCM extremes where the row has
-them. Rows marked unmet stand in signoff/pending.
+Unless another run is named, every figure below comes from CI run 16 in runs/ci.md (`bash .ci/run` in a
+clean clone with the specification's folder beside it, commit 396383f, whose circuits, layout and
+benches the current commit carries unchanged). Its verdict was SIGNOFF OPEN: the one row that failed,
+ota1_cmrr, is recorded as out of reach and listed in signoff/pending, and both planted faults were
+caught. In that run every bench that holds the first OTA simulated its extracted layout (Magic, through
+signoff) and every other block its schematic, and the model took its block figures from the same
+netlists. "Worst" is the worst value over the four locked corners, and over both modes or both VCM
+extremes where the row has them. Rows marked unmet stand in signoff/pending.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 72.1 dB | 69.8 dB, ff_1p32_85 (unmet) | model |
-| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 70.2 dB | 68.7 dB, ss_1p08_85 (unmet) | model |
-| First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 56.1 dB fast, 54.9 dB slow | 51.1 dB, ff_1p32_85 slow | extracted |
-| First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 59.9 dB fast, 57.7 dB slow | 51.4 dB, ff_1p32_85 slow | extracted |
+| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 70.7 dB, ff_1p32_85 | model |
+| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.7 dB | 70.8 dB, ss_1p08_85 | model |
+| First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 59.6 dB fast, 58.0 dB slow | 54.6 dB, ff_1p32_85 slow | extracted |
+| First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 60.6 dB fast, 58.3 dB slow | 51.3 dB, ff_1p32_85 slow | extracted |
 | Second OTA DC gain (ota2_gain) | at least 46 dB | 56.7 dB fast, 54.5 dB slow | 48.0 dB, ff_1p32_85 slow | schematic |
-| First integrator loop margin (int1_pm) | at least 50 deg | 62.7 deg fast, 70.4 deg slow | 58.2 deg, ff_1p32_85 fast | extracted |
-| Second integrator loop margin (int2_pm) | at least 50 deg | 75.6 deg fast, 68.7 deg slow | 64.6 deg, ff_1p32_85 slow | schematic |
-| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 61.4 deg fast, 54.6 deg slow | 47.4 deg, ff_1p32_85 slow | extracted |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.3 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
-| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 32.2 dB fast, 26.8 dB slow | 26.8 dB, slow, sample 17 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 14 fast, 4 slow | 18, ff_1p32_85 fast | extracted |
+| First integrator loop margin (int1_pm) | at least 50 deg | 66.6 deg fast, 71.3 deg slow | 61.6 deg, ff_1p32_85 fast | extracted |
+| Second integrator loop margin (int2_pm) | at least 50 deg | 75.7 deg fast, 68.9 deg slow | 64.9 deg, ff_1p32_85 slow | schematic |
+| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.4 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
+| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
+| Start-up (startup) | at most 32 cycles | 18 fast, 5 slow | 18, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0078, tt_1p20_27 and ss_1p08_85 | model and extracted |
-| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.445 mW | typical only | extracted |
+| Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
+| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
-| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.236 mW (unmet) | typical only | extracted |
-| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 72.1 dB (unmet) | 69.8 dB, ff_1p32_85 | model |
+| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
+| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 70.7 dB, ff_1p32_85 | model |
 
 Our own rows, from the same run:
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.511 V fast, 0.510 V slow | 0.482 V at ff_1p32_85 slow, 0.559 V at ss_1p08_85 fast | schematic |
-| Second loop crossover over the clock (int2_speed) | at least 3 | 5.62 fast, 4.10 slow | 3.07, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.262 V, ff_1p32_85 | extracted |
-| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
+| Second loop crossover over the clock (int2_speed) | at least 3 | 5.63 fast, 4.09 slow | 3.06, ss_1p08_85 slow | schematic |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.364 V | 0.264 V, ff_1p32_85 | extracted |
+| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -2.0 mV to 4.0 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
-| Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.2 ns | 10.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
+| Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 6.0 ns | 12.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
 | Latch holds through reset (cmp_latch_hold) | 1 | 1 | 1 everywhere | schematic |
 | Retimed output follows each decision (cmp_retime) | 1 | 1 | 1 everywhere | schematic |
-| Flip-flop hold margin (cmp_ff_hold) | at least 10 ns | 80.2 ns | 79.9 ns, ff_1p32_85 | schematic |
+| Flip-flop hold margin (cmp_ff_hold) | at least 10 ns | 80.4 ns | 80.1 ns, ff_1p32_85 | schematic |
 | DAC driver on-resistance over 100 kohm (dac_ron) | at most 0.01 | 0.0029 | 0.0054, ss_1p08_m40, VCM 0.35 V | schematic |
-| DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.5 ps, 0.8 ps | 1.8 ps, ss_1p08_m40, VCM 0.6 V | schematic |
-| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.3 uA, 3.0 uA | 3.8 uA, ff_1p32_85, VCM 0.6 V | schematic |
+| DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.2 ps, 0.4 ps | 0.6 ps, ss_1p08_85, VCM 0.6 V | schematic |
+| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.6 uA, 3.3 uA | 4.1 uA, ff_1p32_85, VCM 0.6 V | schematic |
 
 Outside CI:
 
-- The rows of `make mismatch`, `make slow-corners` and `make crossings` and the transistor sine runs
-  were recorded on the design before SNDR attempt 1 (runs/mismatch.md, runs/dac_skew.md,
-  runs/slow_corners.md, runs/crossings.md, runs/sine.md) and were not run again on it. There every
-  block row held at the three crossings, slow mode held both rows at every corner, and three of the
-  five sine runs met both judgements, with fast mode at ff_1p32_85 at -79.95 dBc of second harmonic
-  against -80 dBc and slow mode at ff_1p32_85 swinging its second integrator to 1.152 times the ideal
-  loop's against 1.15.
-- The model at the crossings (`make model-crossings` on the design of CI run 11, runs/crossings.md):
-  68.8 dB fast and 68.5 dB slow at ss_1p08_85_bcs, 69.2 dB and 68.9 dB at ff_1p08_85_bcs. At
-  ff_1p32_m40_wcs, once each OTA fit was realized as a cascade of sections, 71.8 dB and 70.1 dB
-  (`signoff sim benches/crossings.toml model --corner ff_1p32_m40_wcs` with the cascade of commit
-  79f1275).
+- The rows of `make mismatch`, `make slow-corners` and `make crossings` and sine attempt 3 were
+  recorded on the design before SNDR attempt 1 (runs/mismatch.md, runs/dac_skew.md,
+  runs/slow_corners.md, runs/crossings.md, runs/sine.md) and were not run again on the current one.
+  There every block row held at the three crossings, slow mode held both rows at every corner, and three
+  of the five sine runs met both judgements, with fast mode at ff_1p32_85 at -79.95 dBc of second
+  harmonic against -80 dBc and slow mode at ff_1p32_85 swinging its second integrator to 1.152 times the
+  ideal loop's against 1.15.
+- Sine runs on the current design (runs/sine.md, sine attempt 4): the slow-mode run at ss_1p08_m40
+  stopped with a time step too small at cycle 48 (listed in signoff/pending, stall_cold).
+- The model at the crossings: see runs/crossings.md for the figures on each design.
 
-The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 84.09 um, 20,484 um2, with
-984 fF of extracted wiring capacitance (signoff/ota1.toml in CI run 12: DRC clean, LVS matched).
+The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 129.84 um, 31,629 um2, with
+1,319 fF of extracted wiring capacitance, the sum of the 819 capacitors in the extracted netlist
+(signoff/ota1.toml in CI run 16: DRC clean, LVS matched).
 
 ## Error model
 
@@ -102,14 +101,15 @@ samples, and the input-referred noise spectrum of both integrators from .noise (
 estimate). It prints the peak SNDR as each effect joins the loop, so the loss budget is in every run's
 output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode's worst corner.
 
-- In CI run 12 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.9 dB at
-  most (ff_1p32_85, fast) and usually nothing that the measurement resolves. Noise costs 1.7 dB to
-  4.3 dB, nearly all of it the first OTA's first-stage flicker (runs/sndr/).
+- In CI run 16 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.5 dB at
+  most (ff_1p32_85, fast) and elsewhere nothing that the measurement resolves. Noise costs 0.6 dB to
+  2.0 dB (estimates from .noise). Before SNDR attempt 3 it cost 1.7 dB to 4.3 dB, most of it the first
+  OTA's first-stage flicker, which attempt 3's wider units lowered (runs/sndr/).
 - The model's discrete-time equivalent NTF, run through pydsm 0.15.2 (PyPI, built from source against
   Debian's libopenblas-dev) with the same SNDR measurement, gives a peak within 1 dB of the model's own
   ideal figure (tests/test_pydsm.py).
-- Beside the transistor sine runs (runs/sine.md), the first integrator's swing agrees within 10 % in
-  all five runs, the second integrator's transistor peak is 8 % to 16 % above the model's, and each
+- Beside the transistor sine runs of sine attempt 3 (runs/sine.md, the design before SNDR attempt 1),
+  the first integrator's swing agrees within 10 % in all five runs, the second integrator's transistor peak is 8 % to 16 % above the model's, and each
   transistor SNDR lies inside the model's spread over 32 records.
 
 ## Pins
@@ -145,10 +145,10 @@ every corner:
   passive, supply and temperature corners that no locked corner covers (about 13 minutes on three cores).
   `make model-crossings` runs the model there. runs/crossings.md records the figures of both.
 - `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
-  discarded, five runs at once (fast mode at tt_1p20_27, ss_1p08_85 and ff_1p32_85, slow mode at
-  tt_1p20_27 and ff_1p32_85), beside the ideal loop at each corner's element values. Each run took
-  2.8 h to 3.1 h of one core in attempt 3. `make model-sine` runs the model without noise on the same
-  records. runs/sine.md records each attempt and the model beside them.
+  discarded, seven runs at once (fast mode at tt_1p20_27, ss_1p08_85, ff_1p32_85 and ss_1p08_m40, slow
+  mode at tt_1p20_27, ff_1p32_85 and ss_1p08_m40), beside the ideal loop at each corner's element
+  values. Each run took 2.8 h to 3.1 h of one core in sine attempt 3. `make model-sine` runs the model
+  without noise on the same records. runs/sine.md records each attempt and the model beside them.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
   (row dc_mean_mismatch), the DAC step skew over 20 (row dac_skew_mismatch) and the second OTA's offset
   over 20 per mode (row ota2_offset, printed). runs/mismatch.md and runs/dac_skew.md record their figures.
@@ -180,19 +180,18 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 ## What we do not do yet
 
-- Both SNDR rows miss at some corner (sndr_fast 69.8 dB at ff_1p32_85, sndr_slow 68.7 dB at
-  ss_1p08_85). The first OTA's first-stage flicker is the largest loss. Three attempts are recorded in
-  runs/sndr/. The third met both rows on the extracted OTA (70.9 dB and 70.8 dB at the worst corners)
-  but stalled two dc transients at ff_1p32_85 in CI run 13 and was taken out again. The
-  bank-polarity fault can't be judged until sndr_fast passes.
-- The second integrator's transistor swing reads 8 % to 16 % above the model's in four of the five
-  sine runs, against the 10 % that the model should meet (runs/sine.md).
-- Two of the five transistor sine runs of attempt 3 missed a judgement narrowly, at ff_1p32_85 in each
-  mode, and no sine run covers ss_1p08_m40, where a long run stalled (listed in signoff/pending).
-- CI took about 18,200 core-seconds in run 12 with the charge tolerance loosened (about 30,300 before),
-  still over the 30 minutes on 8 cores and the 12,000 core-seconds that two cores allow (runs/ci.md,
+- Both SNDR rows are met with little margin: 0.7 dB fast at ff_1p32_85 and 0.8 dB slow at
+  ss_1p08_85, against about 0.5 dB that the peak moves between tone sets (runs/sndr/stability.md).
+  They rest on SNDR attempt 3 (runs/sndr/attempt3.md), which costs 0.23 mW more in fast mode than the
+  design before it (0.677 mW against 0.445 mW at typical) and takes slow-mode power to 0.371 mW,
+  further from the 0.2 mW stretch row.
+- The second integrator's transistor swing read 8 % to 16 % above the model's in four of the five
+  sine runs of attempt 3, against the 10 % that the model should meet (runs/sine.md).
+- The long-transient stall at the cold corner is not cured: with the wire loads in, the 4096-cycle
+  slow-mode sine run at ss_1p08_m40 stopped at cycle 48, past the decision breakpoints (design notes,
   listed in signoff/pending).
-- The comparator's flip-flops and the DAC driver's chains carry estimated wire loads on a few nets only.
+- CI took 3681 s and about 18,700 core-seconds in run 16, over the 30 minutes on 8 cores and the 12,000
+  core-seconds that two cores allow (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

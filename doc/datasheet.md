@@ -11,8 +11,8 @@ decimator turns the bitstream into samples.
 
 These are engineering notes. Every figure names its source (model, schematic or extracted: the first
 OTA's extracted layout with every other block as a schematic) and the run that made it. Unless another run
-is named, figures come from CI run 12 (runs/ci.md, commit 7cd8865, whose circuits and benches the
-current commit carries unchanged). Noise figures are estimates from
+is named, figures come from CI run 16 (runs/ci.md, commit 396383f, whose circuits, layout and benches
+the current commit carries unchanged). Noise figures are estimates from
 ngspice's .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -36,8 +36,8 @@ same in both modes once time is counted in clock periods. Both modes run at an O
 
 | Mode | MODE | Clock | Band | Peak SNDR at tt_1p20_27 (model) | Amplitude at the peak | Worst peak SNDR (model) | Supply power at tt_1p20_27 (extracted) | FoM |
 |---|---|---|---|---|---|---|---|---|
-| fast | 1 | 6.4 MHz | 50 kHz | 72.1 dB | -2.5 dBFS | 69.8 dB, ff_1p32_85 (unmet) | 0.445 mW | 152.7 dB |
-| slow | 0 | 1.6 MHz | 12.5 kHz | 70.2 dB | -2.0 dBFS | 68.7 dB, ss_1p08_85 (unmet) | 0.236 mW | 147.5 dB |
+| fast | 1 | 6.4 MHz | 50 kHz | 73.5 dB | -3.0 dBFS | 70.7 dB, ff_1p32_85, at -3.5 dBFS | 0.677 mW | 152.2 dB |
+| slow | 0 | 1.6 MHz | 12.5 kHz | 72.7 dB | -2.5 dBFS | 70.8 dB, ss_1p08_85, at -2.5 dBFS | 0.371 mW | 147.9 dB |
 
 FoM is Schreier's, SNDR + 10 log10(bandwidth / power), from the model's peak SNDR at tt_1p20_27 and the
 transistors' supply power at tt_1p20_27 (power excludes the references and the input source, and
@@ -51,41 +51,41 @@ signoff/pending.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 72.1 dB | 69.8 dB, ff_1p32_85 (unmet) | model |
-| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 70.2 dB | 68.7 dB, ss_1p08_85 (unmet) | model |
-| First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 56.1 dB fast, 54.9 dB slow | 51.1 dB, ff_1p32_85 slow | extracted |
-| First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 59.9 dB fast, 57.7 dB slow | 51.4 dB, ff_1p32_85 slow | extracted |
+| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 70.7 dB, ff_1p32_85 | model |
+| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.7 dB | 70.8 dB, ss_1p08_85 | model |
+| First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 59.6 dB fast, 58.0 dB slow | 54.6 dB, ff_1p32_85 slow | extracted |
+| First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 60.6 dB fast, 58.3 dB slow | 51.3 dB, ff_1p32_85 slow | extracted |
 | Second OTA DC gain (ota2_gain) | at least 46 dB | 56.7 dB fast, 54.5 dB slow | 48.0 dB, ff_1p32_85 slow | schematic |
-| First integrator loop margin (int1_pm) | at least 50 deg | 62.7 deg fast, 70.4 deg slow | 58.2 deg, ff_1p32_85 fast | extracted |
-| Second integrator loop margin (int2_pm) | at least 50 deg | 75.6 deg fast, 68.7 deg slow | 64.6 deg, ff_1p32_85 slow | schematic |
-| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 61.4 deg fast, 54.6 deg slow | 47.4 deg, ff_1p32_85 slow | extracted |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.3 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
-| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 32.2 dB fast, 26.8 dB slow | 26.8 dB, slow, sample 17 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 14 fast, 4 slow | 18, ff_1p32_85 fast | extracted |
+| First integrator loop margin (int1_pm) | at least 50 deg | 66.6 deg fast, 71.3 deg slow | 61.6 deg, ff_1p32_85 fast | extracted |
+| Second integrator loop margin (int2_pm) | at least 50 deg | 75.7 deg fast, 68.9 deg slow | 64.9 deg, ff_1p32_85 slow | schematic |
+| First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.4 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
+| First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
+| Start-up (startup) | at most 32 cycles | 18 fast, 5 slow | 18, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0078, tt_1p20_27 and ss_1p08_85 | model and extracted |
-| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.445 mW | typical only | extracted |
+| Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
+| Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
-| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.236 mW (unmet) | typical only | extracted |
-| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 72.1 dB (unmet) | 69.8 dB, ff_1p32_85 | model |
+| Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
+| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 70.7 dB, ff_1p32_85 | model |
 
 Rows of our own, from the same run:
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.511 V fast, 0.510 V slow | 0.482 V at ff_1p32_85 slow, 0.559 V at ss_1p08_85 fast | schematic |
-| Second loop crossover over the clock (int2_speed) | at least 3 | 5.62 fast, 4.10 slow | 3.07, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.352 V | 0.262 V, ff_1p32_85 | extracted |
-| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -3.0 mV to 5.0 mV | typical only | schematic |
+| Second loop crossover over the clock (int2_speed) | at least 3 | 5.63 fast, 4.09 slow | 3.06, ss_1p08_85 slow | schematic |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.364 V | 0.264 V, ff_1p32_85 | extracted |
+| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -2.0 mV to 4.0 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
-| Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 5.2 ns | 10.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
+| Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 6.0 ns | 12.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
 | Latch holds through reset (cmp_latch_hold) | 1 | 1 | 1 everywhere | schematic |
 | Retimed output follows each decision (cmp_retime) | 1 | 1 | 1 everywhere | schematic |
-| Flip-flop hold margin (cmp_ff_hold) | at least 10 ns | 80.2 ns | 79.9 ns, ff_1p32_85 | schematic |
+| Flip-flop hold margin (cmp_ff_hold) | at least 10 ns | 80.4 ns | 80.1 ns, ff_1p32_85 | schematic |
 | DAC driver on-resistance over 100 kohm (dac_ron) | at most 0.01 | 0.0029 | 0.0054, ss_1p08_m40, VCM 0.35 V | schematic |
-| DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.5 ps, 0.8 ps | 1.8 ps, ss_1p08_m40, VCM 0.6 V | schematic |
-| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.3 uA, 3.0 uA | 3.8 uA, ff_1p32_85, VCM 0.6 V | schematic |
+| DAC step skew, rising less falling (dac_skew) | -10 ps to 10 ps | 0.2 ps, 0.4 ps | 0.6 ps, ss_1p08_85, VCM 0.6 V | schematic |
+| Comparator and DAC driver current (cmp_supply) | at most 30 uA | 2.6 uA, 3.3 uA | 4.1 uA, ff_1p32_85, VCM 0.6 V | schematic |
 
 ## Loss budget at each mode's worst corner
 
@@ -95,17 +95,19 @@ that moves by less costs nothing that the measurement resolves.
 
 | Mode, corner | Ideal loop | + OTA gain and bandwidth | + loop delay | + comparator offset | + noise (the row) | Peak at | Noise, counted band (estimate) |
 |---|---|---|---|---|---|---|---|
-| fast, ff_1p32_85 | 73.1 dB | 71.2 dB | 71.1 dB | 71.5 dB | 69.8 dB | -2.0 dBFS | -78.7 dBFS |
-| slow, ss_1p08_85 | 71.4 dB | 72.3 dB | 72.2 dB | 72.8 dB | 68.7 dB | -1.5 dBFS | -73.9 dBFS |
+| fast, ff_1p32_85 | 73.1 dB | 71.4 dB | 71.4 dB | 71.6 dB | 70.7 dB | -3.5 dBFS | -82.5 dBFS |
+| slow, ss_1p08_85 | 71.4 dB | 72.2 dB | 72.1 dB | 72.3 dB | 70.8 dB | -2.5 dBFS | -79.1 dBFS |
 
 At ff_1p32_85 the loop is at its fastest (loop scale 1.04 against 0.85 at typical), and the OTAs'
-finite bandwidth costs 1.9 dB there. The DAC steps 0.41 ns after the falling edge at ff_1p32_85 and
-0.90 ns at ss_1p08_85, and the worst comparator offset of the three samples is 4 mV and 7 mV.
+finite bandwidth costs 1.8 dB there. The DAC steps 0.43 ns after the falling edge at ff_1p32_85 and
+0.97 ns at ss_1p08_85, and the worst comparator offset of the three samples is 4 mV and 6 mV.
 
 The noise is referred to the differential input and counted from the measurement's third bin (781 Hz in
-fast mode, 195 Hz in slow mode) to the band edge. From 10 Hz it is -76.6 dBFS (fast, ff_1p32_85) and -71.8 dBFS (slow, ss_1p08_85). About 80 % of it is
-flicker of the first OTA's first-stage NMOS, after the PMOS loads were lengthened (runs/sndr/attempt1.md).
-The second integrator's share is under 0.1 dB. The comparator's own noise is shaped like the
+fast mode, 195 Hz in slow mode) to the band edge. From 10 Hz it is -80.8 dBFS (fast, ff_1p32_85) and -77.1 dBFS (slow, ss_1p08_85). Before SNDR attempt 3
+about 80 % of it was flicker of the first OTA's first-stage NMOS; attempt 3's wider first-stage units
+lowered the in-band noise by 3.8 dB to 5.2 dB (runs/sndr/attempt3.md), and the device shares were not
+measured again. The second integrator adds 0.05 dB (fast, ff_1p32_85) and 0.13 dB (slow, ss_1p08_85) to
+the noise from 10 Hz. The comparator's own noise is shaped like the
 quantization noise, and 5 mV rms on every decision moves the model's peak by less than 0.5 dB
 (tests/test_model.py), several times the noise that a StrongARM of this size makes.
 
@@ -121,13 +123,13 @@ noise spectrum of both integrators from .noise, flicker included. The noise is d
 shape, so the model's SNDR counts it exactly as the measurement does. The SNDR is the Hann-windowed
 measurement of the sine runs, on 24 tones (bins 5 to 28 of a 16384-cycle record after 32 discarded
 cycles), summed in power at each amplitude from -7 dBFS to -1 dBFS in 0.5 dB steps, noise seed 1. Over
-five other tone sets and seeds the peak moved by 0.5 dB at most (runs/sndr/stability.md). At ff_1p32_85 in fast mode one of those sets reads 70.15 dB, so the row's miss there lies within this spread (runs/sndr/stability.md).
+five other tone sets and seeds the peak moved by 0.5 dB at most (runs/sndr/stability.md). Those runs were made on the design before SNDR attempt 3 (one set read 70.15 dB at ff_1p32_85 in fast mode there), so the 0.7 dB and 0.8 dB margins of the current worst corners are about that spread.
 
 - The model's discrete-time equivalent NTF, run through pydsm's simulateDSM, gives a peak within
   1 dB (tests/test_pydsm.py; in a check with all 24 tones at typical element values the two peaks read 74.41 dB and 74.52 dB). pydsm 0.15.2 served, built from source against Debian's libopenblas-dev of the model's own ideal SQNR (tests/test_pydsm.py).
-- model_err: at three DC inputs the model's bitstream means are within 0.0078 at every corner of the
-  transistors' over the same 256 cycles.
-- Against the transistor sine runs (runs/sine.md), the first integrator's peak swing agrees within 10 %
+- model_err: at three DC inputs the model's bitstream means are within 0.0156 at every corner of the
+  transistors' over the same 256 cycles (4 decisions of 256 at ff_1p32_85, none at typical).
+- Against the transistor sine runs of sine attempt 3 (runs/sine.md, on the design before SNDR attempt 1), the first integrator's peak swing agrees within 10 %
   in all five runs. The second integrator's transistor peak reads 8 % to 16 % above the model's in four
   of five runs. The model has no mechanism that lifts the transistors above even the ideal loop, which they are by 4 % to 15 %. The comparator's kickback onto the second OTA's outputs is a candidate, not yet shown. Each transistor SNDR lies inside the model's spread over 32 records at its
   corner.
@@ -139,18 +141,16 @@ centroid, and simulated from its extraction in every bench that holds it.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 243.6 um by 84.09 um |
-| Area | 20,484 um2 |
-| Extracted wiring capacitance | 984 fF |
-| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 12) |
+| Bounding box | 243.6 um by 129.84 um |
+| Area | 31,629 um2 |
+| Extracted wiring capacitance | 1,319 fF (sum of the extracted netlist's 819 capacitors) |
+| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 16) |
 
 ![First OTA layout](ota1_layout.png)
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the recorded model runs of CI run 11. runs/ci/model/ now holds
-CI run 12's, whose printed figures equal run 11's, while one point of the typical noise spectrum
-differs in its fourth digit. The plots were not made again from them. The
+Made by scripts/datasheet_plots.py from the recorded model runs of CI run 16 (runs/ci/model/). The
 model's spectrum is one 16384-cycle record at tone bin 11 and the peak amplitude. The SNDR curve takes
 8 of the model's 24 tones at each amplitude and starts at -30 dBFS, because below that the
 measurement's leak check reads the noise beside a small tone as leakage.
