@@ -420,9 +420,9 @@ Cases of the second landing review
 
 The corners-and-layout work was reviewed after it landed: its netlists, benches, layout script,
 signoff configurations and records were read, CI was run again on a clean clone, and the SNDR rows were
-forecast from the netlisted element values. M4 and M7 (wire loads in the comparator and DAC driver,
-and the long-transient stall at the cold corner) came with SNDR attempt 3's return. M5 (CI cost on two
-cores) is listed in signoff/pending with its figures.
+forecast from the netlisted element values. M4 (wire loads in the comparator and DAC driver) came
+with SNDR attempt 3's return, and M7 (the long-transient stall at the cold corner) was tried then and
+is not cured. M5 (CI cost on two cores) is listed in signoff/pending with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -479,8 +479,20 @@ cores) is listed in signoff/pending with its figures.
        tripled the width of the eight differential-path units, with a larger Miller capacitor, a
        smaller Miller resistor, a doubled output stage and a four-times VBP1 master for start-up. Drawn
        and extracted, it met both rows at every corner (70.9 dB and 70.8 dB at the worst), but in CI
-       run 13 two of its dc transients at ff_1p32_85 stalled, so it was taken out again. The transistor
-       runs' 2.4 dB to 3.1 dB lies within the model's record-to-record spread.
-     - The model bench at every corner in CI (runs/ci/model/), runs/sndr/ (baseline and attempts 1 to
-       3), and the model beside the transistor runs in runs/sine.md. Both rows still miss at some
-       corner on the design in CI and stand in signoff/pending.
+       run 13 two of its dc transients at ff_1p32_85 stalled at a falling clock edge, so it was taken
+       out. It came back with the wire loads of M4, and in CI run 16 both rows are met at every corner
+       (70.7 dB fast at ff_1p32_85, 70.8 dB slow at ss_1p08_85), about the 0.5 dB that the peak moves
+       between tone sets above the limit. The transistor runs' 2.4 dB to 3.1 dB lies within the
+       model's record-to-record spread.
+     - The model bench at every corner in CI (runs/ci/model/, CI run 16), runs/sndr/ (baseline and
+       attempts 1 to 3), and the model beside the transistor runs in runs/sine.md.
+   * - M7
+     - A 4096-cycle fast-mode sine run at ss_1p08_m40 stopped with a time step too small 3.5 ns after a
+       rising edge, past the decision breakpoints, while the comparator there takes up to 10 ns.
+     - transistor evidence that can't complete at the cold corner
+     - Not cured. The wire loads of M4 did not cure it: with them the slow-mode run at ss_1p08_m40
+       stopped at cycle 48, 3.35 ns after a rising edge, as the SR latch flipped on a step that had
+       doubled to about 370 ps. A breakpoint grid to 11 ns was tried and not adopted, because it costs
+       28 % more CPU in fast mode while CI is over its time (M5).
+     - `make sine`, which now runs fast and slow mode at ss_1p08_m40 (sine attempt 4 in runs/sine.md),
+       the design notes, and stall_cold in signoff/pending.

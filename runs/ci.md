@@ -280,6 +280,28 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   fault is listed while sndr_fast misses. .ci/run exited 0.
 - Its values.csv equals run 12's line for line (compared with diff after sorting), so runs/ci/ stands.
 
+## Run 16: passed (SIGNOFF OPEN), attempt 3 again with the wire loads
+
+- Commit 396383f: SNDR attempt 3's sizes, layout and benches back (runs/sndr/attempt3.md), a 2 fF wire
+  load on every comparator and DAC-driver net that had none (design review M4), and the pending list
+  without the SNDR rows and the bank-polarity fault. Clean clone with the specification's folder copied
+  beside it, empty HOME, CI=true. The machine was shared throughout: two 4096-cycle sine runs (one
+  core each), for the first half hour the hand-made stall and timing decks of runs/transient_cost.md
+  and the design notes (up to four more ngspice processes), and the model at two corners for five
+  minutes.
+- Wall time: 3681 s. CPU printed by .ci/run's `times`: 310 min 23 s user and 1 min 26 s system, about
+  18,700 core-seconds.
+- pytest: 256 passed. signoff/ota1.toml: SIGNOFF PASS (area 31,629 um2). signoff/storvo.toml: SIGNOFF
+  OPEN, 26 of 27 spec items passed; ota1_cmrr (30.5 dB at worst) failed and is listed as out of reach.
+  Both faults were caught, the bank-polarity fault among them. The lock check ran against the copied
+  folder and passed. .ci/run exited 0.
+- sndr_fast read 70.7 dB at worst (ff_1p32_85) and sndr_slow 70.8 dB (ss_1p08_85). All twelve 288-cycle
+  fast-mode dc transients and the slow-mode one ran to the end, and so did the eight start-ups (3 to
+  18 cycles).
+- The spec stage took 3350 s of wall time. Every figure of the run is in runs/ci/values.csv and
+  runs/ci/table.md, and each corner's model.json in runs/ci/model/, copied from
+  build/signoff/storvo/spec.
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps

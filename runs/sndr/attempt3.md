@@ -359,3 +359,28 @@ first (the four-times VBP1 master is the first suspect, since it also took the s
 its operating point), and runs the four corners' dc transients before CI.
 
 Not run on this design: the crossings, mismatch and the sine runs. CI run 13 ran every other bench.
+
+## Back in the design with the wire loads
+
+Both of CI run 13's dc stalls fell at a falling clock edge, in the flip-flop transfer, not in a
+decision (design notes, whole-modulator transients). Attempt 3's sizes came back (commit 8165cc7, a
+revert of the commit that took them out) together with the wire loads of design review M4: 2 fF on
+each of the 35 comparator and DAC-driver nets that had none. Nothing else changed.
+
+Before CI, each one bench over two corners, schematic of every block but the extracted first OTA:
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/storvo.toml dc --corner ff_1p32_85,ss_1p08_m40 -j 2` | all six transients to the end; dc_mean 0.25 at both; model_err 0.0156 at ff_1p32_85 and 0 at ss_1p08_m40; headroom 0.264 V and 0.325 V |
+| `signoff sim signoff/storvo.toml startup` at all four corners | 15, 17, 11 and 18 cycles fast and 3, 7, 7 and 5 slow at ff_1p32_85, ss_1p08_m40, ss_1p08_85 and tt_1p20_27 |
+| `signoff sim signoff/storvo.toml model --corner ff_1p32_85,ss_1p08_85 -j 2` | sndr_fast 70.72 and 71.90 dB, sndr_slow 70.83 and 70.83 dB |
+
+Five more 288-cycle fast-mode transients at ff_1p32_85 (-0.3, -0.1, +0.1, +0.4 and +0.5 FS), each run
+on CI run 13's cells and on the cells with the wire loads, all ran to the end (design notes).
+
+CI run 16 (runs/ci.md) then passed with SIGNOFF OPEN: every row but ota1_cmrr met, both faults
+caught, every whole-modulator transient run to its end. sndr_fast read 73.5, 72.2, 71.9 and 70.7 dB
+and sndr_slow 72.7, 71.7, 70.8 and 70.8 dB at tt_1p20_27, ss_1p08_m40, ss_1p08_85 and ff_1p32_85;
+power_fast 0.677 mW at typical. Against the second cut's extracted figures the wire loads moved
+sndr_fast at ff_1p32_85 from 70.9 dB to 70.7 dB, and the comparator's slowest decision on 1 mV from
+10.3 ns in CI run 12 to 12.3 ns (ss_1p08_m40, against 20 ns). The attempt stays in the design.
