@@ -124,3 +124,23 @@ estimate over the measurement's counted band.
   ff_1p32_m40_wcs` with the cascade of commit 79f1275, and both rows are met there. On CI run
   11's recorded block figures at ff_1p32_85 and ss_1p08_85 the cascade gives every step of the budget
   to the same 0.001 dB as the old realization.
+
+### On the design of CI run 16
+
+`make model-crossings JOBS=3 MODEL_CROSSINGS_OUT=build/model_crossings16` at commit 396383f's
+circuits (SNDR attempt 3 with the wire loads of design review M4, first OTA extracted), the same three
+crossings, run beside two sine runs and `make dc`. Same columns as above.
+
+| Crossing | Mode | Ideal | + gain and bandwidth | + delay | + offset | + noise (row) | Noise (dBFS) |
+|---|---|---|---|---|---|---|---|
+| ss_1p08_85_bcs | fast | 73.1 | 71.5 | 71.0 | 70.9 | 70.5 | -82.4 |
+| ss_1p08_85_bcs | slow | 73.8 | 72.5 | 72.4 | 72.2 | 70.9 | -79.3 |
+| ff_1p08_85_bcs | fast | 73.1 | 71.4 | 72.0 | 71.3 | 70.5 | -82.4 |
+| ff_1p08_85_bcs | slow | 73.8 | 72.5 | 72.3 | 72.3 | 71.0 | -79.4 |
+| ff_1p32_m40_wcs | fast | 72.7 | 72.6 | 72.6 | 72.8 | 72.3 | -84.7 |
+| ff_1p32_m40_wcs | slow | 71.8 | 72.0 | 72.2 | 72.3 | 71.5 | -82.2 |
+
+- Both SNDR rows are met at all three crossings, with 0.5 dB of margin at worst (fast mode at both
+  bcs crossings). The noise is 3 dB to 5 dB lower than on the design of CI run 11, and the finite
+  bandwidth costs about 1.6 dB at the bcs crossings, as before.
+- The block benches of `make crossings` were not run again on this design.
