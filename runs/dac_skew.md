@@ -38,10 +38,13 @@ Checks of the measure:
 | flip-flops four times wider | 5.2 / 6.4 | -12.1 to 20.3 | 4 |
 | chains four times wider | 4.3 / 5.8 | -8.7 to 14.2 | 1 |
 | as built, with the tipped latch (commit a8287ab) | 4.3 / 5.8 | -8.7 to 14.2 | 1 |
+| with the wire loads of design review M4 (commit 396383f) | 4.9 / 6.5 | -11.4 to 15.3 | 2 |
 
 The first three lines were hand runs of `signoff sim benches/mismatch.toml dac_skew` on uncommitted
 variants before commit 1d1a4fd; the last is the run recorded in runs/mismatch.md. The tip of the latch
-moved no sample's skew by more than 0.1 ps.
+moved no sample's skew by more than 0.1 ps. The last line is `signoff sim benches/mismatch.toml dac_skew --corner tt_1p20_27
+-j 3` alone, run after CI run 16: the 2 fF loads on every chain net widened the spread by about 0.6 ps
+of sigma.
 
 ## Ideal loop with the skew
 
