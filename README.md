@@ -85,7 +85,11 @@ Outside CI:
   ideal loop's against 1.15.
 - Sine runs on the current design (runs/sine.md, sine attempt 4): the slow-mode run at ss_1p08_m40
   stopped with a time step too small at cycle 48 (listed in signoff/pending, stall_cold).
-- The model at the crossings: see runs/crossings.md for the figures on each design.
+- The model at the crossings (`make model-crossings` on the circuits of CI run 16, runs/crossings.md):
+  70.5 dB fast and 70.9 dB slow at ss_1p08_85_bcs, 70.5 dB and 71.0 dB at ff_1p08_85_bcs, 72.3 dB and
+  71.5 dB at ff_1p32_m40_wcs.
+- The DAC step skew under mismatch (`signoff sim benches/mismatch.toml dac_skew` on the same circuits,
+  runs/dac_skew.md): 15.3 ps at worst of 40 samples, 2 outside the own 10 ps (listed in signoff/pending).
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 129.84 um, 31,629 um2, with
 1,319 fF of extracted wiring capacitance, the sum of the 819 capacitors in the extracted netlist
