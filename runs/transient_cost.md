@@ -155,9 +155,12 @@ hand-made copies around CI run 13's tt_1p20_27 header and are not committed.
 
 - The wire loads add 0.5 % of accepted points and take 2 % fewer iterations. CPU moved by 3 %, which
   is within the spread of a loaded machine. They cost the transient nothing measurable.
-- Against u3 above (the design before attempt 3, same tolerances, 35,350 iterations and 9,098 points),
-  attempt 3's sizes take 20 % more iterations and 27 % more accepted points. That cost came with the
-  attempt and was not traced to a node.
+- o1, the same deck on the cells that signoff wrote for CI run 15 (the design before attempt 3, no
+  wire loads), run later beside CI run 17: 192 s, 41,981 iterations, 11,520 accepted and 323 rejected
+  points. So attempt 3's sizes cost the transient nothing either. u3 above took 9,098 points because its
+  deck predates the mended ramp grid: here about 2,400 of the points fall before the first clock edge,
+  where the grid puts a breakpoint every 2 ns. Over the 64 cycles after it, w1, w2 and o1 take 144,
+  145 and 143 points a cycle, about 190 in each of the first eight cycles and 136 after.
 
 A trial grid for the cold-corner stall (M7, design notes): four more breakpoint sources with points
 every 0.5 ns from 3.5 ns to 11 ns after each rising edge, on w2's deck. w2b is w2 run again beside it;
