@@ -142,6 +142,28 @@ What the runs show:
 - SNDR. The typical runs in both modes read about 3 dB under the ideal loop's, where attempt 2's slow
   run at typical read 0.3 dB under. The SNDR of one record is recorded, not judged.
 
+## Attempt 4: the current design, two of three runs stalled
+
+- Commit 8165cc7: SNDR attempt 3's sizes with the wire loads of design review M4, the circuits of CI
+  run 16. `make sine SINE_RUNS="fast:tt_1p20_27 fast:ss_1p08_m40 slow:ss_1p08_m40"` (4096 cycles after
+  32, tone bin 5, -4 dBFS), started at 22:22 beside CI runs 16 and 17 and the hand-made decks of the
+  design notes.
+
+| Mode | Corner | Result |
+|---|---|---|
+| fast | tt_1p20_27 | stopped with a time step too small at 194.518 us, cycle 1238, 2 ns to 3 ns after a rising edge (ngspice prints the time to 0.5 ns) |
+| fast | ss_1p08_m40 | see below |
+| slow | ss_1p08_m40 | stopped with a time step too small at 31.3158 us, cycle 48, 3.35 ns after a rising edge |
+
+- The slow-mode stall is the one of design review M7: the SR latch flipped on a step that had doubled
+  past the end of the decision grid (design notes). The fast-mode stall at typical fell inside the
+  grid's 0.25 ns points, so a longer grid would not have held it.
+- Sine attempt 3 ran all five of its runs to the end on the design before the wire loads, whose
+  decision on 1 mV took 5.2 ns at typical against 6.0 ns now (cmp_resolve). Whether the wire
+  loads make the stall likelier was not measured.
+- Two 2048-cycle fast-mode runs at tt_1p20_27 (tone bins 5 and 7) were started for the datasheet's
+  plot of a transistor run beside the model.
+
 ## Scatter of the judgements from record to record
 
 `PYTHONPATH=. python3 scripts/record_scatter.py` on the five summary.json files of attempt 3: the ideal
