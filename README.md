@@ -84,7 +84,8 @@ Outside CI:
   harmonic against -80 dBc and slow mode at ff_1p32_85 swinging its second integrator to 1.152 times the
   ideal loop's against 1.15.
 - Sine runs on the current design (runs/sine.md, sine attempt 4): the slow-mode run at ss_1p08_m40
-  stopped with a time step too small at cycle 48 (listed in signoff/pending, stall_cold).
+  stopped with a time step too small at cycle 48 and the fast-mode run at tt_1p20_27 at cycle 1238
+  (listed in signoff/pending, stall_cold).
 - The model at the crossings (`make model-crossings` on the circuits of CI run 16, runs/crossings.md):
   70.5 dB fast and 70.9 dB slow at ss_1p08_85_bcs, 70.5 dB and 71.0 dB at ff_1p08_85_bcs, 72.3 dB and
   71.5 dB at ff_1p32_m40_wcs.
@@ -191,9 +192,10 @@ failed is on the pending list, signoff/pending, which CI prints.
   further from the 0.2 mW stretch row.
 - The second integrator's transistor swing read 8 % to 16 % above the model's in four of the five
   sine runs of attempt 3, against the 10 % that the model should meet (runs/sine.md).
-- The long-transient stall at the cold corner is not cured: with the wire loads in, the 4096-cycle
-  slow-mode sine run at ss_1p08_m40 stopped at cycle 48, past the decision breakpoints (design notes,
-  listed in signoff/pending).
+- The long-transient stall is not cured: with the wire loads in, the 4096-cycle slow-mode sine run at
+  ss_1p08_m40 stopped at cycle 48, past the decision breakpoints, and the fast-mode run at tt_1p20_27 at
+  cycle 1238, inside them (runs/sine.md, design notes, listed in signoff/pending). The 288-cycle runs of
+  CI ran to their ends.
 - CI took 3681 s and about 18,700 core-seconds in run 16, over the 30 minutes on 8 cores and the 12,000
   core-seconds that two cores allow (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
