@@ -302,6 +302,20 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   runs/ci/table.md, and each corner's model.json in runs/ci/model/, copied from
   build/signoff/storvo/spec.
 
+## Run 17: passed (SIGNOFF OPEN), the same circuits with the records
+
+- Commit cb53f60: run 16's circuits and benches with the wire-load test (tests/test_wire_loads.py) and
+  the records of run 16. Clean clone with the specification's folder copied beside it, empty HOME,
+  CI=true. The machine was shared throughout with three sine runs (one core each), and for its first
+  minutes with `make dc` (three ngspice processes) and the timing run o1.
+- Wall time: 4181 s. CPU printed by .ci/run's `times`, and by /usr/bin/time around it: 20,208 s user
+  and 93 s system, about 20,300 core-seconds.
+- pytest: 261 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 26 of 27
+  spec items passed; ota1_cmrr failed and is listed as out of reach. Both faults were caught, and the
+  lock check passed against the copied folder. .ci/run exited 0.
+- Its values.csv equals run 16's line for line (compared with diff after sorting), so runs/ci/
+  stands. Every whole-modulator transient ran to its end again.
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps
