@@ -404,6 +404,13 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   of them run beside the ngspice runs. On the model's loop at one recorded corner that cost 63 s of
   CPU against 43 s with one thread, for the same figures. The storvo package sets
   OPENBLAS_NUM_THREADS to 1 unless the caller sets it.
+- **What the ramp grid costs.** 64-cycle timing runs on CI run 15's cells and on attempt 3's, with
+  and without the wire loads, all took about 11,600 accepted points and 42,000 iterations, where u3
+  had taken 9,100 and 35,000 before the ramp grid was mended. About 2,400 of the points fall before
+  the first clock edge, where the grid sets a breakpoint every 2 ns, so the grid costs a 288-cycle dc
+  run about 5 % and the 48-cycle start-up run about a quarter. Neither attempt 3 nor the wire loads
+  made the transient dearer (runs/transient_cost.md). CI runs 16 and 17 took about 18,700 and 20,300
+  core-seconds beside two or three sine runs.
 
 ## Error model
 
