@@ -159,7 +159,8 @@ measurement's leak check reads the noise beside a small tone as leakage.
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-The transistor sine run's spectrum beside the model's is not plotted yet. The one run made for it, 2048
-cycles at tt_1p20_27 in fast mode, used a tone bin that the measurement does not take at that length and
-gave no figure (runs/sine.md, signoff/pending). doc/sine_spectrum.png is sine attempt 3's transistor
-spectrum beside the ideal loop, from scripts/sine_runs.py.
+The transistor sine run's spectrum beside the model's is not plotted yet. The 4096-cycle fast-mode run
+at tt_1p20_27 made for it on the current design stopped with a time step too small at cycle 1238, and a
+shorter 2048-cycle record gives no SNDR at any tone (runs/sine.md, signoff/pending).
+doc/sine_spectrum.png is sine attempt 3's transistor spectrum beside the ideal loop, on the design
+before SNDR attempt 1, from scripts/sine_runs.py.

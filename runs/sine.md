@@ -162,7 +162,8 @@ What the runs show:
   decision on 1 mV took 5.2 ns at typical against 6.0 ns now (cmp_resolve). Whether the wire
   loads make the stall likelier was not measured.
 - Two 2048-cycle fast-mode runs at tt_1p20_27 (tone bins 5 and 7) were started for the datasheet's
-  plot of a transistor run beside the model.
+  plot of a transistor run beside the model, and stopped by hand, because no tone of a 2048-cycle
+  record can be measured (next section but two).
 
 ## Scatter of the judgements from record to record
 
@@ -225,5 +226,12 @@ For the datasheet's plot of a transistor run beside the model, one shorter run w
 tt_1p20_27 in fast mode on the benches of commit 7cd8865 (chgtol 1e-12, a Ts/25 step in that trial),
 the design of CI run 11, with `signoff sim benches/sine.toml sine --corner tt_1p20_27 --at mode=1
 --at record=2048 --at tone=3`. It ran its 2080 cycles to the end in about 75 minutes of CPU, with no
-stall, but the bench gave no figure. At 2048 cycles the SNDR measurement takes a tone only in bins 5
-to 13, and bin 3 was chosen by mistake. The plot waits for a 4096-cycle run at bin 5 (signoff/pending).
+stall, but the bench gave no figure. This record first said that bin 3 was the mistake and that bins 5
+to 13 would have served. That was wrong: the measurement (storvo/spectrum.py) takes a tone in bins 5
+to 13 of a 2048-cycle record's 16 band bins, but it also needs a harmonic clear in the lower half of
+the band, bins 2 to 8, and no tone of 5 or more has one there. A 2048-cycle record therefore gives no
+SNDR at any tone; 4096 cycles (tones 5 to 7) or 3072 cycles (tone 5) do. Sine attempt 4 below started
+two 2048-cycle runs at bins 5 and 7 on that wrong reading; the model-sine bench on the same settings
+stopped at once with "no harmonic of bin 5 lands clear in the lower half of the band", and both
+transistor runs were stopped by hand after about 50 minutes of CPU. The plot waits for a 4096-cycle
+run at bin 5 that ends (signoff/pending).
