@@ -173,3 +173,25 @@ the two ran at once, beside CI run 16 and two sine runs.
 
 - w2b repeats w2's iterations and points exactly, so the run is deterministic for a given deck.
 - The trial grid costs 36 % more accepted points and 28 % more CPU in fast mode. It was not adopted.
+
+## The ramp grid in the start-up bench (a trial for M5)
+
+The eight start-up decks (48 cycles) that signoff wrote for CI run 17, run by hand with `rusage all`
+in three forms: as written (g2, a breakpoint every 2 ns until 0.3 us after the ramp), with the grid's
+pulse at 4 ns (g4), and with no ramp grid (g0). The 24 runs ran at once at nice 19 beside one sine
+run, so CPU compares within the table only. Start-up cycles are from `python3 -m storvo.startup` on
+each run's output, as the bench's post runs it.
+
+| Grid | CPU, 8 runs | Accepted points, 8 runs | Iterations, 8 runs | Start-up cycles, fast / slow |
+|---|---|---|---|---|
+| g2 (as committed) | 1557 s | 77,728 | 286,129 | 15, 11, 17, 18 / 3, 7, 7, 5 |
+| g4 | 1386 s | 66,304 | 255,565 | 16, 11, 17, 18 / 3, 7, 7, 5 |
+| g0 | 1244 s | 56,686 | 228,037 | 16, 11, 18, 18 / 3, 7, 7, 5 |
+
+Corners in the cycle columns: ff_1p32_85, ss_1p08_85, ss_1p08_m40, tt_1p20_27.
+
+- g2 reproduces CI run 17's start-up cycles exactly. All 24 runs ran to the end, g0 too at
+  ss_1p08_m40 in slow mode, where the ramp stalls of the Ts/25 trial were seen.
+- Without the grid the start-up bench costs 20 % less CPU and its figures move by one cycle at most.
+  In a 288-cycle dc run the grid is about 5 % of the points. Taking it out needs the dc runs at every
+  corner as well, since the grid came in for stalls in the ramp; it was not changed here.
