@@ -195,3 +195,7 @@ Corners in the cycle columns: ff_1p32_85, ss_1p08_85, ss_1p08_m40, tt_1p20_27.
 - Without the grid the start-up bench costs 20 % less CPU and its figures move by one cycle at most.
   In a 288-cycle dc run the grid is about 5 % of the points. Taking it out needs the dc runs at every
   corner as well, since the grid came in for stalls in the ramp; it was not changed here.
+- The thirteen dc decks of CI run 17 (four corners at -0.5, +0.25 and +0.6 FS in fast mode, and slow
+  mode at +0.25 FS at typical), cut to two cycles after the ramp and with no ramp grid, all ran
+  through the ramp (684 to 737 accepted points each in fast mode). This covers the ramp only, not a
+  whole 288-cycle run.
