@@ -411,6 +411,11 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   run about 5 % and the 48-cycle start-up run about a quarter. Neither attempt 3 nor the wire loads
   made the transient dearer (runs/transient_cost.md). CI runs 16 and 17 took about 18,700 and 20,300
   core-seconds beside two or three sine runs.
+- **Ramp grid trial (M5, not adopted yet).** Run by hand on CI run 17's decks, the eight start-up runs
+  without the ramp grid took 20 % less CPU with start-up within one cycle of CI's, and the thirteen dc
+  decks cut to two cycles ran through the ramp at every corner without it (runs/transient_cost.md).
+  The grid came in for ramp stalls seen at a Ts/25 step, so taking it out waits for whole dc runs at
+  every corner.
 
 ## Error model
 
