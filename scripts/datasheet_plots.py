@@ -74,11 +74,12 @@ def sndr_against_amplitude(runs, path):
     figure.savefig(path)
 
 
-def sine_against_model(typical, sine_folder, path):
-    """The transistor run's spectrum beside the model's, noise off as in the transient, same record."""
+def sine_against_model(recorded, sine_folder, path):
+    """The transistor run's spectrum beside the model's, noise off as in the transient, same record.
+    recorded is the model run at the sine run's corner."""
     summary = load(Path(sine_folder) / "summary.json")
     speed = "fast" if summary["mode"] else "slow"
-    corner = model.recorded_corner(typical, speed)
+    corner = model.recorded_corner(recorded, speed)
     transistors = np.load(Path(sine_folder) / "power.npy")
     result = model_record(corner, sine.AMPLITUDE_DBFS, summary["tone_bin"], summary["record"],
                           corner.effects("offset"))
@@ -103,6 +104,8 @@ def main():
                         help="LABEL=model.json of the worst corner of each mode")
     parser.add_argument("--sine", type=Path, help="folder of a transistor sine run's summary; without it the "
                         "sine plot is not made")
+    parser.add_argument("--sine-model", type=Path, help="model.json of the model run at the sine run's corner; "
+                        "the typical one when not given")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
     typical = load(arguments.typical)
@@ -113,7 +116,8 @@ def main():
     spectra_at_peak(typical, arguments.out / "model_spectrum.png")
     sndr_against_amplitude(runs, arguments.out / "sndr_amplitude.png")
     if arguments.sine:
-        sine_against_model(typical, arguments.sine, arguments.out / "sine_model.png")
+        recorded = load(arguments.sine_model) if arguments.sine_model else typical
+        sine_against_model(recorded, arguments.sine, arguments.out / "sine_model.png")
     else:
         print("no sine run given, so sine_model.png was not made")
 

@@ -83,7 +83,9 @@ Outside CI:
   of the five sine runs met both judgements, with fast mode at ff_1p32_85 at -79.95 dBc of second
   harmonic against -80 dBc and slow mode at ff_1p32_85 swinging its second integrator to 1.152 times the
   ideal loop's against 1.15.
-- Sine runs on the current design (runs/sine.md, sine attempt 4): the slow-mode run at ss_1p08_m40
+- Sine runs on the current design (runs/sine.md, sine attempt 4): the fast-mode run at ss_1p08_m40 ran
+  its 4128 cycles and met both judgements (SNDR 70.7 dB against the ideal loop's 74.6 dB, largest
+  harmonic -94.5 dBc, swings 1.05 and 1.11 times the ideal loop's). The slow-mode run at ss_1p08_m40
   stopped with a time step too small at cycle 48 and the fast-mode run at tt_1p20_27 at cycle 1238
   (listed in signoff/pending, stall_cold).
 - The model at the crossings (`make model-crossings` on the circuits of CI run 16, runs/crossings.md):
@@ -114,8 +116,11 @@ output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode'
   Debian's libopenblas-dev) with the same SNDR measurement, gives a peak within 1 dB of the model's own
   ideal figure (tests/test_pydsm.py).
 - Beside the transistor sine runs of sine attempt 3 (runs/sine.md, the design before SNDR attempt 1),
-  the first integrator's swing agrees within 10 % in all five runs, the second integrator's transistor peak is 8 % to 16 % above the model's, and each
-  transistor SNDR lies inside the model's spread over 32 records.
+  the first integrator's swing agrees within 10 % in all five runs, the second integrator's transistor
+  peak is 8 % to 16 % above the model's, and each transistor SNDR lies inside the model's spread over
+  32 records. Beside sine attempt 4's fast-mode run at ss_1p08_m40, on the current design, the first
+  integrator agrees within 4.3 % and the second reads 16.7 % above the model; doc/sine_model.png
+  plots that run beside the model.
 
 ## Pins
 
@@ -191,7 +196,8 @@ failed is on the pending list, signoff/pending, which CI prints.
   design before it (0.677 mW against 0.445 mW at typical) and takes slow-mode power to 0.371 mW,
   further from the 0.2 mW stretch row.
 - The second integrator's transistor swing read 8 % to 16 % above the model's in four of the five
-  sine runs of attempt 3, against the 10 % that the model should meet (runs/sine.md).
+  sine runs of attempt 3 and 16.7 % above it in sine attempt 4's run at ss_1p08_m40, against the 10 %
+  that the model should meet (runs/sine.md).
 - The long-transient stall is not cured: with the wire loads in, the 4096-cycle slow-mode sine run at
   ss_1p08_m40 stopped at cycle 48, past the decision breakpoints, and the fast-mode run at tt_1p20_27 at
   cycle 1238, inside them (runs/sine.md, design notes, listed in signoff/pending). The 288-cycle runs of

@@ -159,8 +159,15 @@ measurement's leak check reads the noise beside a small tone as leakage.
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-The transistor sine run's spectrum beside the model's is not plotted yet. The 4096-cycle fast-mode run
-at tt_1p20_27 made for it on the current design stopped with a time step too small at cycle 1238, and a
-shorter 2048-cycle record gives no SNDR at any tone (runs/sine.md, signoff/pending).
-doc/sine_spectrum.png is sine attempt 3's transistor spectrum beside the ideal loop, on the design
-before SNDR attempt 1, from scripts/sine_runs.py.
+![Transistor sine run beside the model](sine_model.png)
+
+The transistor sine run beside the model: sine attempt 4's fast-mode run at ss_1p08_m40 (runs/sine.md),
+the whole modulator on transistors with the first OTA extracted, -4 dBFS at tone bin 5 of a 4096-cycle
+record, beside the model without noise at the same corner, amplitude, tone and record length, with its
+block figures from CI run 16's model run at that corner (`scripts/datasheet_plots.py --sine ...
+--sine-model runs/ci/model/ss_1p08_m40.json`). Transients carry no device noise, so both are SQNR with
+distortion: 70.7 dB on transistors, 73.0 dB in the model on the same record, and 68.9 dB to 75.3 dB in
+the model over 32 records. The fast-mode run at tt_1p20_27 made for this plot stopped with a time step
+too small at cycle 1238 (signoff/pending, stall_cold). doc/sine_spectrum.png is sine attempt 3's
+transistor spectrum beside the ideal loop, on the design before SNDR attempt 1, from
+scripts/sine_runs.py.

@@ -142,7 +142,7 @@ What the runs show:
 - SNDR. The typical runs in both modes read about 3 dB under the ideal loop's, where attempt 2's slow
   run at typical read 0.3 dB under. The SNDR of one record is recorded, not judged.
 
-## Attempt 4: the current design, two of three runs stalled
+## Attempt 4: the current design, one run meets all, two stalled
 
 - Commit 8165cc7: SNDR attempt 3's sizes with the wire loads of design review M4, the circuits of CI
   run 16. `make sine SINE_RUNS="fast:tt_1p20_27 fast:ss_1p08_m40 slow:ss_1p08_m40"` (4096 cycles after
@@ -152,7 +152,7 @@ What the runs show:
 | Mode | Corner | Result |
 |---|---|---|
 | fast | tt_1p20_27 | stopped with a time step too small at 194.518 us, cycle 1238, 2 ns to 3 ns after a rising edge (ngspice prints the time to 0.5 ns) |
-| fast | ss_1p08_m40 | see below |
+| fast | ss_1p08_m40 | ran its 4128 cycles to the end in 185.5 min of ngspice time and meets all: SNDR 70.7 dB (ideal loop 74.6 dB), largest harmonic -94.5 dBc (HD3; ideal -94.3 dBc), int1 peak 0.275 V against 0.262 V (1.049), int2 peak 0.326 V against 0.293 V (1.114) |
 | slow | ss_1p08_m40 | stopped with a time step too small at 31.3158 us, cycle 48, 3.35 ns after a rising edge |
 
 - The slow-mode stall is the one of design review M7: the SR latch flipped on a step that had doubled
@@ -219,6 +219,22 @@ same tone. Each run's model.json is in runs/sine_model/.
   under the ideal loop is within that record-to-record scatter, and no effect in the model costs it:
   over the 32 records the medians are 74.9 dB ideal, 74.3 dB with the fitted OTAs, 74.3 dB with the
   loop delay and 74.7 dB with the comparator offset.
+
+### The model beside sine attempt 4
+
+`signoff sim benches/sine.toml model_sine --corner ss_1p08_m40 --at mode=1 --at record=4096` on the
+circuits of sine attempt 4, the same settings as the table above; its model.json is
+runs/sine_model/attempt4_fast_ss_1p08_m40.json. Only the fast-mode run at ss_1p08_m40 ended, so it is
+the only one compared.
+
+| Mode | Corner | Int1 peak, transistors / model (V) | Ratio | Int2 peak, transistors / model (V) | Ratio | SNDR, transistors (dB) | SNDR, model, same record (dB) | Model over 32 records, min / median / max (dB) |
+|---|---|---|---|---|---|---|---|---|
+| fast | ss_1p08_m40 | 0.275 / 0.264 | 1.043 | 0.326 / 0.280 | 1.167 | 70.7 | 73.0 | 68.9 / 71.6 / 75.3 |
+
+- The first integrator agrees within 10 %. The second integrator's transistor peak is 17 % above the
+  model's and 11 % above even the ideal loop's (0.293 V), the same systematic gap as in attempt 3,
+  still without a cause in the model.
+- The transistor SNDR lies inside the model's spread over 32 records.
 
 ## A 2048-cycle run for the datasheet plot, no figure
 
