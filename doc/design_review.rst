@@ -492,7 +492,9 @@ is not cured. M5 (CI cost on two cores) is listed in signoff/pending with its fi
      - transistor evidence that can't complete at the cold corner
      - Not cured. The wire loads of M4 did not cure it: with them the slow-mode run at ss_1p08_m40
        stopped at cycle 48, 3.35 ns after a rising edge, as the SR latch flipped on a step that had
-       doubled to about 370 ps. A breakpoint grid to 11 ns was tried and not adopted, because it costs
+       doubled to about 370 ps, and the fast-mode run at tt_1p20_27 stopped at cycle 1238 inside the
+       grid; the fast-mode run at ss_1p08_m40, the case of this finding, ran its 4128 cycles to the
+       end. A breakpoint grid to 11 ns was tried and not adopted, because it costs
        28 % more CPU in fast mode while CI is over its time (M5).
      - `make sine`, which now runs fast and slow mode at ss_1p08_m40 (sine attempt 4 in runs/sine.md),
        the design notes, and stall_cold in signoff/pending.
