@@ -414,8 +414,10 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
 - **Ramp grid trial (M5, not adopted yet).** Run by hand on CI run 17's decks, the eight start-up runs
   without the ramp grid took 20 % less CPU with start-up within one cycle of CI's, and the thirteen dc
   decks cut to two cycles ran through the ramp at every corner without it (runs/transient_cost.md).
-  The grid came in for ramp stalls seen at a Ts/25 step, so taking it out waits for whole dc runs at
-  every corner.
+  The grid came in for ramp stalls seen at a Ts/25 step. Whole 288-cycle dc runs without it then ran
+  eleven of twelve to the end with CI's means and power, and the twelfth (-0.5 FS at ss_1p08_m40)
+  stopped about 3 ns after a rising edge in cycle 233: the decision stall of M7, which any numerical
+  change to these decks can bring into CI. The grid stays until that stall is cured.
 
 ## Error model
 

@@ -199,3 +199,10 @@ Corners in the cycle columns: ff_1p32_85, ss_1p08_85, ss_1p08_m40, tt_1p20_27.
   mode at +0.25 FS at typical), cut to two cycles after the ramp and with no ramp grid, all ran
   through the ramp (684 to 737 accepted points each in fast mode). This covers the ramp only, not a
   whole 288-cycle run.
+- Whole 288-cycle runs of the twelve fast-mode dc decks of CI run 17 without the ramp grid, at nice 19
+  beside other runs: eleven ran to the end, with dc_mean 0.25 at every corner, power within 0.003 %
+  of CI's, and headroom 0.364, 0.329, 0.305 and 0.238 V at tt_1p20_27, ss_1p08_m40, ss_1p08_85 and
+  ff_1p32_85 (CI: 0.364, 0.325, 0.305, 0.264 V). They took 713 s to 857 s of CPU and 38,700 to 40,100
+  accepted points each. The twelfth, -0.5 FS at ss_1p08_m40, stopped with a time step too small at
+  37.49 us, cycle 233, about 3 ns after a rising edge: in a decision, not in the ramp. It is the stall
+  of M7 in a 288-cycle run, and it says that any numerical change to these decks can bring it into CI.
