@@ -94,14 +94,15 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   iterate has turned to NaN. ngspice named ibias and mode, the first nodes of its list. Since chgtol
   went to 1e-12 C, the truncation error of these femtofarad nodes no longer shortens that step. The
   trigger was not isolated further: a step that spans the whole flip-flop transfer, on nodes of a few
-  femtofarads with no wire load. Change: every comparator and DAC-driver net that had no wire load got the cells' 2 fF local
-  estimate (design review M4), which the specification asks for anyway. What it showed: at
+  femtofarads with no wire load. Change: every comparator and DAC-driver net that had no wire load got
+  the cells' 2 fF local estimate (design review M4), which the specification asks for anyway. What it showed: at
   ff_1p32_85 in fast mode, CI run 13's cells and the same cells with the wire loads each ran five
   more 288-cycle transients to the end (-0.3, -0.1, +0.1, +0.4 and +0.5 FS), and the wire-load cells
   ran the dc command's three as well. Without the loads that makes 2 stalls in 2,304 cycles, with them
-  none in 2,304, which alone does not show a cure. The 4096-cycle sine runs at ss_1p08_m40 and CI are
-  the further evidence (runs/sine.md, runs/ci.md). These decks were hand-made copies in /tmp and are
-  not committed.
+  none in 2,304, which alone does not show a cure. CI runs 16 and 17 then ran all of their
+  whole-modulator transients to the end (runs/ci.md), and the two stalls of sine attempt 4 both fell
+  after a rising edge, none at a falling one (next note, runs/sine.md). These decks were hand-made
+  copies in /tmp and are not committed.
 
 - **The cold-corner stall with the wire loads (M7).** With the wire loads in, the 4096-cycle slow-mode
   sine run at ss_1p08_m40 (commit 8165cc7) stopped at cycle 48, 3.35 ns after a rising edge. Its deck
