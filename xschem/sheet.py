@@ -34,6 +34,8 @@ CHAR = 6.5         # width of one character of that size, in schematic units
 LINE = 18          # and the height of one of its lines
 TITLE = 0.5        # size of each stage's title
 TITLE_CHAR = 13    # and the width of one of its characters
+MOS_PITCH = (300, 240)   # column and row pitch of a stage of single transistors
+WIRE_PITCH = (260, 160)  # and of a stage of wire loads
 
 
 class Device:

@@ -2,13 +2,11 @@
 import sys
 from pathlib import Path
 
-from sheet import Sheet, cap, ninv, ninvs, nmos, pmos, res, wire
+from sheet import MOS_PITCH, WIRE_PITCH, Sheet, cap, ninv, ninvs, nmos, pmos, res, wire
 
 OTA_PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VBP", "VBPS", "VBPO", "MODE"]
 BIAS_PINS = ["VDD", "VSS", "IBIAS", "MODE", "VBP1", "VBP1S", "VBPO1", "VBP2", "VBP2S", "VBPO2", "VCM"]
 
-MOS_PITCH = (300, 240)
-WIRE_PITCH = (260, 160)
 WIRE_NOTE = "Wire loads are estimated at 0.1 fF per um of Metal2 over field: 5 fF on local nets, 20 fF on the outputs."
 
 

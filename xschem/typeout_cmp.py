@@ -4,12 +4,10 @@
 import sys
 from pathlib import Path
 
-from sheet import Sheet, nmos, pmos, wire
+from sheet import MOS_PITCH, WIRE_PITCH, Sheet, nmos, pmos, wire
 
 LMIN = "0.13u"
 LIN = "6u"  # unit NMOS length, as in the OTA first stage
-MOS_PITCH = (300, 240)
-WIRE_PITCH = (260, 160)
 LOCAL = "2f"  # estimated load of a local net, as on setb and resetb
 
 
