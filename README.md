@@ -83,7 +83,8 @@ Outside CI:
   of the five sine runs met both judgements, with fast mode at ff_1p32_85 at -79.95 dBc of second
   harmonic against -80 dBc and slow mode at ff_1p32_85 swinging its second integrator to 1.152 times the
   ideal loop's against 1.15.
-- Sine runs on the current design (runs/sine.md, sine attempt 4): the fast-mode run at ss_1p08_m40 ran
+- Sine runs on the current design (runs/sine.md, sine attempt 4, transistors with the first OTA
+  extracted and every other block as a schematic): the fast-mode run at ss_1p08_m40 ran
   its 4128 cycles and met both judgements (SNDR 70.7 dB against the ideal loop's 74.6 dB, largest
   harmonic -94.5 dBc, swings 1.05 and 1.11 times the ideal loop's). The slow-mode run at ss_1p08_m40
   stopped with a time step too small at cycle 48 and the fast-mode run at tt_1p20_27 at cycle 1238
@@ -92,7 +93,7 @@ Outside CI:
   70.5 dB fast and 70.9 dB slow at ss_1p08_85_bcs, 70.5 dB and 71.0 dB at ff_1p08_85_bcs, 72.3 dB and
   71.5 dB at ff_1p32_m40_wcs.
 - The DAC step skew under mismatch (`signoff sim benches/mismatch.toml dac_skew` on the same circuits,
-  runs/dac_skew.md): 15.3 ps at worst of 40 samples, 2 outside the own 10 ps (listed in signoff/pending).
+  schematic, runs/dac_skew.md): 15.3 ps at worst of 40 samples, 2 outside the own 10 ps (listed in signoff/pending).
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 129.84 um, 31,629 um2, with
 1,319 fF of extracted wiring capacitance, the sum of the 819 capacitors in the extracted netlist
@@ -190,11 +191,12 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 ## What we do not do yet
 
-- Both SNDR rows are met with little margin: 0.7 dB fast at ff_1p32_85 and 0.8 dB slow at
-  ss_1p08_85, against about 0.5 dB that the peak moves between tone sets (runs/sndr/stability.md).
-  They rest on SNDR attempt 3 (runs/sndr/attempt3.md), which costs 0.23 mW more in fast mode than the
-  design before it (0.677 mW against 0.445 mW at typical) and takes slow-mode power to 0.371 mW,
-  further from the 0.2 mW stretch row.
+- Both SNDR rows are met with little margin in the model (CI run 16): 0.7 dB fast at ff_1p32_85 and
+  0.8 dB slow at ss_1p08_85, against about 0.5 dB that the peak moves between tone sets
+  (runs/sndr/stability.md). They rest on SNDR attempt 3 (runs/sndr/attempt3.md), which costs 0.23 mW
+  more in fast mode than the design before it (0.677 mW in CI run 16 against 0.445 mW in CI run 12 at
+  typical, transistors with the first OTA extracted) and takes slow-mode power to 0.371 mW, further
+  from the 0.2 mW stretch row.
 - The second integrator's transistor swing read 8 % to 16 % above the model's in four of the five
   sine runs of attempt 3 and 16.7 % above it in sine attempt 4's run at ss_1p08_m40, against the 10 %
   that the model should meet (runs/sine.md, listed in signoff/pending).

@@ -105,8 +105,8 @@ finite bandwidth costs 1.8 dB there. The DAC steps 0.43 ns after the falling edg
 The noise is referred to the differential input and counted from the measurement's third bin (781 Hz in
 fast mode, 195 Hz in slow mode) to the band edge. From 10 Hz it is -80.8 dBFS (fast, ff_1p32_85) and -77.1 dBFS (slow, ss_1p08_85). Before SNDR attempt 3
 about 80 % of it was flicker of the first OTA's first-stage NMOS; attempt 3's wider first-stage units
-lowered the in-band noise by 3.8 dB to 5.2 dB (runs/sndr/attempt3.md), and the device shares were not
-measured again. The second integrator adds 0.05 dB (fast, ff_1p32_85) and 0.13 dB (slow, ss_1p08_85) to
+lowered the in-band noise by 3.8 dB to 5.2 dB (model estimates on the schematic, runs/sndr/attempt3.md,
+first cut), and the device shares were not measured again. The second integrator adds 0.05 dB (fast, ff_1p32_85) and 0.13 dB (slow, ss_1p08_85) to
 the noise from 10 Hz. The comparator's own noise is shaped like the
 quantization noise, and 5 mV rms on every decision moves the model's peak by less than 0.5 dB
 (tests/test_model.py), several times the noise that a StrongARM of this size makes.
