@@ -316,6 +316,21 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
 - Its values.csv equals run 16's line for line (compared with diff after sorting), so runs/ci/
   stands. Every whole-modulator transient ran to its end again.
 
+## Run 18: passed (SIGNOFF OPEN), alone on the machine
+
+- Commit c4bafb6: run 17's circuits and benches, with the records, design notes and pending list of the
+  sine attempt 4 and ramp-grid trials. Clean clone with the specification's folder copied beside it,
+  empty HOME, CI=true. Nothing else ran on the machine.
+- Wall time: 2830 s. CPU printed by .ci/run's `times`: 341 min 30 s user and 1 min 30 s system, about
+  20,600 core-seconds.
+- pytest: 261 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 26 of 27
+  spec items passed; ota1_cmrr failed and is listed as out of reach. Both faults were caught, and the
+  lock check passed against the copied folder. .ci/run exited 0.
+- Its values.csv equals run 16's line for line (compared with diff after sorting), so runs/ci/ stands.
+- Alone on the machine the run took 1,350 s less wall time than run 17 and about 300 core-seconds more,
+  so the CPU that the benches need does not fall when the machine is idle. At about 20,600
+  core-seconds a 2-core machine needs close to three hours.
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps
