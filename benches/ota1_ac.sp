@@ -64,6 +64,12 @@ xcopycn coutn ret cap_cmim w=16u l=16u
 xsense vdd 0 mode ret rcmi vbp1 vbp1s ninvs w_n=0.5u l_n=6u w_p=1u l_p=4u
 xdiode vdd 0 mode rcmi rcmi vbp1 vbp1s ninvs w_n=0.5u l_n=6u w_p=1u l_p=4u
 
+* OPERATING POINT
+* Every output that the feedback holds near VCM is seeded there. Unseeded, the operating point took
+* dynamic gmin stepping, most of the bench's CPU with the extracted OTA. KLU is not used, because
+* with the 1 F and 1 GH bench elements it lost the common-mode loop gain at ss_1p08_m40.
+.nodeset v(outp)={0.45*vdd} v(outn)={0.45*vdd} v(coutp)={0.45*vdd} v(coutn)={0.45*vdd} v(ret)={0.45*vdd}
+
 .control
 save v(outp) v(outn) v(inp) v(inn) v(ret) v(xcm.cms)
 ac dec 40 1 1g

@@ -39,6 +39,11 @@ xc1n outp ref cap_cmim w={side} l={side*bank}
 xr2p outp ref 0 rppd w=1u l={lr2}
 xr2n outn ref 0 rppd w=1u l={lr2}
 
+* OPERATING POINT
+* The outputs are seeded near VCM, where the feedback holds them. Unseeded, the operating point took
+* dynamic gmin stepping, most of the bench's CPU with the extracted OTA.
+.nodeset v(outp)={0.45*vdd} v(outn)={0.45*vdd}
+
 .control
 save v(outp) v(outn) v(inp) v(inn)
 op
