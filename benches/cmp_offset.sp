@@ -1,44 +1,37 @@
-* comparator input offset by a slow ramp up and down, with its DAC driver
+* comparator input offset by a successive-approximation search, with its DAC driver
 .param vdd=1.2
 .param vcm=0.52
 .param tclk={1/6.4e6}
 .param tedge=0.5n
-.param span=20m
-.param cycles=40
+.param first_step=16m
+.param steps=8
 
 * DECISION BREAKPOINTS
 .param trise={tclk/2}
 .include breakpoints.inc
 
-* INPUT RAMP
-* The difference rises from -span to +span over 40 cycles and falls back over the next 40,
-* 1 mV a cycle. The two switching points lag the ramp by the same time, so their mean is the offset.
-vdiff diff 0 pwl(0 {-span} {tclk} {-span} {tclk*(1+cycles)} {span} {tclk*(1+2*cycles)} {-span})
-binp inp_src 0 v={vcm}+v(diff)/2
-binn inn_src 0 v={vcm}-v(diff)/2
+* SEARCH
+* Each decision moves the input difference against Q by a step that halves every cycle, from 16 mV
+* down to 0.125 mV. Eight steps reach 31.9 mV either way, so an offset beyond the row reads as failing,
+* and the difference after the last step is the offset to within that step.
+.include cmp_offset.inc
 .include cmp_fixture.inc
 
 .csparam tclk={tclk}
-.csparam vsupply={vdd}
-.csparam cycles={cycles}
+.csparam steps={steps}
 
 * Decisions on inputs within a millivolt stopped the run with a time step too small at reltol = 1e-4.
 .option reltol=5e-5
 
 .control
 save v(q) v(diff)
-let tstop = tclk*(1.5+2*cycles)
+let tstop = tclk*(steps+0.4)
 let tmax = tclk/100
 tran $&tmax $&tstop 0 $&tmax
 
-* SWITCHING POINTS
-let half = vsupply/2
-let turn = tclk*(1+cycles)
-meas tran up when v(q)=$&half rise=1
-meas tran down when v(q)=$&half fall=1 td=$&turn
-meas tran diff_up find v(diff) at=$&up
-meas tran diff_down find v(diff) at=$&down
-let offset_mv = 1000*(diff_up + diff_down)/2
+* INPUT DIFFERENCE AFTER THE LAST STEP
+meas tran diff_end find v(diff) at=$&tstop
+let offset_mv = 1000*diff_end
 print offset_mv
 .endc
 .end

@@ -1,7 +1,6 @@
 """Comparator input offset with its DAC driver over fixed-seed mismatch samples."""
 
 import re
-import time
 from pathlib import Path
 
 import numpy as np
@@ -11,18 +10,17 @@ from storvo import bench, measure
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_PERIOD = 1 / 6.4e6
 
-# RAMP AND SAMPLES
-# A 1 mV step per cycle resolves the offset to 1 mV. Q moves up to 1.5 mV of ramp after the input
-# passes the offset, so a span of 12 mV measures offsets up to 10.5 mV either way. The largest of 20
-# samples was 5 mV at tt_1p20_27, 6 mV at ss_1p08_m40 and 9 mV at ss_1p08_85 (VCM 0.57 V), each
-# among samples 1 to 5, so five samples bound the worst case at those corners.
-SPAN = 12e-3
-CYCLES = 24
-SAMPLES = 5
+# SEARCH
+# Eight steps from 16 mV reach 31.9 mV either way, so an offset beyond the row's 15 mV reads as
+# failing, and leave the input difference within the last step, 0.125 mV, of the offset. The step
+# is taken 12 ns to 44 ns after each falling edge, as benches/cmp_offset.inc sets it.
+FIRST_STEP = 16e-3
+STEPS = 8
+STEP_WINDOW = (12e-9, 44e-9)
 
-# Decisions within a fraction of a millivolt of the offset can stop a run with a time step too small
-# (ss_1p08_m40, sample 10, 3.7 ns after a rising edge). Such a sample runs once more at the tighter
-# reltol, which took it through.
+# Decisions near the offset can stop a run with a time step too small a few ns after a rising edge
+# (ss_1p08_m40 sample 10 with the ramp that came before, ss_1p08_85 sample 2 with the search). Such a
+# sample runs once more at the tighter reltol, which took both through.
 RELTOL = 5e-5
 RETRY_RELTOL = 2e-5
 
@@ -78,45 +76,49 @@ def header_vdd(text):
     return float(values[0])
 
 
-# SWITCHING POINTS
+# SEARCH READING
 
-def offset_from_switching(diff_up, diff_down):
-    """The two switching points lag the ramp by the same time in opposite directions, so their mean is the offset."""
-    return (diff_up + diff_down) / 2
-
-
-def crossing_time(time, values, level, rising, after, before):
-    """First time in (after, before) at which values cross level in the given direction, or None."""
-    above = values > level
-    edges = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
-    for index in edges:
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        moment = time[index] + fraction * (time[index + 1] - time[index])
-        if after < moment < before:
-            return moment
-    return None
+def step_sizes(first_step=FIRST_STEP, steps=STEPS):
+    return first_step * 0.5 ** np.arange(steps)
 
 
-def switching_points(time, q, diff, vdd, span=SPAN, cycles=CYCLES, period=CLOCK_PERIOD):
-    """Input difference where Q rises on the up ramp and where it falls on the down ramp."""
+def search(time, q, diff, vdd, first_step=FIRST_STEP, steps=STEPS, period=CLOCK_PERIOD):
+    """Decisions of the search, +1 where Q went high, and the input difference at each decision
+    and after the last step."""
     time, q = measure._check_trace(time, q, "comparator output")
     _, diff = measure._check_trace(time, diff, "input difference")
-    half, turn, stop = vdd / 2, period * (1 + cycles), period * (1 + 2 * cycles)
-    if time[-1] < stop:
-        raise ValueError(f"run cut short at {time[-1]:.4g} s before the ramp ends at {stop:.4g} s")
+    stop = period * (steps + 0.4)
+    if time[0] > period / 2:
+        raise ValueError(f"data start at {time[0]:.4g} s, after the first decision at {period / 2:.4g} s")
+    if time[-1] < stop - period / 1000:
+        raise ValueError(f"run cut short at {time[-1]:.4g} s before the last step ends at {stop:.4g} s")
 
-    # Q must start each ramp on the side opposite to where it ends
-    if np.interp(1.25 * period, time, q) > half:
-        raise ValueError(f"Q is high at -{span * 1e3:g} mV, so the offset lies beyond the span")
-    up = crossing_time(time, q, half, True, 1.25 * period, turn)
-    if up is None:
-        raise ValueError(f"Q never rose on the up ramp, so the offset lies beyond +{span * 1e3:g} mV")
-    if np.interp(turn + 0.25 * period, time, q) < half:
-        raise ValueError(f"Q is low at +{span * 1e3:g} mV, so the offset lies beyond the span")
-    down = crossing_time(time, q, half, False, turn + 0.25 * period, stop)
-    if down is None:
-        raise ValueError(f"Q never fell on the down ramp, so the offset lies beyond -{span * 1e3:g} mV")
-    return float(np.interp(up, time, diff)), float(np.interp(down, time, diff))
+    cycles = np.arange(1, steps + 1)
+    levels = np.interp(np.append(cycles - 0.5, steps + 0.4) * period, time, diff)
+
+    # Q must sit at one rail through each step
+    decisions = np.zeros(steps)
+    for cycle in cycles:
+        window = np.interp(cycle * period + np.array(STEP_WINDOW), time, q)
+        if np.all(window > 0.9 * vdd):
+            decisions[cycle - 1] = 1
+        elif np.all(window < 0.1 * vdd):
+            decisions[cycle - 1] = -1
+        else:
+            raise ValueError(f"cycle {cycle}: Q at {window[0]:.3g} V and {window[1]:.3g} V, not at one rail "
+                             "through the step")
+
+    sizes = step_sizes(first_step, steps)
+    for cycle, moved, decision, size in zip(cycles, np.diff(levels), decisions, sizes):
+        if abs(moved + decision * size) > 0.02 * size:
+            raise ValueError(f"cycle {cycle}: the input moved {moved * 1e3:+.4g} mV where the search steps "
+                             f"{-decision * size * 1e3:+.4g} mV")
+
+    if np.all(decisions == decisions[0]):
+        side = "high" if decisions[0] > 0 else "low"
+        raise ValueError(f"Q was {side} at every decision, so the offset lies at or beyond "
+                         f"{-decisions[0] * sizes.sum() * 1e3:+.4g} mV")
+    return decisions, levels
 
 
 # DECK
@@ -124,30 +126,27 @@ def switching_points(time, q, diff, vdd, span=SPAN, cycles=CYCLES, period=CLOCK_
 def offset_deck(header, netlist, vcm, name, reltol=RELTOL):
     benches = ROOT / "benches"
     return "\n".join([
-        "* Comparator offset by a short ramp up and down, with its DAC driver",
+        "* Comparator offset by a successive-approximation search, with its DAC driver",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f".param vcm={vcm}",
         f".param tclk={CLOCK_PERIOD}",
         ".param tedge=0.5n",
-        f".param span={SPAN}",
-        f".param cycles={CYCLES}",
+        f".param first_step={FIRST_STEP}",
         "",
         "* DECISION BREAKPOINTS",
         ".param trise={tclk/2}",
         f'.include "{benches}/breakpoints.inc"',
         "",
-        "* INPUT RAMP",
-        "vdiff diff 0 pwl(0 {-span} {tclk} {-span} {tclk*(1+cycles)} {span} {tclk*(1+2*cycles)} {-span})",
-        "binp inp_src 0 v={vcm}+v(diff)/2",
-        "binn inn_src 0 v={vcm}-v(diff)/2",
+        "* SEARCH",
+        f'.include "{benches}/cmp_offset.inc"',
         f'.include "{benches}/cmp_fixture.inc"',
         "",
         f".option reltol={reltol}",
         "",
         ".control",
         "save v(q) v(diff)",
-        f"let tstop = {CLOCK_PERIOD}*{1.5 + 2 * CYCLES}",
+        f"let tstop = {CLOCK_PERIOD}*{STEPS + 0.4}",
         f"let tmax = {CLOCK_PERIOD / 100}",
         "tran $&tmax $&tstop 0 $&tmax",
         "set numdgt=15",
@@ -159,9 +158,10 @@ def offset_deck(header, netlist, vcm, name, reltol=RELTOL):
 
 
 def offset_from_file(path, vdd):
-    """Offset in V from a wrdata file of v(q) and v(diff)."""
+    """Offset in V from a wrdata file of v(q) and v(diff): the input difference after the last step."""
     time_points, (q, diff) = measure.read_wrdata(path, columns=2)
-    return offset_from_switching(*switching_points(time_points, q, diff, vdd))
+    _, levels = search(time_points, q, diff, vdd)
+    return float(levels[-1])
 
 
 def comparator_offset(folder, header, netlist, vdd, vcm, samples):

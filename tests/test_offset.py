@@ -7,11 +7,12 @@ import pytest
 
 from storvo import offset
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt_1p20_27", "ss_1p08_85", "ss_1p08_m40", "ff_1p32_85")
 PERIOD = offset.CLOCK_PERIOD
-SPAN = offset.SPAN
-CYCLES = offset.CYCLES
+STEPS = offset.STEPS
+FIRST_STEP = offset.FIRST_STEP
 VDD = 1.2
 SETTLE = 2e-9  # falling edge to Q crossing half the supply
 
@@ -104,89 +105,125 @@ def test_deck_shares_the_fixture():
     text = offset.offset_deck("header.spice", "cells.spice", 0.52, "offset_1")
     includes = re.findall(r'^\.include "(\S+)"', text, re.MULTILINE)
     assert includes[:2] == ["header.spice", "cells.spice"]
-    assert [Path(path).name for path in includes[2:]] == ["breakpoints.inc", "cmp_fixture.inc"]
+    assert [Path(path).name for path in includes[2:]] == ["breakpoints.inc", "cmp_offset.inc", "cmp_fixture.inc"]
     assert all(Path(path).is_file() for path in includes[2:])
 
 
-# SWITCHING POINTS
-
-def test_offset_arithmetic():
-    assert offset.offset_from_switching(3.5e-3, 1.5e-3) == pytest.approx(2.5e-3)
-    assert offset.offset_from_switching(-2.4e-3, -4.6e-3) == pytest.approx(-3.5e-3)
-    assert offset.offset_from_switching(1.5e-3, 3.5e-3) == pytest.approx(2.5e-3)
-
-
-def ramp(time):
-    knots = [0, PERIOD, PERIOD * (1 + CYCLES), PERIOD * (1 + 2 * CYCLES)]
-    return np.interp(time, knots, [-SPAN, -SPAN, SPAN, -SPAN])
+def test_bench_runs_the_same_search():
+    text = (ROOT / "benches" / "cmp_offset.sp").read_text()
+    assert re.search(r"^\.param first_step=16m$", text, re.MULTILINE)
+    assert FIRST_STEP == 16e-3
+    assert re.search(rf"^\.param steps={STEPS}$", text, re.MULTILINE)
+    assert re.findall(r"^\.include (\S+)", text, re.MULTILINE) == ["breakpoints.inc", "cmp_offset.inc",
+                                                                   "cmp_fixture.inc"]
 
 
-def comparator_run(true_offset, start_high=False):
-    """Q of a comparator that samples the ramp on each rising edge and moves 2 ns after the next falling edge."""
-    stop = PERIOD * (1.5 + 2 * CYCLES)
-    knots, levels = [0.0], [VDD if start_high else 0.0]
-    for k in range(2 * CYCLES + 1):
-        sample = PERIOD * (k + 0.5)
-        move = sample + PERIOD / 2 + SETTLE - 0.5e-9
-        knots += [move, move + 1e-9]
-        levels += [levels[-1], VDD if ramp(sample) > true_offset else 0.0]
-    time = np.union1d(np.linspace(0, stop, 40 * (2 * CYCLES + 2)), knots)
-    return time, np.interp(time, knots, levels), ramp(time)
+def test_step_window_matches_the_stimulus():
+    text = (ROOT / "benches" / "cmp_offset.inc").read_text()
+    values = dict(re.findall(r"^\.param (step_\w+)=\{?(?:trise\+tclk/2\+)?(\d+)n\}?$", text, re.MULTILINE))
+    start = int(values["step_start"]) * 1e-9
+    stop = start + (2 * int(values["step_edge"]) + int(values["step_flat"])) * 1e-9
+    assert offset.STEP_WINDOW == pytest.approx((start, stop), abs=1e-12)
 
 
-def expected_points(true_offset):
-    samples = np.arange(2 * CYCLES + 1) * PERIOD + PERIOD / 2
-    values = ramp(samples)
-    turn = PERIOD * (1 + CYCLES)
-    up = samples[(samples < turn) & (values > true_offset)][0]
-    down = samples[(samples > turn) & (values <= true_offset)][0]
-    lag = PERIOD / 2 + SETTLE
-    return float(ramp(up + lag)), float(ramp(down + lag))
+# SEARCH READING
+
+def test_step_sizes():
+    assert offset.step_sizes() == pytest.approx([16e-3, 8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3, 0.25e-3, 0.125e-3])
+    assert offset.step_sizes().sum() == pytest.approx(31.875e-3)
 
 
-@pytest.mark.parametrize("true_offset", [3.3e-3, -4.6e-3, 0.2e-3, 9.9e-3, -10.2e-3])
-def test_switching_points_of_known_offset(true_offset):
-    time, q, diff = comparator_run(true_offset)
-    up, down = offset.switching_points(time, q, diff, VDD)
-    assert (up, down) == pytest.approx(expected_points(true_offset), abs=1e-7)
-    assert offset.offset_from_switching(up, down) == pytest.approx(true_offset, abs=0.5e-3)
+def search_run(true_offset, gain=1.0, stop=STEPS + 0.4, settle=SETTLE):
+    """Q and input difference of a comparator with this offset under the search. Q moves settle after
+    each falling edge, and the input then moves gain times the step against Q."""
+    start, end = offset.STEP_WINDOW
+    level, q_knots, q_levels, diff_knots, diff_levels = 0.0, [0.0], [VDD / 2], [0.0], [0.0]
+    for cycle in range(1, STEPS + 1):
+        decision = 1.0 if level > true_offset else -1.0
+        edge = cycle * PERIOD
+        q_knots += [edge + settle - 0.5e-9, edge + settle + 0.5e-9]
+        q_levels += [q_levels[-1], VDD if decision > 0 else 0.0]
+        step = -gain * decision * FIRST_STEP * 0.5 ** (cycle - 1)
+        diff_knots += [edge + start + 2e-9, edge + end - 2e-9]
+        diff_levels += [level, level + step]
+        level += step
+    time = np.union1d(np.linspace(0, stop * PERIOD, 20 * STEPS), q_knots + diff_knots)
+    time = time[time <= stop * PERIOD]
+    return time, np.interp(time, q_knots, q_levels), np.interp(time, diff_knots, diff_levels)
 
 
-def test_switching_from_high_start():
-    time, q, diff = comparator_run(-2e-3, start_high=True)
-    up, down = offset.switching_points(time, q, diff, VDD)
-    assert offset.offset_from_switching(up, down) == pytest.approx(-2e-3, abs=0.5e-3)
+@pytest.mark.parametrize("true_offset, decisions, final", [
+    (3.3e-3, [-1, 1, 1, 1, -1, -1, 1, -1], 3.375e-3),
+    (-2.2e-3, [1, -1, -1, -1, 1, -1, -1, -1], -2.125e-3),
+    (-7.9e-3, [1, -1, -1, 1, 1, 1, 1, 1], -7.875e-3),
+    (12.6e-3, [-1, 1, -1, -1, 1, 1, -1, 1], 12.625e-3),
+    (0.05e-3, [-1, 1, 1, 1, 1, 1, 1, 1], 0.125e-3),
+])
+def test_search_of_known_offset(true_offset, decisions, final):
+    time, q, diff = search_run(true_offset)
+    found, levels = offset.search(time, q, diff, VDD)
+    assert list(found) == decisions
+    assert levels[0] == 0
+    assert levels[-1] == pytest.approx(final, abs=1e-9)
+    assert abs(levels[-1] - true_offset) <= 0.125e-3
+
+
+def test_search_reaches_past_the_row():
+    time, q, diff = search_run(-20.3e-3)
+    _, levels = offset.search(time, q, diff, VDD)
+    assert levels[-1] == pytest.approx(-20.375e-3, abs=1e-9)
 
 
 @pytest.mark.parametrize("true_offset, message", [
-    (SPAN + 2e-3, "never rose"),
-    (-SPAN - 2e-3, "Q is high"),
-    (SPAN - 0.1e-3, "never rose"),
-    (-SPAN + 0.1e-3, "never fell"),
+    (35e-3, r"low at every decision, so the offset lies at or beyond \+31.88 mV"),
+    (-40e-3, r"high at every decision, so the offset lies at or beyond -31.88 mV"),
 ])
-def test_offset_beyond_span(true_offset, message):
-    time, q, diff = comparator_run(true_offset)
+def test_offset_beyond_reach(true_offset, message):
+    time, q, diff = search_run(true_offset)
     with pytest.raises(ValueError, match=message):
-        offset.switching_points(time, q, diff, VDD)
+        offset.search(time, q, diff, VDD)
+
+
+@pytest.mark.parametrize("gain, message", [
+    (2.0, r"cycle 1: the input moved \+32 mV where the search steps \+16 mV"),
+    (0.5, r"cycle 1: the input moved \+8 mV where the search steps \+16 mV"),
+    (-1.0, r"cycle 1: the input moved -16 mV where the search steps \+16 mV"),
+])
+def test_step_of_wrong_size_or_sign(gain, message):
+    time, q, diff = search_run(5e-3, gain=gain)
+    with pytest.raises(ValueError, match=message):
+        offset.search(time, q, diff, VDD)
+
+
+def test_q_late_for_the_step():
+    time, q, diff = search_run(5e-3, settle=20e-9)
+    with pytest.raises(ValueError, match="cycle 1: Q at 0.6 V and 0 V, not at one rail"):
+        offset.search(time, q, diff, VDD)
 
 
 def test_run_cut_short():
-    time, q, diff = comparator_run(1e-3)
-    keep = time < PERIOD * (1 + 1.5 * CYCLES)
+    time, q, diff = search_run(1e-3, stop=STEPS + 0.2)
     with pytest.raises(ValueError, match="cut short"):
-        offset.switching_points(time[keep], q[keep], diff[keep], VDD)
+        offset.search(time, q, diff, VDD)
+
+
+def test_run_that_starts_late():
+    time, q, diff = search_run(1e-3)
+    keep = time > 0.6 * PERIOD
+    with pytest.raises(ValueError, match="after the first decision"):
+        offset.search(time[keep], q[keep], diff[keep], VDD)
 
 
 # WRDATA OUTPUT
 
 def write_run(path, true_offset):
-    time, q, diff = comparator_run(true_offset)
+    time, q, diff = search_run(true_offset)
     np.savetxt(path, np.column_stack([time, q, time, diff]), fmt="%.15e")
 
 
 def test_offset_from_file(tmp_path):
     write_run(tmp_path / "offset_1.txt", -1.3e-3)
-    assert offset.offset_from_file(tmp_path / "offset_1.txt", VDD) == pytest.approx(-1.0e-3, abs=1e-7)
+    assert offset.offset_from_file(tmp_path / "offset_1.txt", VDD) == pytest.approx(-1.375e-3, abs=1e-9)
 
 
 def test_offset_from_garbled_file(tmp_path):
@@ -195,6 +232,21 @@ def test_offset_from_garbled_file(tmp_path):
     lines[100] = lines[100].replace("e", "#", 1)
     (tmp_path / "offset_1.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="offset_1.txt:101: garbled"):
+        offset.offset_from_file(tmp_path / "offset_1.txt", VDD)
+
+
+def test_offset_from_file_without_diff(tmp_path):
+    time, q, _ = search_run(-1.3e-3)
+    np.savetxt(tmp_path / "offset_1.txt", np.column_stack([time, q]), fmt="%.15e")
+    with pytest.raises(ValueError, match="offset_1.txt:1: garbled line, 2 fields where 4 belong"):
+        offset.offset_from_file(tmp_path / "offset_1.txt", VDD)
+
+
+def test_offset_from_truncated_file(tmp_path):
+    write_run(tmp_path / "offset_1.txt", -1.3e-3)
+    lines = (tmp_path / "offset_1.txt").read_text().splitlines()
+    (tmp_path / "offset_1.txt").write_text("\n".join(lines[:-40]) + "\n")
+    with pytest.raises(ValueError, match="cut short"):
         offset.offset_from_file(tmp_path / "offset_1.txt", VDD)
 
 
@@ -218,7 +270,7 @@ def test_stalled_sample_runs_again(tmp_path, monkeypatch):
     runs = FakeRuns({"offset_2": "doAnalyses: TRAN:  Timestep too small; time = 4.9e-06\n"})
     monkeypatch.setattr(offset.bench, "run_deck", runs)
     offsets = offset.comparator_offset(tmp_path, CASES / "header_tt_1p20_27.spice", "cells.spice", 1.2, 0.52, 3)
-    assert offsets == pytest.approx([-2e-3] * 3, abs=1e-7)
+    assert offsets == pytest.approx([-2.125e-3] * 3, abs=1e-9)
     assert runs.decks == [("offset_1", "5e-05"), ("offset_2", "5e-05"), ("offset_2_retry", "2e-05"),
                           ("offset_3", "5e-05")]
     assert "sample 2" in (tmp_path / "offset_2_header.spice").read_text().splitlines()[0]
