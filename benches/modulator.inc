@@ -60,6 +60,8 @@ cbs bs 0 10f
 * chgtol is 1e-12 C, not the default 1e-14 C. At the default the truncation error of the comparator's
 * and flip-flops' femtofarad nodes set the step at every edge, and the transient cost 2.4 times as
 * much. The integrating capacitors carry 0.3 pC to several pC, so their tolerance loosens by three
-* times at most. The global step stays Ts/50 (design notes, CI time).
+* times at most. The global step stays Ts/50 (design notes, CI time). A deck may set steps_per_cycle
+* again after this include, since ngspice takes a parameter's last definition.
+.param steps_per_cycle=50
 .option reltol=5e-5 chgtol=1e-12 klu
-.tran {tclk/50} {tstop} 0 {tclk/50}
+.tran {tclk/steps_per_cycle} {tstop} 0 {tclk/steps_per_cycle}

@@ -53,6 +53,8 @@ def row(run, summary):
     else:
         misses = [name.replace("_", " ") for name, ok in verdicts.items() if not ok]
         verdict = "meets all" if not misses else "misses " + ", ".join(misses)
+        if figures.get("retried"):
+            verdict += f" on the second try (the first stopped at cycle {figures['stalled_at_cycle']:.0f})"
     wall = f"{figures['wall_s'] / 60:.1f} min" if "wall_s" in figures else "none"
     harmonic = number(figures, "harmonic_dbc")
     if "harmonic_order" in figures:

@@ -1,11 +1,19 @@
 """Timing of the whole-modulator testbench, as benches/modulator.inc sets it, and the ngspice runner."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 RAMP = 1e-6
 FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Fatal")
+
+# STEP CONTROL
+# The dc and start-up runs try a looser step control than benches/modulator.inc sets, for about a fifth
+# less CPU. A run that stops with a time step too small runs once more from the start at the
+# include's own settings (design notes, CI time).
+LOOSE = (".param steps_per_cycle=25", ".option reltol=1e-4 trtol=10")
 
 
 def clock_period(mode):
@@ -26,6 +34,12 @@ def log_failure(text):
     """The first line of an ngspice log that reports a failure, or None."""
     bad = [line.strip() for line in text.splitlines() if any(word in line for word in FAILURES)]
     return bad[0] if bad else None
+
+
+def stall_time(log_text):
+    """Time at which a transient stopped, from ngspice's 'Timestep too small; time = ...' line, or None."""
+    match = re.search(r"Timestep too small.*?time\s*=\s*([-+0-9.eE]+)", log_text)
+    return float(match.group(1)) if match else None
 
 
 def check_log(log):
@@ -50,3 +64,35 @@ def run_deck(folder, name, text):
     if failure:
         raise RuntimeError(f"ngspice failed on {name}.sp: {failure}")
     return log
+
+
+def modulator_deck(title, header, netlist, before, after, control):
+    """A whole-modulator deck: the corner's files, the parameters before and after benches/modulator.inc
+    (after overrides the include's own), and the control lines."""
+    return "\n".join([
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/storvo.spice"',
+        *before,
+        f'.include "{ROOT}/benches/modulator.inc"',
+        *after,
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_retried(folder, name, text_for):
+    """Runs text_for(True) as NAME and, if ngspice stops with a time step too small, text_for(False) as
+    NAME_retry. Returns the name of the run that finished; any other failure raises."""
+    try:
+        run_deck(folder, name, text_for(True))
+        return name
+    except RuntimeError:
+        if stall_time((Path(folder) / f"{name}.log").read_text(errors="replace")) is None:
+            raise
+    run_deck(folder, f"{name}_retry", text_for(False))
+    return f"{name}_retry"

@@ -5,10 +5,10 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from time import sleep
 
 from storvo import bench, measure, model
 
-ROOT = Path(__file__).resolve().parents[1]
 LEVELS = {"m050": -0.5, "p025": 0.25, "p060": 0.6}
 OUTPUTS = ("out1p", "out1n", "out2p", "out2n")
 HEADROOM_LEVEL = "p060"
@@ -36,28 +36,15 @@ def vectors(outputs):
     return " ".join(names)
 
 
-def deck(name, level, header, netlist, mode=1, outputs=False):
+def deck(name, level, header, netlist, mode=1, outputs=False, loose=True):
     """The whole modulator at one DC level. wrdata keeps 16 digits, because the steps that restart at
     each decision breakpoint are shorter than the 1e-12 s that its default 9 digits resolve at 150 us."""
     speed = "fast" if mode else "slow"
-    return "\n".join([
-        f"* Storvo in {speed} mode at {level:+g} of full scale",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/storvo.spice"',
-        f".param mode={mode}",
-        f".param level={level}",
-        ".param cycles=288",
-        f'.include "{ROOT}/benches/modulator.inc"',
-        ".control",
-        f"save {vectors(outputs)}",
-        "run",
-        "set numdgt=15",
-        f"wrdata {name}.txt {vectors(outputs)}",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return bench.modulator_deck(
+        f"Storvo in {speed} mode at {level:+g} of full scale", header, netlist,
+        [f".param mode={mode}", f".param level={level}", ".param cycles=288"],
+        bench.LOOSE if loose else [],
+        [f"save {vectors(outputs)}", "run", "set numdgt=15", f"wrdata {name}.txt {vectors(outputs)}"])
 
 
 def process_limit(count):
@@ -79,6 +66,13 @@ def model_means(folder, header, netlist, vdd, levels):
     return dict(zip(levels, means))
 
 
+def start(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL)
+
+
 def run(mode, levels):
     """Concurrent ngspice processes, one per input level, then the figures of each. With all three
     levels in fast mode the model runs beside them, and model_err compares its means."""
@@ -86,34 +80,42 @@ def run(mode, levels):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     limit = process_limit(len(levels))
-
-    processes = {}
-    for name in levels:
-        running = [process for process in processes.values() if process.poll() is None]
-        if len(running) >= limit:
-            running[0].wait()
-        text = deck(f"dc_{name}", LEVELS[name], header, netlist, mode, outputs=name == HEADROOM_LEVEL)
-        (folder / f"dc_{name}.sp").write_text(text)
-        log = open(folder / f"dc_{name}.log", "w")
-        processes[name] = subprocess.Popen(["ngspice", "-b", f"dc_{name}.sp"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     compare = mode == 1 and set(levels) == set(LEVELS)
+
+    # RUNS AND RETRIES
+    waiting = [(name, f"dc_{name}", True) for name in levels]
+    running, finished, predicted = {}, {}, None
     try:
-        predicted = model_means(folder / "model", header, netlist, vdd, levels) if compare else {}
+        while waiting or running:
+            while waiting and len(running) < limit:
+                name, run_name, loose = waiting.pop(0)
+                text = deck(run_name, LEVELS[name], header, netlist, mode, name == HEADROOM_LEVEL, loose)
+                running[name] = (run_name, loose, start(folder, run_name, text))
+            if predicted is None:
+                predicted = model_means(folder / "model", header, netlist, vdd, levels) if compare else {}
+            name = next((name for name, (_, _, process) in running.items() if process.poll() is not None), None)
+            if name is None:
+                sleep(1)
+                continue
+            run_name, loose, process = running.pop(name)
+            log = (folder / f"{run_name}.log").read_text(errors="replace")
+            if process.returncode != 0 and loose and bench.stall_time(log) is not None:
+                waiting.append((name, f"dc_{name}_retry", False))
+                continue
+            if process.returncode != 0:
+                raise RuntimeError(f"ngspice failed on {run_name}.sp")
+            bench.check_log(folder / f"{run_name}.log")
+            finished[name] = run_name
     except BaseException:
-        for process in processes.values():
+        for _, _, process in running.values():
             process.kill()
         raise
 
-    failed = [name for name, process in processes.items() if process.wait() != 0]
-    if failed:
-        raise RuntimeError(f"ngspice failed on {', '.join(f'dc_{name}.sp' for name in failed)}")
-    for name in levels:
-        bench.check_log(folder / f"dc_{name}.log")
-
     errors = []
     for name in levels:
-        mean, power, room = summarize(folder / f"dc_{name}.txt", mode, vdd, outputs=name == HEADROOM_LEVEL)
+        run_name = finished[name]
+        mean, power, room = summarize(folder / f"{run_name}.txt", mode, vdd, outputs=name == HEADROOM_LEVEL)
+        print(f"retried_{name} = {int(run_name.endswith('_retry'))}")
         print(f"mean_{name} = {mean:.6f}")
         if name == "p025":
             print(f"power_mw = {power:.6f}")

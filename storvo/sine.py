@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import subprocess
 import sys
 import time
@@ -12,7 +11,6 @@ import numpy as np
 
 from storvo import bench, ideal, measure, spectrum
 
-ROOT = Path(__file__).resolve().parents[1]
 DISCARD = 32
 RECORD = 4096
 TONE_BIN = 5            # cycles of the tone in the record, 7.8 kHz fast and 1.95 kHz slow at 4096
@@ -20,6 +18,11 @@ AMPLITUDE_DBFS = -4
 SWING_TOLERANCE = 0.15
 HARMONIC_LIMIT_DBC = -80
 TRACES = ["v(bs)", "v(xdut.out1p)-v(xdut.out1n)", "v(xdut.out2p)-v(xdut.out2n)"]
+
+# A run that stops with a time step too small is run once more from the start at a slightly different
+# maximum step, which moves every time point. ngspice cannot recover from such a stop in the run
+# itself (design notes, whole-modulator transients).
+RETRY_STEPS = 48
 
 
 def amplitude():
@@ -30,33 +33,14 @@ def tone_frequency(mode, record, tone_bin):
     return tone_bin / (record * bench.clock_period(mode))
 
 
-def deck(mode, record, tone_bin, header, netlist):
-    return "\n".join([
-        f"* Storvo with a {AMPLITUDE_DBFS} dBFS sine, mode {mode}, {record} cycles after {DISCARD}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/storvo.spice"',
-        f".param mode={mode}",
-        ".param level=0",
-        f".param cycles={DISCARD + record}",
-        f'.include "{ROOT}/benches/modulator.inc"',
-        f".param amplitude={amplitude():.9g}",
-        f".param tone={tone_frequency(mode, record, tone_bin):.12g}",
-        ".control",
-        "set numdgt=15",
-        "save v(bs) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)",
-        "run",
-        f"wrdata sine.txt {' '.join(TRACES)}",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def stall_time(log_text):
-    """Time at which a transient stopped, from ngspice's 'Timestep too small; time = ...' line."""
-    match = re.search(r"Timestep too small.*?time\s*=\s*([-+0-9.eE]+)", log_text)
-    return float(match.group(1)) if match else None
+def deck(mode, record, tone_bin, header, netlist, steps=None):
+    return bench.modulator_deck(
+        f"Storvo with a {AMPLITUDE_DBFS} dBFS sine, mode {mode}, {record} cycles after {DISCARD}", header, netlist,
+        [f".param mode={mode}", ".param level=0", f".param cycles={DISCARD + record}"],
+        [*([f".param steps_per_cycle={steps}"] if steps else []), f".param amplitude={amplitude():.9g}",
+         f".param tone={tone_frequency(mode, record, tone_bin):.12g}"],
+        ["set numdgt=15", "save v(bs) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)", "run",
+         f"wrdata sine.txt {' '.join(TRACES)}"])
 
 
 def peak(time, values, start, stop):
@@ -134,18 +118,23 @@ def run():
         summary["errors"].append(f"ideal loop: {error}")
 
     # TRANSISTORS
-    (folder / "sine.sp").write_text(deck(mode, record, tone_bin, header, netlist))
     began = time.monotonic()
-    with open(folder / "sine.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL).returncode
-    figures["wall_s"] = time.monotonic() - began
-    text = (folder / "sine.log").read_text(errors="replace")
-    stopped = stall_time(text)
-    if stopped is not None:
-        summary["status"] = "stalled"
+    for steps in (None, RETRY_STEPS):
+        (folder / "sine.sp").write_text(deck(mode, record, tone_bin, header, netlist, steps))
+        with open(folder / "sine.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL).returncode
+        text = (folder / "sine.log").read_text(errors="replace")
+        stopped = bench.stall_time(text)
+        if stopped is None:
+            break
+        (folder / ("sine_stalled.log" if steps is None else "sine_retry_stalled.log")).write_text(text)
         figures["stalled_at_us"] = stopped * 1e6
         figures["stalled_at_cycle"] = (stopped - bench.first_edge(mode)) / bench.clock_period(mode)
+    figures["wall_s"] = time.monotonic() - began
+    figures["retried"] = float(steps is not None)
+    if stopped is not None:
+        summary["status"] = "stalled"
         return finish()
     failure = bench.log_failure(text)
     if code != 0 or failure:

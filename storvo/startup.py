@@ -2,7 +2,6 @@
 
 import os
 import sys
-from pathlib import Path
 
 from storvo import bench, measure
 
@@ -10,16 +9,32 @@ CYCLES = 48
 TOLERANCE = 0.01
 
 
+def deck(name, header, netlist, mode, loose=True):
+    """The whole modulator from its supply ramp at +0.25 of full scale, writing both output common modes.
+    wrdata keeps 16 digits, since steps after a decision breakpoint are shorter than its default resolves."""
+    speed = "fast" if mode else "slow"
+    return bench.modulator_deck(
+        f"Start-up of Storvo in {speed} mode", header, netlist,
+        [f".param mode={mode}", ".param level=0.25", f".param cycles={CYCLES}"],
+        bench.LOOSE if loose else [],
+        ["save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)", "run",
+         "let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2", "let cm2 = (v(xdut.out2p) + v(xdut.out2n))/2",
+         "set numdgt=15", f"wrdata {name}.txt cm1 cm2"])
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = bench.corner_files()
     mode = int(float(os.environ["SIGNOFF_MODE"]))
-    time, traces = measure.read_wrdata(folder / "startup.txt", columns=2)
+    name = bench.run_retried(folder, "startup", lambda loose: deck(
+        "startup" if loose else "startup_retry", header, netlist, mode, loose))
+    time, traces = measure.read_wrdata(folder / f"{name}.txt", columns=2)
     cycles = measure.settle_cycles(time, traces, bench.clock_period(mode), bench.first_edge(mode), CYCLES, TOLERANCE)
+    print(f"retried = {int(name.endswith('_retry'))}")
     print(f"settle_cycles = {cycles}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, OSError, KeyError) as error:
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
         sys.exit(f"startup: {error}")

@@ -117,3 +117,62 @@ def test_deck_writes_full_precision():
     # at the default 9 digits two steps after a breakpoint printed the same time at 152 us
     text = dc.deck("dc_p025", 0.25, "/run/header.spice", "/run/cells.spice", mode=0)
     assert text.index("set numdgt=15") < text.index("wrdata dc_p025.txt")
+
+
+# RETRY AFTER A STALL
+
+class Finished:
+    def __init__(self, code):
+        self.returncode = code
+
+    def poll(self):
+        return self.returncode
+
+    def kill(self):
+        pass
+
+
+def fake_runs(monkeypatch, tmp_path, ngspice_log, outcomes):
+    """dc.run with ngspice replaced: outcomes maps a run name to 'ok', 'stall' or 'crash'."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(dc, "model_means", lambda *arguments: {"m050": -0.49, "p025": 0.25, "p060": 0.5})
+    decks = {}
+
+    def start(folder, name, text):
+        decks[name] = text
+        outcome = outcomes.get(name, "ok")
+        ngspice_log(folder, name, outcome)
+        if outcome == "ok":
+            level = name.split("_")[1]
+            write_run(folder / f"{name}.txt", density_high={"m050": 2, "p025": 5, "p060": 6}[level],
+                      outputs=level == dc.HEADROOM_LEVEL)
+        return Finished(0 if outcome == "ok" else 1)
+
+    monkeypatch.setattr(dc, "start", start)
+    return decks
+
+
+def test_stalled_level_runs_again_at_the_tight_settings(monkeypatch, tmp_path, ngspice_log, capsys):
+    decks = fake_runs(monkeypatch, tmp_path, ngspice_log, {"dc_p025": "stall"})
+    dc.run(1, list(dc.LEVELS))
+    printed = capsys.readouterr().out
+    assert "retried_p025 = 1" in printed and "retried_m050 = 0" in printed and "retried_p060 = 0" in printed
+    assert "mean_p025 = 0.250000" in printed and "model_err = 0.010000" in printed
+    assert all(line in decks["dc_p025"] for line in bench.LOOSE)
+    assert not any(line in decks["dc_p025_retry"] for line in bench.LOOSE)
+
+
+def test_stalled_retry_fails(monkeypatch, tmp_path, ngspice_log):
+    fake_runs(monkeypatch, tmp_path, ngspice_log, {"dc_p060": "stall", "dc_p060_retry": "stall"})
+    with pytest.raises(RuntimeError, match="dc_p060_retry.sp"):
+        dc.run(1, list(dc.LEVELS))
+
+
+def test_other_failure_is_not_retried(monkeypatch, tmp_path, ngspice_log):
+    decks = fake_runs(monkeypatch, tmp_path, ngspice_log, {"dc_m050": "crash"})
+    with pytest.raises(RuntimeError, match="dc_m050.sp"):
+        dc.run(1, list(dc.LEVELS))
+    assert "dc_m050_retry" not in decks

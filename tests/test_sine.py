@@ -1,4 +1,5 @@
 import json
+import re
 
 import numpy as np
 import pytest
@@ -36,14 +37,23 @@ def test_deck_sets_the_sine_after_the_testbench():
     assert ".param cycles=4128" in lines
 
 
+def test_retry_deck_moves_the_step_after_the_testbench():
+    lines = sine.deck(0, 4096, 5, "header.spice", "netlist.spice", steps=sine.RETRY_STEPS).splitlines()
+    include = next(i for i, line in enumerate(lines) if line.endswith('modulator.inc"'))
+    assert lines[include + 1] == f".param steps_per_cycle={sine.RETRY_STEPS}"
+    default = re.search(r"^\.param steps_per_cycle=(\d+)$", (bench.ROOT / "benches" / "modulator.inc").read_text(), re.M)
+    assert int(default.group(1)) != sine.RETRY_STEPS
+    assert not any("steps_per_cycle" in line for line in sine.deck(0, 4096, 5, "h", "n").splitlines())
+
+
 def test_tone_is_coherent_in_slow_mode():
     assert sine.tone_frequency(0, 4096, 5) * 4096 / 1.6e6 == pytest.approx(5)
 
 
 def test_stall_time():
     log = "doAnalyses: TRAN:  Timestep too small; time = 1.3512e-04, timestep = 1.25e-21: trouble with node \"ibias\""
-    assert sine.stall_time(log) == pytest.approx(1.3512e-4)
-    assert sine.stall_time("Total analysis time (seconds) = 1234") is None
+    assert bench.stall_time(log) == pytest.approx(1.3512e-4)
+    assert bench.stall_time("Total analysis time (seconds) = 1234") is None
 
 
 def test_figures_of_a_record(tmp_path):
