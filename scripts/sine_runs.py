@@ -46,15 +46,18 @@ def row(run, summary):
     figures = summary["figures"]
     mode, corner = run.split(":")
     verdicts = summary.get("verdicts", {})
+    first = (f" (the first try stopped at cycle {figures['first_stalled_at_cycle']:.0f})"
+             if "first_stalled_at_cycle" in figures else "")
     if summary["status"] == "stalled":
-        verdict = (f"stalled at {figures['stalled_at_us']:.1f} us (cycle {figures['stalled_at_cycle']:.0f})")
+        verdict = f"stalled at {figures['stalled_at_us']:.1f} us (cycle {figures['stalled_at_cycle']:.0f}) on the second try"
+        verdict += first
     elif summary["status"] != "judged" or summary["errors"]:
         verdict = "failed: " + "; ".join(summary["errors"])
     else:
         misses = [name.replace("_", " ") for name, ok in verdicts.items() if not ok]
         verdict = "meets all" if not misses else "misses " + ", ".join(misses)
-        if figures.get("retried"):
-            verdict += f" on the second try (the first stopped at cycle {figures['stalled_at_cycle']:.0f})"
+        if first:
+            verdict += " on the second try" + first
     wall = f"{figures['wall_s'] / 60:.1f} min" if "wall_s" in figures else "none"
     harmonic = number(figures, "harmonic_dbc")
     if "harmonic_order" in figures:

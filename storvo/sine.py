@@ -129,8 +129,9 @@ def run():
         if stopped is None:
             break
         (folder / ("sine_stalled.log" if steps is None else "sine_retry_stalled.log")).write_text(text)
-        figures["stalled_at_us"] = stopped * 1e6
-        figures["stalled_at_cycle"] = (stopped - bench.first_edge(mode)) / bench.clock_period(mode)
+        prefix = "first_" if steps is None else ""
+        figures[f"{prefix}stalled_at_us"] = stopped * 1e6
+        figures[f"{prefix}stalled_at_cycle"] = (stopped - bench.first_edge(mode)) / bench.clock_period(mode)
     figures["wall_s"] = time.monotonic() - began
     figures["retried"] = float(steps is not None)
     if stopped is not None:
