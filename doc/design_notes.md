@@ -118,6 +118,21 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   200 s, run at once). It was not adopted, since CI is already over its time (M5). The stall stays in
   signoff/pending (stall_cold). These decks were hand-made copies and are not committed.
 
+- **Why a stalled run never recovers (M7).** Two facts of the tools explain it. The kit's PSP 103
+  Verilog-A source (libs.tech/verilog-a/psp103) calls no `$limit`, so ngspice gets no junction or
+  gate-voltage limiting from it, unlike SPICE's built-in MOS models, and a Newton step on a
+  near-singular Jacobian goes unbounded. In a regenerating latch the Jacobian is near singular when
+  the time step comes close to the latch's own time constant, which fits the stalls a few
+  nanoseconds into a decision on a step that had just doubled. Second, ngspice's OSDI interface
+  evaluates every compact model at the last Newton iterate, also on the first iteration of a
+  retried step (src/osdi/osdiload.c passes CKTrhsOld as the previous solution), while the built-in
+  models start a retried step from values extrapolated from accepted points. Once an iterate is in the
+  megavolts or NaN, every shorter retry starts from it, which is what every stall log shows. Neither
+  can be mended in the project's files, so the whole-modulator runs keep steps short where the latch
+  moves (the decision grid), and the dc command runs a stalled level again from the start at tighter
+  settings (CI time, below). Both facts were read in source, the Verilog-A in the kit on this machine
+  and the OSDI loader in ngspice's public repository, and were not tried in a modified simulator.
+
 ## Second cut
 
 - **Slow-mode headroom (L2).** Slow-mode VCM sat 175 mV below fast mode. Every first-stage and
@@ -319,12 +334,20 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
 
 ## Mismatch, headroom and crossings
 
-- **Comparator offset bench.** The offset is read from a slow ramp up and down, 1 mV a cycle. Of 20
+- **Comparator offset bench.** The offset was read from a slow ramp up and down, 1 mV a cycle. Of 20
   mismatch samples at typical, one stopped with a time step too small 2.2 ns into a decision on an
   input near its offset, although the bench carried the modulator's decision breakpoints and
   reltol = 5e-5. A second breakpoint source now adds time points every 0.5 ns from 1 ns to 2.5 ns after
   each rising edge, and all 20 samples run. A Ts/200 step also cured that sample, with the same offset
   (-0.5 mV), but doubles the run time.
+- **Stall in the offset search.** The successive-approximation search that took the place of the
+  ramp (runs/transient_cost.md) stopped at ss_1p08_85 in the model's sample 2 with a time step too
+  small 3.3 ns after the fourth rising edge, ngspice naming node q, on an input 1.1 mV from the
+  offset. The ramp deck of that sample ran through. The stall falls between the decision grid's
+  points at 3 ns and 6 ns, as the ramp's stall at ss_1p08_m40 did (error model, below), and is the
+  decision stall of M7. The model's offset decks keep their retry at reltol 2e-5, which ran it to the
+  end with an offset inside the ramp's interval. The bench has no retry, since signoff voids a run on
+  any ngspice error, and its 20 samples at typical all ran.
 - **Repeated time points.** The slow-mode DC runs at tt_1p20_27 and ff_1p32_85 stopped in their
   measurement with "time does not increase". Near 152 us the wrdata file held two or three points with
   the same time, because the steps that restart at each decision breakpoint were shorter than the
@@ -419,6 +442,29 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   eleven of twelve to the end with CI's means and power, and the twelfth (-0.5 FS at ss_1p08_m40)
   stopped about 3 ns after a rising edge in cycle 233: the decision stall of M7, which any numerical
   change to these decks can bring into CI. The grid stays until that stall is cured.
+
+- **Operating points of the first OTA's AC benches.** With the extracted first OTA, the operating
+  point of ota1_ac and of each ota1_cmrr sample began with a singular matrix at two rhigh segment
+  nodes and went through dynamic gmin stepping, about 80 s of the 110 s that one ota1_ac deck took.
+  A .nodeset of the outputs near VCM (0.45 VDD) takes it straight to the same point: every ota1_gain
+  and ota1_cm_pm figure at the four corners and all 40 ota1_cmrr samples equal CI run 18's (within
+  0.0005 dB), at about a seventh of the CPU. KLU was tried as well and is not used: with the bench's
+  1 F and 1 GH elements it lost the common-mode loop gain at ss_1p08_m40 in fast mode. The drawn
+  OTA's own bench (signoff/ota1.toml) biases from bench devices, had no gmin stepping and took 8 s,
+  and a nodeset made it slower at ff_1p32_85, so it has none.
+- **Looser first try of the dc runs.** Timing runs of 64 cycles (runs/transient_cost.md) found no single
+  setting worth more than 8 %, and reltol 1e-4 with trtol 10 and a Ts/25 step worth 18 % of the
+  Newton iterations, with all 64 decisions and the power as before. Since any numerical change can
+  bring the decision stall into a run (above), the dc command runs each level at those settings
+  first and, if ngspice stops with a time step too small, once more from the start at the committed
+  settings. It prints retried_LEVEL = 1 for such a level. The start-up bench became a command
+  (storvo/startup.py) that does the same and prints retried. A run that fails any other way is not
+  retried. The sine bench retries a stalled run once at a Ts/48 step, since its spectra are held to
+  tighter figures than the dc means. In the dc command at tt_1p20_27 the three levels took 33,000 to
+  33,400 time points each, against 38,700 to 40,100 for the same runs at the committed settings
+  without the ramp grid's 2,400 (ramp grid trial above), with dc_mean, power (0.007 % lower) and
+  model_err (0.0078) within their rows. At ss_1p08_m40 no level stalled and headroom read 0.320 V
+  (CI run 18: 0.325 V). The start-up command read CI run 18's 18 and 5 cycles at tt_1p20_27.
 
 ## Error model
 

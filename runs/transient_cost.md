@@ -206,3 +206,111 @@ Corners in the cycle columns: ff_1p32_85, ss_1p08_85, ss_1p08_m40, tt_1p20_27.
   accepted points each. The twelfth, -0.5 FS at ss_1p08_m40, stopped with a time step too small at
   37.49 us, cycle 233, about 3 ns after a rising edge: in a decision, not in the ramp. It is the stall
   of M7 in a 288-cycle run, and it says that any numerical change to these decks can bring it into CI.
+
+## Step control of the dc runs (a trial for M5)
+
+Timing runs of 64 cycles after the ramp at +0.25 FS, fast mode, tt_1p20_27, each one ngspice process
+with `rusage all`, on the header and cells that signoff wrote for the model bench at commit cbd8bb6
+(the design of CI run 18). v0 to v5 ran at once, then v6 to v8, at nice 5 beside up to ten other
+ngspice processes on the 8 cores, so CPU compares only within a batch; the iterations and points do
+not depend on the load. The decks were hand-made copies in /tmp and are not committed. "Decisions"
+compares BS at 0.95 of each of the 64 cycles with v0, and power is the supply power over cycles 33
+to 64.
+
+| Run | Change against the committed deck | CPU | Iterations | Accepted points | Rejected points | Decisions, power against v0 |
+|---|---|---|---|---|---|---|
+| v0 | none (reltol 5e-5, trtol 7, chgtol 1e-12, gear, KLU, Ts/50) | 215 s | 41,612 | 11,660 | 373 | (reference) |
+| v1 | reltol 1e-4 | 197 s | 38,614 | 11,154 | 233 | all equal, 0.000 % |
+| v2 | trtol 10 | 203 s | 41,043 | 11,614 | 276 | all equal, -0.001 % |
+| v3 | method trap | 194 s | 38,531 | 11,109 | 5 | all equal, +0.013 % |
+| v4 | maximum step Ts/25 | 197 s | 38,482 | 10,417 | 380 | all equal, -0.002 % |
+| v5 | reltol 1e-4, trtol 10, Ts/25 | 177 s | 34,177 | 9,696 | 48 | all equal, -0.007 % |
+| v6 | reltol 2e-4, trtol 10, Ts/25 | 166 s | 32,918 | 9,535 | 0 | all equal, -0.011 % |
+| v7 | reltol 1e-4, trtol 10, Ts/10 | 157 s | 32,368 | 9,067 | 50 | all equal, -0.008 % |
+| v8 | v5 without the decision breakpoints | stopped | | | | time step too small at 8.58 us, cycle 48 |
+
+- Each setting alone saves 1 % to 8 % of the iterations, and v5 saves 18 %. Going further (v6, v7)
+  adds only 4 % more.
+- v8 stopped in its 48th cycle, so the decision grid stays in every whole-modulator run.
+- v5's settings are the first try of every dc run since this trial. A run that stops with a time step
+  too small runs again from the start at the committed settings (design notes, CI time).
+
+## The comparator offset search
+
+The comparator offset was read from a ramp up and down at 1 mV a cycle, 81.5 cycles in the
+cmp_offset bench and 49.5 cycles in the model's offset decks, with the offset at the mean of the two
+switching points. Both now run a successive-approximation search of eight decisions from
+benches/cmp_offset.inc. After each decision the input difference steps against Q, by 16 mV in the
+first cycle and by half the last step in each cycle after, and the difference after the eighth step
+(0.125 mV) is the offset. The search reaches 31.9 mV either way and reads the offset to 0.125 mV.
+The ramp places it in a 1 mV interval and reads the middle.
+
+What was run, all on the design of commit cbd8bb6:
+
+- tt_1p20_27, samples 1 to 10. The ramp bench through signoff (`signoff sim signoff/storvo.toml
+  cmp_offset --corner tt_1p20_27 --samples 10 -j 3`). Its ten decks were then run again by hand for
+  their CPU, and the search decks by hand on the same headers and cells, each as the bench is now
+  with a wrdata line added. Last, the new bench through signoff with all 20 samples: samples 1 to 10
+  printed the same offsets as the hand runs, and all 20 ran to the end.
+- ss_1p08_85 and ss_1p08_m40, the model's three samples. The ramp from the whole model bench
+  (`signoff sim signoff/storvo.toml model --corner ...`) with the committed storvo/offset.py. The
+  search from the new storvo.offset.comparator_offset, called from a script on the same headers,
+  cells and VCM (0.5587 V and 0.5429 V). Both sets of decks were then run again by hand with
+  `rusage all` for their cost. The model bench was not run with the new code.
+
+Every deck was one ngspice process with a core of its own, while five to eight other ngspice
+processes shared the 8 cores, so CPU (user time from /usr/bin/time) spreads by about 30 % from one
+run of a deck to the next. Each search deck at the ss corners ran four times and its median is
+given. The iterations and points do not depend on the load. The hand-run decks were copies in /tmp
+and are not committed.
+
+| Corner | Sample | Ramp | Ramp interval | Search | Search less ramp | Ramp CPU | Search CPU |
+|---|---|---|---|---|---|---|---|
+| tt_1p20_27 | 1 | 0.00 mV | -0.5 to 0.5 mV | -0.12 mV | -0.12 mV | 74 s | 8.9 s |
+| tt_1p20_27 | 2 | 1.50 mV | 0.5 to 2.5 mV | 1.62 mV | +0.12 mV | 81 s | 10.6 s |
+| tt_1p20_27 | 3 | 4.00 mV | 3.5 to 4.5 mV | 4.12 mV | +0.12 mV | 74 s | 8.6 s |
+| tt_1p20_27 | 4 | 2.00 mV | 1.5 to 2.5 mV | 1.62 mV | -0.38 mV | 73 s | 9.6 s |
+| tt_1p20_27 | 5 | 3.00 mV | 2.5 to 3.5 mV | 3.37 mV | +0.37 mV | 63 s | 7.9 s |
+| tt_1p20_27 | 6 | -2.00 mV | -2.5 to -1.5 mV | -2.12 mV | -0.12 mV | 65 s | 9.4 s |
+| tt_1p20_27 | 7 | -1.00 mV | -1.5 to -0.5 mV | -1.37 mV | -0.37 mV | 80 s | 10.8 s |
+| tt_1p20_27 | 8 | 0.00 mV | -0.5 to 0.5 mV | -0.12 mV | -0.12 mV | 71 s | 8.6 s |
+| tt_1p20_27 | 9 | -1.00 mV | -1.5 to -0.5 mV | -1.12 mV | -0.12 mV | 87 s | 10.2 s |
+| tt_1p20_27 | 10 | 4.00 mV | 3.5 to 4.5 mV | 4.37 mV | +0.37 mV | 67 s | 11.2 s |
+| ss_1p08_85 | 1 | 0.00 mV | -0.5 to 0.5 mV | -0.12 mV | -0.12 mV | 57 s | 9.8 s |
+| ss_1p08_85 | 2 | 3.00 mV | 2.5 to 3.5 mV | 2.87 mV | -0.13 mV | 50 s | 5.4 s stalled, 9.3 s again |
+| ss_1p08_85 | 3 | 6.00 mV | 5.5 to 6.5 mV | 5.62 mV | -0.38 mV | 42 s | 11.5 s |
+| ss_1p08_m40 | 1 | 0.00 mV | -0.5 to 0.5 mV | 0.12 mV | +0.12 mV | 49 s | 9.7 s |
+| ss_1p08_m40 | 2 | 2.00 mV | 1.5 to 2.5 mV | 2.12 mV | +0.12 mV | 45 s | 10.9 s |
+| ss_1p08_m40 | 3 | 4.00 mV | 3.5 to 4.5 mV | 4.12 mV | +0.12 mV | 46 s | 11.2 s |
+
+The ramp interval runs from the input at the decision that turned Q low on the way down to the input
+at the decision that turned Q high on the way up. The ramp moves 0.5 mV between a decision and Q's
+crossing of mid-supply, so these are the printed switching points less 0.5 mV either way.
+
+| Deck | Ramp iterations | Ramp accepted points | Search iterations | Search accepted points |
+|---|---|---|---|---|
+| tt_1p20_27 sample 1, bench | 87,631 | 23,089 | 9,581 | 2,549 |
+| ss_1p08_85 sample 1, model | 53,836 | 13,962 | 9,858 | 2,531 |
+| ss_1p08_85 sample 2, model | 52,909 | 13,768 | 11,090 stalled, 13,472 again | 1,098 stalled, 3,245 again |
+| ss_1p08_85 sample 3, model | 54,143 | 13,925 | 11,862 | 2,860 |
+| ss_1p08_m40 sample 1, model | 55,387 | 14,300 | 10,019 | 2,560 |
+| ss_1p08_m40 sample 2, model | 56,044 | 14,347 | 12,249 | 2,854 |
+| ss_1p08_m40 sample 3, model | 55,400 | 14,306 | 11,711 | 2,853 |
+
+- Every search reading lies inside the ramp's interval, and the two differ by 0.38 mV at most. The
+  search reads an odd multiple of 0.125 mV and the ramp a whole millivolt at these samples, so a
+  difference of 0.12 mV or 0.37 mV is the two grids, not a change of offset.
+- Sample 2 at typical switched 2 mV apart on the ramp, so at 1.5 mV its decision followed the one
+  before it. The search read 1.62 mV, inside that interval.
+- The search costs the bench 9 times fewer iterations and 6 to 9 times less CPU a sample. Through
+  signoff the 20 samples took 189 s of CPU at `-j 3`, where the ramp took 829 s for 10, or 9.5 s
+  against 83 s a sample.
+- The five model decks that ran through take 4.6 to 5.5 times fewer iterations, and 3.7 to 5.8
+  times less CPU within the spread of the load. The ramp there had 49.5 cycles against the search's
+  8.4, and the search carries 300 to 340 accepted points a cycle against the ramp's 280. At typical
+  the step window adds about 10 to 15 of them. Stopping at seven steps, the last of 0.25 mV, would
+  save about 12 % more.
+- The search deck of ss_1p08_85 sample 2 stopped with a time step too small 3.3 ns after its fourth
+  rising edge, on an input 1.1 mV from the offset, in each of its six runs. The retry at reltol 2e-5
+  ran it to the end every time (design notes, mismatch, headroom and crossings). With the retry that
+  sample cost 2.2 times fewer iterations than its ramp, and about one and a half search samples.
