@@ -19,11 +19,6 @@ SWING_TOLERANCE = 0.15
 HARMONIC_LIMIT_DBC = -80
 TRACES = ["v(bs)", "v(xdut.out1p)-v(xdut.out1n)", "v(xdut.out2p)-v(xdut.out2n)"]
 
-# A run that stops with a time step too small is run once more from the start at a slightly different
-# maximum step, which moves every time point. ngspice cannot recover from such a stop in the run
-# itself (design notes, whole-modulator transients).
-RETRY_STEPS = 48
-
 
 def amplitude():
     return 10 ** (AMPLITUDE_DBFS / 20)
@@ -33,11 +28,11 @@ def tone_frequency(mode, record, tone_bin):
     return tone_bin / (record * bench.clock_period(mode))
 
 
-def deck(mode, record, tone_bin, header, netlist, steps=None):
+def deck(mode, record, tone_bin, header, netlist, loose=True):
     return bench.modulator_deck(
         f"Storvo with a {AMPLITUDE_DBFS} dBFS sine, mode {mode}, {record} cycles after {DISCARD}", header, netlist,
         [f".param mode={mode}", ".param level=0", f".param cycles={DISCARD + record}"],
-        [*([f".param steps_per_cycle={steps}"] if steps else []), f".param amplitude={amplitude():.9g}",
+        [*(bench.LOOSE if loose else []), f".param amplitude={amplitude():.9g}",
          f".param tone={tone_frequency(mode, record, tone_bin):.12g}"],
         ["set numdgt=15", "save v(bs) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)", "run",
          f"wrdata sine.txt {' '.join(TRACES)}"])
@@ -119,8 +114,10 @@ def run():
 
     # TRANSISTORS
     began = time.monotonic()
-    for steps in (None, RETRY_STEPS):
-        (folder / "sine.sp").write_text(deck(mode, record, tone_bin, header, netlist, steps))
+    # A run that stops with a time step too small runs once more from the start at the testbench's own
+    # settings, since ngspice cannot recover from such a stop within the run (design notes).
+    for loose in (True, False):
+        (folder / "sine.sp").write_text(deck(mode, record, tone_bin, header, netlist, loose))
         with open(folder / "sine.log", "w") as log:
             code = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL).returncode
@@ -128,12 +125,12 @@ def run():
         stopped = bench.stall_time(text)
         if stopped is None:
             break
-        (folder / ("sine_stalled.log" if steps is None else "sine_retry_stalled.log")).write_text(text)
-        prefix = "first_" if steps is None else ""
+        (folder / ("sine_stalled.log" if loose else "sine_retry_stalled.log")).write_text(text)
+        prefix = "first_" if loose else ""
         figures[f"{prefix}stalled_at_us"] = stopped * 1e6
         figures[f"{prefix}stalled_at_cycle"] = (stopped - bench.first_edge(mode)) / bench.clock_period(mode)
     figures["wall_s"] = time.monotonic() - began
-    figures["retried"] = float(steps is not None)
+    figures["retried"] = float(not loose)
     if stopped is not None:
         summary["status"] = "stalled"
         return finish()

@@ -1,5 +1,4 @@
 import json
-import re
 
 import numpy as np
 import pytest
@@ -32,18 +31,18 @@ def test_deck_sets_the_sine_after_the_testbench():
     text = sine.deck(1, 4096, 5, "header.spice", "netlist.spice")
     lines = text.splitlines()
     include = next(i for i, line in enumerate(lines) if line.endswith('modulator.inc"'))
-    assert lines[include + 1] == ".param amplitude=0.630957344"
-    assert lines[include + 2] == ".param tone=7812.5"
+    after = lines[include + 1 + len(bench.LOOSE):]
+    assert after[0] == ".param amplitude=0.630957344"
+    assert after[1] == ".param tone=7812.5"
     assert ".param cycles=4128" in lines
 
 
-def test_retry_deck_moves_the_step_after_the_testbench():
-    lines = sine.deck(0, 4096, 5, "header.spice", "netlist.spice", steps=sine.RETRY_STEPS).splitlines()
-    include = next(i for i, line in enumerate(lines) if line.endswith('modulator.inc"'))
-    assert lines[include + 1] == f".param steps_per_cycle={sine.RETRY_STEPS}"
-    default = re.search(r"^\.param steps_per_cycle=(\d+)$", (bench.ROOT / "benches" / "modulator.inc").read_text(), re.M)
-    assert int(default.group(1)) != sine.RETRY_STEPS
-    assert not any("steps_per_cycle" in line for line in sine.deck(0, 4096, 5, "h", "n").splitlines())
+def test_retry_deck_keeps_the_testbench_settings():
+    loose = sine.deck(0, 4096, 5, "header.spice", "netlist.spice").splitlines()
+    include = next(i for i, line in enumerate(loose) if line.endswith('modulator.inc"'))
+    assert loose[include + 1:include + 1 + len(bench.LOOSE)] == list(bench.LOOSE)
+    tight = sine.deck(0, 4096, 5, "header.spice", "netlist.spice", loose=False)
+    assert not any(line in tight for line in bench.LOOSE)
 
 
 def test_tone_is_coherent_in_slow_mode():

@@ -459,12 +459,18 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   first and, if ngspice stops with a time step too small, once more from the start at the committed
   settings. It prints retried_LEVEL = 1 for such a level. The start-up bench became a command
   (storvo/startup.py) that does the same and prints retried. A run that fails any other way is not
-  retried. The sine bench retries a stalled run once at a Ts/48 step, since its spectra are held to
-  tighter figures than the dc means. In the dc command at tt_1p20_27 the three levels took 33,000 to
+  retried. In the dc command at tt_1p20_27 the three levels took 33,000 to
   33,400 time points each, against 38,700 to 40,100 for the same runs at the committed settings
   without the ramp grid's 2,400 (ramp grid trial above), with dc_mean, power (0.007 % lower) and
   model_err (0.0078) within their rows. At ss_1p08_m40 no level stalled and headroom read 0.320 V
   (CI run 18: 0.325 V). The start-up command read CI run 18's 18 and 5 cycles at tt_1p20_27.
+
+- **The sine runs' retry.** The sine bench first ran its stalled runs once more at a Ts/48 step. On
+  the slow-mode run at ss_1p08_m40 (`make sine`), the first try at the committed settings stopped at
+  cycle 48 as in sine attempt 4, and the Ts/48 try at cycle 26. Run by hand for 400 cycles on the
+  same header and cells, the looser settings of the dc runs went through, while the committed
+  settings and Ts/48 stopped at the same two cycles again. The sine bench now takes the dc runs'
+  order: the looser settings first, then the committed ones (runs/sine.md).
 
 ## Error model
 
