@@ -350,3 +350,33 @@ against the 12,000 that two cores allow in 100 minutes. It stays in signoff/pend
 7. The model processes run numpy's BLAS on one thread, about a third less CPU for the loop.
 8. The dc and dc_slow time-outs are 90 minutes, so that they hold on a 2-core machine where two dc
    commands share the cores.
+9. CPU by bench, from `signoff sim signoff/storvo.toml BENCH --corner CORNER` in checkouts of commit
+   cbd8bb6 (before) and of the commits that changed each bench (after), user plus system seconds from
+   /usr/bin/time (user seconds alone where marked). The runs shared the 8 cores with five to fifteen
+   other ngspice processes, so each figure is good to about 30 %.
+
+   | Bench, corner | Runs | Before | After | What changed |
+   |---|---|---|---|---|
+   | dc, tt_1p20_27 | 3 transients, the model's block runs | | 2,012 s | looser first try (item 10) |
+   | dc, ss_1p08_m40 | the same | | 2,028 s | the same, no level stalled |
+   | model, tt_1p20_27 | block runs, loop | 249 s | 113 s | offset search (item 11) |
+   | model, ff_1p32_85 | the same | | 101 s | the same |
+   | startup, tt_1p20_27 | 2 transients | 394 s | 245 s | looser first try, as a command |
+   | cmp_offset, tt_1p20_27 | 20 samples | 1,725 s | 189 s user | offset search |
+   | ota1_cmrr, tt_1p20_27 | 40 samples | 557 s | 103 s user | seeded operating point (item 12) |
+   | ota1_ac, tt_1p20_27 | 2 | 223 s | 26 s user | seeded operating point |
+   | ota2_ac, tt_1p20_27 | 2 | 9 s | | |
+   | pytest | 261 tests, then 278 | 46 s | 36 s | |
+
+   The dc bench was not timed before the change. Ten hand-run 288-cycle transients of CI run 17's
+   decks took 713 s to 857 s of CPU each at nice 19 (runs/transient_cost.md, ramp grid trial), so
+   its three transients came to about 2,100 s to 2,600 s before the model's block runs.
+10. The dc command runs each level first at reltol 1e-4, trtol 10 and a Ts/25 step, 18 % fewer Newton
+    iterations in a 64-cycle timing run, and a level that stops with a time step too small runs
+    again from the start at benches/modulator.inc's settings (design notes, CI time). The start-up
+    bench became a command that does the same.
+11. The comparator offset is found by a successive-approximation search in 8.4 cycles instead of a
+    ramp of 81.5 (the bench) or 49.5 cycles (the model's decks), with every reading within 0.4 mV of
+    the ramp's (runs/transient_cost.md).
+12. The first OTA's AC and CMRR benches seed their outputs near VCM, which skips the dynamic gmin
+    stepping that took most of their CPU, with the same figures.
