@@ -27,8 +27,8 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 16 in runs/ci.md (`bash .ci/run` in a
-clean clone with the specification's folder beside it, commit 396383f, whose circuits, layout and
+Unless another run is named, every figure below comes from CI run 19 in runs/ci.md (`bash .ci/run` in a
+clean clone with the specification's folder beside it, commit 4494c0d, whose circuits, layout and
 benches the current commit carries unchanged). Its verdict was SIGNOFF OPEN: the one row that failed,
 ota1_cmrr, is recorded as out of reach and listed in signoff/pending, and both planted faults were
 caught. In that run every bench that holds the first OTA simulated its extracted layout (Magic, through
@@ -38,8 +38,8 @@ extremes where the row has them. Rows marked unmet stand in signoff/pending.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 70.7 dB, ff_1p32_85 | model |
-| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.7 dB | 70.8 dB, ss_1p08_85 | model |
+| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 71.0 dB, ff_1p32_85 | model |
+| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.6 dB | 70.8 dB, ss_1p08_85 | model |
 | First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 59.6 dB fast, 58.0 dB slow | 54.6 dB, ff_1p32_85 slow | extracted |
 | First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 60.6 dB fast, 58.3 dB slow | 51.3 dB, ff_1p32_85 slow | extracted |
 | Second OTA DC gain (ota2_gain) | at least 46 dB | 56.7 dB fast, 54.5 dB slow | 48.0 dB, ff_1p32_85 slow | schematic |
@@ -50,11 +50,11 @@ extremes where the row has them. Rows marked unmet stand in signoff/pending.
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
 | Start-up (startup) | at most 32 cycles | 18 fast, 5 slow | 18, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
+| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0156, ff_1p32_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
-| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 70.7 dB, ff_1p32_85 | model |
+| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 71.0 dB, ff_1p32_85 | model |
 
 Our own rows, from the same run:
 
@@ -62,8 +62,8 @@ Our own rows, from the same run:
 |---|---|---|---|---|
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.511 V fast, 0.510 V slow | 0.482 V at ff_1p32_85 slow, 0.559 V at ss_1p08_85 fast | schematic |
 | Second loop crossover over the clock (int2_speed) | at least 3 | 5.63 fast, 4.09 slow | 3.06, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.364 V | 0.264 V, ff_1p32_85 | extracted |
-| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -2.0 mV to 4.0 mV | typical only | schematic |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.369 V | 0.269 V, ff_1p32_85 | extracted |
+| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -2.1 mV to 4.4 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 6.0 ns | 12.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
@@ -97,7 +97,7 @@ Outside CI:
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 129.84 um, 31,629 um2, with
 1,319 fF of extracted wiring capacitance, the sum of the 819 capacitors in the extracted netlist
-(signoff/ota1.toml in CI run 16: DRC clean, LVS matched).
+(signoff/ota1.toml in CI run 19: DRC clean, LVS matched).
 
 ## Error model
 
@@ -109,9 +109,9 @@ samples, and the input-referred noise spectrum of both integrators from .noise (
 estimate). It prints the peak SNDR as each effect joins the loop, so the loss budget is in every run's
 output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode's worst corner.
 
-- In CI run 16 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.5 dB at
-  most (ff_1p32_85, fast) and elsewhere nothing that the measurement resolves. Noise costs 0.6 dB to
-  2.0 dB (estimates from .noise). Before SNDR attempt 3 it cost 1.7 dB to 4.3 dB, most of it the first
+- In CI run 19 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.5 dB at
+  most (ff_1p32_85, both modes) and elsewhere nothing that the measurement resolves. Noise costs 0.6 dB
+  to 2.4 dB (estimates from .noise). Before SNDR attempt 3 it cost 1.7 dB to 4.3 dB, most of it the first
   OTA's first-stage flicker, which attempt 3's wider units lowered (runs/sndr/).
 - The model's discrete-time equivalent NTF, run through pydsm 0.15.2 (PyPI, built from source against
   Debian's libopenblas-dev) with the same SNDR measurement, gives a peak within 1 dB of the model's own
@@ -191,7 +191,7 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 ## What we do not do yet
 
-- Both SNDR rows are met with little margin in the model (CI run 16): 0.7 dB fast at ff_1p32_85 and
+- Both SNDR rows are met with little margin in the model (CI run 19): 1.0 dB fast at ff_1p32_85 and
   0.8 dB slow at ss_1p08_85, against about 0.5 dB that the peak moves between tone sets
   (runs/sndr/stability.md). They rest on SNDR attempt 3 (runs/sndr/attempt3.md), which costs 0.23 mW
   more in fast mode than the design before it (0.677 mW in CI run 16 against 0.445 mW in CI run 12 at

@@ -11,7 +11,7 @@ decimator turns the bitstream into samples.
 
 These are engineering notes. Every figure names its source (model, schematic or extracted: the first
 OTA's extracted layout with every other block as a schematic) and the run that made it. Unless another run
-is named, figures come from CI run 16 (runs/ci.md, commit 396383f, whose circuits, layout and benches
+is named, figures come from CI run 19 (runs/ci.md, commit 4494c0d, whose circuits, layout and benches
 the current commit carries unchanged). Noise figures are estimates from
 ngspice's .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
@@ -36,8 +36,8 @@ same in both modes once time is counted in clock periods. Both modes run at an O
 
 | Mode | MODE | Clock | Band | Peak SNDR at tt_1p20_27 (model) | Amplitude at the peak | Worst peak SNDR (model) | Supply power at tt_1p20_27 (extracted) | FoM |
 |---|---|---|---|---|---|---|---|---|
-| fast | 1 | 6.4 MHz | 50 kHz | 73.5 dB | -3.0 dBFS | 70.7 dB, ff_1p32_85, at -3.5 dBFS | 0.677 mW | 152.2 dB |
-| slow | 0 | 1.6 MHz | 12.5 kHz | 72.7 dB | -2.5 dBFS | 70.8 dB, ss_1p08_85, at -2.5 dBFS | 0.371 mW | 147.9 dB |
+| fast | 1 | 6.4 MHz | 50 kHz | 73.5 dB | -3.0 dBFS | 71.0 dB, ff_1p32_85, at -2.5 dBFS | 0.677 mW | 152.2 dB |
+| slow | 0 | 1.6 MHz | 12.5 kHz | 72.6 dB | -2.5 dBFS | 70.8 dB, ss_1p08_85, at -2.0 dBFS | 0.371 mW | 147.8 dB |
 
 FoM is Schreier's, SNDR + 10 log10(bandwidth / power), from the model's peak SNDR at tt_1p20_27 and the
 transistors' supply power at tt_1p20_27 (power excludes the references and the input source, and
@@ -51,8 +51,8 @@ signoff/pending.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 70.7 dB, ff_1p32_85 | model |
-| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.7 dB | 70.8 dB, ss_1p08_85 | model |
+| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 71.0 dB, ff_1p32_85 | model |
+| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.6 dB | 70.8 dB, ss_1p08_85 | model |
 | First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 59.6 dB fast, 58.0 dB slow | 54.6 dB, ff_1p32_85 slow | extracted |
 | First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 60.6 dB fast, 58.3 dB slow | 51.3 dB, ff_1p32_85 slow | extracted |
 | Second OTA DC gain (ota2_gain) | at least 46 dB | 56.7 dB fast, 54.5 dB slow | 48.0 dB, ff_1p32_85 slow | schematic |
@@ -63,11 +63,11 @@ signoff/pending.
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
 | Start-up (startup) | at most 32 cycles | 18 fast, 5 slow | 18, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
+| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0156, ff_1p32_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
-| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 70.7 dB, ff_1p32_85 | model |
+| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 71.0 dB, ff_1p32_85 | model |
 
 Rows of our own, from the same run:
 
@@ -75,8 +75,8 @@ Rows of our own, from the same run:
 |---|---|---|---|---|
 | VCM window (vcm_window) | 0.35 V to 0.6 V | 0.511 V fast, 0.510 V slow | 0.482 V at ff_1p32_85 slow, 0.559 V at ss_1p08_85 fast | schematic |
 | Second loop crossover over the clock (int2_speed) | at least 3 | 5.63 fast, 4.09 slow | 3.06, ss_1p08_85 slow | schematic |
-| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.364 V | 0.264 V, ff_1p32_85 | extracted |
-| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -2.0 mV to 4.0 mV | typical only | schematic |
+| OTA output headroom at +0.6 FS, fast (headroom_fast) | at least 0.15 V | 0.369 V | 0.269 V, ff_1p32_85 | extracted |
+| Comparator offset, 20 samples (cmp_offset) | -15 mV to 15 mV | -2.1 mV to 4.4 mV | typical only | schematic |
 | Slow bank time constant over Ts (capbank_tau) | at most 0.02 | 0.0029 | 0.0092, ss_1p08_m40, VCM 0.6 V | schematic |
 | Slow over fast bank capacitance (capbank_ratio) | 3.96 to 4.04 | 4.000 | 3.9997, ss_1p08_m40, VCM 0.6 V | schematic |
 | Comparator decision on 1 mV (cmp_resolve) | at most 20 ns | 6.0 ns | 12.3 ns, ss_1p08_m40, VCM 0.35 V | schematic |
@@ -95,12 +95,12 @@ that moves by less costs nothing that the measurement resolves.
 
 | Mode, corner | Ideal loop | + OTA gain and bandwidth | + loop delay | + comparator offset | + noise (the row) | Peak at | Noise, counted band (estimate) |
 |---|---|---|---|---|---|---|---|
-| fast, ff_1p32_85 | 73.1 dB | 71.4 dB | 71.4 dB | 71.6 dB | 70.7 dB | -3.5 dBFS | -82.5 dBFS |
-| slow, ss_1p08_85 | 71.4 dB | 72.2 dB | 72.1 dB | 72.3 dB | 70.8 dB | -2.5 dBFS | -79.1 dBFS |
+| fast, ff_1p32_85 | 73.1 dB | 71.4 dB | 71.4 dB | 71.7 dB | 71.0 dB | -2.5 dBFS | -82.5 dBFS |
+| slow, ss_1p08_85 | 71.4 dB | 72.2 dB | 72.1 dB | 72.4 dB | 70.8 dB | -2.0 dBFS | -79.1 dBFS |
 
 At ff_1p32_85 the loop is at its fastest (loop scale 1.04 against 0.85 at typical), and the OTAs'
 finite bandwidth costs 1.8 dB there. The DAC steps 0.43 ns after the falling edge at ff_1p32_85 and
-0.97 ns at ss_1p08_85, and the worst comparator offset of the three samples is 4 mV and 6 mV.
+0.97 ns at ss_1p08_85, and the worst comparator offset of the three samples is 4.1 mV and 5.6 mV.
 
 The noise is referred to the differential input and counted from the measurement's third bin (781 Hz in
 fast mode, 195 Hz in slow mode) to the band edge. From 10 Hz it is -80.8 dBFS (fast, ff_1p32_85) and -77.1 dBFS (slow, ss_1p08_85). Before SNDR attempt 3
@@ -123,12 +123,13 @@ noise spectrum of both integrators from .noise, flicker included. The noise is d
 shape, so the model's SNDR counts it exactly as the measurement does. The SNDR is the Hann-windowed
 measurement of the sine runs, on 24 tones (bins 5 to 28 of a 16384-cycle record after 32 discarded
 cycles), summed in power at each amplitude from -7 dBFS to -1 dBFS in 0.5 dB steps, noise seed 1. Over
-five other tone sets and seeds the peak moved by 0.5 dB at most (runs/sndr/stability.md). Those runs were made on the design before SNDR attempt 3 (one set read 70.15 dB at ff_1p32_85 in fast mode there), so the 0.7 dB and 0.8 dB margins of the current worst corners are about that spread.
+five other tone sets and seeds the peak moved by 0.5 dB at most (runs/sndr/stability.md). Those runs were made on the design before SNDR attempt 3 (one set read 70.15 dB at ff_1p32_85 in fast mode there), so the 1.0 dB and 0.8 dB margins of the current worst corners are about that spread.
 
 - The model's discrete-time equivalent NTF, run through pydsm's simulateDSM, gives a peak within
   1 dB (tests/test_pydsm.py; in a check with all 24 tones at typical element values the two peaks read 74.41 dB and 74.52 dB). pydsm 0.15.2 served, built from source against Debian's libopenblas-dev of the model's own ideal SQNR (tests/test_pydsm.py).
 - model_err: at three DC inputs the model's bitstream means are within 0.0156 at every corner of the
-  transistors' over the same 256 cycles (4 decisions of 256 at ff_1p32_85, none at typical).
+  transistors' over the same 256 cycles (0.0156 at ff_1p32_85 and 0.0078 at typical, where one
+  decision of 256 moves a mean by 0.0078).
 - Against the transistor sine runs of sine attempt 3 (runs/sine.md, on the design before SNDR attempt 1), the first integrator's peak swing agrees within 10 %
   in all five runs. The second integrator's transistor peak reads 8 % to 16 % above the model's in four
   of five runs. The model has no mechanism that lifts the transistors above even the ideal loop, which they are by 4 % to 15 %. The comparator's kickback onto the second OTA's outputs is a candidate, not yet shown. Each transistor SNDR lies inside the model's spread over 32 records at its
@@ -144,13 +145,13 @@ centroid, and simulated from its extraction in every bench that holds it.
 | Bounding box | 243.6 um by 129.84 um |
 | Area | 31,629 um2 |
 | Extracted wiring capacitance | 1,319 fF (sum of the extracted netlist's 819 capacitors) |
-| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 16) |
+| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 19) |
 
 ![First OTA layout](ota1_layout.png)
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the recorded model runs of CI run 16 (runs/ci/model/). The
+Made by scripts/datasheet_plots.py from the recorded model runs of CI run 19 (runs/ci/model/). The
 model's spectrum is one 16384-cycle record at tone bin 11 and the peak amplitude. The SNDR curve takes
 8 of the model's 24 tones at each amplitude and starts at -30 dBFS, because below that the
 measurement's leak check reads the noise beside a small tone as leakage.

@@ -331,6 +331,30 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   so the CPU that the benches need does not fall when the machine is idle. At about 20,600
   core-seconds a 2-core machine needs close to three hours.
 
+## Run 19: passed (SIGNOFF OPEN), the cost changes
+
+- Commit 4494c0d: run 18's circuits and layout, with the seeded operating points of the first OTA's AC
+  benches, the comparator offset search, and the looser first try of the dc and start-up runs (items 9
+  to 12 below). Clean clone with the specification's folder copied beside it, empty HOME, CI=true.
+  Four hand-run ngspice trials and two sine runs of mine shared the machine at nice 19 and got almost
+  no CPU while it ran.
+- Wall time: 1851 s, 51 s over the 30 minutes. CPU printed by .ci/run's `times`: 217 min 31 s user
+  and 1 min 1 s system, about 13,110 core-seconds, against about 20,600 in run 18.
+- pytest: 278 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 26 of 27
+  spec items passed; ota1_cmrr failed and is listed as out of reach. Both faults were caught (154 s),
+  and the lock check passed. .ci/run exited 0.
+- No dc, dc_slow or start-up run stalled (every retried figure 0). The one stall of the run was the
+  model's offset search for sample 2 at ss_1p08_85, which its retry at reltol 2e-5 ran to the end, as
+  in the offset search's trial.
+- Figures that moved against run 18: sndr_fast 70.98 dB at worst (ff_1p32_85, was 70.72 dB) and
+  sndr_slow 70.77 dB (ss_1p08_85, was 70.83 dB), from the offsets that the search reads (worst of three
+  4.1 mV and 5.6 mV, the ramp's 4 mV and 6 mV); headroom_fast 0.269 V at worst (was 0.264 V); model_err
+  0.0078 at typical and 0 at ss_1p08_85 (was 0 and 0.0078), 0.0156 at worst as before; power_fast
+  0.676517 mW (was 0.676567 mW); power_slow_stretch 0.371047 mW (was 0.371056 mW); start-up at
+  ff_1p32_85 in fast mode 16 cycles (was 15); the comparator offsets of the bench within 0.4 mV of the
+  ramp's. The first OTA's gains moved by 0.00001 dB at most and ota1_cmrr by 0.0005 dB, and every other
+  figure equals run 18's. runs/ci/ now holds this run's values.csv, table.md and model runs.
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps

@@ -1,8 +1,8 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR in 50 kHz, fast mode, OSR 64 (model, block parameters from this corner) | at least 70 | 70.717 | dB | ff_1p32_85 | 70.717 | 73.54 | met on the schematic |
-| Peak SNDR in 12.5 kHz, slow mode, OSR 64 (model, block parameters from this corner) | at least 70 | 70.827 | dB | ss_1p08_85 | 70.827 | 72.668 | met on the schematic |
-| Stretch: peak SNDR in 50 kHz, fast mode (model) | at least 76 | 70.717 | dB | ff_1p32_85 | 70.717 | 73.54 | missed on the schematic (stretch) |
+| Peak SNDR in 50 kHz, fast mode, OSR 64 (model, block parameters from this corner) | at least 70 | 70.984 | dB | ff_1p32_85 | 70.984 | 73.492 | met on the schematic |
+| Peak SNDR in 12.5 kHz, slow mode, OSR 64 (model, block parameters from this corner) | at least 70 | 70.765 | dB | ss_1p08_85 | 70.765 | 72.561 | met on the schematic |
+| Stretch: peak SNDR in 50 kHz, fast mode (model) | at least 76 | 70.984 | dB | ff_1p32_85 | 70.984 | 73.492 | missed on the schematic (stretch) |
 | First OTA differential DC gain, both modes (extracted once drawn) | at least 46 | 54.576 | dB | ff_1p32_85 mode=0 | 54.576 | 68.491 | met on the schematic |
 | Second OTA differential DC gain, both modes (schematic) | at least 46 | 47.983 | dB | ff_1p32_85 mode=0 | 47.983 | 64.359 | met on the schematic |
 | First integrator loop phase margin, both modes | at least 50 | 61.618 | deg | ff_1p32_85 mode=1 | 61.618 | 72.559 | met on the schematic |
@@ -13,9 +13,9 @@
 | Clock cycles from supply ramp end until both OTA output common modes settle within 10 mV (the 32 discarded start-up cycles) | at most 32 | 18 | cycles | tt_1p20_27 mode=1 | 3 | 18 | met on the schematic |
 | Bitstream mean (+-1 scale) over 256 cycles after 32 discarded, DC input +0.25 FS, fast mode (transistors) | at least 0.22, at most 0.28 | 0.25 |  | tt_1p20_27 | 0.25 | 0.25 | met on the schematic |
 | Largest model-minus-transistor difference of the bitstream mean over the same 256 cycles, at three DC inputs, fast mode | at most 0.02 | 0.015625 |  | ff_1p32_85 | 0 | 0.015625 | met on the schematic |
-| Supply power excluding references and input source, fast mode, typical, 1.2 V (transistors) | at most 0.75 | 0.67657 | mW | tt_1p20_27 | 0.67657 | 0.67657 | met on the schematic |
+| Supply power excluding references and input source, fast mode, typical, 1.2 V (transistors) | at most 0.75 | 0.67652 | mW | tt_1p20_27 | 0.67652 | 0.67652 | met on the schematic |
 | Bitstream mean over 256 cycles after 32 discarded, DC input +0.25 FS, slow mode (transistors) | at least 0.22, at most 0.28 | 0.25 |  | tt_1p20_27 | 0.25 | 0.25 | met on the schematic |
-| Stretch: supply power in slow mode, typical, 1.2 V (transistors) | at most 0.2 | 0.37106 | mW | tt_1p20_27 | 0.37106 | 0.37106 | missed on the schematic (stretch) |
+| Stretch: supply power in slow mode, typical, 1.2 V (transistors) | at most 0.2 | 0.37105 | mW | tt_1p20_27 | 0.37105 | 0.37105 | missed on the schematic (stretch) |
 | VCM pin within its window, both modes (schematic) | at least 0.35, at most 0.6 | 0.5587 | V | ss_1p08_85 mode=1 | 0.4819 | 0.5587 | met on the schematic |
 | Second integrator loop crossover over the clock frequency, both modes (schematic) | at least 3 | 3.0634 |  | ss_1p08_85 mode=0 | 3.0634 | 8.3027 | met on the schematic |
 | Slow-mode C1 bank series time constant over Ts across the VCM window (schematic) | at most 0.02 | 0.0092458 |  | ss_1p08_m40 vcm=0.6 | 0.0015039 | 0.0092458 | met on the schematic |
@@ -27,5 +27,5 @@
 | Delay from the falling clock edge to the DAC step after a rising decision, less that after a falling one | at least -10, at most 10 | 0.6 | ps | ss_1p08_85 vcm=0.6 | 0.1 | 0.6 | met on the schematic |
 | Worst DAC driver on-resistance over 100 kohm, loaded by the DAC resistors | at most 0.01 | 0.0054349 |  | ss_1p08_m40 vcm=0.35 | 0.0015598 | 0.0054349 | met on the schematic |
 | Comparator, latch, flip-flop, clock buffer and DAC driver supply current, fast mode, at the VCM extremes | at most 30 | 4.061 | uA | ff_1p32_85 vcm=0.6 | 2.115 | 4.061 | met on the schematic |
-| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.2642 | V | ff_1p32_85 | 0.2642 | 0.36384 | met on the schematic |
-| Comparator input offset with its DAC driver, each of 20 fixed-seed mismatch samples, fast clock | at least -15, at most 15 | 3.9998 | mV | tt_1p20_27 sample 3 | -2.0003 | 3.9998 | met on the schematic |
+| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.26859 | V | ff_1p32_85 | 0.26859 | 0.36881 | met on the schematic |
+| Comparator input offset with its DAC driver, each of 20 fixed-seed mismatch samples, fast clock | at least -15, at most 15 | 4.3703 | mV | tt_1p20_27 sample 10 | -2.1202 | 4.3703 | met on the schematic |
