@@ -199,7 +199,10 @@ failed is on the pending list, signoff/pending, which CI prints.
   from the 0.2 mW stretch row.
 - The second integrator's transistor swing read 8 % to 16 % above the model's in four of the five
   sine runs of attempt 3 and 16.7 % above it in sine attempt 4's run at ss_1p08_m40, against the 10 %
-  that the model should meet (runs/sine.md, listed in signoff/pending).
+  that the model should meet (listed in signoff/pending). In CI run 19's +0.6 FS runs the excess lies
+  in the 10 ns after each falling edge, where the comparator's reset lifts the second OTA's outputs,
+  and with that window left out the peaks agree within 7 % at every corner (runs/sine.md). The model
+  has no comparator kickback yet.
 - The long-transient stall is not cured: with the wire loads in, the 4096-cycle slow-mode sine run at
   ss_1p08_m40 stopped at cycle 48, past the decision breakpoints, and the fast-mode run at tt_1p20_27 at
   cycle 1238, inside them (runs/sine.md, design notes, listed in signoff/pending). The 288-cycle runs of

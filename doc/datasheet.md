@@ -132,7 +132,7 @@ five other tone sets and seeds the peak moved by 0.5 dB at most (runs/sndr/stabi
   decision of 256 moves a mean by 0.0078).
 - Against the transistor sine runs of sine attempt 3 (runs/sine.md, on the design before SNDR attempt 1), the first integrator's peak swing agrees within 10 %
   in all five runs. The second integrator's transistor peak reads 8 % to 16 % above the model's in four
-  of five runs. The model has no mechanism that lifts the transistors above even the ideal loop, which they are by 4 % to 15 %. The comparator's kickback onto the second OTA's outputs is a candidate, not yet shown. Each transistor SNDR lies inside the model's spread over 32 records at its
+  of five runs. The model has no mechanism that lifts the transistors above even the ideal loop, which they are by 4 % to 15 %. In CI run 19's +0.6 FS dc runs the excess lies in the 10 ns after each falling edge, where the comparator's reset lifts the second OTA's outputs by 50 mV to 70 mV in common mode and their difference by 12 % to 14 %. With that window left out the transistors' peak is within 7 % of the model's at every corner (runs/sine.md). The model has no comparator kickback yet. Each transistor SNDR lies inside the model's spread over 32 records at its
   corner.
 
 ## Layout

@@ -211,7 +211,7 @@ same tone. Each run's model.json is in runs/sine_model/.
   fast tt_1p20_27 is 0.341 V. The fitted first OTA alone lowers it to 0.327 V, the second alone to
   0.324 V and both to 0.311 V (median over the 32 records), because the finite bandwidth rounds the
   direct path's step. The transistors read 4 % above even the ideal loop, which no effect in the
-  model produces. See the next section for what the transistor waveform shows.
+  model produces. The section "Where the second integrator's excess lies" below finds the cause.
 - SNDR. Each transistor run's SNDR lies inside the model's spread over 32 records at its corner
   (fast at tt_1p20_27: 72.6 dB against 71.7 dB to 78.4 dB). The model on the identical record reads
   75.0 dB, but one record's trajectory diverges within a few hundred cycles of any change in the
@@ -235,6 +235,34 @@ the only one compared.
   model's and 11 % above even the ideal loop's (0.293 V), the same systematic gap as in attempt 3,
   still without a cause in the model.
 - The transistor SNDR lies inside the model's spread over 32 records.
+
+### Where the second integrator's excess lies
+
+The dc command's +0.6 FS runs of CI run 19 (commit 4494c0d, fast mode, 288 cycles, transistors with
+the first OTA extracted) save both integrators' outputs, and their peaks show the same excess as the
+sine runs. `PYTHONPATH=. python3 scripts/swing_timing.py FOLDER --model runs/ci/model/CORNER.json`
+read each corner's run folder (build output of that CI run, not committed) beside the model without
+noise at the same corner, input and cycles 33 to 288.
+
+| Corner | Int2 peak, transistors / model (V) | Ratio | Ratio, 10 ns after each falling edge left out | Int1 ratio, the same | Int2 at the falling edge, differential / common mode |
+|---|---|---|---|---|---|
+| tt_1p20_27 | 0.326 / 0.302 | 1.080 | 0.947 | 0.931, 0.918 | x1.141, +60.9 mV |
+| ss_1p08_m40 | 0.326 / 0.271 | 1.204 | 1.033 | 1.074, 1.048 | x1.133, +49.8 mV |
+| ss_1p08_85 | 0.285 / 0.271 | 1.050 | 0.934 | 0.912, 0.910 | x1.124, +59.6 mV |
+| ff_1p32_85 | 0.455 / 0.380 | 1.198 | 1.036 | 1.088, 1.085 | x1.130, +69.5 mV |
+
+- Every int2 peak falls 1 ns to 3 ns after a falling clock edge. In the 1.5 ns after each falling
+  edge the second OTA's outputs rise by 50 mV to 70 mV in common mode and their difference grows by
+  12 % to 14 % of itself (medians over the cycles, 0.5 ns before against 1.5 ns after the edge), and
+  the second OTA's loop removes it within about 10 ns. The same jump comes in cycles where the decision
+  does not change and the DAC does not step (cycles 100 to 103 at tt_1p20_27), so it is the comparator
+  going into reset, which unloads the second OTA's outputs, and not the DAC.
+- With the 10 ns after each falling edge left out, the transistors' int2 peak is within 7 % of the
+  model's at every corner, and int1 within 9 %. The model has no comparator kickback, so its peak
+  misses these few nanoseconds.
+- The kick is over long before the next rising edge, where the comparator decides, so it moves the
+  swing and the headroom (which headroom_fast reads on the transistors, kick included) and not the
+  decisions.
 
 ## A 2048-cycle run for the datasheet plot, no figure
 
