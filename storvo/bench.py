@@ -10,10 +10,10 @@ RAMP = 1e-6
 FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Fatal")
 
 # STEP CONTROL
-# The dc and start-up runs try a looser step control than benches/modulator.inc sets, for about a fifth
-# less CPU. A run that stops with a time step too small runs once more from the start at the
+# The dc, start-up and sine runs try a looser step control than benches/modulator.inc sets, for about
+# a fifth less CPU. A run that stops with a time step too small runs once more from the start at the
 # include's own settings (design notes, CI time).
-LOOSE = (".param steps_per_cycle=25", ".option reltol=1e-4 trtol=10")
+LOOSE = (".param steps_per_cycle=10", ".option reltol=1e-4 trtol=10")
 
 
 def clock_period(mode):

@@ -5,7 +5,7 @@ import sys
 
 from storvo import bench, measure
 
-CYCLES = 48
+CYCLES = 40             # the row's 32 and the 8-cycle tail that settle_cycles judges against
 TOLERANCE = 0.01
 
 

@@ -454,7 +454,8 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   and a nodeset made it slower at ff_1p32_85, so it has none.
 - **Looser first try of the dc runs.** Timing runs of 64 cycles (runs/transient_cost.md) found no single
   setting worth more than 8 %, and reltol 1e-4 with trtol 10 and a Ts/25 step worth 18 % of the
-  Newton iterations, with all 64 decisions and the power as before. Since any numerical change can
+  Newton iterations, or 22 % with a Ts/10 step, with all 64 decisions and the power as before. CI
+  run 19 ran the Ts/25 form, and the Ts/10 form followed it. Since any numerical change can
   bring the decision stall into a run (above), the dc command runs each level at those settings
   first and, if ngspice stops with a time step too small, once more from the start at the committed
   settings. It prints retried_LEVEL = 1 for such a level. The start-up bench became a command
@@ -463,7 +464,10 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   33,400 time points each, against 38,700 to 40,100 for the same runs at the committed settings
   without the ramp grid's 2,400 (ramp grid trial above), with dc_mean, power (0.007 % lower) and
   model_err (0.0078) within their rows. At ss_1p08_m40 no level stalled and headroom read 0.320 V
-  (CI run 18: 0.325 V). The start-up command read CI run 18's 18 and 5 cycles at tt_1p20_27.
+  (CI run 18: 0.325 V). The start-up command read CI run 18's 18 and 5 cycles at tt_1p20_27. With
+  the Ts/10 step the dc command at ff_1p32_85 took 30,500 points a level against CI run 19's 33,400,
+  with the same means, model_err (0.0156) and headroom (0.2686 V), and dc_slow at tt_1p20_27 took
+  32,300 against 35,600 with the same mean and power within 0.001 %.
 
 - **The sine runs' retry.** The sine bench first ran its stalled runs once more at a Ts/48 step. On
   the slow-mode run at ss_1p08_m40 (`make sine`), the first try at the committed settings stopped at

@@ -398,7 +398,10 @@ against the 12,000 that two cores allow in 100 minutes. It stays in signoff/pend
 10. The dc command runs each level first at reltol 1e-4, trtol 10 and a Ts/25 step, 18 % fewer Newton
     iterations in a 64-cycle timing run, and a level that stops with a time step too small runs
     again from the start at benches/modulator.inc's settings (design notes, CI time). The start-up
-    bench became a command that does the same.
+    bench became a command that does the same. After CI run 19 the first try's step went to Ts/10
+    (22 % fewer iterations in the timing run, about 9 % fewer points than Ts/25 in the dc runs at
+    ff_1p32_85 and in dc_slow), and the start-up bench to 40 cycles, the row's 32 and the 8-cycle
+    tail, about 16 % fewer points (17 and 5 cycles at tt_1p20_27, 16 and 3 at ff_1p32_85).
 11. The comparator offset is found by a successive-approximation search in 8.4 cycles instead of a
     ramp of 81.5 (the bench) or 49.5 cycles (the model's decks), with every reading within 0.4 mV of
     the ramp's (runs/transient_cost.md).

@@ -232,8 +232,13 @@ to 64.
 - Each setting alone saves 1 % to 8 % of the iterations, and v5 saves 18 %. Going further (v6, v7)
   adds only 4 % more.
 - v8 stopped in its 48th cycle, so the decision grid stays in every whole-modulator run.
-- v5's settings are the first try of every dc run since this trial. A run that stops with a time step
-  too small runs again from the start at the committed settings (design notes, CI time).
+- v5's settings became the first try of every dc and start-up run, and a run that stops with a time
+  step too small runs again from the start at the committed settings (design notes, CI time). After
+  CI run 19 the first try took v7's Ts/10 step. In the dc command at ff_1p32_85 the three levels then
+  took 30,517, 30,597 and 30,530 points against CI run 19's 33,354, 33,460 and 33,305, and dc_slow
+  at tt_1p20_27 32,318 against 35,593, with the same bitstream means.
+- In v5 the decision grid's restarts account for about half of the points of each cycle: v8 took
+  about 61 points a cycle after the ramp without the grid, v5 about 114 with it.
 
 ## The comparator offset search
 
