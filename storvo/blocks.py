@@ -21,6 +21,12 @@ CAPACITANCE_HZ = 1e6
 
 DELAY_STEP = 200e-12     # the delays move by under 1 ps from the skew bench's 50 ps, at a third of the cost
 
+# RESET KICK
+KICK_OUTPUT = 0.25       # V, differential, held at the second integrator's output
+KICK_LEAK_RATIO = 0.1    # input over output at DC with 1 Mohm across each C2 and R2 of 100 kohm
+KICK_CYCLES = 4
+RESET_WINDOW = 10e-9     # after the falling edge, within which the second OTA recovers
+
 MAX_ERROR_DB = 1.0
 MAX_ERROR_DEG = 5.0
 SHAPES = ((1, 0), (2, 0), (2, 1), (3, 0), (3, 1), (3, 2), (4, 1), (4, 2))  # (poles, zeros), simplest first
@@ -117,6 +123,18 @@ def load_lines(stage):
     ]
 
 
+def supply_lines(mode):
+    return [
+        "* SUPPLY AND BIAS",
+        "vdd vdd 0 {vdd}",
+        f"vmode mode 0 {{{mode}*vdd}}",
+        "ibias vdd ibias 10u",
+        "rbias vdd ibias 10meg",
+        "xbias vdd 0 ibias mode vbp1 vbp1s vbpo1 vbp2 vbp2s vbpo2 vcm bias",
+        "evcm ref 0 vcm 0 1",
+    ]
+
+
 def ota_deck(stage, mode, header, netlist, output):
     """One OTA in its own integrator, opened by returning the summing nodes to VCM.
 
@@ -132,13 +150,7 @@ def ota_deck(stage, mode, header, netlist, output):
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/integ{stage}.spice"',
         "",
-        "* SUPPLY AND BIAS",
-        "vdd vdd 0 {vdd}",
-        f"vmode mode 0 {{{mode}*vdd}}",
-        "ibias vdd ibias 10u",
-        "rbias vdd ibias 10meg",
-        "xbias vdd 0 ibias mode vbp1 vbp1s vbpo1 vbp2 vbp2s vbpo2 vcm bias",
-        "evcm ref 0 vcm 0 1",
+        *supply_lines(mode),
         "",
         "* DRIVE",
         "vsp sp ref dc 0 ac 0.5",
@@ -171,6 +183,72 @@ def ota_deck(stage, mode, header, netlist, output):
         ".end",
         "",
     ])
+
+
+def kick_deck(mode, header, netlist, output):
+    """The second integrator, closed, held at a DC differential output and loaded by the clocked
+    comparator and its DAC driver, which does not feed back. A 1 Mohm leak across each C2 sets the
+    operating point. Its pole sits 150 times below the fast clock, and at the clock C2 has a 150th
+    of its impedance."""
+    speed = "fast" if mode else "slow"
+    period = bench.clock_period(mode)
+    level = KICK_OUTPUT * KICK_LEAK_RATIO
+    return "\n".join([
+        f"* Storvo comparator reset kick on the second integrator, {speed} mode",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/integ2.spice"',
+        "",
+        *supply_lines(mode),
+        "",
+        "* INTEGRATOR",
+        f"vinp inp ref {-level / 2:.6g}",
+        f"vinn inn ref {level / 2:.6g}",
+        "xint vdd 0 mode vbp2 vbp2s vbpo2 inp inn ref ref outp outn sump sumn sump sumn ref ref integ2",
+        "rleakp sumn xint.zp 1meg",
+        "rleakn sump xint.zn 1meg",
+        "",
+        "* COMPARATOR AND DAC DRIVER",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {period / 2:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})",
+        "rclk clk_src clk 100",
+        "xcmp vdd 0 outp outn clk q qb cmp",
+        "vrefp vrefp ref 0.3",
+        "vrefn vrefn ref -0.3",
+        "xdrv vrefp vrefn vdd 0 q qb dp dn bs dacdrv",
+        "rdp dp ref 100k",
+        "rdn dn ref 100k",
+        "cbs bs 0 10f",
+        "",
+        f".param trise={period / 2:.6g} tclk={period:.6g}",
+        f'.include "{BENCHES}/breakpoints.inc"',
+        ".option reltol=5e-5",
+        "",
+        ".control",
+        "save v(outp) v(outn)",
+        f"tran {period / 200:.6g} {KICK_CYCLES * period + 2 * RESET_WINDOW:.6g} 0 {period / 200:.6g}",
+        "let v2 = v(outp) - v(outn)",
+        "set numdgt=15",
+        f"wrdata {output} v2",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_kick(path, mode):
+    """Largest differential output in the RESET_WINDOW after each falling edge over that just before
+    it, less 1, the median over the last cycles of the run."""
+    period = bench.clock_period(mode)
+    time, (v2,) = measure.read_wrdata(path, columns=1)
+    falls = np.arange(2, KICK_CYCLES + 1) * period + 0.5e-9      # mid-edge, the deck's clock falls over 1 ns
+    if time[-1] < falls[-1] + RESET_WINDOW:
+        raise ValueError(f"{path}: run cut short at {time[-1]:.4g} s")
+    before = np.interp(falls - 1e-9, time, v2)
+    if not np.all(np.abs(before) > 0.5 * KICK_OUTPUT):
+        raise ValueError(f"{path}: the output sits at {before.min():.3g} V to {before.max():.3g} V, "
+                         f"not near {KICK_OUTPUT} V")
+    after = np.array([np.abs(v2[(time >= fall) & (time <= fall + RESET_WINDOW)]).max() for fall in falls])
+    return float(np.median(after / np.abs(before))) - 1
 
 
 # BLOCK RUNS
@@ -208,6 +286,13 @@ def ota_response(folder, stage, mode, header, netlist):
     name = f"ota{stage}_mode{mode}"
     bench.run_deck(folder, name, ota_deck(stage, mode, header, netlist, f"{name}.txt"))
     return read_response(Path(folder) / f"{name}.txt")
+
+
+def reset_kick(folder, header, netlist, mode):
+    """How far the comparator's reset lifts the second integrator's differential output, as a fraction."""
+    name = f"kick_mode{mode}"
+    bench.run_deck(folder, name, kick_deck(mode, header, netlist, f"{name}.txt"))
+    return read_kick(Path(folder) / f"{name}.txt", mode)
 
 
 def dac_delay(folder, header, netlist, vdd, vcm):

@@ -60,7 +60,7 @@ def process_limit(count):
 def model_means(folder, header, netlist, vdd, levels):
     """The model's bitstream means at the same inputs, cycles and corner, from its own block runs."""
     folder.mkdir(exist_ok=True)
-    corners, _ = model.measure_corner(folder, header, netlist, vdd, modes=(1,))
+    corners, _ = model.measure_corner(folder, header, netlist, vdd, modes=(1,), swings=False)
     corner = corners[1]
     means = model.dc_means(corner.values, corner.period, corner.effects(), [LEVELS[name] for name in levels])
     return dict(zip(levels, means))

@@ -31,6 +31,7 @@ class Effects:
     offset: float = 0.0         # comparator input offset, differential, V
     comparator_noise: float = 0.0   # rms noise of each decision, referred to its input, V
     noise: object = None        # NoiseSpectrum referred to the differential input, or None
+    kick: float = 0.0           # second integrator's output lift at the comparator's reset, fraction
     seed: int = 1
 
 
@@ -275,6 +276,9 @@ class Model:
                 if peaks and first <= k + 1 <= last:
                     v1_peak = np.maximum(v1_peak, np.abs(np.einsum("i,pir->pr", self.v1, inside)).max(axis=0))
                     v2_peak = np.maximum(v2_peak, np.abs(np.einsum("i,pir->pr", self.v2, inside)).max(axis=0))
+                    if not part:
+                        # the comparator resets at the falling edge, just before the DAC step
+                        v2_peak = np.maximum(v2_peak, (1 + self.effects.kick) * np.abs(self.v2 @ inside[-1]))
                 state = inside[-1]
                 tone = np.einsum("ijr,jr->ir", rotation, tone)
         return Batch(decisions, v1_peak, v2_peak)
@@ -379,6 +383,7 @@ class Corner:
     offset: float
     noise: NoiseSpectrum        # both integrators, referred to the input
     noise_first: NoiseSpectrum = None   # the first integrator alone
+    kick: float = 0.0           # the comparator's reset lift of the second integrator's output
 
     def effects(self, upto="noise"):
         """The effects of the loss budget up to and including the named step."""
@@ -388,6 +393,7 @@ class Corner:
             delay=(self.timing.rise_s + self.timing.fall_s) / 2 if count >= 2 else 0.0,
             skew=self.timing.rise_s - self.timing.fall_s if count >= 2 else 0.0,
             offset=self.offset if count >= 3 else 0.0,
+            kick=self.kick if count >= 3 else 0.0,
             noise=self.noise if count >= 4 else None,
         )
 
@@ -406,7 +412,7 @@ def recorded_corner(summary, speed):
                   tuple(SimpleNamespace(**amplifier) for amplifier in entry["amplifiers"]),
                   SimpleNamespace(**entry["timing"]), entry["offset"],
                   NoiseSpectrum(entry["noise"]["frequency"], entry["noise"]["psd"]),
-                  NoiseSpectrum(entry["noise"]["frequency"], entry["noise"]["first_psd"]))
+                  NoiseSpectrum(entry["noise"]["frequency"], entry["noise"]["first_psd"]), entry["kick"])
 
 
 def budget(corner, tones=TONES, record=RECORD, amplitudes_dbfs=AMPLITUDES_DBFS):
@@ -424,8 +430,9 @@ def dbfs(power):
     return 10 * np.log10(power / FULL_SCALE_POWER)
 
 
-def measure_corner(folder, header, netlist, vdd, modes=(1, 0)):
-    """Every block figure the model takes at this corner, each from its own simulation here."""
+def measure_corner(folder, header, netlist, vdd, modes=(1, 0), swings=True):
+    """Every block figure the model takes at this corner, each from its own simulation here. Without
+    swings the comparator's reset kick, which moves only the integrators' peaks, is not run."""
     vcm = blocks.common_mode(folder, header, netlist, 1)
     timing = blocks.dac_delay(folder, header, netlist, vdd, vcm)
     offsets = offset.comparator_offset(folder, header, netlist, vdd, vcm, OFFSET_SAMPLES)
@@ -436,8 +443,9 @@ def measure_corner(folder, header, netlist, vdd, modes=(1, 0)):
         values = ideal.measure_values(folder, mode, header, netlist)
         amplifiers = tuple(blocks.amplifier(folder, stage, mode, header, netlist) for stage in (1, 2))
         frequency, first, total = noise.noise_spectra(folder, header, netlist, mode)
+        kick = blocks.reset_kick(folder, header, netlist, mode) if swings else 0.0
         corners[mode] = Corner(values, bench.clock_period(mode), amplifiers, timing, worst,
-                               NoiseSpectrum(frequency, total), NoiseSpectrum(frequency, first))
+                               NoiseSpectrum(frequency, total), NoiseSpectrum(frequency, first), kick)
     extra = {"vcm_v": vcm, "cmp_offsets_mv": [1e3 * value for value in offsets], "rppd_thermal_ratio": thermal_ratio}
     return corners, extra
 
@@ -473,6 +481,7 @@ def report(corners, extra):
         figures[f"{speed}_noise_first_estimate_dbfs"] = dbfs(corner.noise_first.power(*wide))
         figures[f"{speed}_noise_counted_estimate_dbfs"] = dbfs(corner.noise.power(*counted))
         figures[f"{speed}_loop_scale"] = corner.loop_scale()
+        figures[f"{speed}_reset_kick"] = corner.kick
         figures[f"{speed}_ntf_zero_hz"] = float(ideal.ntf_zeros(ideal.Loop.from_values(corner.values, corner.period))[0])
         for stage, amplifier in enumerate(corner.amplifiers, start=1):
             figures[f"{speed}_ota{stage}_gain_db"] = 20 * np.log10(amplifier.gain)
@@ -484,6 +493,7 @@ def report(corners, extra):
                       "first_psd": list(corner.noise_first.psd)},
             "timing": vars(corner.timing),
             "offset": corner.offset,
+            "kick": corner.kick,
             "sweeps": {step: {"amplitudes_dbfs": list(map(float, result.amplitudes_dbfs)),
                               "sndr_db": [None if np.isnan(x) else float(x) for x in result.sndr_db]}
                        for step, result in sweeps.items()},

@@ -191,3 +191,52 @@ def test_missing_printed_value_is_refused():
 def test_deck_without_the_parameter_is_refused():
     with pytest.raises(ValueError, match="no tstep line"):
         blocks.bench_deck("dac_skew", "header.spice", "cells.spice", {"tstep": 1e-12})
+
+
+# RESET KICK
+
+def write_kick(path, mode, lift, level=0.25, cycles=blocks.KICK_CYCLES, sign=1):
+    """v2 at level, lifted by lift of itself from 1 ns to 4 ns after each falling edge."""
+    period = bench.clock_period(mode)
+    time = np.arange(0, cycles * period + 2 * blocks.RESET_WINDOW, 0.1e-9)
+    since = time % period
+    lifted = (time > period) & (since > 1.5e-9) & (since < 4.5e-9)
+    v2 = sign * level * np.where(lifted, 1 + lift, 1.0)
+    np.savetxt(path, np.column_stack([time, v2]))
+
+
+@pytest.mark.parametrize("mode, sign", [(1, 1), (0, 1), (1, -1)])
+def test_reset_kick_reads_its_lift(tmp_path, mode, sign):
+    write_kick(tmp_path / "kick.txt", mode, 0.12, sign=sign)
+    assert blocks.read_kick(tmp_path / "kick.txt", mode) == pytest.approx(0.12, abs=1e-9)
+
+
+def test_reset_kick_of_a_quiet_output_is_zero(tmp_path):
+    write_kick(tmp_path / "kick.txt", 1, 0.0)
+    assert blocks.read_kick(tmp_path / "kick.txt", 1) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_reset_kick_cut_short_is_refused(tmp_path):
+    write_kick(tmp_path / "kick.txt", 1, 0.12, cycles=blocks.KICK_CYCLES - 1)
+    with pytest.raises(ValueError, match="cut short"):
+        blocks.read_kick(tmp_path / "kick.txt", 1)
+
+
+def test_reset_kick_off_its_level_is_refused(tmp_path):
+    write_kick(tmp_path / "kick.txt", 1, 0.12, level=0.02)
+    with pytest.raises(ValueError, match="not near"):
+        blocks.read_kick(tmp_path / "kick.txt", 1)
+
+
+def test_garbled_reset_kick_file_is_refused(tmp_path):
+    (tmp_path / "kick.txt").write_text("1e-9 0.25\n2e-9 nan\n")
+    with pytest.raises(ValueError):
+        blocks.read_kick(tmp_path / "kick.txt", 1)
+
+
+def test_kick_deck_holds_the_level_and_leaks():
+    text = blocks.kick_deck(1, "/run/header.spice", "/run/cells.spice", "kick.txt")
+    level = blocks.KICK_OUTPUT * blocks.KICK_LEAK_RATIO
+    assert f"vinp inp ref {-level / 2:.6g}" in text and f"vinn inn ref {level / 2:.6g}" in text
+    assert "rleakp sumn xint.zp 1meg" in text and "xcmp vdd 0 outp outn clk q qb cmp" in text
+    assert text.index("set numdgt=15") < text.index("wrdata kick.txt v2")

@@ -203,13 +203,39 @@ def test_a_sweep_that_only_overloads_fails():
 def test_budget_steps_add_effects_in_order():
     timing = SimpleNamespace(rise_s=2e-9, fall_s=1e-9)
     noise = model.NoiseSpectrum.white(1e-9, 50e3)
-    corner = model.Corner(VALUES, PERIOD, (IDEALISH, IDEALISH), timing, 0.004, noise)
+    corner = model.Corner(VALUES, PERIOD, (IDEALISH, IDEALISH), timing, 0.004, noise, kick=0.12)
     assert corner.effects("ideal") == model.Effects()
     assert corner.effects("gain").amplifiers is not None and corner.effects("gain").delay == 0
     assert corner.effects("delay").delay == pytest.approx(1.5e-9)
     assert corner.effects("delay").skew == pytest.approx(1e-9)
     assert corner.effects("delay").offset == 0 and corner.effects("offset").offset == 0.004
+    assert corner.effects("delay").kick == 0 and corner.effects("offset").kick == 0.12
     assert corner.effects("offset").noise is None and corner.effects("noise").noise is noise
+
+
+# RESET KICK
+
+def test_reset_kick_lifts_the_second_peak_and_nothing_else():
+    cycles, level = 320, model.REFERENCE * 0.6
+    plain = model.Model(VALUES, PERIOD).simulate(cycles, levels=level, window=(33, cycles), peaks=True)
+    kicked = model.Model(VALUES, PERIOD, model.Effects(kick=0.12)).simulate(cycles, levels=level,
+                                                                           window=(33, cycles), peaks=True)
+    assert np.array_equal(plain.decisions, kicked.decisions)
+    assert kicked.v1_peak[0] == plain.v1_peak[0]
+    assert plain.v2_peak[0] < kicked.v2_peak[0] <= 1.12 * plain.v2_peak[0] + 1e-12
+    assert kicked.v2_peak[0] > 1.05 * plain.v2_peak[0]
+
+
+def test_recorded_corner_without_a_kick_fails():
+    timing = SimpleNamespace(rise_s=2e-9, fall_s=1e-9)
+    noise = model.NoiseSpectrum.white(1e-9, 50e3)
+    entry = {"values": VALUES, "amplifiers": [vars(IDEALISH), vars(IDEALISH)], "timing": vars(timing),
+             "offset": 0.004, "noise": {"frequency": list(noise.frequency), "psd": list(noise.psd),
+                                        "first_psd": list(noise.psd)}}
+    with pytest.raises(KeyError):
+        model.recorded_corner({"modes": {"fast": entry}}, "fast")
+    entry["kick"] = 0.1
+    assert model.recorded_corner({"modes": {"fast": entry}}, "fast").kick == 0.1
 
 
 def test_a_tone_that_cannot_be_read_fails():

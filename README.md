@@ -105,7 +105,8 @@ The model (storvo/model.py, bench `model`, `make model`) is the loop as netliste
 continuous time with exact discretization between DAC steps. At each corner it takes every figure from
 its own ngspice runs: the element values, both OTAs' loaded AC responses fitted with poles and zeros,
 the DAC delay from a transient of the comparator and DAC driver, the worst of three comparator offset
-samples, and the input-referred noise spectrum of both integrators from .noise (flicker included, an
+samples, the lift of the second integrator's output when the comparator resets (which moves only the
+swings), and the input-referred noise spectrum of both integrators from .noise (flicker included, an
 estimate). It prints the peak SNDR as each effect joins the loop, so the loss budget is in every run's
 output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode's worst corner.
 
@@ -199,10 +200,10 @@ failed is on the pending list, signoff/pending, which CI prints.
   from the 0.2 mW stretch row.
 - The second integrator's transistor swing read 8 % to 16 % above the model's in four of the five
   sine runs of attempt 3 and 16.7 % above it in sine attempt 4's run at ss_1p08_m40, against the 10 %
-  that the model should meet (listed in signoff/pending). In CI run 19's +0.6 FS runs the excess lies
-  in the 10 ns after each falling edge, where the comparator's reset lifts the second OTA's outputs,
-  and with that window left out the peaks agree within 7 % at every corner (runs/sine.md). The model
-  has no comparator kickback yet.
+  that the model should meet. In CI run 19's +0.6 FS runs the excess lies in the 10 ns after each
+  falling edge, where the comparator's reset lifts the second OTA's outputs. The model now takes that
+  lift from a block run, and with it the peaks of those runs agree within 8 % at every corner and
+  attempt 4's within 6 % (runs/sine.md, run by hand on CI run 19's records).
 - The long-transient stall is not cured: with the wire loads in, the 4096-cycle slow-mode sine run at
   ss_1p08_m40 stopped at cycle 48, past the decision breakpoints, and the fast-mode run at tt_1p20_27 at
   cycle 1238, inside them (runs/sine.md, design notes, listed in signoff/pending). The 288-cycle runs of

@@ -118,8 +118,10 @@ time, with exact discretization between DAC steps. Every parameter comes from it
 same corner: the element values of Rin1, Rdac1, the C1 bank, R2, Rdac2, Rz, Cz, the C2 bank and the
 resonator T-network; each OTA's loaded AC response, fitted with poles and zeros, and its input
 capacitance; the DAC step after the falling clock edge, from a transient of the comparator and DAC
-driver; the comparator's offset, the worst of three fixed-seed mismatch samples; and the input-referred
-noise spectrum of both integrators from .noise, flicker included. The noise is drawn with that spectrum's
+driver; the comparator's offset, the worst of three fixed-seed mismatch samples; the lift of the second
+integrator's output in the 10 ns after the comparator resets, from the second integrator held at a DC
+output with the clocked comparator as its load, which the model applies to its swing readings only;
+and the input-referred noise spectrum of both integrators from .noise, flicker included. The noise is drawn with that spectrum's
 shape, so the model's SNDR counts it exactly as the measurement does. The SNDR is the Hann-windowed
 measurement of the sine runs, on 24 tones (bins 5 to 28 of a 16384-cycle record after 32 discarded
 cycles), summed in power at each amplitude from -7 dBFS to -1 dBFS in 0.5 dB steps, noise seed 1. Over
@@ -132,7 +134,7 @@ five other tone sets and seeds the peak moved by 0.5 dB at most (runs/sndr/stabi
   decision of 256 moves a mean by 0.0078).
 - Against the transistor sine runs of sine attempt 3 (runs/sine.md, on the design before SNDR attempt 1), the first integrator's peak swing agrees within 10 %
   in all five runs. The second integrator's transistor peak reads 8 % to 16 % above the model's in four
-  of five runs. The model has no mechanism that lifts the transistors above even the ideal loop, which they are by 4 % to 15 %. In CI run 19's +0.6 FS dc runs the excess lies in the 10 ns after each falling edge, where the comparator's reset lifts the second OTA's outputs by 50 mV to 70 mV in common mode and their difference by 12 % to 14 %. With that window left out the transistors' peak is within 7 % of the model's at every corner (runs/sine.md). The model has no comparator kickback yet. Each transistor SNDR lies inside the model's spread over 32 records at its
+  of five runs. The model has no mechanism that lifts the transistors above even the ideal loop, which they are by 4 % to 15 %. In CI run 19's +0.6 FS dc runs the excess lies in the 10 ns after each falling edge, where the comparator's reset lifts the second OTA's outputs by 50 mV to 70 mV in common mode and their difference by 12 % to 14 %. The model now reads its peaks with that lift, measured in a block run (0.11 to 0.13 in fast mode), and then lies within 8 % of those runs at every corner and within 6 % of sine attempt 4's fast-mode run (runs/sine.md, run by hand on CI run 19's records). Each transistor SNDR lies inside the model's spread over 32 records at its
   corner.
 
 ## Layout

@@ -561,4 +561,14 @@ and the loop margins 57.4 deg (first integrator, fast) and 55.9 deg (second inte
   so that every state is a voltage and every entry stays near the poles' own size. On CI run 11's
   recorded block figures at ff_1p32_85 and ss_1p08_85 it gives the same budget to 0.001 dB, and the
   crossing now reads 71.8 dB fast and 70.1 dB slow (runs/crossings.md).
-
+- **The second integrator's swing against the model.** The transistors' second-integrator peak read 5 %
+  to 20 % above the model's, against the 10 % in which the model should meet it. In CI run 19's
+  +0.6 FS runs every such peak falls 1 ns to 3 ns after a falling clock edge: when the comparator
+  resets, the second OTA's outputs rise by 50 mV to 70 mV in common mode and their difference by
+  12 % to 14 %, also in cycles where the DAC does not step, and the OTA's loop removes it within
+  about 10 ns (runs/sine.md, scripts/swing_timing.py). That fits the comparator's input devices
+  leaving inversion at reset, which was not isolated further. The model had no such effect, and its swings were read
+  at eight points per DAC segment, which a finer reading (512) moved by 1.5 % only. Fix: a block run
+  measures the lift at each corner and mode (blocks.kick_deck), and the model reads the second
+  integrator's peak at each reset with it. The decisions and every SNDR figure are unchanged. The
+  dc command, which needs no swings, does not run it.

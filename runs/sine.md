@@ -264,6 +264,27 @@ noise at the same corner, input and cycles 33 to 288.
   swing and the headroom (which headroom_fast reads on the transistors, kick included) and not the
   decisions.
 
+The model now takes the kick from a block run at each corner and mode (storvo/blocks.py, kick_deck):
+the second integrator closed and held at 0.25 V differential by a 1 Mohm leak across each C2, loaded
+by the clocked comparator and its DAC driver, which does not feed back. The kick is the largest
+differential output in the 10 ns after each falling edge over the output just before it, less 1, the
+median of three edges. The model then reads the second integrator's peak at each reset as its output
+there times one plus the kick. The decisions do not change. With the kick measured on CI run 19's
+headers and cells (fast mode: 0.121 at tt_1p20_27, 0.116 at ss_1p08_m40, 0.109 at ss_1p08_85, 0.127
+at ff_1p32_85), run by hand on the same +0.6 FS records as above:
+
+| Corner | Int2 peak, transistors / model with the kick (V) | Ratio | Int1 ratio |
+|---|---|---|---|
+| tt_1p20_27 | 0.326 / 0.339 | 0.964 | 0.931 |
+| ss_1p08_m40 | 0.326 / 0.302 | 1.079 | 1.074 |
+| ss_1p08_85 | 0.285 / 0.301 | 0.947 | 0.912 |
+| ff_1p32_85 | 0.455 / 0.428 | 1.064 | 1.088 |
+
+On sine attempt 4's fast-mode record at ss_1p08_m40 (the current circuits, CI run 19's model
+figures at that corner, the kick of 0.116), the model reads 0.308 V for the second integrator's peak
+against the transistors' 0.326 V (1.06) and 0.269 V for the first against 0.275 V (1.02). Sine attempt
+3's runs were on the design before SNDR attempt 1 and were not compared again.
+
 ## A 2048-cycle run for the datasheet plot, no figure
 
 For the datasheet's plot of a transistor run beside the model, one shorter run was made at
