@@ -421,8 +421,8 @@ Cases of the second landing review
 The corners-and-layout work was reviewed after it landed: its netlists, benches, layout script,
 signoff configurations and records were read, CI was run again on a clean clone, and the SNDR rows were
 forecast from the netlisted element values. M4 (wire loads in the comparator and DAC driver) came
-with SNDR attempt 3's return, and M7 (the long-transient stall at the cold corner) was tried then and
-is not cured. M5 (CI cost on two cores) is listed in signoff/pending with its figures.
+with SNDR attempt 3's return. M5 (CI cost on two cores) and M7 (the long-transient stall at the cold
+corner) are reduced but not closed, and stay in signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -467,6 +467,20 @@ is not cured. M5 (CI cost on two cores) is listed in signoff/pending with its fi
        schematics are what the generator types out. Every comparator, DAC-driver and whole-modulator
        row in CI. 64-cycle timing runs w1 and w2 in runs/transient_cost.md: 0.5 %
        more time points, 2 % fewer iterations.
+   * - M5
+     - CI needed about 14,500 core-seconds, about two hours on a 2-core machine, and the dc command's
+       60-minute time-out failed first on a busier machine. With the model added it needed about
+       20,600 (CI run 18).
+     - a CI that can't land on two cores
+     - The first OTA's AC and CMRR benches seed their operating point, which skips dynamic gmin
+       stepping. The comparator offset is found by a successive-approximation search in 8.4 cycles
+       instead of a 49.5-cycle or 81.5-cycle ramp, in the bench and in the model's decks. The dc and
+       start-up runs try reltol 1e-4, trtol 10 and a Ts/25 step first, 18 % fewer Newton iterations,
+       and run again from the start at the testbench's own settings after a stall. CI run 19 took
+       about 13,110 core-seconds and 1851 s on 8 cores, still over the 12,000 that 100 minutes on two
+       cores allow.
+     - CI run 19 and the 2-core run in runs/ci.md, the timing runs in runs/transient_cost.md,
+       tests/test_bench.py, tests/test_dc.py and tests/test_offset.py, and ci_time in signoff/pending.
    * - M6
      - Forecast: the ideal loop gives 73.4 dB at ss_1p08_85 in fast mode and 72.0 dB to 71.6 dB with two
        to three times the resistors' noise, while the transistor sine runs read 2.4 dB to 3.1 dB under
@@ -495,6 +509,11 @@ is not cured. M5 (CI cost on two cores) is listed in signoff/pending with its fi
        doubled to about 370 ps, and the fast-mode run at tt_1p20_27 stopped at cycle 1238 inside the
        grid; the fast-mode run at ss_1p08_m40, the case of this finding, ran its 4128 cycles to the
        end. A breakpoint grid to 11 ns was tried and not adopted, because it costs
-       28 % more CPU in fast mode while CI is over its time (M5).
-     - `make sine`, which now runs fast and slow mode at ss_1p08_m40 (sine attempt 4 in runs/sine.md),
-       the design notes, and stall_cold in signoff/pending.
+       28 % more CPU in fast mode while CI is over its time (M5). The root lies in the tools: the
+       kit's PSP 103 Verilog-A has no voltage limiting, and ngspice's OSDI evaluation starts a
+       rejected step from the last Newton iterate, so a diverged step never recovers. A stalled dc,
+       start-up or sine run now runs again from the start at other settings. That did not carry the
+       slow-mode sine run at ss_1p08_m40 (sine attempt 5: cycle 847, then cycle 48).
+     - `make sine`, which runs fast and slow mode at ss_1p08_m40 (sine attempts 4 and 5 in
+       runs/sine.md), tests/test_bench.py and tests/test_dc.py for the retry, the design notes, and
+       stall_cold in signoff/pending.

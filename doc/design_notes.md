@@ -133,6 +133,16 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   settings (CI time, below). Both facts were read in source, the Verilog-A in the kit on this machine
   and the OSDI loader in ngspice's public repository, and were not tried in a modified simulator.
 
+- **Retries against the cold-corner stall (M7).** With the root above out of reach, a stalled run is
+  now run again from the start at other settings: the dc and start-up commands and the sine bench
+  each try the looser settings first and the testbench's own after a stall. That carries a 40-cycle
+  or 288-cycle run past a stall that comes once in thousands of cycles, and no dc, dc_slow or
+  start-up run of CI run 19 needed it. It does not carry the slow-mode sine run at ss_1p08_m40: in
+  sine attempt 5 the looser settings stopped at cycle 847 and the testbench's own at cycle 48
+  (runs/sine.md), and in 400-cycle trials on the same deck five of seven settings passed the point
+  where the other two stopped. A restart from the last good point, with every node voltage as an
+  initial condition and the sources shifted in time, is the next thing to try; it was not built.
+
 ## Second cut
 
 - **Slow-mode headroom (L2).** Slow-mode VCM sat 175 mV below fast mode. Every first-stage and

@@ -165,6 +165,29 @@ What the runs show:
   plot of a transistor run beside the model, and stopped by hand, because no tone of a 2048-cycle
   record can be measured (next section but two).
 
+## Attempt 5: a retry after a stall, slow mode at the cold corner stalled twice
+
+- Sine bench of commit dfbe3b0 (the circuits of CI run 19): each run first at reltol 1e-4, trtol 10
+  and a Ts/25 step, and after a stall once more from the start at the testbench's own settings
+  (reltol 5e-5, Ts/50). `make sine SINE_RUNS="fast:ss_1p08_m40 slow:ss_1p08_m40"` (4096 cycles after
+  32, tone bin 5, -4 dBFS), started at 04:57 at nice 19 beside CI runs 19 and 20.
+- Before it, the sine bench's first retry used a Ts/48 step: that form's slow-mode run at ss_1p08_m40
+  stopped at cycle 48 (the committed settings, as in attempt 4) and at cycle 26 (Ts/48).
+
+| Mode | Corner | Result |
+|---|---|---|
+| slow | ss_1p08_m40 | the first try stopped with a time step too small at 530.691 us, cycle 847; the retry at the testbench's own settings at 31.3158 us, cycle 48, as in attempt 4 |
+| fast | ss_1p08_m40 | see below |
+
+- Before attempt 5, the slow-mode deck at ss_1p08_m40 was run by hand for 400 cycles at seven
+  settings, on the header and cells that signoff wrote for it (decks in /tmp, not committed). The
+  committed settings stopped at cycle 48 and a Ts/48 step at cycle 26 again, while the looser
+  settings, a grid every 0.25 ns or 0.5 ns from 3 ns to 12 ns after each rising edge, a Ts/100 step
+  and trtol 1 all ran the 400 cycles, at 120, 302, 232, 197 and 193 time points a cycle. The looser
+  settings then stopped in cycle 847 of the whole run, and the other four were not run further. On
+  this record the three settings run until they stopped did so at cycles 26, 48 and 847, so a retry
+  from the start cannot be counted on to carry 4128 cycles (design notes, M7).
+
 ## Scatter of the judgements from record to record
 
 `PYTHONPATH=. python3 scripts/record_scatter.py` on the five summary.json files of attempt 3: the ideal
