@@ -159,8 +159,9 @@ every corner:
 - `make sine` runs the whole modulator on transistors with a -4 dBFS sine for 4096 cycles after 32
   discarded, seven runs at once (fast mode at tt_1p20_27, ss_1p08_85, ff_1p32_85 and ss_1p08_m40, slow
   mode at tt_1p20_27, ff_1p32_85 and ss_1p08_m40), beside the ideal loop at each corner's element
-  values. Each run took 2.8 h to 3.1 h of one core in sine attempt 3. `make model-sine` runs the model
-  without noise on the same records. runs/sine.md records each attempt and the model beside them.
+  values. Each run took 2.8 h to 3.1 h of one core in sine attempt 3. A run that stops with a time step
+  too small runs once more from the start (below). `make model-sine` runs the model without noise on
+  the same records. runs/sine.md records each attempt and the model beside them.
 - `make mismatch` runs the whole modulator at +0.25 FS over five fixed-seed mismatch samples at typical
   (row dc_mean_mismatch), the DAC step skew over 20 (row dac_skew_mismatch) and the second OTA's offset
   over 20 per mode (row ota2_offset, printed). runs/mismatch.md and runs/dac_skew.md record their figures.
@@ -204,10 +205,12 @@ failed is on the pending list, signoff/pending, which CI prints.
   falling edge, where the comparator's reset lifts the second OTA's outputs. The model now takes that
   lift from a block run, and with it the peaks of those runs agree within 8 % at every corner and
   attempt 4's within 6 % (runs/sine.md, run by hand on CI run 19's records).
-- The long-transient stall is not cured: with the wire loads in, the 4096-cycle slow-mode sine run at
-  ss_1p08_m40 stopped at cycle 48, past the decision breakpoints, and the fast-mode run at tt_1p20_27 at
-  cycle 1238, inside them (runs/sine.md, design notes, listed in signoff/pending). The 288-cycle runs of
-  CI ran to their ends.
+- The long-transient stall is not cured. Its root is in the tools: the kit's PSP 103 Verilog-A has no
+  voltage limiting, and ngspice's OSDI evaluation starts a rejected step from the last Newton iterate,
+  so a diverged step never recovers (design notes). The dc, start-up and sine runs therefore try looser
+  step control first and run again from the start at the testbench's own settings after a stall. That
+  carries CI's short runs, but the 4096-cycle slow-mode sine run at ss_1p08_m40 still stops, at cycle
+  847 and then at cycle 48 (sine attempt 5, runs/sine.md, listed in signoff/pending).
 - CI took 3681 s and about 18,700 core-seconds in run 16, over the 30 minutes on 8 cores and the 12,000
   core-seconds that two cores allow (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
