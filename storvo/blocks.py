@@ -1,4 +1,5 @@
-"""Block figures for the error model: VCM, the loaded OTA responses and their pole-zero fits, and the DAC delay."""
+"""Block figures for the error model: VCM, the loaded OTA responses and their pole-zero fits, the DAC delay
+and the comparator's reset kick on the second integrator."""
 
 import itertools
 import math
