@@ -303,10 +303,12 @@ at ff_1p32_85), run by hand on the same +0.6 FS records as above:
 | ss_1p08_85 | 0.285 / 0.301 | 0.947 | 0.912 |
 | ff_1p32_85 | 0.455 / 0.428 | 1.064 | 1.088 |
 
-On sine attempt 4's fast-mode record at ss_1p08_m40 (the current circuits, CI run 19's model
-figures at that corner, the kick of 0.116), the model reads 0.308 V for the second integrator's peak
-against the transistors' 0.326 V (1.06) and 0.269 V for the first against 0.275 V (1.02). Sine attempt
-3's runs were on the design before SNDR attempt 1 and were not compared again.
+On sine attempt 4's fast-mode record at ss_1p08_m40, `signoff sim benches/sine.toml model_sine
+--corner ss_1p08_m40 --at mode=1 --at record=4096` on the circuits of CI run 19 with the kick
+(commit 4f90671; its model.json is runs/sine_model/attempt4_fast_ss_1p08_m40_kick.json)
+reads 0.308 V for the second integrator's peak against the transistors' 0.326 V (1.06) and 0.269 V for
+the first against 0.275 V (1.02), at the loss budget's offset step, without noise. Sine attempt 3's runs
+were on the design before SNDR attempt 1 and were not compared again.
 
 ## A 2048-cycle run for the datasheet plot, no figure
 
