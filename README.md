@@ -119,10 +119,13 @@ output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode'
   ideal figure (tests/test_pydsm.py).
 - Beside the transistor sine runs of sine attempt 3 (runs/sine.md, the design before SNDR attempt 1),
   the first integrator's swing agrees within 10 % in all five runs, the second integrator's transistor
-  peak is 8 % to 16 % above the model's, and each transistor SNDR lies inside the model's spread over
-  32 records. Beside sine attempt 4's fast-mode run at ss_1p08_m40, on the current design, the first
-  integrator agrees within 4.3 % and the second reads 16.7 % above the model; doc/sine_model.png
-  plots that run beside the model.
+  peak is 8 % to 16 % above the model's of then, and each transistor SNDR lies inside the model's
+  spread over 32 records. The excess is the comparator's reset, which lifts the second OTA's outputs
+  for about 10 ns after each falling edge. The model now takes that lift from a block run and reads its
+  swings with it: beside sine attempt 4's fast-mode run at ss_1p08_m40, on the current design, the
+  model's peaks are within 2 % (first integrator) and 6 % (second) of the transistors', and beside CI
+  run 19's +0.6 FS runs within 9 % and 8 % at every corner (runs/sine.md). Attempt 3's runs were not
+  compared again. doc/sine_model.png plots attempt 4's run beside the model without the lift.
 
 ## Pins
 
@@ -199,12 +202,6 @@ failed is on the pending list, signoff/pending, which CI prints.
   more in fast mode than the design before it (0.677 mW in CI run 16 against 0.445 mW in CI run 12 at
   typical, transistors with the first OTA extracted) and takes slow-mode power to 0.371 mW, further
   from the 0.2 mW stretch row.
-- The second integrator's transistor swing read 8 % to 16 % above the model's in four of the five
-  sine runs of attempt 3 and 16.7 % above it in sine attempt 4's run at ss_1p08_m40, against the 10 %
-  that the model should meet. In CI run 19's +0.6 FS runs the excess lies in the 10 ns after each
-  falling edge, where the comparator's reset lifts the second OTA's outputs. The model now takes that
-  lift from a block run, and with it the peaks of those runs agree within 8 % at every corner and
-  attempt 4's within 6 % (runs/sine.md, run by hand on CI run 19's records).
 - The long-transient stall is not cured. Its root is in the tools: the kit's PSP 103 Verilog-A has no
   voltage limiting, and ngspice's OSDI evaluation starts a rejected step from the last Newton iterate,
   so a diverged step never recovers (design notes). The dc, start-up and sine runs therefore try looser
