@@ -139,7 +139,7 @@ schematic simulations at tt_1p20_27 unless another corner is named.
   or 288-cycle run past a stall that comes once in thousands of cycles, and no dc, dc_slow or
   start-up run of CI run 19 needed it. It does not carry the slow-mode sine run at ss_1p08_m40: in
   sine attempt 5 the looser settings stopped at cycle 847 and the testbench's own at cycle 48
-  (runs/sine.md), and in 400-cycle trials on the same deck five of seven settings passed the point
+  (runs/sine.md), and the fast-mode run's looser first try stopped at cycle 2862, and in 400-cycle trials on the same deck five of seven settings passed the point
   where the other two stopped. A restart from the last good point, with every node voltage as an
   initial condition and the sources shifted in time, is the next thing to try; it was not built.
 

@@ -177,7 +177,7 @@ What the runs show:
 | Mode | Corner | Result |
 |---|---|---|
 | slow | ss_1p08_m40 | the first try stopped with a time step too small at 530.691 us, cycle 847; the retry at the testbench's own settings at 31.3158 us, cycle 48, as in attempt 4 |
-| fast | ss_1p08_m40 | see below |
+| fast | ss_1p08_m40 | the first try stopped with a time step too small at 448.269 us, cycle 2862; the retry at the testbench's own settings, those with which attempt 4's run of this case ended, was stopped by hand before its end when the session's time ran out |
 
 - Before attempt 5, the slow-mode deck at ss_1p08_m40 was run by hand for 400 cycles at seven
   settings, on the header and cells that signoff wrote for it (decks in /tmp, not committed). The
