@@ -355,6 +355,24 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   ramp's. The first OTA's gains moved by 0.00001 dB at most and ota1_cmrr by 0.0005 dB, and every other
   figure equals run 18's. runs/ci/ now holds this run's values.csv, table.md and model runs.
 
+## Run 20: passed (SIGNOFF OPEN), on two cores
+
+- Commit 4494c0d, run 19's, in a clean clone with the specification's folder copied beside it, empty
+  HOME, CI=true, and the whole of `.ci/run` bound to two of the 8 cores with `taskset -c 0,1`, so that
+  signoff ran two jobs at a time (it takes its job count from the cores it may use, as a trial with
+  the comparator offset bench showed). My own hand-run trials and sine runs were moved to the other
+  six cores and did not share these two.
+- Wall time: 6830 s (114 min). CPU printed by .ci/run's `times`: 216 min 59 s user and 1 min 6 s
+  system, about 13,090 core-seconds, as in run 19. signoff's spec check took 6138 s and its fault
+  copies 615 s.
+- pytest: 278 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 26 of 27
+  spec items passed; ota1_cmrr failed and is listed as out of reach. Both faults were caught, and the
+  lock check passed. .ci/run exited 0. No dc, dc_slow or start-up run stalled.
+- Its values.csv equals run 19's line for line (compared with diff after sorting).
+- Every time-out held: the dc commands ran two at a time and took 30 to 37 minutes each, against their
+  90, and dc_slow 14 minutes. The run is within the two hours that a 2-core machine gives a landing, and 14 minutes over
+  the 100 minutes that design review M5 sets.
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps
