@@ -477,9 +477,11 @@ corner) are reduced but not closed, and stay in signoff/pending with their figur
        instead of a 49.5-cycle or 81.5-cycle ramp, in the bench and in the model's decks. The dc and
        start-up runs try reltol 1e-4, trtol 10 and a Ts/25 step first, 18 % fewer Newton iterations,
        and run again from the start at the testbench's own settings after a stall. CI run 19 took
-       about 13,110 core-seconds and 1851 s on 8 cores, still over the 12,000 that 100 minutes on two
-       cores allow.
-     - CI run 19 and the 2-core run in runs/ci.md, the timing runs in runs/transient_cost.md,
+       about 13,110 core-seconds and 1851 s on 8 cores, and 6830 s bound to two cores (run 20), within
+       a landing's two hours and over the 100 minutes. The final commit (run 21, with a Ts/10 first
+       try, a 40-cycle start-up and the model's reset kick) took 2135 s and about 15,360
+       core-seconds, more than run 19 for a cause not found.
+     - CI runs 19, 20 and 21 in runs/ci.md, the timing runs in runs/transient_cost.md,
        tests/test_bench.py, tests/test_dc.py and tests/test_offset.py, and ci_time in signoff/pending.
    * - M6
      - Forecast: the ideal loop gives 73.4 dB at ss_1p08_85 in fast mode and 72.0 dB to 71.6 dB with two

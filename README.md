@@ -27,8 +27,8 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 19 in runs/ci.md (`bash .ci/run` in a
-clean clone with the specification's folder beside it, commit 4494c0d, whose circuits, layout and
+Unless another run is named, every figure below comes from CI run 21 in runs/ci.md (`bash .ci/run` in a
+clean clone with the specification's folder beside it, commit bca23b2, whose circuits, layout and
 benches the current commit carries unchanged). Its verdict was SIGNOFF OPEN: the one row that failed,
 ota1_cmrr, is recorded as out of reach and listed in signoff/pending, and both planted faults were
 caught. In that run every bench that holds the first OTA simulated its extracted layout (Magic, through
@@ -48,9 +48,9 @@ extremes where the row has them. Rows marked unmet stand in signoff/pending.
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
 | Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.4 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 18 fast, 5 slow | 18, tt_1p20_27 fast | extracted |
+| Start-up (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0156, ff_1p32_85 | model and extracted |
+| Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
@@ -97,7 +97,7 @@ Outside CI:
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 129.84 um, 31,629 um2, with
 1,319 fF of extracted wiring capacitance, the sum of the 819 capacitors in the extracted netlist
-(signoff/ota1.toml in CI run 19: DRC clean, LVS matched).
+(signoff/ota1.toml in CI run 21: DRC clean, LVS matched).
 
 ## Error model
 
@@ -110,7 +110,7 @@ swings), and the input-referred noise spectrum of both integrators from .noise (
 estimate). It prints the peak SNDR as each effect joins the loop, so the loss budget is in every run's
 output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode's worst corner.
 
-- In CI run 19 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.5 dB at
+- In CI run 21 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.5 dB at
   most (ff_1p32_85, both modes) and elsewhere nothing that the measurement resolves. Noise costs 0.6 dB
   to 2.4 dB (estimates from .noise). Before SNDR attempt 3 it cost 1.7 dB to 4.3 dB, most of it the first
   OTA's first-stage flicker, which attempt 3's wider units lowered (runs/sndr/).
@@ -196,7 +196,7 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 ## What we do not do yet
 
-- Both SNDR rows are met with little margin in the model (CI run 19): 1.0 dB fast at ff_1p32_85 and
+- Both SNDR rows are met with little margin in the model (CI run 21): 1.0 dB fast at ff_1p32_85 and
   0.8 dB slow at ss_1p08_85, against about 0.5 dB that the peak moves between tone sets
   (runs/sndr/stability.md). They rest on SNDR attempt 3 (runs/sndr/attempt3.md), which costs 0.23 mW
   more in fast mode than the design before it (0.677 mW in CI run 16 against 0.445 mW in CI run 12 at
@@ -208,8 +208,9 @@ failed is on the pending list, signoff/pending, which CI prints.
   step control first and run again from the start at the testbench's own settings after a stall. That
   carries CI's short runs, but the 4096-cycle slow-mode sine run at ss_1p08_m40 still stops, at cycle
   847 and then at cycle 48 (sine attempt 5, runs/sine.md, listed in signoff/pending).
-- CI took 3681 s and about 18,700 core-seconds in run 16, over the 30 minutes on 8 cores and the 12,000
-  core-seconds that two cores allow (runs/ci.md, listed in signoff/pending).
+- CI is over its aims: run 21 took 2135 s and about 15,360 core-seconds on 8 cores, and run 19, one
+  commit earlier in the cost work, 1851 s and about 13,110 (6830 s bound to two cores, run 20), against
+  30 minutes on 8 cores and 100 minutes on two (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

@@ -11,7 +11,7 @@ decimator turns the bitstream into samples.
 
 These are engineering notes. Every figure names its source (model, schematic or extracted: the first
 OTA's extracted layout with every other block as a schematic) and the run that made it. Unless another run
-is named, figures come from CI run 19 (runs/ci.md, commit 4494c0d, whose circuits, layout and benches
+is named, figures come from CI run 21 (runs/ci.md, commit bca23b2, whose circuits, layout and benches
 the current commit carries unchanged). Noise figures are estimates from
 ngspice's .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
@@ -61,9 +61,9 @@ signoff/pending.
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
 | Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.4 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 18 fast, 5 slow | 18, tt_1p20_27 fast | extracted |
+| Start-up (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
-| Model against transistors (model_err) | at most 0.02 | 0.0078 | 0.0156, ff_1p32_85 | model and extracted |
+| Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
@@ -130,7 +130,7 @@ five other tone sets and seeds the peak moved by 0.5 dB at most (runs/sndr/stabi
 - The model's discrete-time equivalent NTF, run through pydsm's simulateDSM, gives a peak within
   1 dB (tests/test_pydsm.py; in a check with all 24 tones at typical element values the two peaks read 74.41 dB and 74.52 dB). pydsm 0.15.2 served, built from source against Debian's libopenblas-dev of the model's own ideal SQNR (tests/test_pydsm.py).
 - model_err: at three DC inputs the model's bitstream means are within 0.0156 at every corner of the
-  transistors' over the same 256 cycles (0.0156 at ff_1p32_85 and 0.0078 at typical, where one
+  transistors' over the same 256 cycles (0.0156 at ff_1p32_85 and 0 at typical, where one
   decision of 256 moves a mean by 0.0078).
 - Against the transistor sine runs of sine attempt 3 (runs/sine.md, on the design before SNDR attempt 1), the first integrator's peak swing agrees within 10 %
   in all five runs. The second integrator's transistor peak reads 8 % to 16 % above the model's in four
@@ -147,13 +147,14 @@ centroid, and simulated from its extraction in every bench that holds it.
 | Bounding box | 243.6 um by 129.84 um |
 | Area | 31,629 um2 |
 | Extracted wiring capacitance | 1,319 fF (sum of the extracted netlist's 819 capacitors) |
-| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 19) |
+| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 21) |
 
 ![First OTA layout](ota1_layout.png)
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the recorded model runs of CI run 19 (runs/ci/model/). The
+Made by scripts/datasheet_plots.py from the recorded model runs of CI run 19 (runs/ci/model/ holds CI run 21's,
+whose SNDR figures are the same). The
 model's spectrum is one 16384-cycle record at tone bin 11 and the peak amplitude. The SNDR curve takes
 8 of the model's 24 tones at each amplitude and starts at -30 dBFS, because below that the
 measurement's leak check reads the noise beside a small tone as leakage.

@@ -373,6 +373,28 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   90, and dc_slow 14 minutes. The run is within the two hours that a 2-core machine gives a landing, and 14 minutes over
   the 100 minutes that design review M5 sets.
 
+## Run 21: passed (SIGNOFF OPEN), the final commit of the cost and swing work
+
+- Commit bca23b2: run 19's circuits and layout with the Ts/10 first try of the whole-modulator runs,
+  the 40-cycle start-up bench and the model's reset kick. Clean clone with the specification's folder
+  copied beside it, empty HOME, CI=true, alone on the machine.
+- Wall time: 2135 s, 335 s over the 30 minutes. CPU printed by .ci/run's `times`: 254 min 44 s user
+  and 1 min 13 s system, about 15,360 core-seconds, 2,270 more than run 19. signoff's spec check took
+  1850 s (run 19: 1599 s) and its fault copies 194 s (154 s). The dc commands took 24 to 25 minutes
+  each against run 19's 21 to 22, although their transients took about 9 % fewer time points (30,060
+  to 30,600 against 32,840 to 33,460).
+- pytest: 288 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 26 of 27
+  spec items passed; ota1_cmrr failed and is listed as out of reach. Both faults were caught, and the
+  lock check passed. .ci/run exited 0.
+- The slow-mode start-up run at ss_1p08_85 stopped with a time step too small at 10.07 us at the looser
+  settings and ran to its end on the retry at the testbench's own (retried = 1). No dc or dc_slow run
+  stalled.
+- Figures that moved against run 19: start-up 17 cycles at tt_1p20_27 and 14 at ss_1p08_m40 in fast
+  mode (18 and 17), model_err 0 at typical (0.0078), power_fast 0.676528 mW (0.676517 mW), and
+  headroom_fast by 0.6 mV at most (0.2686 V at worst). Every SNDR figure and every block figure
+  equals run 19's. runs/ci/ now holds this run's values.csv, table.md and model runs, whose model
+  runs add the reset kick (0.109 to 0.127 in fast mode).
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps

@@ -10,10 +10,10 @@
 | First OTA common-mode feedback loop phase margin, both modes | at least 45 | 57.819 | deg | ss_1p08_85 mode=0 | 57.819 | 78.698 | met on the schematic |
 | Second OTA common-mode feedback loop phase margin, both modes | at least 45 | 48.051 | deg | ff_1p32_85 mode=0 | 48.051 | 81.266 | met on the schematic |
 | First OTA CMRR at 10 kHz, worst of 20 fixed-seed mismatch samples, both modes | at least 50 | 30.502 | dB | tt_1p20_27 mode=0 sample 12 | 30.502 | 67.269 | missed on the schematic |
-| Clock cycles from supply ramp end until both OTA output common modes settle within 10 mV (the 32 discarded start-up cycles) | at most 32 | 18 | cycles | tt_1p20_27 mode=1 | 3 | 18 | met on the schematic |
+| Clock cycles from supply ramp end until both OTA output common modes settle within 10 mV (the 32 discarded start-up cycles) | at most 32 | 17 | cycles | tt_1p20_27 mode=1 | 3 | 17 | met on the schematic |
 | Bitstream mean (+-1 scale) over 256 cycles after 32 discarded, DC input +0.25 FS, fast mode (transistors) | at least 0.22, at most 0.28 | 0.25 |  | tt_1p20_27 | 0.25 | 0.25 | met on the schematic |
 | Largest model-minus-transistor difference of the bitstream mean over the same 256 cycles, at three DC inputs, fast mode | at most 0.02 | 0.015625 |  | ff_1p32_85 | 0 | 0.015625 | met on the schematic |
-| Supply power excluding references and input source, fast mode, typical, 1.2 V (transistors) | at most 0.75 | 0.67652 | mW | tt_1p20_27 | 0.67652 | 0.67652 | met on the schematic |
+| Supply power excluding references and input source, fast mode, typical, 1.2 V (transistors) | at most 0.75 | 0.67653 | mW | tt_1p20_27 | 0.67653 | 0.67653 | met on the schematic |
 | Bitstream mean over 256 cycles after 32 discarded, DC input +0.25 FS, slow mode (transistors) | at least 0.22, at most 0.28 | 0.25 |  | tt_1p20_27 | 0.25 | 0.25 | met on the schematic |
 | Stretch: supply power in slow mode, typical, 1.2 V (transistors) | at most 0.2 | 0.37105 | mW | tt_1p20_27 | 0.37105 | 0.37105 | missed on the schematic (stretch) |
 | VCM pin within its window, both modes (schematic) | at least 0.35, at most 0.6 | 0.5587 | V | ss_1p08_85 mode=1 | 0.4819 | 0.5587 | met on the schematic |
@@ -27,5 +27,5 @@
 | Delay from the falling clock edge to the DAC step after a rising decision, less that after a falling one | at least -10, at most 10 | 0.6 | ps | ss_1p08_85 vcm=0.6 | 0.1 | 0.6 | met on the schematic |
 | Worst DAC driver on-resistance over 100 kohm, loaded by the DAC resistors | at most 0.01 | 0.0054349 |  | ss_1p08_m40 vcm=0.35 | 0.0015598 | 0.0054349 | met on the schematic |
 | Comparator, latch, flip-flop, clock buffer and DAC driver supply current, fast mode, at the VCM extremes | at most 30 | 4.061 | uA | ff_1p32_85 vcm=0.6 | 2.115 | 4.061 | met on the schematic |
-| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.26859 | V | ff_1p32_85 | 0.26859 | 0.36881 | met on the schematic |
+| Least distance of any OTA output to either rail, cycles 33 to 288 at +0.6 FS, fast mode (transistors) | at least 0.15 | 0.26856 | V | ff_1p32_85 | 0.26856 | 0.36882 | met on the schematic |
 | Comparator input offset with its DAC driver, each of 20 fixed-seed mismatch samples, fast clock | at least -15, at most 15 | 4.3703 | mV | tt_1p20_27 sample 10 | -2.1202 | 4.3703 | met on the schematic |
