@@ -382,7 +382,9 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   and 1 min 13 s system, about 15,360 core-seconds, 2,270 more than run 19. signoff's spec check took
   1850 s (run 19: 1599 s) and its fault copies 194 s (154 s). The dc commands took 24 to 25 minutes
   each against run 19's 21 to 22, although their transients took about 9 % fewer time points (30,060
-  to 30,600 against 32,840 to 33,460).
+  to 30,600 against 32,840 to 33,460). Run alone afterwards, run 21's +0.25 FS deck at typical took
+  551 s of CPU against run 19's 608 s (runs/transient_cost.md), so the Ts/10 step is not the cause,
+  and the cause was not found.
 - pytest: 288 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 26 of 27
   spec items passed; ota1_cmrr failed and is listed as out of reach. Both faults were caught, and the
   lock check passed. .ci/run exited 0.

@@ -319,3 +319,19 @@ crossing of mid-supply, so these are the printed switching points less 0.5 mV ei
   rising edge, on an input 1.1 mV from the offset, in each of its six runs. The retry at reltol 2e-5
   ran it to the end every time (design notes, mismatch, headroom and crossings). With the retry that
   sample cost 2.2 times fewer iterations than its ramp, and about one and a half search samples.
+
+## Run 19's and run 21's dc decks on an idle machine
+
+CI run 21 took about 2,270 core-seconds more than run 19. The +0.25 FS dc decks at tt_1p20_27 that
+signoff wrote in each run (run 19's at the Ts/25 first try, run 21's at Ts/10) were run at once with
+`rusage all` on the otherwise idle machine, each on a core of its own, with its run's header and cells.
+
+| Deck | First try | CPU | Iterations | Accepted points |
+|---|---|---|---|---|
+| CI run 19, dc_p025, tt_1p20_27 | Ts/25 | 608 s | 125,354 | 33,428 |
+| CI run 21, dc_p025, tt_1p20_27 | Ts/10 | 551 s | 116,953 | 30,521 |
+
+- The Ts/10 step saves 9 % of the CPU of a 288-cycle transient, so it is not why run 21 took more.
+  In run 21 the same transients took about 800 s of CPU under CI's load, against about 640 s in
+  run 19, and the cause of that difference was not found.
+
