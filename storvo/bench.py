@@ -86,13 +86,15 @@ def modulator_deck(title, header, netlist, before, after, control):
 
 
 def run_retried(folder, name, text_for):
-    """Runs text_for(True) as NAME and, if ngspice stops with a time step too small, text_for(False) as
-    NAME_retry. Returns the name of the run that finished; any other failure raises."""
+    """Runs text_for(NAME, True) as NAME and, if ngspice stops with a time step too small,
+    text_for(NAME_retry, False) as NAME_retry. Returns the name of the run that finished; any other
+    failure raises."""
     try:
-        run_deck(folder, name, text_for(True))
+        run_deck(folder, name, text_for(name, True))
         return name
     except RuntimeError:
         if stall_time((Path(folder) / f"{name}.log").read_text(errors="replace")) is None:
             raise
-    run_deck(folder, f"{name}_retry", text_for(False))
-    return f"{name}_retry"
+    retry = f"{name}_retry"
+    run_deck(folder, retry, text_for(retry, False))
+    return retry

@@ -25,8 +25,7 @@ def deck(name, header, netlist, mode, loose=True):
 def main():
     header, netlist, folder = bench.corner_files()
     mode = int(float(os.environ["SIGNOFF_MODE"]))
-    name = bench.run_retried(folder, "startup", lambda loose: deck(
-        "startup" if loose else "startup_retry", header, netlist, mode, loose))
+    name = bench.run_retried(folder, "startup", lambda run_name, loose: deck(run_name, header, netlist, mode, loose))
     time, traces = measure.read_wrdata(folder / f"{name}.txt", columns=2)
     cycles = measure.settle_cycles(time, traces, bench.clock_period(mode), bench.first_edge(mode), CYCLES, TOLERANCE)
     print(f"retried = {int(name.endswith('_retry'))}")

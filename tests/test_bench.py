@@ -24,14 +24,14 @@ def fake_ngspice(monkeypatch, ngspice_log):
 
 def test_first_run_that_ends_is_kept(fake_ngspice, tmp_path):
     texts = fake_ngspice({})
-    assert bench.run_retried(tmp_path, "startup", lambda loose: f"loose={loose}") == "startup"
-    assert texts == {"startup": "loose=True"}
+    assert bench.run_retried(tmp_path, "startup", lambda run_name, loose: f"{run_name} loose={loose}") == "startup"
+    assert texts == {"startup": "startup loose=True"}
 
 
 def test_stall_runs_again_at_the_tight_settings(fake_ngspice, tmp_path):
     texts = fake_ngspice({"startup": "stall"})
-    assert bench.run_retried(tmp_path, "startup", lambda loose: f"loose={loose}") == "startup_retry"
-    assert texts["startup_retry"] == "loose=False"
+    assert bench.run_retried(tmp_path, "startup", lambda run_name, loose: f"{run_name} loose={loose}") == "startup_retry"
+    assert texts["startup_retry"] == "startup_retry loose=False"
 
 
 @pytest.mark.parametrize("outcomes, failed", [
@@ -41,7 +41,7 @@ def test_stall_runs_again_at_the_tight_settings(fake_ngspice, tmp_path):
 def test_other_failures_raise(fake_ngspice, tmp_path, outcomes, failed):
     fake_ngspice(outcomes)
     with pytest.raises(RuntimeError, match=failed):
-        bench.run_retried(tmp_path, "startup", lambda loose: "")
+        bench.run_retried(tmp_path, "startup", lambda run_name, loose: "")
 
 
 # DECKS
