@@ -86,8 +86,9 @@ vtest test 0 dc 0 ac 1
 cinject test xcm.cms 1
 xcopyp coutp ret 0 rhigh w=0.5u l=1000u
 xcopyn coutn ret 0 rhigh w=0.5u l=1000u
-xcopycp coutp ret cap_cmim w=16u l=16u
-xcopycn coutn ret cap_cmim w=16u l=16u
+* copy of ota2's own averaging capacitors
+xcopycp coutp ret cap_cmim w=7u l=7u
+xcopycn coutn ret cap_cmim w=7u l=7u
 xsense vdd 0 mode ret rcmi vbp2 vbp2s ninvs w_n=0.385u l_n=4.5u w_p=1u l_p=4u
 xdiode vdd 0 mode rcmi rcmi vbp2 vbp2s ninvs w_n=0.385u l_n=4.5u w_p=1u l_p=4u
 

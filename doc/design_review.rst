@@ -326,9 +326,9 @@ single-device runs on the kit, not with the project's circuits. Its suggestion o
      - The second OTA's common-mode margin of about 1 degree at ff_1p32_85 in slow mode could fail at a
        crossing or under mismatch.
      - breaks ota2_cm_pm
-     - none needed at the crossings
-     - runs/crossings.md (`make crossings`): 46.1 deg at ff_1p08_85_bcs in slow mode, the thinnest of
-       the crossings, against 45. Under mismatch it is not run.
+     - none; the row is listed in signoff/pending
+     - runs/crossings.md: 36.2 deg at ff_1p08_85_bcs and 39.5 deg at ss_1p08_85_bcs in slow mode, and
+       36.7 deg at ff_1p32_85 (B1). Under mismatch it is not run.
    * - CZ10
      - The DAC inverters' on-resistance against 1 % of the halved Rdac2.
      - none, Rdac1 is the tighter bound
@@ -519,3 +519,23 @@ corner) are reduced but not closed, and stay in signoff/pending with their figur
      - `make sine`, which runs fast and slow mode at ss_1p08_m40 (sine attempts 4 and 5 in
        runs/sine.md), tests/test_bench.py and tests/test_dc.py for the retry, the design notes, and
        stall_cold in signoff/pending.
+
+Cases found in the benches
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ota2_ac's averaging copy had the first OTA's 16 um capacitors, not ota2's 7 um, so ota2_cm_pm read
+       48.1 for 36.7 deg (ff_1p32_85 slow).
+     - a miss shown met
+     - Copy matches ota2. Row pending, loop stable.
+     - ota2_ac, CI run 22
+

@@ -325,7 +325,7 @@ class Sweep:
         return int(np.isnan(self.sndr_db).sum())
 
 
-def sweep(values, period, effects, amplitudes_dbfs, tones, record):
+def sweep(values, period, effects, amplitudes_dbfs, tones, record, harmonic_reach=0.5):
     """SNDR at each amplitude, the power sum of signal over that of noise and distortion across the
     tones (each a bin of a record of `record` cycles after DISCARD). An amplitude at which any tone's
     spectrum can't be read (the tone is not the largest bin, or leaks) counts as overloaded."""
@@ -342,7 +342,7 @@ def sweep(values, period, effects, amplitudes_dbfs, tones, record):
     for flat, bits in enumerate(batch.decisions[:, DISCARD:]):
         index, tone = flat % amplitudes_dbfs.size, bins.ravel()[flat]
         try:
-            result = spectrum.analyse(bits, tone)
+            result = spectrum.analyse(bits, tone, harmonic_reach=harmonic_reach)
         except ValueError as error:
             failed[index] = True
             errors.setdefault(tone, []).append(str(error))

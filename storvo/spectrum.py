@@ -50,20 +50,24 @@ def harmonic_dbc(power, order, tone_bin):
     return float(_db(harmonic / power[_span(tone_bin)].sum()))
 
 
-def analyse(values, tone_bin, osr=OSR):
+def analyse(values, tone_bin, osr=OSR, harmonic_reach=0.5):
     """Spectrum figures of a record of +1/-1 decisions (or any sampled signal, full scale 1).
 
     The tone must sit exactly on bin tone_bin, so the record holds a whole number of its periods.
     Noise is summed over the band's free bins and, under the tone's own bins, taken as the mean of
     the bins beside them. Harmonics are counted where they fold to, but only in the lower half of the
     band: near the band edge the shaped quantization noise under a harmonic's bins reaches -75 dBc
-    even in an ideal second-order loop, and would be read as distortion.
+    even in an ideal second-order loop, and would be read as distortion. So a tone must lie below a
+    quarter of the band. harmonic_reach = 1 counts harmonics across the whole band, which reads a
+    higher tone with the same SNDR but a harmonic figure that holds shaped noise.
     """
     values = np.asarray(values, dtype=float)
     points = values.size
     band = points // (2 * osr)
     if values.ndim != 1 or not np.all(np.isfinite(values)):
         raise ValueError("spectrum: the record must be a 1-D array of finite values")
+    if not 0 < harmonic_reach <= 1:
+        raise ValueError(f"spectrum: harmonic reach {harmonic_reach} is not a fraction of the band")
     if band < MIN_BAND_BINS:
         raise ValueError(f"spectrum: {points} points leave {band} bins in the band, fewer than {MIN_BAND_BINS}")
     if tone_bin != int(tone_bin) or not DC_BINS + SIDE_BINS + 2 <= tone_bin <= band - SIDE_BINS - 2:
@@ -98,12 +102,12 @@ def analyse(values, tone_bin, osr=OSR):
     for order in HARMONICS:
         center = folded_bin(order, tone_bin, points)
         bins = _span(center)
-        if center - SIDE_BINS < DC_BINS or center + SIDE_BINS > band // 2 or np.any(taken[bins]):
+        if center - SIDE_BINS < DC_BINS or center + SIDE_BINS > int(band * harmonic_reach) or np.any(taken[bins]):
             continue
         harmonics[order] = power[bins].sum()
         taken[bins] = True
     if not harmonics:
-        raise ValueError(f"spectrum: no harmonic of bin {tone_bin} lands clear in the lower half of the band")
+        raise ValueError(f"spectrum: no harmonic of bin {tone_bin} lands clear within {harmonic_reach:g} of the band")
     order = max(harmonics, key=harmonics.get)
 
     # NOISE

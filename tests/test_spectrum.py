@@ -95,6 +95,24 @@ def test_harmonic_near_band_edge_left_out():
     assert result.harmonic_dbc < -85
 
 
+def test_tone_above_quarter_band_refused():
+    with pytest.raises(ValueError, match="no harmonic"):
+        spectrum.analyse(sine_with_noise(70.0, tone=150), 150)
+
+
+def test_tone_above_quarter_band_whole_reach():
+    result = spectrum.analyse(sine_with_noise(70.0, tone=150, hd3_dbc=-70.0), 150, harmonic_reach=1)
+    assert result.harmonic_order == 3
+    assert result.harmonic_dbc == pytest.approx(-70.0, abs=0.5)
+    assert result.sndr_db == pytest.approx(67.0, abs=0.5)
+
+
+def test_harmonic_reach_not_a_fraction():
+    for reach in (0, 1.5):
+        with pytest.raises(ValueError, match="harmonic reach"):
+            spectrum.analyse(sine_with_noise(70.0), TONE, harmonic_reach=reach)
+
+
 def test_tone_elsewhere():
     with pytest.raises(ValueError, match="not the tone's bin"):
         spectrum.analyse(sine_with_noise(70.0, tone=TONE + 40), TONE)

@@ -29,7 +29,8 @@ resistor, so the normalized loop is the same in both modes.
 
 Unless another run is named, every figure below comes from CI run 21 in runs/ci.md (`bash .ci/run` in a
 clean clone with the specification's folder beside it, commit bca23b2, whose circuits, layout and
-benches the current commit carries unchanged). Its verdict was SIGNOFF OPEN: the one row that failed,
+benches the current commit carries unchanged but for the second OTA's AC bench, whose row comes from CI
+run 22). Its verdict was SIGNOFF OPEN: the one row that failed,
 ota1_cmrr, is recorded as out of reach and listed in signoff/pending, and both planted faults were
 caught. In that run every bench that holds the first OTA simulated its extracted layout (Magic, through
 signoff) and every other block its schematic, and the model took its block figures from the same
@@ -38,23 +39,29 @@ extremes where the row has them. Rows marked unmet stand in signoff/pending.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 71.0 dB, ff_1p32_85 | model |
-| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.6 dB | 70.8 dB, ss_1p08_85 | model |
+| Peak SNDR, fast mode, tones of 2 to 11 kHz (sndr_fast) | at least 70 dB | 73.5 dB | 71.0 dB, ff_1p32_85 | model |
+| Peak SNDR, slow mode, tones of 0.5 to 2.7 kHz (sndr_slow) | at least 70 dB | 72.6 dB | 70.8 dB, ss_1p08_85 | model |
 | First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 59.6 dB fast, 58.0 dB slow | 54.6 dB, ff_1p32_85 slow | extracted |
 | First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 60.6 dB fast, 58.3 dB slow | 51.3 dB, ff_1p32_85 slow | extracted |
 | Second OTA DC gain (ota2_gain) | at least 46 dB | 56.7 dB fast, 54.5 dB slow | 48.0 dB, ff_1p32_85 slow | schematic |
 | First integrator loop margin (int1_pm) | at least 50 deg | 66.6 deg fast, 71.3 deg slow | 61.6 deg, ff_1p32_85 fast | extracted |
 | Second integrator loop margin (int2_pm) | at least 50 deg | 75.7 deg fast, 68.9 deg slow | 64.9 deg, ff_1p32_85 slow | schematic |
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.4 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.6 deg fast, 48.9 deg slow | 36.7 deg, under 45 deg at ff_1p32_85 in slow mode, failing; the loop is stable | schematic, CI run 22 |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
+| Start-up, cycles from the end of the supply ramp until both output common modes are within 10 mV (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
 | Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
-| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 71.0 dB, ff_1p32_85 | model |
+| Stretch: fast-mode SNDR, tones of 2 to 11 kHz (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 71.0 dB, ff_1p32_85 | model |
+
+The SNDR rows hold for the model's 24 tones, 2 to 11 kHz in fast mode and 0.5 to 2.7 kHz in slow mode,
+and the rows' SNDR measurement reads tones up to a quarter of the band. In the model, with a tone at a
+third of the band (about 16 kHz), the fast-mode peak falls below 70 dB at ss_1p08_85 (68.2 dB to 69.1 dB
+over three noise seeds) and at ss_1p08_m40 (68.8 dB at worst), failing. Slow mode holds 70 dB there
+(runs/sndr/band_tones.md, the model on CI run 21's block figures, listed in signoff/pending).
 
 Our own rows, from the same run:
 
@@ -79,10 +86,13 @@ Outside CI:
 - The rows of `make mismatch`, `make slow-corners` and `make crossings` and sine attempt 3 were
   recorded on the design before SNDR attempt 1 (runs/mismatch.md, runs/dac_skew.md,
   runs/slow_corners.md, runs/crossings.md, runs/sine.md) and were not run again on the current one.
-  There every block row held at the three crossings, slow mode held both rows at every corner, and three
-  of the five sine runs met both judgements, with fast mode at ff_1p32_85 at -79.95 dBc of second
+  There every block row held at the three crossings as then read, slow mode held both rows at every
+  corner, and three of the five sine runs met both judgements, with fast mode at ff_1p32_85 at -79.95 dBc of second
   harmonic against -80 dBc and slow mode at ff_1p32_85 swinging its second integrator to 1.152 times the
   ideal loop's against 1.15.
+- The second OTA's AC bench alone at the crossings, on the current design (schematic,
+  runs/crossings.md): ota2_cm_pm reads 39.5 deg at ss_1p08_85_bcs and 36.2 deg at ff_1p08_85_bcs in
+  slow mode, failing.
 - Sine runs on the current design (runs/sine.md, sine attempt 4, transistors with the first OTA
   extracted and every other block as a schematic): the fast-mode run at ss_1p08_m40 ran
   its 4128 cycles and met both judgements (SNDR 70.7 dB against the ideal loop's 74.6 dB, largest
@@ -189,7 +199,7 @@ failed is on the pending list, signoff/pending, which CI prints.
 | storvo/ | Python: the error model (model.py) and its block runs (blocks.py, noise.py, offset.py), the ideal loop, the dc and sine commands, the Hann-windowed SNDR measurement, and the measurements the benches use |
 | signoff/ | storvo.toml and ota1.toml (the drawn first OTA), the locked limits they include, and the pending list |
 | layout/ | the first OTA's Magic script (layout/ota1.tcl), the GDS marker and picture scripts, and our own rule measurement (layout/rules.py) |
-| scripts/ | sweeps and records outside CI: sine runs, crossings table, record scatter, DAC skew, Rdac2 sweep, SNDR stability, the datasheet's plots |
+| scripts/ | sweeps and records outside CI: sine runs, crossings table, record scatter, DAC skew, Rdac2 sweep, SNDR stability, SNDR with tones across the band, the datasheet's plots |
 | tests/ | pytest tests, their cases, and the planted fault patches |
 | runs/ | recorded runs: the CI record (ci.md, ci/), the SNDR attempts (sndr/), crossings, sine runs and the model beside them (sine.md, sine_model/), mismatch, slow mode at every corner, the Rdac2 sweep of the ideal loop (k2d_cz), CMRR attempts, timing |
 | doc/ | datasheet, design review table, design notes, and the plots and layout picture |

@@ -12,7 +12,8 @@ decimator turns the bitstream into samples.
 These are engineering notes. Every figure names its source (model, schematic or extracted: the first
 OTA's extracted layout with every other block as a schematic) and the run that made it. Unless another run
 is named, figures come from CI run 21 (runs/ci.md, commit bca23b2, whose circuits, layout and benches
-the current commit carries unchanged). Noise figures are estimates from
+the current commit carries unchanged but for the second OTA's AC bench, whose row comes from CI run
+22). Noise figures are estimates from
 ngspice's .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -34,14 +35,20 @@ transient.
 Slow mode multiplies every integrating capacitor by four and keeps every resistor, so the loop is the
 same in both modes once time is counted in clock periods. Both modes run at an OSR of 64.
 
-| Mode | MODE | Clock | Band | Peak SNDR at tt_1p20_27 (model) | Amplitude at the peak | Worst peak SNDR (model) | Supply power at tt_1p20_27 (extracted) | FoM |
-|---|---|---|---|---|---|---|---|---|
-| fast | 1 | 6.4 MHz | 50 kHz | 73.5 dB | -3.0 dBFS | 71.0 dB, ff_1p32_85, at -2.5 dBFS | 0.677 mW | 152.2 dB |
-| slow | 0 | 1.6 MHz | 12.5 kHz | 72.6 dB | -2.5 dBFS | 70.8 dB, ss_1p08_85, at -2.0 dBFS | 0.371 mW | 147.8 dB |
+| Mode | MODE | Clock | Band | Tones of the SNDR figures | Peak SNDR at tt_1p20_27 (model) | Amplitude at the peak | Worst peak SNDR (model) | Supply power at tt_1p20_27 (extracted) | FoM |
+|---|---|---|---|---|---|---|---|---|---|
+| fast | 1 | 6.4 MHz | 50 kHz | 2 to 11 kHz | 73.5 dB | -3.0 dBFS | 71.0 dB, ff_1p32_85, at -2.5 dBFS | 0.677 mW | 152.2 dB |
+| slow | 0 | 1.6 MHz | 12.5 kHz | 0.5 to 2.7 kHz | 72.6 dB | -2.5 dBFS | 70.8 dB, ss_1p08_85, at -2.0 dBFS | 0.371 mW | 147.8 dB |
 
 FoM is Schreier's, SNDR + 10 log10(bandwidth / power), from the model's peak SNDR at tt_1p20_27 and the
 transistors' supply power at tt_1p20_27 (power excludes the references and the input source, and
 includes IBIAS).
+
+The SNDR measurement reads tones up to a quarter of the band. In the model, with a tone at a third of
+the band (about 16 kHz), the fast-mode peak falls below 70 dB at ss_1p08_85 (68.2 dB to 69.1 dB over
+three noise seeds) and at ss_1p08_m40 (68.8 dB at worst), failing. Slow mode holds 70 dB with a tone
+at a third of its band at every locked corner (runs/sndr/band_tones.md, the model on CI run 21's block
+figures).
 
 ## Every row
 
@@ -51,23 +58,23 @@ signoff/pending.
 
 | Row | Limit | Typical (tt_1p20_27) | Worst, where | Source |
 |---|---|---|---|---|
-| Peak SNDR, fast mode (sndr_fast) | at least 70 dB | 73.5 dB | 71.0 dB, ff_1p32_85 | model |
-| Peak SNDR, slow mode (sndr_slow) | at least 70 dB | 72.6 dB | 70.8 dB, ss_1p08_85 | model |
+| Peak SNDR, fast mode, tones of 2 to 11 kHz (sndr_fast) | at least 70 dB | 73.5 dB | 71.0 dB, ff_1p32_85 | model |
+| Peak SNDR, slow mode, tones of 0.5 to 2.7 kHz (sndr_slow) | at least 70 dB | 72.6 dB | 70.8 dB, ss_1p08_85 | model |
 | First OTA DC gain in the modulator (ota1_gain) | at least 46 dB | 59.6 dB fast, 58.0 dB slow | 54.6 dB, ff_1p32_85 slow | extracted |
 | First OTA DC gain, OTA alone (ota1.toml) | at least 46 dB | 60.6 dB fast, 58.3 dB slow | 51.3 dB, ff_1p32_85 slow | extracted |
 | Second OTA DC gain (ota2_gain) | at least 46 dB | 56.7 dB fast, 54.5 dB slow | 48.0 dB, ff_1p32_85 slow | schematic |
 | First integrator loop margin (int1_pm) | at least 50 deg | 66.6 deg fast, 71.3 deg slow | 61.6 deg, ff_1p32_85 fast | extracted |
 | Second integrator loop margin (int2_pm) | at least 50 deg | 75.7 deg fast, 68.9 deg slow | 64.9 deg, ff_1p32_85 slow | schematic |
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.5 deg fast, 56.4 deg slow | 48.1 deg, ff_1p32_85 slow | schematic |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.6 deg fast, 48.9 deg slow | 36.7 deg, under 45 deg at ff_1p32_85 in slow mode, failing; the loop is stable | schematic, CI run 22 |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
-| Start-up (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
+| Start-up, cycles from the end of the supply ramp until both output common modes are within 10 mV (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
 | Model against transistors (model_err) | at most 0.02 | 0 | 0.0156, ff_1p32_85 | model and extracted |
 | Supply power, fast, 1.2 V (power_fast) | at most 0.75 mW | 0.677 mW | typical only | extracted |
 | Bitstream mean at +0.25 FS, slow (dc_mean_slow) | 0.22 to 0.28 | 0.25 | typical only | extracted |
 | Stretch: slow-mode power (power_slow_stretch) | at most 0.2 mW | 0.371 mW (unmet) | typical only | extracted |
-| Stretch: fast-mode SNDR (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 71.0 dB, ff_1p32_85 | model |
+| Stretch: fast-mode SNDR, tones of 2 to 11 kHz (sndr_fast_stretch) | at least 76 dB | 73.5 dB (unmet) | 71.0 dB, ff_1p32_85 | model |
 
 Rows of our own, from the same run:
 

@@ -41,10 +41,11 @@ of those runs equalled the ones below.
 
 ## Results
 
-Every row held at every crossing in both modes, so no block needed a change and nothing went to the
-pending list. The thinnest margins were:
+Every row held at every crossing in both modes as this run read them, so no block needed a change and
+nothing went to the pending list then. The thinnest margins were:
 
-- Second OTA common-mode margin (ota2_cm_pm): 46.1 deg against 45 at ff_1p08_85_bcs in slow mode.
+- Second OTA common-mode margin (ota2_cm_pm): 46.1 deg against 45 at ff_1p08_85_bcs in slow mode,
+  read on a bench whose copy capacitors were too large. The corrected bench misses there (below).
 - Second OTA gain (ota2_gain): 47.9 dB against 46 at ff_1p08_85_bcs in slow mode.
 - First OTA gain (ota1_gain): 49.7 dB, and its common-mode margin (ota1_cm_pm) 49.7 deg against 45, at
   the same crossing.
@@ -144,3 +145,19 @@ crossings, run beside two sine runs and `make dc`. Same columns as above.
   bcs crossings). The noise is 3 dB to 5 dB lower than on the design of CI run 11, and the finite
   bandwidth costs about 1.6 dB at the bcs crossings, as before.
 - The block benches of `make crossings` were not run again on this design.
+
+## The second OTA's common-mode margin on the corrected bench
+
+benches/ota2_ac.sp read the common-mode loop on a copy of the averaging network with 16 um by 16 um
+capacitors, the first OTA's, where ota2 has 7 um by 7 um. With the copy matched to ota2, `signoff sim
+benches/crossings.toml ota2_ac --corner ss_1p08_85_bcs,ff_1p32_m40_wcs,ff_1p08_85_bcs -j 3` on the
+current circuits (schematic) gives:
+
+| Row | Unit | ss_1p08_85_bcs fast | ss_1p08_85_bcs slow | ff_1p32_m40_wcs fast | ff_1p32_m40_wcs slow | ff_1p08_85_bcs fast | ff_1p08_85_bcs slow |
+|---|---|---|---|---|---|---|---|
+| ota2_gain | dB | 57.78 | 51.85 | 58.19 | 56.78 | 53.0 | 47.65 |
+| ota2_cm_pm | deg | 62.88 | 39.51 | 75.31 | 56.35 | 56.19 | 36.21 |
+
+ota2_cm_pm misses 45 deg in slow mode at both bcs crossings, as at ff_1p32_85 among the locked corners,
+and stands in signoff/pending. The other rows of this page were not run again.
+
