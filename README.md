@@ -27,12 +27,11 @@ resistor, so the normalized loop is the same in both modes.
 
 ## Results
 
-Unless another run is named, every figure below comes from CI run 21 in runs/ci.md (`bash .ci/run` in a
-clean clone with the specification's folder beside it, commit bca23b2, whose circuits, layout and
-benches the current commit carries unchanged but for the second OTA's AC bench, whose row comes from CI
-run 22). Its verdict was SIGNOFF OPEN: the one row that failed,
-ota1_cmrr, is recorded as out of reach and listed in signoff/pending, and both planted faults were
-caught. In that run every bench that holds the first OTA simulated its extracted layout (Magic, through
+Unless another run is named, every figure below comes from CI run 22 in runs/ci.md (`bash .ci/run` in a
+clean clone with the specification's folder beside it, commit d4209f7, whose circuits, layout and
+benches the current commit carries unchanged). Its verdict was SIGNOFF OPEN: the two rows that failed,
+ota1_cmrr (recorded as out of reach) and ota2_cm_pm, are listed in signoff/pending, and both planted
+faults were caught. In that run every bench that holds the first OTA simulated its extracted layout (Magic, through
 signoff) and every other block its schematic, and the model took its block figures from the same
 netlists. "Worst" is the worst value over the four locked corners, and over both modes or both VCM
 extremes where the row has them. Rows marked unmet stand in signoff/pending.
@@ -47,7 +46,7 @@ extremes where the row has them. Rows marked unmet stand in signoff/pending.
 | First integrator loop margin (int1_pm) | at least 50 deg | 66.6 deg fast, 71.3 deg slow | 61.6 deg, ff_1p32_85 fast | extracted |
 | Second integrator loop margin (int2_pm) | at least 50 deg | 75.7 deg fast, 68.9 deg slow | 64.9 deg, ff_1p32_85 slow | schematic |
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.6 deg fast, 48.9 deg slow | 36.7 deg, under 45 deg at ff_1p32_85 in slow mode, failing; the loop is stable | schematic, CI run 22 |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.6 deg fast, 48.9 deg slow | 36.7 deg, under 45 deg at ff_1p32_85 in slow mode, failing; the loop is stable | schematic |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
 | Start-up, cycles from the end of the supply ramp until both output common modes are within 10 mV (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
@@ -61,7 +60,8 @@ The SNDR rows hold for the model's 24 tones, 2 to 11 kHz in fast mode and 0.5 to
 and the rows' SNDR measurement reads tones up to a quarter of the band. In the model, with a tone at a
 third of the band (about 16 kHz), the fast-mode peak falls below 70 dB at ss_1p08_85 (68.2 dB to 69.1 dB
 over three noise seeds) and at ss_1p08_m40 (68.8 dB at worst), failing. Slow mode holds 70 dB there
-(runs/sndr/band_tones.md, the model on CI run 21's block figures, listed in signoff/pending).
+(runs/sndr/band_tones.md, the model on the block figures of CI runs 21 and 22, listed in
+signoff/pending).
 
 Our own rows, from the same run:
 
@@ -107,7 +107,7 @@ Outside CI:
 
 The drawn first OTA (layout/ota1.tcl, doc/ota1_layout.png) is 243.6 um by 129.84 um, 31,629 um2, with
 1,319 fF of extracted wiring capacitance, the sum of the 819 capacitors in the extracted netlist
-(signoff/ota1.toml in CI run 21: DRC clean, LVS matched).
+(signoff/ota1.toml in CI run 22: DRC clean, LVS matched).
 
 ## Error model
 
@@ -120,7 +120,7 @@ swings), and the input-referred noise spectrum of both integrators from .noise (
 estimate). It prints the peak SNDR as each effect joins the loop, so the loss budget is in every run's
 output (runs/ci/model/). The datasheet (doc/datasheet.md) gives it at each mode's worst corner.
 
-- In CI run 21 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.5 dB at
+- In CI run 22 the OTAs' gain and bandwidth, the loop delay and the comparator offset cost 1.5 dB at
   most (ff_1p32_85, both modes) and elsewhere nothing that the measurement resolves. Noise costs 0.6 dB
   to 2.4 dB (estimates from .noise). Before SNDR attempt 3 it cost 1.7 dB to 4.3 dB, most of it the first
   OTA's first-stage flicker, which attempt 3's wider units lowered (runs/sndr/).
@@ -206,7 +206,7 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 ## What we do not do yet
 
-- Both SNDR rows are met with little margin in the model (CI run 21): 1.0 dB fast at ff_1p32_85 and
+- Both SNDR rows are met with little margin in the model (CI run 22): 1.0 dB fast at ff_1p32_85 and
   0.8 dB slow at ss_1p08_85, against about 0.5 dB that the peak moves between tone sets
   (runs/sndr/stability.md). They rest on SNDR attempt 3 (runs/sndr/attempt3.md), which costs 0.23 mW
   more in fast mode than the design before it (0.677 mW in CI run 16 against 0.445 mW in CI run 12 at
@@ -218,9 +218,10 @@ failed is on the pending list, signoff/pending, which CI prints.
   step control first and run again from the start at the testbench's own settings after a stall. That
   carries CI's short runs, but the 4096-cycle slow-mode sine run at ss_1p08_m40 still stops, at cycle
   847 and then at cycle 48 (sine attempt 5, runs/sine.md, listed in signoff/pending).
-- CI is over its aims: run 21 took 2135 s and about 15,360 core-seconds on 8 cores, and run 19, one
-  commit earlier in the cost work, 1851 s and about 13,110 (6830 s bound to two cores, run 20), against
-  30 minutes on 8 cores and 100 minutes on two (runs/ci.md, listed in signoff/pending).
+- CI's cost depends on the machine. Run 21 took 2135 s and about 15,360 core-seconds on 8 cores, and
+  run 19 bound to two cores 6830 s (run 20), against 30 minutes on 8 cores and 100 minutes on two. Run
+  22, with the same transients to the time point, took 769 s and about 5,470 core-seconds on another
+  machine of the same kind (runs/ci.md, listed in signoff/pending).
 - Only the first OTA is drawn. Every other block is simulated as a schematic.
 - Storvo has no logic, so it has no logic fault, no OpenROAD flow and no Icarus reset test. The sinc3
   decimator that the specification names as later work brings them.

@@ -11,9 +11,8 @@ decimator turns the bitstream into samples.
 
 These are engineering notes. Every figure names its source (model, schematic or extracted: the first
 OTA's extracted layout with every other block as a schematic) and the run that made it. Unless another run
-is named, figures come from CI run 21 (runs/ci.md, commit bca23b2, whose circuits, layout and benches
-the current commit carries unchanged but for the second OTA's AC bench, whose row comes from CI run
-22). Noise figures are estimates from
+is named, figures come from CI run 22 (runs/ci.md, commit d4209f7, whose circuits, layout and benches
+the current commit carries unchanged). Noise figures are estimates from
 ngspice's .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -47,8 +46,8 @@ includes IBIAS).
 The SNDR measurement reads tones up to a quarter of the band. In the model, with a tone at a third of
 the band (about 16 kHz), the fast-mode peak falls below 70 dB at ss_1p08_85 (68.2 dB to 69.1 dB over
 three noise seeds) and at ss_1p08_m40 (68.8 dB at worst), failing. Slow mode holds 70 dB with a tone
-at a third of its band at every locked corner (runs/sndr/band_tones.md, the model on CI run 21's block
-figures).
+at a third of its band at every locked corner (runs/sndr/band_tones.md, the model on the block figures
+of CI runs 21 and 22).
 
 ## Every row
 
@@ -66,7 +65,7 @@ signoff/pending.
 | First integrator loop margin (int1_pm) | at least 50 deg | 66.6 deg fast, 71.3 deg slow | 61.6 deg, ff_1p32_85 fast | extracted |
 | Second integrator loop margin (int2_pm) | at least 50 deg | 75.7 deg fast, 68.9 deg slow | 64.9 deg, ff_1p32_85 slow | schematic |
 | First OTA common-mode loop margin (ota1_cm_pm) | at least 45 deg | 70.5 deg fast, 61.5 deg slow | 57.8 deg, ss_1p08_85 slow | extracted |
-| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.6 deg fast, 48.9 deg slow | 36.7 deg, under 45 deg at ff_1p32_85 in slow mode, failing; the loop is stable | schematic, CI run 22 |
+| Second OTA common-mode loop margin (ota2_cm_pm) | at least 45 deg | 67.6 deg fast, 48.9 deg slow | 36.7 deg, under 45 deg at ff_1p32_85 in slow mode, failing; the loop is stable | schematic |
 | First OTA CMRR at 10 kHz, worst of 20 samples (ota1_cmrr) | at least 50 dB | 41.3 dB fast, 30.5 dB slow | 30.5 dB, slow, sample 12 (unmet, out of reach) | extracted |
 | Start-up, cycles from the end of the supply ramp until both output common modes are within 10 mV (startup) | at most 32 cycles | 17 fast, 5 slow | 17, tt_1p20_27 fast | extracted |
 | Bitstream mean at +0.25 FS, fast (dc_mean) | 0.22 to 0.28 | 0.25 | 0.25 at every corner | extracted |
@@ -154,14 +153,14 @@ centroid, and simulated from its extraction in every bench that holds it.
 | Bounding box | 243.6 um by 129.84 um |
 | Area | 31,629 um2 |
 | Extracted wiring capacitance | 1,319 fF (sum of the extracted netlist's 819 capacitors) |
-| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 21) |
+| DRC, LVS | clean, matched (signoff/ota1.toml, CI run 22) |
 
 ![First OTA layout](ota1_layout.png)
 
 ## Plots
 
 Made by scripts/datasheet_plots.py from the recorded model runs of CI run 19 (runs/ci/model/ holds CI run 21's,
-whose SNDR figures are the same). The
+the same files as CI run 22's, whose SNDR figures are the same). The
 model's spectrum is one 16384-cycle record at tone bin 11 and the peak amplitude. The SNDR curve takes
 8 of the model's 24 tones at each amplitude and starts at -30 dBFS, because below that the
 measurement's leak check reads the noise beside a small tone as leakage.

@@ -397,6 +397,27 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   equals run 19's. runs/ci/ now holds this run's values.csv, table.md and model runs, whose model
   runs add the reset kick (0.109 to 0.127 in fast mode).
 
+## Run 22: passed (SIGNOFF OPEN), the second OTA's common-mode bench matched to ota2
+
+- Commit d4209f7: run 21's circuits and layout, with benches/ota2_ac.sp's copy of the averaging
+  network given ota2's own 7 um by 7 um capacitors, and the SNDR measurement's harmonic_reach option.
+  Clean clone with the specification's folder copied beside it, empty HOME, CI=true, alone on the
+  machine (8 cores, AMD EPYC).
+- Wall time: 769 s. CPU printed by .ci/run's `times`: 90 min 38 s user and 34 s system, about 5,470
+  core-seconds. signoff's spec check took 648 s (run 21: 1850 s) and its fault copies 83 s (194 s).
+  The dc deck at +0.25 FS and typical took 30,521 time points, as in run 21, so this machine ran the
+  same transients for about a third of run 21's CPU.
+- pytest: 291 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN, 25 of 27
+  spec items passed; ota1_cmrr failed and is listed as out of reach, and ota2_cm_pm failed (36.7 deg
+  at ff_1p32_85 in slow mode) and is listed. Both faults were caught, and the lock check passed.
+  .ci/run exited 0.
+- The slow-mode start-up run at ss_1p08_85 stalled at the looser settings and ran to its end on the
+  retry (retried = 1), as in run 21. No dc or dc_slow run stalled.
+- Every figure but ota2_cm_pm equals run 21's (values.csv compared with diff after sorting), and the
+  model's four model.json files equal run 21's byte for byte. ota2_cm_pm reads 67.6 deg fast and
+  48.9 deg slow at tt_1p20_27, and 36.7 deg at worst, at ff_1p32_85 in slow mode. runs/ci/ now holds
+  this run's values.csv and table.md; its model runs are run 21's files.
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps

@@ -8,7 +8,7 @@
 | First integrator loop phase margin, both modes | at least 50 | 61.618 | deg | ff_1p32_85 mode=1 | 61.618 | 72.559 | met on the schematic |
 | Second integrator loop phase margin, both modes | at least 50 | 64.864 | deg | ff_1p32_85 mode=0 | 64.864 | 79.148 | met on the schematic |
 | First OTA common-mode feedback loop phase margin, both modes | at least 45 | 57.819 | deg | ss_1p08_85 mode=0 | 57.819 | 78.698 | met on the schematic |
-| Second OTA common-mode feedback loop phase margin, both modes | at least 45 | 48.051 | deg | ff_1p32_85 mode=0 | 48.051 | 81.266 | met on the schematic |
+| Second OTA common-mode feedback loop phase margin, both modes | at least 45 | 36.7 | deg | ff_1p32_85 mode=0 | 36.7 | 80.113 | missed on the schematic |
 | First OTA CMRR at 10 kHz, worst of 20 fixed-seed mismatch samples, both modes | at least 50 | 30.502 | dB | tt_1p20_27 mode=0 sample 12 | 30.502 | 67.269 | missed on the schematic |
 | Clock cycles from supply ramp end until both OTA output common modes settle within 10 mV (the 32 discarded start-up cycles) | at most 32 | 17 | cycles | tt_1p20_27 mode=1 | 3 | 17 | met on the schematic |
 | Bitstream mean (+-1 scale) over 256 cycles after 32 discarded, DC input +0.25 FS, fast mode (transistors) | at least 0.22, at most 0.28 | 0.25 |  | tt_1p20_27 | 0.25 | 0.25 | met on the schematic |

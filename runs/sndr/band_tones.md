@@ -2,9 +2,10 @@
 
 `PYTHONPATH=. python3 scripts/sndr_band_tones.py runs/ci/model/tt_1p20_27.json runs/ci/model/ss_1p08_m40.json
 runs/ci/model/ss_1p08_85.json runs/ci/model/ff_1p32_85.json`, on the block figures that CI run 21 recorded
-(commit bca23b2), with every effect of the loss budget and noise included. Each column is the peak over
--7 dBFS to -1 dBFS in 0.5 dB steps of a 16384-cycle record after 32 discarded cycles, summed in power
-over the tones of the set, noise seed 1 unless named. It took 58 s of one core.
+(commit bca23b2, the same files byte for byte as CI run 22's), with every effect of the loss budget
+and noise included. Each column is the peak over -7 dBFS to -1 dBFS in 0.5 dB steps of a 16384-cycle
+record after 32 discarded cycles, summed in power over the tones of the set, noise seed 1 unless named.
+It took 58 s of one core.
 
 The rows' measurement reads a tone only up to bin 31, because it wants a harmonic in the lower half of
 the band. This script reads every set with harmonics counted across the whole band
