@@ -538,4 +538,3 @@ Cases found in the benches
      - a miss shown met
      - Copy matches ota2. Row pending, loop stable.
      - ota2_ac, CI run 22
-

@@ -325,7 +325,7 @@ class Sweep:
         return int(np.isnan(self.sndr_db).sum())
 
 
-def sweep(values, period, effects, amplitudes_dbfs, tones, record, harmonic_reach=0.5):
+def sweep(values, period, effects, amplitudes_dbfs, tones, record, harmonic_reach=spectrum.HARMONIC_REACH):
     """SNDR at each amplitude, the power sum of signal over that of noise and distortion across the
     tones (each a bin of a record of `record` cycles after DISCARD). An amplitude at which any tone's
     spectrum can't be read (the tone is not the largest bin, or leaks) counts as overloaded."""

@@ -12,6 +12,7 @@ DC_BINS = 2             # bins 0 and 1 hold the window's image of the bitstream 
 HARMONICS = range(2, 10)
 MIN_BAND_BINS = 8
 LEAK_LIMIT_DB = -60     # tone power found two bins away, above which the tone is off its bin
+HARMONIC_REACH = 0.5    # fraction of the band in which harmonics are counted apart from noise
 
 
 @dataclass
@@ -50,7 +51,7 @@ def harmonic_dbc(power, order, tone_bin):
     return float(_db(harmonic / power[_span(tone_bin)].sum()))
 
 
-def analyse(values, tone_bin, osr=OSR, harmonic_reach=0.5):
+def analyse(values, tone_bin, osr=OSR, harmonic_reach=HARMONIC_REACH):
     """Spectrum figures of a record of +1/-1 decisions (or any sampled signal, full scale 1).
 
     The tone must sit exactly on bin tone_bin, so the record holds a whole number of its periods.

@@ -160,4 +160,3 @@ current circuits (schematic) gives:
 
 ota2_cm_pm misses 45 deg in slow mode at both bcs crossings, as at ff_1p32_85 among the locked corners,
 and stands in signoff/pending. The other rows of this page were not run again.
-

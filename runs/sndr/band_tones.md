@@ -9,8 +9,8 @@ It took 58 s of one core.
 
 The rows' measurement reads a tone only up to bin 31, because it wants a harmonic in the lower half of
 the band. This script reads every set with harmonics counted across the whole band
-(`harmonic_reach=1`), which leaves the SNDR as it is and only moves noise into the harmonic figure. On
-bins 5 to 28 it gives the rows' recorded figures.
+(`harmonic_reach=1`), which moves noise into the harmonic figure. On bins 5 to 28 it gives the rows'
+recorded figures. It was not compared with the rows' measurement on bins 29 to 31.
 
 | Run | Mode | bins 5 to 28 | bins 29 to 31 | bins 32 to 35 | bins 36 to 47 | bin 41, seed 1 | bin 41, seed 2 | bin 41, seed 3 |
 |---|---|---|---|---|---|---|---|---|
