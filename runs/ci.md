@@ -418,6 +418,16 @@ each transient, which sits in Newton iterations at the comparator's and flip-flo
   48.9 deg slow at tt_1p20_27, and 36.7 deg at worst, at ff_1p32_85 in slow mode. runs/ci/ now holds
   this run's values.csv and table.md; its model runs are run 21's files.
 
+## Run 23: passed (SIGNOFF OPEN), after the final review
+
+- Commit e8cd7fa: run 22's circuits, layout and benches, with the harmonic reach's default held once
+  in storvo/spectrum.py. Clean clone, as run 22, alone on the same machine.
+- Wall time: 812 s. CPU printed by .ci/run's `times`: 95 min 54 s user and 35 s system, about 5,790
+  core-seconds.
+- pytest: 291 passed. signoff/ota1.toml: SIGNOFF PASS. signoff/storvo.toml: SIGNOFF OPEN with
+  ota1_cmrr and ota2_cm_pm failed and listed, as in run 22. .ci/run exited 0. Its values.csv equals
+  run 22's (compared with diff after sorting).
+
 ## CI time after the model
 
 4. The start-up bench runs 48 cycles instead of 80 (the row reads at most 32, and settle_cycles keeps
